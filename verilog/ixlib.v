@@ -1,0 +1,10 @@
+// Functional models of the ixlib cells.
+`timescale 1ns / 1ps
+
+// ixst_inv_1: Schmitt inverter
+module ixst_inv_1 (A, Y);
+    input A;
+    output Y;
+
+    not (Y, A);
+endmodule

@@ -1,0 +1,34 @@
+# ixlib
+
+ixlib is a small cell library for IHP SG13G2 at 1.2 V. It exists to choose a voter and filter style for triple-redundant registers, lowest energy first, and holds Schmitt-trigger gates, three majority voters, a transient filter, a flip-flop and two TMR flip-flops. The cells sit on the kit's 3.78 um row with the 0.48 um CoreSite and abut sg13g2_stdcell.
+
+Only ixst_inv_1, the six-transistor Schmitt inverter, is drawn so far. Everything still to come stands in signoff/pending.
+
+## Set-up
+
+On a fresh machine, from the repository root:
+
+```
+make        # builds every cell and view from source and runs the sign-off
+make test   # the test command: builds, runs pytest, then the whole sign-off
+```
+
+Both create a Python 3.11 virtual environment in build/venv from requirements.txt. The commands need the tools that the machine image provides: Magic 8.3, KLayout, netgen, ngspice 45, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). They also need `signoff`, the sign-off command installed on the machine. A cell or view is signed off only when the last line of `signoff run signoff/ixlib.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Layout
+
+| path | contents |
+|---|---|
+| sizing/ixlib.csv | device sizes, one row a device |
+| cells/CELL/CELL.cdl | schematic, written by hand |
+| cells/CELL/layout.py | device order, shared diffusions and wiring of the cell |
+| ixlib/layout | Magic Tcl writer, KLayout placement and the LEF writer |
+| lef/ixlib.lef | LEF, generated from the GDS and committed |
+| verilog/ixlib.v | functional models |
+| benches | spec benches run by signoff |
+| signoff | sign-off configuration, limits and the open list |
+| doc | design review, CI budget |
+
+The layout flow runs `python -m ixlib.layout CELL`, which writes build/magic/CELL.tcl, draws each device with Magic's `sg13g2::sg13_lv_nmos` and `sg13_lv_pmos` generators, and places and wires them with klayout.db into build/gds/CELL.gds. After a layout change, `make lef-update` copies the rebuilt LEF into lef/ixlib.lef, which sign-off compares with the one that CI rebuilds.
+
+The Makefile exports PDK=ihp-sg13g2, because the machine points PDK at another kit and the kit's .spiceinit and magicrc read it.
