@@ -1,0 +1,146 @@
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+import tempfile
+from pathlib import Path
+
+from ixlib import ROOT
+
+KIT = "ihp-sg13g2"
+DEFAULT_PDK_ROOT = Path("/opt/pdk")
+RUNS = ROOT / "build" / "spice"
+TIMEOUT = 600.0  # seconds
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+FIGURE = re.compile(r"\s*([A-Za-z_][\w.\[\]()#]*)\s*=\s*(\S*)((?:\s+\w+=\s*\S+)*)\s*$")
+FAILED = re.compile(r"\s*(?:Error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|(\S+)\s*=\s*failed\s*$)", re.I)
+ERROR = re.compile(r"Error|error:|ERROR|Fatal|FATAL|Timestep too small|simulation\(s\) aborted|"
+                   r"no such command|is not a valid|Unable to open|incomplete or empty netlist")
+THREADS = re.compile(r"(?im)^\s*set\s+num_threads\s*=\s*(\S+)")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_root():
+    given = os.environ.get("PDK_ROOT")
+    if given and (Path(given) / KIT).is_dir():
+        return Path(given)
+    return DEFAULT_PDK_ROOT
+
+
+def run(deck, *, name=None, expect=(), may_fail=(), cell=None, corner=None, files=None,
+        folder=None, timeout=TIMEOUT, program="ngspice"):
+    """Run a deck (text, or the Path of a file) with `ngspice -b` and return {name: value}.
+
+    Every line 'name = number' that ngspice prints (meas, print, echo) is returned,
+    with the name in lower case. A measure in may_fail that failed comes back as None.
+    Anything that keeps the run from being trusted raises SpiceError.
+    """
+    if isinstance(deck, Path):
+        name = name or deck.name
+        deck = deck.read_text()
+    name = name or "deck"
+    where = ", ".join(str(part) for part in (cell, corner) if part)
+    label = f"{name} ({where})" if where else name
+    expect = [figure.lower() for figure in expect]
+    may_fail = [figure.lower() for figure in may_fail]
+
+    def fail(reason):
+        raise SpiceError(f"{label}: {reason}")
+
+    # THREADS AND KIT
+    for count in THREADS.findall(deck):
+        if not count.isdigit() or int(count) > 1:
+            fail(f"'set num_threads={count}': runs are single-threaded")
+    pdk_root = kit_root()
+    spiceinit = pdk_root / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        fail(f"no {KIT} kit under {pdk_root} ({spiceinit} is missing)")
+
+    # RUN FOLDER
+    if folder is None:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        stem = re.sub(r"[^\w.+-]", "_", Path(name).stem)
+        folder = Path(tempfile.mkdtemp(prefix=f"{stem}-", dir=RUNS))
+    else:
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if any(folder.iterdir()):
+            fail(f"run folder {folder} is not empty")
+    # The copy sets one thread too, because ngspice's OpenMP device loops ignore OMP_NUM_THREADS.
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+    for file_name, text in (files or {}).items():
+        (folder / file_name).write_text(text)
+    deck_path = folder / "deck.sp"
+    deck_path.write_text(deck if deck.endswith("\n") else deck + "\n")
+
+    # ENVIRONMENT
+    env = dict(os.environ)
+    env.update(PDK=KIT, PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    executable = shutil.which(program, path=env.get("PATH", ""))
+    if executable is None:
+        fail(f"ngspice not found ({program})")
+
+    # SIMULATION
+    process = subprocess.Popen([executable, "-b", deck_path.name], cwd=folder, env=env, text=True, errors="replace",
+                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        # Kill the whole group, because a deck's shell commands run in children of ngspice.
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        fail(f"timed out after {timeout:g} s; see {folder}")
+    (folder / "run.log").write_text(stdout + ("\n" + stderr if stderr else ""))
+    lines = (stdout + "\n" + stderr).splitlines()
+    if process.returncode != 0:
+        first = next((line.strip() for line in lines if ERROR.search(line)), "no error printed")
+        fail(f"ngspice exited with {process.returncode} ({first}); see {folder / 'run.log'}")
+
+    # FAILED MEASURES AND ERRORS
+    failed = set()
+    for line in lines:
+        match = FAILED.match(line)
+        if match:
+            failed.add(next(group for group in match.groups() if group).lower())
+    if failed - set(may_fail):
+        fail(f"measure {', '.join(sorted(failed - set(may_fail)))} failed; see {folder / 'run.log'}")
+    for line in lines:
+        if ERROR.search(line) and not FAILED.match(line):
+            fail(f"ngspice: {line.strip()}; see {folder / 'run.log'}")
+
+    # FIGURES
+    values = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if not match or FAILED.match(line):
+            continue
+        figure, text = match[1].lower(), match[2]
+        value = _number(text)
+        if value is None:
+            fail(f"'{line.strip()}': {text or 'nothing'} is not a number")
+        if figure in values and values[figure] != value:
+            fail(f"{figure} is printed twice, as {values[figure]:g} and {value:g}")
+        values[figure] = value
+    for figure in may_fail:
+        if figure in failed:
+            values[figure] = None
+    missing = [figure for figure in dict.fromkeys(expect + may_fail) if figure not in values]
+    if missing:
+        fail(f"no value for {', '.join(missing)}; see {folder / 'run.log'}")
+    return values
+
+
+def _number(text):
+    """A finite float, also from a complex value whose imaginary part is 0 (ngspice prints 'x,0.0e+00')."""
+    real, _, imaginary = text.partition(",")
+    if not NUMBER.fullmatch(real) or imaginary and not (NUMBER.fullmatch(imaginary) and float(imaginary) == 0):
+        return None
+    value = float(real)
+    return value if math.isfinite(value) else None

@@ -1,0 +1,9 @@
+one figure printed with two values
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+echo "figure = 1"
+echo "figure = 2"
+.endc
+.end

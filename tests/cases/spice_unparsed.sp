@@ -1,0 +1,8 @@
+a printed figure that is no number
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+echo "figure = VALUE"
+.endc
+.end

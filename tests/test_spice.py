@@ -1,0 +1,141 @@
+import re
+import time
+
+import pytest
+
+from ixlib import ROOT, spice
+
+CASES = ROOT / "tests" / "cases"
+BENCH = ROOT / "benches" / "stinv.sp"
+INVERTER = ROOT / "cells" / "ixst_inv_1" / "ixst_inv_1.cdl"
+
+
+def template(name, **fields):
+    text = (CASES / name).read_text()
+    for field, value in fields.items():
+        text = text.replace(field, value)
+    return text
+
+
+def schematic_netlist(path):
+    """The CDL with every M device made an X instance, because the kit's MOS models are subcircuits."""
+    return re.sub(r"(?im)^m(?=\S)", "X", path.read_text())
+
+
+# KIT SELECTION
+@pytest.mark.parametrize("pdk", ["nokit", None])
+def test_nmos_current_whatever_pdk_says(monkeypatch, tmp_path, pdk):
+    if pdk is None:
+        monkeypatch.delenv("PDK", raising=False)
+    else:
+        monkeypatch.setenv("PDK", pdk)
+    values = spice.run(CASES / "spice_nmos.sp", expect=["id"], folder=tmp_path / "run")
+    # Typical is near 400 uA for 1 um at 27 C, and ss and ff stay inside this range.
+    assert 300e-6 < values["id"] < 500e-6
+    assert (tmp_path / "run" / ".spiceinit").is_file()
+
+
+def test_pdk_root_without_kit_falls_back(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert spice.kit_root() == spice.DEFAULT_PDK_ROOT
+    assert "id" in spice.run(CASES / "spice_nmos.sp", expect=["id"], folder=tmp_path / "run")
+
+
+def test_default_folder_is_under_build(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    spice.run(CASES / "spice_nmos.sp", expect=["id"])
+    newest = max(spice.RUNS.glob("spice_nmos-*"), key=lambda path: path.stat().st_mtime)
+    assert (newest / ".spiceinit").is_file() and (newest / "run.log").is_file()
+    assert not (ROOT / ".spiceinit").exists()
+
+
+# FAILURES
+def test_garbled_deck_fails_with_its_name(tmp_path):
+    with pytest.raises(spice.SpiceError, match=r"spice_garbled\.sp \(ixst_inv_1, typ_1p20V_25C\)"):
+        spice.run(CASES / "spice_garbled.sp", cell="ixst_inv_1", corner="typ_1p20V_25C", folder=tmp_path)
+
+
+def test_error_line_fails_despite_exit_zero(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no such variable"):
+        spice.run(CASES / "spice_undefined.sp", folder=tmp_path)
+
+
+def test_missing_figure_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no value for fall_time"):
+        spice.run(CASES / "spice_measures.sp", expect=["rise_time", "fall_time"], may_fail=["never"], folder=tmp_path)
+
+
+def test_failed_measure_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="measure never failed"):
+        spice.run(CASES / "spice_measures.sp", expect=["rise_time"], folder=tmp_path)
+
+
+def test_allowed_failure_comes_back_as_none(tmp_path):
+    values = spice.run(CASES / "spice_measures.sp", expect=["rise_time"], may_fail=["never"], folder=tmp_path)
+    assert values["never"] is None
+    # RC of 1 ns after a 1 ns input ramp
+    assert 2.0e-9 < values["rise_time"] < 2.8e-9
+
+
+@pytest.mark.parametrize("value", ["1.2.3", "nan", "1.2v"])
+def test_unparsed_value_fails(tmp_path, value):
+    deck = template("spice_unparsed.sp", VALUE=value)
+    with pytest.raises(spice.SpiceError, match="spice_unparsed.sp: .* is not a number"):
+        spice.run(deck, name="spice_unparsed.sp", folder=tmp_path)
+
+
+def test_figure_with_two_values_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="printed twice"):
+        spice.run(CASES / "spice_twice.sp", folder=tmp_path)
+
+
+def test_ngspice_not_on_path_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="ngspice not found"):
+        spice.run(CASES / "spice_nmos.sp", folder=tmp_path / "run")
+
+
+def test_missing_executable_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ngspice not found"):
+        spice.run(CASES / "spice_nmos.sp", folder=tmp_path / "run", program=str(tmp_path / "ngspice"))
+
+
+def test_used_folder_is_refused(tmp_path):
+    spice.run(CASES / "spice_nmos.sp", expect=["id"], folder=tmp_path)
+    with pytest.raises(spice.SpiceError, match="not empty"):
+        spice.run(CASES / "spice_nmos.sp", expect=["id"], folder=tmp_path)
+
+
+# LIMITS
+def test_time_out_fails_and_stops_the_run(tmp_path):
+    start = time.monotonic()
+    with pytest.raises(spice.SpiceError, match="timed out after 1 s"):
+        spice.run(CASES / "spice_sleep.sp", expect=["late"], folder=tmp_path, timeout=1)
+    assert time.monotonic() - start < 1.9
+
+
+@pytest.mark.parametrize("threads, allowed", [("1", True), ("2", False)])
+def test_thread_count(tmp_path, threads, allowed):
+    deck = template("spice_threads.sp", THREADS=threads)
+    if allowed:
+        assert spice.run(deck, name="spice_threads.sp", expect=["v(a)"], folder=tmp_path)["v(a)"] == 1.0
+    else:
+        with pytest.raises(spice.SpiceError, match="single-threaded"):
+            spice.run(deck, name="spice_threads.sp", folder=tmp_path)
+
+
+# STINV BENCH
+def test_stinv_bench_agrees_with_dc_sweeps(tmp_path):
+    netlist = {"cells.spice": schematic_netlist(INVERTER)}
+    title, body = BENCH.read_text().split("\n", 1)
+    deck = f"{title}\n.include cells.spice\n.temp 25\n{body}"
+    bench = spice.run(deck, name="stinv.sp", cell="ixst_inv_1", corner="typ_1p20V_25C", files=netlist,
+                      expect=["vup_inv1", "vdn_inv1", "hysteresis_v"], folder=tmp_path / "bench")
+    sweeps = spice.run(CASES / "spice_stinv_dc.sp", cell="ixst_inv_1", corner="typ_1p20V_25C", files=netlist,
+                       expect=["vup", "vdn"], folder=tmp_path / "sweeps")
+
+    assert bench["hysteresis_v"] == pytest.approx(bench["vup_inv1"] - bench["vdn_inv1"], abs=1e-5)
+    assert bench["vup_inv1"] == pytest.approx(sweeps["vup"], abs=0.015)
+    assert bench["vdn_inv1"] == pytest.approx(sweeps["vdn"], abs=0.015)
+    assert bench["hysteresis_v"] == pytest.approx(sweeps["vup"] - sweeps["vdn"], abs=0.02)
+    assert sweeps["vup"] - sweeps["vdn"] > 0.05
