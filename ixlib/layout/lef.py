@@ -236,7 +236,7 @@ def _read_layout(path, cell):
     scale = layout.dbu / 0.001
     if abs(scale - round(scale)) > 1e-9 or round(scale) < 1:
         raise LefError(f"{path}: database unit {layout.dbu:g} um is not a whole number of nm")
-    return layout, layout.cell(cell), db.ICplxTrans(round(scale))
+    return layout, layout.cell(cell), db.ICplxTrans(float(round(scale)))
 
 
 def _region(layout, top, scale, layer):
