@@ -19,6 +19,7 @@ xinv1 in y_inv1 vdd 0 ixst_inv_1
 .meas tran hysteresis_inv1 param='vup_inv1-vdn_inv1'
 
 * FIGURE
-* The least over every cell above, so each added cell joins the min().
+* Least over the cells above. A cell that joins the bench adds its three measures
+* and its hysteresis to a min() here.
 .meas tran hysteresis_V param='hysteresis_inv1'
 .end

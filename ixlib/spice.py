@@ -72,7 +72,8 @@ def run(deck, *, name=None, expect=(), may_fail=(), cell=None, corner=None, file
         folder.mkdir(parents=True, exist_ok=True)
         if any(folder.iterdir()):
             fail(f"run folder {folder} is not empty")
-    # The copy sets one thread too, because ngspice's OpenMP device loops ignore OMP_NUM_THREADS.
+    # The copy also sets num_threads=1, because an OpenMP build of ngspice takes 2 threads
+    # unless told, whatever OMP_NUM_THREADS says.
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     for file_name, text in (files or {}).items():
         (folder / file_name).write_text(text)
