@@ -24,11 +24,6 @@ SPACE = row.METAL1_SPACE
 WIRE = row.METAL1_WIDTH
 
 
-def shared(left, right):
-    """Gate pitch of two devices on one diffusion contact."""
-    return left.contact_offset + right.contact_offset
-
-
 def half_left(device):
     return device.gate.xc - device.activ.x0
 
@@ -43,10 +38,10 @@ def place(cell, origin):
 
     # rows
     n0.place(origin, bottom=row.NMOS_FLOOR)
-    n1.place(origin + shared(n0, n1), top=n0.activ.y1)
+    n1.place(origin + n0.shared_pitch(n1), top=n0.activ.y1)
     y_left = n1.pad.x1 + SPACE
     p1.place(y_left + WIRE + SPACE + pad_half(p1), bottom=row.PMOS_FLOOR)
-    p0.place(p1.gate.xc + shared(p1, p0), bottom=row.PMOS_FLOOR)
+    p0.place(p1.gate.xc + p1.shared_pitch(p0), bottom=row.PMOS_FLOOR)
     p2.place(origin, top=row.PMOS_CEILING)
     n2.place(n1.activ.x1 + row.ACTIV_SPACE + half_left(n2), bottom=row.NMOS_FLOOR)
 

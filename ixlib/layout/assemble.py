@@ -198,12 +198,18 @@ class Device:
         """Gate centre to diffusion contact centre."""
         return row.snap(self._right.xc - self._gate.xc)
 
-    @property
-    def pad_reach(self):
-        """Gate edge of the Activ to the far edge of the gate contact's Metal1."""
-        if self.gate_side == "top":
-            return row.snap(self._pad.y1 - self._activ.y1)
-        return row.snap(self._activ.y0 - self._pad.y0)
+    def shared_pitch(self, other):
+        """Gate pitch of this device and the next one on a shared diffusion contact.
+
+        Where the widths differ, the wider Activ ends beside the narrower gate's
+        end cap, so the pitch grows until that corner clears GatPoly to Activ.
+        """
+        pitch = self.contact_offset + other.contact_offset
+        if abs(self.w - other.w) > 1e-9:
+            wide, narrow = (self, other) if self.w > other.w else (other, self)
+            reach = wide._activ.x1 - wide._gate.xc + narrow.l / 2 + row.POLY_ACTIV_SPACE
+            pitch = max(pitch, reach)
+        return row.snap(pitch)
 
     def shapes(self):
         trans = db.Trans(units(self.dx), units(self.dy))

@@ -1,0 +1,3 @@
+#!/bin/sh
+echo "Error: no such generator" >&2
+exit 2
