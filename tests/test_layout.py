@@ -78,20 +78,28 @@ def test_pin_just_short_is_rejected():
         assemble.check_pin(CELL, "A", assemble.Rect(1.44, 1.0, 1.60, 1.325), 3.36, PLAN)
 
 
-def metal_at(x0, x1):
-    region = db.Region(assemble.box(x0, 1.0, x1, 1.5))
-    return {row.METAL1: region}
+def shape_at(layer, x0, x1, y0=1.0, y1=1.5):
+    return {layer: db.Region(assemble.box(x0, y0, x1, y1))}
 
 
-def test_inner_metal_at_half_spacing_passes():
-    assemble.check_inside(CELL, 3.36, metal_at(0.09, 0.25), PLAN)
-    assemble.check_inside(CELL, 3.36, metal_at(3.11, 3.27), PLAN)
+@pytest.mark.parametrize("layer, margin", [(row.METAL1, 0.09), (row.ACTIV, 0.105), (row.GATPOLY, 0.09)])
+def test_inner_shapes_at_half_spacing_pass(layer, margin):
+    assemble.check_inside(CELL, 3.36, shape_at(layer, margin, 1.0), PLAN)
+    assemble.check_inside(CELL, 3.36, shape_at(layer, 2.0, 3.36 - margin), PLAN)
 
 
-@pytest.mark.parametrize("x0, x1", [(0.085, 0.245), (3.115, 3.275)])
-def test_inner_metal_past_half_spacing_is_rejected(x0, x1):
+@pytest.mark.parametrize("layer, margin", [(row.METAL1, 0.09), (row.ACTIV, 0.105), (row.GATPOLY, 0.09)])
+def test_inner_shapes_past_half_spacing_are_rejected(layer, margin):
     with pytest.raises(LayoutError, match="inside 0 to 3.36"):
-        assemble.check_inside(CELL, 3.36, metal_at(x0, x1), PLAN)
+        assemble.check_inside(CELL, 3.36, shape_at(layer, margin - 0.005, 1.0), PLAN)
+    with pytest.raises(LayoutError, match="inside 0 to 3.36"):
+        assemble.check_inside(CELL, 3.36, shape_at(layer, 2.0, 3.36 - margin + 0.005), PLAN)
+
+
+def test_wire_leaving_a_rail_keeps_half_spacing():
+    assemble.check_inside(CELL, 3.36, shape_at(row.METAL1, 0.09, 0.25, 0.0, 1.0), PLAN)
+    with pytest.raises(LayoutError, match="Metal1 of ixst_inv_1 reaches x 0.085"):
+        assemble.check_inside(CELL, 3.36, shape_at(row.METAL1, 0.085, 0.245, 0.0, 1.0), PLAN)
 
 
 def gate_at(model, y0, y1):

@@ -9,7 +9,10 @@ from ixlib.layout import magic
 
 
 def build(cell, root=ROOT, sizing_path=None, build_dir=None, magic_exe="magic"):
-    from ixlib.layout import assemble
+    try:
+        from ixlib.layout import assemble
+    except ImportError as error:
+        raise LayoutError(f"{cell}: klayout: {error}") from None
 
     root = Path(root)
     sizing_path = Path(sizing_path or root / "sizing" / "ixlib.csv")
@@ -35,9 +38,16 @@ def build(cell, root=ROOT, sizing_path=None, build_dir=None, magic_exe="magic"):
     magic.run(cell, tcl_path, outputs, magic=magic_exe, log_path=build_dir / "magic" / f"{cell}.magic.log")
 
     # placement and wiring
-    devices = {device.instance: assemble.Device(cell, device, side, outputs[device.instance]) for device, side in drawn}
-    layers, pins, width = assemble.assemble(cell, plan, devices, plan_path, ports)
-    gds = assemble.write_gds(cell, layers, pins, build_dir / "gds" / f"{cell}.gds")
+    try:
+        devices = {
+            device.instance: assemble.Device(cell, device, side, outputs[device.instance]) for device, side in drawn
+        }
+        layers, pins, width = assemble.assemble(cell, plan, devices, plan_path, ports)
+        gds = assemble.write_gds(cell, layers, pins, build_dir / "gds" / f"{cell}.gds")
+    except LayoutError:
+        raise
+    except Exception as error:
+        raise LayoutError(f"{cell}: klayout: {type(error).__name__}: {error}") from None
     return gds, width
 
 

@@ -320,20 +320,26 @@ def check_pin(cell, net, rect, width, plan_path):
 
 
 def check_inside(cell, width, layers, plan_path):
-    metal = layers.get(row.METAL1, db.Region())
+    """Inner shapes keep half their spacing from the cell's sides, so any two cells abut."""
     rails = db.Region()
     rails.insert(box(0, -row.RAIL_HALF, width, row.RAIL_HALF))
     rails.insert(box(0, row.HEIGHT - row.RAIL_HALF, width, row.HEIGHT + row.RAIL_HALF))
-    inner = metal.merged().not_interacting(rails)
-    attached = (metal.merged().interacting(rails) - rails).merged()
-    for region in (inner, attached):
+    metal = layers.get(row.METAL1, db.Region()).merged()
+    pieces = {
+        "Metal1": (metal.not_interacting(rails) + (metal.interacting(rails) - rails)).merged(),
+        "Activ": layers.get(row.ACTIV, db.Region()),
+        "GatPoly": layers.get(row.GATPOLY, db.Region()),
+    }
+    margins = {"Metal1": row.EDGE_MARGIN, "Activ": row.ACTIV_SPACE / 2, "GatPoly": row.POLY_SPACE / 2}
+    for name, region in pieces.items():
         if region.is_empty():
             continue
         extent = region.bbox().to_dtype(DBU)
-        if extent.left < row.EDGE_MARGIN - 1e-9 or extent.right > width - row.EDGE_MARGIN + 1e-9:
+        margin = margins[name]
+        if extent.left < margin - 1e-9 or extent.right > width - margin + 1e-9:
             raise LayoutError(
-                f"{plan_path}: Metal1 of {cell} reaches x {extent.left:g} to {extent.right:g}; "
-                f"inner wires must stay {row.EDGE_MARGIN:g} um inside 0 to {width:g}"
+                f"{plan_path}: {name} of {cell} reaches x {extent.left:g} to {extent.right:g}; "
+                f"inner shapes must stay {margin:g} um inside 0 to {width:g}"
             )
 
 
@@ -392,7 +398,7 @@ def drop_shared_contacts(devices):
         diffusion = cont.inside(activ)
         spaced = db.Region()
         for contact in diffusion.each():
-            near = kept.interacting(db.Region(contact.sized(units(row.METAL1_SPACE) - 1)))
+            near = kept.interacting(db.Region(contact.sized(units(row.CONT_SPACE) - 1)))
             if near.is_empty():
                 spaced.insert(contact)
         kept += spaced
