@@ -255,6 +255,13 @@ def test_new_width_in_the_table_gives_a_new_layout(tmp_path):
 
 
 @pytest.mark.skipif(not MAGIC_FOUND, reason="Magic or the IHP magicrc is not installed")
+def test_device_too_wide_for_its_wire_channel_is_rejected(tmp_path):
+    root = project(tmp_path, table=resized("N1", 0.80))
+    with pytest.raises(LayoutError, match=r"layout\.py: N1 \(w 0\.8 um\) reaches down into the xn wire"):
+        run_build(root)
+
+
+@pytest.mark.skipif(not MAGIC_FOUND, reason="Magic or the IHP magicrc is not installed")
 def test_device_too_wide_for_the_row_is_rejected(tmp_path):
     root = project(tmp_path, table=resized("P0", 1.30))
     with pytest.raises(LayoutError, match=r"layout\.py: P0 gate spans .* outside its row band"):

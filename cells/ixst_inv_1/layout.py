@@ -1,5 +1,6 @@
 from ixlib.layout import LayoutError
 from ixlib.layout import template as row
+from ixlib.layout.assemble import Rect
 
 WIDTH = 7 * row.SITE
 
@@ -12,6 +13,7 @@ GATES = {
     "P1": "bottom",
     "P2": "bottom",
 }
+GATE_NETS = {"N0": "A", "N1": "A", "P0": "A", "P1": "A", "N2": "Y", "P2": "Y"}
 
 # Device order, left to right:
 #   pMOS  VSS |P2| xp   .   Y |P1| xp |P0| VDD
@@ -24,6 +26,10 @@ SPACE = row.METAL1_SPACE
 WIRE = row.METAL1_WIDTH
 
 
+def devices(cell):
+    return [cell.device(name) for name in ("N0", "N1", "N2", "P0", "P1", "P2")]
+
+
 def half_left(device):
     return device.gate.xc - device.activ.x0
 
@@ -33,17 +39,22 @@ def pad_half(device):
 
 
 def place(cell, origin):
-    n0, n1, n2 = (cell.device(name) for name in ("N0", "N1", "N2"))
-    p0, p1, p2 = (cell.device(name) for name in ("P0", "P1", "P2"))
+    n0, n1, n2, p0, p1, p2 = devices(cell)
+
+    # N0 and N1 hang from the line that leaves one Metal1 space between their
+    # gate contacts and those of P0 and P1, whatever the widths.
+    pad_line = row.PMOS_FLOOR - max(p0.pad_reach, p1.pad_reach) - SPACE - max(n0.pad_reach, n1.pad_reach)
+    nmos_top = min(row.NMOS_CEILING, pad_line)
 
     # rows
-    n0.place(origin, bottom=row.NMOS_FLOOR)
-    n1.place(origin + n0.shared_pitch(n1), top=n0.activ.y1)
+    n0.place(origin, top=nmos_top)
+    n1.place(origin + n0.shared_pitch(n1), top=nmos_top)
     y_left = n1.pad.x1 + SPACE
     p1.place(y_left + WIRE + SPACE + pad_half(p1), bottom=row.PMOS_FLOOR)
     p0.place(p1.gate.xc + p1.shared_pitch(p0), bottom=row.PMOS_FLOOR)
     p2.place(origin, top=row.PMOS_CEILING)
-    n2.place(n1.activ.x1 + row.ACTIV_SPACE + half_left(n2), bottom=row.NMOS_FLOOR)
+    n2_left = max(n1.activ.x1 + row.ACTIV_SPACE + half_left(n2), y_left + WIRE + SPACE + n2.gate.xc - n2.left.x0)
+    n2.place(n2_left, bottom=row.NMOS_FLOOR)
 
     vss_right = min(n0.pad.x0, p2.pad.x0) - SPACE
     vdd_left = max(p0.pad.x1, n2.pad.x1) + SPACE
@@ -54,22 +65,44 @@ def place(cell, origin):
     }
 
 
+def bridge(cell):
+    """GatPoly from the N1 gate contact up to a strip along the foot of the P1 one."""
+    n1, p1 = cell.device("N1"), cell.device("P1")
+    strip = Rect(n1.pad_poly.x0, p1.pad_poly.y0, p1.pad_poly.x1, p1.pad_poly.y0 + row.POLY_WIDTH)
+    riser = Rect(n1.pad_poly.x0, n1.pad_poly.y0, n1.pad_poly.x1, strip.y1)
+    return [riser, strip]
+
+
 def check(cell, columns):
-    n0, n1, n2 = (cell.device(name) for name in ("N0", "N1", "N2"))
-    p0, p1, p2 = (cell.device(name) for name in ("P0", "P1", "P2"))
+    n0, n1, n2, p0, p1, p2 = devices(cell)
     where = f"{cell.plan_path}"
 
-    low_pads = max(n0.pad.y1, n1.pad.y1)
-    high_pads = min(p0.pad.y0, p1.pad.y0)
-    if high_pads - low_pads < SPACE - 1e-9:
-        raise LayoutError(f"{where}: N0/N1 and P0/P1 gate contacts are {high_pads - low_pads:g} um apart; "
-                          f"the devices are too wide for the row")
-    if n2.pad.y1 + SPACE > min(p0.pad.y0, p1.pad.y0) + 1e-9:
-        raise LayoutError(f"{where}: N2 is too wide to keep its gate contact under the pMOS contacts")
+    if n0.activ.y0 < row.NMOS_FLOOR - 1e-9:
+        raise LayoutError(f"{where}: N0 (w {n0.w:g} um) does not fit under the gate contacts of P0 and P1")
+    if n1.right.y0 - row.LOW_CHANNEL[1] < SPACE - 1e-9:
+        raise LayoutError(f"{where}: N1 (w {n1.w:g} um) reaches down into the xn wire under it")
+    if row.HIGH_CHANNEL[0] - p1.left.y1 < SPACE - 1e-9:
+        raise LayoutError(f"{where}: P1 (w {p1.w:g} um) reaches up into the xp wire over it")
     if p2.pad.y0 - SPACE - n0.pad.y0 < row.PIN_LENGTH - 1e-9:
-        raise LayoutError(f"{where}: P2 is too wide to leave room for pin A under its gate contact")
+        raise LayoutError(f"{where}: P2 (w {p2.w:g} um) leaves no room for pin A under its gate contact")
     if p2.activ.x1 + row.ACTIV_SPACE > p1.activ.x0 + 1e-9:
         raise LayoutError(f"{where}: P2 and P1 diffusions are closer than {row.ACTIV_SPACE} um")
+
+    # gate contacts of A and Y, and the A bridge
+    polys = {name: [cell.device(name).pad_poly] for name in GATE_NETS}
+    polys["bridge"] = bridge(cell)
+    nets = dict(GATE_NETS, bridge="A")
+    for first in polys:
+        for second in polys:
+            if nets[first] == "A" and nets[second] == "Y":
+                gap = min(a.gap(b) for a in polys[first] for b in polys[second])
+                if gap < row.POLY_SPACE - 1e-9:
+                    raise LayoutError(f"{where}: GatPoly of {first} and {second} is {gap:g} um apart; "
+                                      f"the widths do not fit this arrangement")
+                pads = cell.device(second).pad
+                if first in GATES and cell.device(first).pad.gap(pads) < SPACE - 1e-9:
+                    raise LayoutError(f"{where}: gate contacts of {first} and {second} are closer than {SPACE} um")
+
     y0, y1 = columns["y"]
     if n1.right.x1 < y0 or p1.left.x0 > y1:
         raise LayoutError(f"{where}: the Y wire misses a Y contact")
@@ -78,9 +111,8 @@ def check(cell, columns):
 
 
 def extent(cell, columns):
-    devices = [cell.device(name) for name in GATES]
-    left = min([device.activ.x0 - row.ACTIV_SPACE / 2 for device in devices] + [columns["vss"][0] - row.EDGE_MARGIN])
-    right = max([device.activ.x1 + row.ACTIV_SPACE / 2 for device in devices] + [columns["vdd"][1] + row.EDGE_MARGIN])
+    left = min([device.activ.x0 - row.ACTIV_SPACE / 2 for device in devices(cell)] + [columns["vss"][0] - row.EDGE_MARGIN])
+    right = max([device.activ.x1 + row.ACTIV_SPACE / 2 for device in devices(cell)] + [columns["vdd"][1] + row.EDGE_MARGIN])
     return left, right
 
 
@@ -106,8 +138,7 @@ def draw(cell):
     columns = place(cell, origin)
     check(cell, columns)
 
-    n0, n1, n2 = (cell.device(name) for name in ("N0", "N1", "N2"))
-    p0, p1, p2 = (cell.device(name) for name in ("P0", "P1", "P2"))
+    n0, n1, n2, p0, p1, p2 = devices(cell)
     low0, low1 = row.LOW_CHANNEL
     high0, high1 = row.HIGH_CHANNEL
 
@@ -147,9 +178,8 @@ def draw(cell):
     # A: nMOS gate contacts, GatPoly bridge under Y, pMOS gate contacts
     cell.metal(n0.pad.x0, n0.pad.y0, n1.pad.x1, max(n0.pad.y1, n1.pad.y1))
     cell.metal(p1.pad.x0, min(p1.pad.y0, p0.pad.y0), p0.pad.x1, p1.pad.y1)
-    bridge_low = n1.pad_poly.y1 - row.POLY_WIDTH
-    bridge_high = p1.pad_poly.y0 + row.POLY_WIDTH
-    cell.poly(n1.pad_poly.x0, bridge_low, p1.pad_poly.x1, bridge_high)
+    for rect in bridge(cell):
+        cell.poly(rect.x0, rect.y0, rect.x1, rect.y1)
 
     a_track = round((n0.pad.x0 + n1.pad.x1) / 2 / row.SITE) * row.SITE
     if a_track - WIRE / 2 < n0.pad.x0 - 1e-9 or a_track + WIRE / 2 > n1.pad.x1 + 1e-9:

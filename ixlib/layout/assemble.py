@@ -49,6 +49,12 @@ class Rect:
     def height(self):
         return row.snap(self.y1 - self.y0)
 
+    def gap(self, other):
+        """Euclidean distance between two rectangles; 0 where they touch or overlap."""
+        dx = max(other.x0 - self.x1, self.x0 - other.x1, 0.0)
+        dy = max(other.y0 - self.y1, self.y0 - other.y1, 0.0)
+        return row.snap((dx * dx + dy * dy) ** 0.5)
+
     def __repr__(self):
         return f"Rect({self.x0:g}, {self.y0:g}, {self.x1:g}, {self.y1:g})"
 
@@ -128,7 +134,7 @@ class Device:
         self._pad_cont = Rect.of(pad_cont.bbox().to_dtype(DBU))
         pad_metal = metal.interacting(pad_cont)
         self._pad = Rect.of(pad_metal.bbox().to_dtype(DBU))
-        self._pad_poly = Rect.of(poly.interacting(pad_cont).bbox().to_dtype(DBU))
+        self._pad_poly = Rect.of((poly & pad_cont.sized(units(row.CONT_POLY_ENCLOSURE))).bbox().to_dtype(DBU))
         if (self._pad_cont.yc > gate.yc) != (self.gate_side == "top"):
             raise LayoutError(f"{where}: gate contact is not on the {self.gate_side} side")
 
@@ -210,6 +216,13 @@ class Device:
             reach = wide._activ.x1 - wide._gate.xc + narrow.l / 2 + row.POLY_ACTIV_SPACE
             pitch = max(pitch, reach)
         return row.snap(pitch)
+
+    @property
+    def pad_reach(self):
+        """Activ edge to the far edge of the gate contact's Metal1."""
+        if self.gate_side == "top":
+            return row.snap(self._pad.y1 - self._activ.y1)
+        return row.snap(self._activ.y0 - self._pad.y0)
 
     def shapes(self):
         trans = db.Trans(units(self.dx), units(self.dy))
