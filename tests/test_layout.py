@@ -173,6 +173,19 @@ def test_cell_without_sizing_rows_is_rejected(tmp_path):
         run_build(root)
 
 
+def test_schematic_ports_follow_continuation_lines(tmp_path):
+    path = tmp_path / "cell.cdl"
+    path.write_text(".SUBCKT other X Y\n.ENDS\n.SUBCKT ixst_inv_1 A\n+ Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos\n.ENDS\n")
+    assert assemble.schematic_ports(path, CELL) == ["A", "Y", "VDD", "VSS"]
+
+
+def test_schematic_without_the_cell_names_the_file(tmp_path):
+    path = tmp_path / "cell.cdl"
+    path.write_text(".SUBCKT ixst_inv_2 A Y VDD VSS\n.ENDS\n")
+    with pytest.raises(LayoutError, match=r"cell\.cdl: no \.SUBCKT ixst_inv_1"):
+        assemble.schematic_ports(path, CELL)
+
+
 # MAGIC STEP
 
 def drawn():
@@ -252,6 +265,15 @@ def test_new_width_in_the_table_gives_a_new_layout(tmp_path):
     gds, width = run_build(root)
     assert width == pytest.approx(7 * row.SITE)
     assert gate_heights(gds) == [0.4, 0.4, 0.6, 0.6, 0.7, 1.2]
+
+
+@pytest.mark.skipif(not MAGIC_FOUND, reason="Magic or the IHP magicrc is not installed")
+def test_plan_without_a_pin_for_a_port_is_rejected(tmp_path):
+    plan = PLAN.read_text().replace('cell.pin("A", ', 'cell.metal(')
+    assert 'cell.pin("A"' not in plan
+    root = project(tmp_path, plan=plan)
+    with pytest.raises(LayoutError, match=r"layout\.py: no pin for A"):
+        run_build(root)
 
 
 @pytest.mark.skipif(not MAGIC_FOUND, reason="Magic or the IHP magicrc is not installed")

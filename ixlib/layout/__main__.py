@@ -29,7 +29,7 @@ def build(cell, root=ROOT, sizing_path=None, build_dir=None, magic_exe="magic"):
     drawn = assemble.match_devices(cell, plan, plan_path, rows, sizing_path)
     if not schematic.is_file():
         raise LayoutError(f"{cell}: schematic {schematic} not found")
-    ports = assemble.schematic_ports(schematic)
+    ports = assemble.schematic_ports(schematic, cell)
 
     # devices through Magic
     tcl_path = build_dir / "magic" / f"{cell}.tcl"

@@ -140,7 +140,9 @@ class Device:
 
         sides = {}
         for side, keep in (("left", lambda r: r.xc < gate.xc), ("right", lambda r: r.xc > gate.xc)):
-            contacts = db.Region([poly_ for poly_ in cont.inside(activ).each() if keep(Rect.of(poly_.bbox().to_dtype(DBU)))])
+            contacts = db.Region([
+                contact for contact in cont.inside(activ).each() if keep(Rect.of(contact.bbox().to_dtype(DBU)))
+            ])
             if contacts.is_empty():
                 raise LayoutError(f"{where}: no {side} diffusion contact")
             sides[side] = Rect.of(metal.interacting(contacts).bbox().to_dtype(DBU))
@@ -281,9 +283,9 @@ def load_plan(path):
         spec.loader.exec_module(module)
     except Exception as error:
         raise LayoutError(f"{path}: cannot be read: {type(error).__name__}: {error}") from None
-    for name, kind in (("WIDTH", (int, float)), ("GATES", dict)):
+    for name, kind, wanted in (("WIDTH", (int, float), "a number"), ("GATES", dict, "a dict")):
         if not isinstance(getattr(module, name, None), kind):
-            raise LayoutError(f"{path}: {name} is missing or is not a {kind if isinstance(kind, type) else 'number'}")
+            raise LayoutError(f"{path}: {name} is missing or is not {wanted}")
     if not callable(getattr(module, "draw", None)):
         raise LayoutError(f"{path}: draw(cell) is missing")
     return module
@@ -304,12 +306,13 @@ def match_devices(cell, plan, plan_path, sizing_devices, sizing_path):
     return [(rows[name], plan.GATES[name]) for name in rows]
 
 
-def schematic_ports(path):
-    text = Path(path).read_text()
-    match = re.search(r"^\s*\.subckt\s+(\S+)\s+([^\n]*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise LayoutError(f"{path}: no .SUBCKT line")
-    return [word for word in match.group(2).split() if "=" not in word]
+def schematic_ports(path, cell):
+    text = re.sub(r"\n\s*\+", " ", Path(path).read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise LayoutError(f"{path}: no .SUBCKT {cell}")
 
 
 # CHECKS
