@@ -288,3 +288,10 @@ def test_device_too_wide_for_the_row_is_rejected(tmp_path):
     root = project(tmp_path, table=resized("P0", 1.30))
     with pytest.raises(LayoutError, match=r"layout\.py: P0 gate spans .* outside its row band"):
         run_build(root)
+
+
+def test_command_line_exits_nonzero_and_names_the_plan(capsys):
+    from ixlib.layout.__main__ import main
+
+    assert main(["ixno_such_cell_1"]) == 1
+    assert "cells/ixno_such_cell_1/layout.py: cell plan not found" in capsys.readouterr().err
