@@ -117,8 +117,8 @@ def extent(cell, columns):
 
 
 def draw(cell):
-    # Place once at x = 0, then shift so that the contents sit near the middle
-    # and the Y wire covers a routing track.
+    # Place once at x = 0, then shift so that the Y wire covers a routing
+    # track, as near its centre line as the cell's sides allow.
     columns = place(cell, 0.0)
     left, right = extent(cell, columns)
     lowest, highest = -left, cell.width - right
@@ -129,12 +129,14 @@ def draw(cell):
     choices = []
     for step in range(1, int(round(cell.width / row.SITE))):
         track = step * row.SITE
+        centred = track - (y0 + y1) / 2
         low, high = max(track - y1, lowest), min(track - y0, highest)
         if low <= high + 1e-9:
-            choices.append(min(max(middle, low), high))
+            origin = min(max(centred, low), high)
+            choices.append((abs(origin - centred), abs(origin - middle), origin))
     if not choices:
         raise LayoutError(f"{cell.plan_path}: no placement puts the Y wire on a track")
-    origin = row.snap(min(choices, key=lambda value: abs(value - middle)))
+    origin = row.snap(min(choices)[2])
     columns = place(cell, origin)
     check(cell, columns)
 
