@@ -53,8 +53,8 @@ def place(cell, origin):
     p1.place(y_left + WIRE + SPACE + pad_half(p1), bottom=row.PMOS_FLOOR)
     p0.place(p1.gate.xc + p1.shared_pitch(p0), bottom=row.PMOS_FLOOR)
     p2.place(origin, top=row.PMOS_CEILING)
-    n2_left = max(n1.activ.x1 + row.ACTIV_SPACE + half_left(n2), y_left + WIRE + SPACE + n2.gate.xc - n2.left.x0)
-    n2.place(n2_left, bottom=row.NMOS_FLOOR)
+    n2_x = max(n1.activ.x1 + row.ACTIV_SPACE + half_left(n2), y_left + WIRE + SPACE + n2.gate.xc - n2.left.x0)
+    n2.place(n2_x, bottom=row.NMOS_FLOOR)
 
     vss_right = min(n0.pad.x0, p2.pad.x0) - SPACE
     vdd_left = max(p0.pad.x1, n2.pad.x1) + SPACE
@@ -75,7 +75,7 @@ def bridge(cell):
 
 def check(cell, columns):
     n0, n1, n2, p0, p1, p2 = devices(cell)
-    where = f"{cell.plan_path}"
+    where = cell.plan_path
 
     if n0.activ.y0 < row.NMOS_FLOOR - 1e-9:
         raise LayoutError(f"{where}: N0 (w {n0.w:g} um) does not fit under the gate contacts of P0 and P1")
