@@ -24,67 +24,67 @@ First review
      - The divider's STA read only ixlib Liberty. The kit buffers that the flow adds at the ports became black boxes, the clocks were unclocked, and slacks of 1e+30 passed "at least 0".
      - high
      - The STA script reads the kit's Liberty of the same corner, prints clock and endpoint counts, and fails on a black box, an unclocked or unconstrained pin, 1e+30 or "No paths found".
-     - Not built. ixlib:part:divider_sta carries the negative case (a netlist with one kit buffer and only ixlib Liberty must fail).
+     - Not built. plan:part:divider_sta carries the negative case (a netlist with one kit buffer and only ixlib Liberty must fail).
    * - R3
      - ixstfilt_1 has Y = A, so the resizer takes it for a buffer and removes it in front of an output port, and repair may swap our inverters for kit ones.
      - high
      - Every ixlib instance is dont_touch before the first repair step, and every ixlib cell dont_use.
-     - Not built. ixlib:part:flow_check compares each ixlib cell's count in the synthesised netlist and 6_final.odb, with a negative case without dont_touch.
+     - Not built. plan:part:flow_check compares each ixlib cell's count in the synthesised netlist and 6_final.odb, with a negative case without dont_touch.
    * - R4
      - The flops have no reset, so every copy starts at X in Icarus, the vote stays X, and a 1 Hz check written with != passes silently.
      - medium-high
      - The block testbench deposits start states (all zeros, all ones, one copy disagreeing), compares with === and !==, and fails on X at an output.
-     - Not built. ixlib:part:icarus, including a run left at X that must fail.
+     - Not built. plan:part:icarus, including a run left at X that must fail.
    * - R5
      - The stock platform's FILL_CELLS places decap cells after routing, whose Metal1 breaks M1.b beside routed Metal1.
      - medium
      - FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only.
-     - Not built. signoff's routed check (ixlib:routed) and the no-decap check of ixlib:part:flow_check.
+     - Not built. signoff's routed check (ixlib:routed) and the no-decap check of plan:part:flow_check.
    * - R6
      - A setup bisection on a flop probes a point where the flop does not capture, the measure fails, and a "failed measure stops the run" rule leaves the flops with no Liberty.
      - high
      - Inside a search a missed capture is an outcome judged by a measure that always returns. Both ends are probed first, and an unbracketed search stops with cell, corner and step named. Bench measures that may fail are listed in may_fail.
-     - ixlib/spice.py returns an allowed-to-fail measure as None and raises on any other failed measure (tests/test_spice.py). The canned-log search cases and the ixdff_1 setup run at slow_1p08V_125C come with ixlib:part:characteriser.
+     - ixlib/spice.py returns an allowed-to-fail measure as None and raises on any other failed measure (tests/test_spice.py). The canned-log search cases and the ixdff_1 setup run at slow_1p08V_125C come with plan:part:characteriser.
    * - R7
      - A reversed injection source still integrates to the right charge, never upsets the node, and tmr_masks_upset reads 1 even with the voter removed.
      - high
      - The sense is set from the node's value before the strike, the struck node must move toward the opposite rail within 20 ps, a plain ixdff_1 storage node must upset inside the range, and tmr_control must read 0.
-     - Not built. ixlib:part:study (both source orientations on one ixdff_1 node) and ixlib:spec:tmr_control.
+     - Not built. plan:part:study (both source orientations on one ixdff_1 node) and ixlib:spec:tmr_control.
    * - R8
      - In ixtmrdff_st_1 the filter blocks every voter glitch up to 200 fC, while the output inverter upsets Q at about 35 fC and belongs to no node class, so the cell's lowest Qcrit reads as unbounded.
      - high
      - nodes.toml has the classes storage, voter, filter and output. Voter nodes are also reported at the voter output. An unbracketed search reports a named result, never a number.
-     - Not built. ixlib:part:study and ixlib:cell:ixtmrdff_st_1.
+     - Not built. plan:part:study and plan:cell:ixtmrdff_st_1.
    * - R9
      - An ST inverter still has a VTC gain above 1 at 0.05 V, so a gain-1 search over 0.05 V to 1.2 V returns the end of its range.
      - medium
      - Supply searches run from 0.02 V and probe both ends first.
-     - Not built. ixlib:part:study, with a case where the bottom end already works reported as unbracketed.
+     - Not built. plan:part:study, with a case where the bottom end already works reported as unbracketed.
    * - R10
      - A plain operating point leaves a cross-coupled pair at mid-rail drawing 27 uA, so leakage would be read from an arbitrary state.
      - medium
      - The state is set by a clocked transient, and every listed node must be within 10% of its rail and match the `when` state before the current is read.
-     - Not built. ixlib:part:characteriser, with a case that refuses a storage node at VDD/2 and ixdff_1 leakage in both states at slow.
+     - Not built. plan:part:characteriser, with a case that refuses a storage node at VDD/2 and ixdff_1 leakage in both states at slow.
    * - R11
      - Characterisation as first planned needs about 7,700 transients, and ixtmrdff_st_1 at slow alone would take 84 minutes on 2 cores.
      - high
      - 3 x 3 constraint grids, one-edge runs from a saved state, seeded searches and tables split across sessions, with run counts and wall times printed.
-     - doc/ci_budget.md keeps the measured times. The timing of ixtmrdff_st_1 at slow comes with ixlib:part:characteriser. See also S5 below.
+     - doc/ci_budget.md keeps the measured times. The timing of ixtmrdff_st_1 at slow comes with plan:part:characteriser. See also S5 below.
    * - R12
      - Running the whole study inside signoff needs at least 40 minutes on 2 cores before signoff's own checks.
      - high
      - Only benches behind spec rows run in signoff. The charge map and supply study run in `make study` at typical.
-     - The stage times that .ci/run prints and doc/ci_budget.md. ixlib:part:study keeps the study out of CI.
+     - The stage times that .ci/run prints and doc/ci_budget.md. plan:part:study keeps the study out of CI.
    * - R13
      - tmr_masks_upset struck one copy only, so a voter whose C input reads copy 2 passes LVS, logic and Icarus and ships with one copy unprotected.
      - high
      - Every storage node of every copy is struck, in its storing phase, with both held values.
-     - Not built. ixlib:fault:ixtmrdff_1_voter_reads_copy2 must fail spec:tmr_masks_upset.
+     - Not built. plan:fault:ixtmrdff_1_voter_reads_copy2 must fail spec:tmr_masks_upset.
    * - R14
      - The area stretch of 2.6 times sg13g2_dfrbp_1 needs a denser layout than the kit's own flop, and a stretch row that never fails could never leave the open list.
      - medium
      - The area stretch is 2.8 times sg13g2_dfrbp_1 (147.33 um2), to be set again from the first floorplan, and stretch rows never stand in signoff/pending.
-     - tests/test_pending.py fails when signoff/pending names a stretch row. The tmrst_area figure comes with ixlib:cell:ixtmrdff_st_1.
+     - tests/test_pending.py fails when signoff/pending names a stretch row. The tmrst_area figure comes with plan:cell:ixtmrdff_st_1.
 
 Second review
 -------------
@@ -104,7 +104,7 @@ These cases were raised by reading the plan, with nothing simulated. Each holds 
      - Setup, hold and pulse width of a TMR cell are judged at the voted Q, which needs only two copies. Liberty then allows a data edge that one copy misses, and a single strike on another copy flips Q.
      - high
      - Every constraint search of a TMR cell judges capture and the 10% push-out at each copy's own output and writes the worst copy's value to Liberty.
-     - Not built. ixlib:cell:ixtmrdff_1 and ixlib:cell:ixtmrdff_st_1.
+     - Not built. plan:cell:ixtmrdff_1 and plan:cell:ixtmrdff_st_1.
    * - S2
      - The filter rows do not name a pulse polarity. The guard gate blocks a high-going pulse for the delay path's rising delay and a low-going one for its falling delay, so one polarity can pass the row while the other fails.
      - high
@@ -114,14 +114,14 @@ These cases were raised by reading the plan, with nothing simulated. Each holds 
      - The D inputs of the discrete stage 15 are not given. With each flop fed from its own inverted Q, copies that power up apart toggle apart for ever, and the next single upset defeats the vote.
      - high
      - All three D inputs come from the inverted output of one named voter, so the copies agree after one clock.
-     - Not built. ixlib:block:ixdiv15. The Icarus run starts with one copy disagreeing, applies one clock, upsets another copy and requires correct outputs (ixlib:part:icarus).
+     - Not built. plan:block:ixdiv15. The Icarus run starts with one copy disagreeing, applies one clock, upsets another copy and requires correct outputs (plan:part:icarus).
    * - S4
      - stmaj_hysteresis sweeps C with A = 1 and B = 0 only, where just the feedback nMOS acts, so a weak or disconnected feedback pMOS passes.
      - medium
      - The bench sweeps each input up and down with the other two at 1,0 and at 0,1 and reports the least of the six. The row description says so.
-     - Not built. ixlib:spec:stmaj_hysteresis, with its picker tested on unequal values in both orders, and ixlib:fault:ixstmaj3_1_open_feedback.
+     - Not built. ixlib:spec:stmaj_hysteresis, with its picker tested on unequal values in both orders, and plan:fault:ixstmaj3_1_open_feedback.
    * - S5
      - Four constraint tables (setup and hold for each D edge) make about 281 runs a flop and corner, not 150. Characterisation then needs about 30 minutes for two corners on 2 cores, and CI about 75 minutes.
      - high
      - The budget is recounted in doc/ci_budget.md with smaller clock-to-Q and constraint grids for the TMR cells.
-     - The recount in doc/ci_budget.md. It stays open as ixlib:part:ci_budget until the characteriser lands and the arcs check passes on the smaller grids.
+     - The recount in doc/ci_budget.md. It stays open as plan:part:ci_budget until the characteriser lands and the arcs check passes on the smaller grids.

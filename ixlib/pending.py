@@ -4,7 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
-KEY = re.compile(r"^ixlib:[a-z_]+(:[A-Za-z0-9_*./-]+)?$")
+KEY = re.compile(r"^(ixlib:[a-z_]+(:[A-Za-z0-9_*./-]+)?|plan:(cell|block|fault|part):[a-z0-9_]+)$")
 
 
 class PendingError(ValueError):
@@ -23,7 +23,7 @@ def read(path):
             continue
         fields = text.split(None, 1)
         if not KEY.match(fields[0]):
-            raise PendingError(f"{path}:{number}: '{fields[0]}' is not an ixlib key")
+            raise PendingError(f"{path}:{number}: '{fields[0]}' is neither an ixlib check key nor a plan key")
         if len(fields) < 2:
             raise PendingError(f"{path}:{number}: {fields[0]} has no reason")
         if any(key == fields[0] for key, _ in rows):

@@ -47,9 +47,10 @@ def test_binding_row_in_list_is_fine(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("ixlib:cell:ixdff_1\n", "has no reason"),
-    ("other:cell:x   reason\n", "not an ixlib key"),
-    ("ixlib:cell:a   one\nixlib:cell:a   two\n", "stands twice"),
+    ("plan:cell:ixdff_1\n", "has no reason"),
+    ("plan:widget:ixdff_1   not built yet\n", "neither"),
+    ("other:cell:x   reason\n", "neither"),
+    ("plan:cell:a   one\nplan:cell:a   two\n", "stands twice"),
 ])
 def test_garbled_list(tmp_path, text, message):
     rows = tmp_path / "pending"
