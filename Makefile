@@ -34,7 +34,8 @@ $(VENV)/.done: requirements.txt
 # LAYOUT
 layout: $(GDS)
 
-build/gds/%.gds: cells/%/layout.py cells/%/%.cdl sizing/ixlib.csv $(wildcard ixlib/layout/*.py) | $(VENV)/.done
+.SECONDEXPANSION:
+build/gds/%.gds: cells/$$*/layout.py cells/$$*/$$*.cdl sizing/ixlib.csv $$(wildcard ixlib/layout/*.py) | $(VENV)/.done
 	@$(STAGE) layout-$* $(PY) -m ixlib.layout $*
 
 # LEF
