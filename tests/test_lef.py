@@ -129,17 +129,20 @@ def test_gate_area_through_subcircuits(tmp_path):
     assert areas == {"A": 130000}
 
 
-def test_rectangles_tile_the_metal():
+def test_rectangles_cover_the_metal():
     region = db.Region()
     for left, bottom, right, upper in ((0, 0, 900, 100), (300, 0, 400, 800), (100, 500, 700, 600), (600, 200, 700, 900),
                                        (1000, 0, 1400, 400), (1100, 100, 1300, 300), (1400, 400, 1500, 500)):
         region.insert(db.Box(left, bottom, right, upper))
     region -= db.Region(db.Box(1100, 100, 1300, 300))
     rects = lef.rectangles(region, "case")
-    tiles = db.Region([db.Box(*rect) for rect in rects])
-    assert (tiles ^ region).is_empty()
-    assert sum(db.Box(*rect).area() for rect in rects) == region.area()
+    boxes = [db.Box(*rect) for rect in rects]
+    assert (db.Region(boxes) ^ region).is_empty()
+    for index, box in enumerate(boxes):
+        assert (db.Region(box) - region).is_empty()
+        assert not (db.Region(box) - db.Region(boxes[:index] + boxes[index + 1:])).is_empty()
     assert rects == sorted(rects, key=lambda rect: (rect[1], rect[0], rect[3], rect[2]))
+    assert (300, 0, 400, 800) in rects
 
 
 # GUARDS

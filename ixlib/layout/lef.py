@@ -197,7 +197,7 @@ def _at(place):
 
 
 def rectangles(region, path):
-    """Sorted (left, bottom, right, top) in nm."""
+    """Sorted (left, bottom, right, top) in nm, each as tall and wide as the metal allows, overlapping where they meet."""
     # The cut is made here in horizontal bands, not by KLayout's decomposition, to keep the LEF the same across KLayout versions.
     region = region.merged()
     if region.is_empty():
@@ -206,20 +206,31 @@ def rectangles(region, path):
         if edge.dx() and edge.dy():
             raise LefError(f"{path}: Metal1 has an off-axis edge at ({_um(edge.p1.x)}, {_um(edge.p1.y)}); only Manhattan shapes are written")
 
+    def covered(left, bottom, right, top):
+        return (db.Region(db.Box(left, bottom, right, top)) - region).is_empty()
+
+    # bands
     extent = region.bbox()
     levels = sorted({y for edge in region.edges().each() for y in (edge.p1.y, edge.p2.y)})
-    open_rects, done = {}, []
-    for bottom, top in zip(levels, levels[1:]):
-        band = region & db.Region(db.Box(extent.left, bottom, extent.right, top))
-        spans = sorted((piece.bbox().left, piece.bbox().right) for piece in band.each())
-        following = {}
-        for span in spans:
-            start = open_rects.pop(span, bottom)
-            following[span] = start
-        done += [(left, start, right, bottom) for (left, right), start in open_rects.items()]
-        open_rects = following
-    done += [(left, start, right, levels[-1]) for (left, right), start in open_rects.items()]
-    return sorted(done, key=lambda rect: (rect[1], rect[0], rect[3], rect[2]))
+    grown = set()
+    for index in range(len(levels) - 1):
+        band = region & db.Region(db.Box(extent.left, levels[index], extent.right, levels[index + 1]))
+        for piece in band.each():
+            left, right = piece.bbox().left, piece.bbox().right
+            low, high = index, index + 1
+            while low > 0 and covered(left, levels[low - 1], right, levels[low]):
+                low -= 1
+            while high < len(levels) - 1 and covered(left, levels[high], right, levels[high + 1]):
+                high += 1
+            grown.add((left, levels[low], right, levels[high]))
+
+    # drop rectangles that the others cover
+    kept = sorted(grown, key=lambda rect: ((rect[2] - rect[0]) * (rect[3] - rect[1]), rect))
+    for rect in list(kept):
+        others = db.Region([db.Box(*other) for other in kept if other != rect])
+        if (db.Region(db.Box(*rect)) - others).is_empty():
+            kept.remove(rect)
+    return sorted(kept, key=lambda rect: (rect[1], rect[0], rect[3], rect[2]))
 
 
 def _read_layout(path, cell):
