@@ -1,13 +1,14 @@
 """CDL reader and the check of CDL devices against the sizing table."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import sizing
 
-SCALE = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
-NUMBER = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([unpm]?)$")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.I)
+PIN_KINDS = ("I", "O", "B")
 
 
 class CdlError(ValueError):
@@ -22,10 +23,21 @@ class Transistor:
     source: str
     bulk: str
     model: str
-    w_um: float
-    l_um: float
+    w_um: float  # None where the line gives no w=
+    l_um: float  # None where the line gives no l=
     nf: int
     m: int
+    line: int
+
+
+@dataclass(frozen=True)
+class Call:
+    name: str
+    nets: tuple
+    subcircuit: str
+    parameters: dict  # SI units
+    m: int
+    line: int
 
 
 @dataclass
@@ -34,68 +46,88 @@ class Subcircuit:
     ports: list
     pininfo: dict
     devices: list
+    calls: list = field(default_factory=list)
 
 
-def _length_um(path, line, text):
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise CdlError(f"{path}:{line}: size '{text}' is not a number")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
+# LINES AND NUMBERS
 
 def _logical_lines(path):
+    # Comments are dropped before joining, so a '+' line continues the last real line.
     lines = []
-    for number, raw in enumerate(Path(path).read_text().splitlines(), start=1):
-        text = raw.rstrip()
+    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        text = raw.strip()
         if text.startswith("+"):
             if not lines:
                 raise CdlError(f"{path}:{number}: continuation with no line before it")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
-        else:
+        elif text and (not text.startswith("*") or text.upper().startswith("*.PININFO")):
             lines.append((number, text))
     return lines
 
 
+def _parameters(path, number, name, words):
+    """{key: value in SI units} of the key=value words of a device line."""
+    found = {}
+    for word in words:
+        key, _, text = word.partition("=")
+        match = NUMBER.fullmatch(text)
+        if not match:
+            raise CdlError(f"{path}:{number}: {name} {key}='{text}' is not a number")
+        found[key.lower()] = float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+    return found
+
+
+def _whole(path, number, name, parameters, keys):
+    for key in keys:
+        if key in parameters:
+            value = parameters[key]
+            if value != int(value):
+                raise CdlError(f"{path}:{number}: {name} has {key}={value:g}, not a whole number")
+            return int(value)
+    return 1
+
+
+# READER
+
 def read(path):
-    """Return {name: Subcircuit} of a CDL file."""
+    """{name: Subcircuit} of a CDL file."""
     path = Path(path)
     if not path.is_file():
         raise CdlError(f"{path}: CDL file not found")
     circuits = {}
     current = None
     for number, text in _logical_lines(path):
-        stripped = text.strip()
-        if not stripped:
+        words = text.split("$")[0].split()
+        if not words:
             continue
-        upper = stripped.upper()
-        if upper.startswith("*.PININFO"):
+        head = words[0].upper()
+        if head == "*.PININFO":
             if current is None:
                 raise CdlError(f"{path}:{number}: PININFO outside a subcircuit")
-            for item in stripped.split()[1:]:
-                pin, _, kind = item.partition(":")
-                current.pininfo[pin] = kind
-            continue
-        if stripped.startswith("*"):
-            continue
-        if upper.startswith(".SUBCKT"):
+            for word in words[1:]:
+                pin, _, kind = word.rpartition(":")
+                if not pin or kind.upper() not in PIN_KINDS:
+                    raise CdlError(f"{path}:{number}: PININFO entry '{word}' is not NAME:I, NAME:O or NAME:B")
+                current.pininfo[pin] = kind.upper()
+        elif head == ".SUBCKT":
             if current is not None:
                 raise CdlError(f"{path}:{number}: nested .SUBCKT")
-            fields = stripped.split()
-            if len(fields) < 2:
+            if len(words) < 2:
                 raise CdlError(f"{path}:{number}: .SUBCKT without a name")
-            current = Subcircuit(fields[1], fields[2:], {}, [])
-            continue
-        if upper.startswith(".ENDS"):
+            current = Subcircuit(words[1], [word for word in words[2:] if "=" not in word], {}, [])
+        elif head == ".ENDS":
             if current is None:
                 raise CdlError(f"{path}:{number}: .ENDS without .SUBCKT")
             circuits[current.name] = current
             current = None
-            continue
-        if current is None:
-            raise CdlError(f"{path}:{number}: line outside a subcircuit: {stripped}")
-        if upper[0] != "M":
-            raise CdlError(f"{path}:{number}: only MOS devices are expected, found: {stripped}")
-        current.devices.append(_transistor(path, number, stripped))
+        elif current is None:
+            raise CdlError(f"{path}:{number}: line outside a subcircuit: {text}")
+        elif head.startswith("M"):
+            current.devices.append(_transistor(path, number, words))
+        elif head.startswith("X"):
+            current.calls.append(_call(path, number, words))
+        else:
+            raise CdlError(f"{path}:{number}: only MOS devices and subcircuit calls are expected, found: {text}")
     if current is not None:
         raise CdlError(f"{path}: .SUBCKT {current.name} has no .ENDS")
     if not circuits:
@@ -103,23 +135,31 @@ def read(path):
     return circuits
 
 
-def _transistor(path, number, text):
-    fields = text.split()
-    nodes = [field for field in fields[1:] if "=" not in field]
-    params = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+def _transistor(path, number, words):
+    name = words[0]
+    nodes = [word for word in words[1:] if "=" not in word]
     if len(nodes) != 5:
-        raise CdlError(f"{path}:{number}: {fields[0]} needs four nodes and a model")
-    for key in ("w", "l"):
-        if key not in params:
-            raise CdlError(f"{path}:{number}: {fields[0]} has no {key}=")
-    try:
-        nf = int(params.get("ng", params.get("nf", "1")))
-        multiplier = int(params.get("m", "1"))
-    except ValueError:
-        raise CdlError(f"{path}:{number}: {fields[0]} has a garbled ng or m") from None
-    return Transistor(fields[0], *nodes[:4], nodes[4],
-                      _length_um(path, number, params["w"]),
-                      _length_um(path, number, params["l"]), nf, multiplier)
+        raise CdlError(f"{path}:{number}: {name} needs four nodes and a model")
+    parameters = _parameters(path, number, name, [word for word in words[1:] if "=" in word])
+    sizes = [parameters[key] * 1e6 if key in parameters else None for key in ("w", "l")]
+    return Transistor(name, *nodes, *sizes, _whole(path, number, name, parameters, ("ng", "nf")),
+                      _whole(path, number, name, parameters, ("m",)), number)
+
+
+def _call(path, number, words):
+    name = words[0]
+    nets = [word for word in words[1:] if "=" not in word]
+    if len(nets) < 2:
+        raise CdlError(f"{path}:{number}: {name} names no subcircuit")
+    parameters = _parameters(path, number, name, [word for word in words[1:] if "=" in word])
+    return Call(name, tuple(nets[:-1]), nets[-1], parameters, _whole(path, number, name, parameters, ("m",)), number)
+
+
+def sized(path, device):
+    """Raise CdlError where a transistor has no w= or l=."""
+    for key, value in (("w", device.w_um), ("l", device.l_um)):
+        if value is None:
+            raise CdlError(f"{path}:{device.line}: {device.name} has no {key}=")
 
 
 def compare_with_sizing(cdl_path, sizing_path, cell, tolerance_um=1e-4):
@@ -131,6 +171,7 @@ def compare_with_sizing(cdl_path, sizing_path, cell, tolerance_um=1e-4):
     problems = []
     seen = set()
     for device in circuits[cell].devices:
+        sized(cdl_path, device)
         instance = device.name[1:]
         seen.add(instance)
         row = rows.get(instance)

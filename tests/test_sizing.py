@@ -105,6 +105,9 @@ def test_bare_number_is_metres(tmp_path):
     (INVERTER.replace(" w=0.80u", ""), "has no w="),
     (INVERTER.replace("MN0 Y A VSS VSS", "MN0 Y A VSS"), "four nodes"),
     (INVERTER.replace("MN0", "RN0"), "only MOS devices"),
+    (INVERTER.replace(".ENDS", "X1\n.ENDS"), "X1 names no subcircuit"),
+    (INVERTER.replace(".ENDS", "X1 Y A VDD VSS inv m=two\n.ENDS"), "is not a number"),
+    (INVERTER.replace(".ENDS", "X1 Y A VDD VSS inv m=1.5\n.ENDS"), "not a whole number"),
     ("* nothing here\n", "no subcircuit"),
 ])
 def test_garbled_cdl_names_file(tmp_path, netlist, message):

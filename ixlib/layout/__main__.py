@@ -6,6 +6,7 @@ from ixlib import ROOT
 from ixlib import sizing
 from ixlib.layout import LayoutError
 from ixlib.layout import magic
+from ixlib.layout import template as row
 
 
 def build(cell, root=ROOT, sizing_path=None, build_dir=None, magic_exe="magic"):
@@ -66,7 +67,7 @@ def main(argv=None):
             print(f"ixlib.layout: {error}", file=sys.stderr)
             status = 1
             continue
-        sites = int(round(width / 0.48))
+        sites = int(round(width / row.SITE))
         print(f"{cell}: {gds} ({sites} sites, {width:g} um)")
     return status
 

@@ -1,9 +1,9 @@
 import importlib.util
-import re
 from pathlib import Path
 
 import klayout.db as db
 
+from ixlib import cdl
 from ixlib.layout import LayoutError
 from ixlib.layout import template as row
 
@@ -307,12 +307,13 @@ def match_devices(cell, plan, plan_path, sizing_devices, sizing_path):
 
 
 def schematic_ports(path, cell):
-    text = re.sub(r"\n\s*\+", " ", Path(path).read_text())
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    raise LayoutError(f"{path}: no .SUBCKT {cell}")
+    try:
+        subcircuits = cdl.read(path)
+    except cdl.CdlError as error:
+        raise LayoutError(str(error)) from None
+    if cell not in subcircuits:
+        raise LayoutError(f"{path}: no .SUBCKT {cell}")
+    return subcircuits[cell].ports
 
 
 # CHECKS
