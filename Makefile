@@ -41,7 +41,7 @@ build/gds/%.gds: cells/$$*/layout.py cells/$$*/$$*.cdl sizing/ixlib.csv $$(wildc
 # LEF
 lef: build/lef/ixlib.lef
 
-build/lef/ixlib.lef: $(GDS) ixlib/layout/lef.py ixlib/layout/template.py ixlib/cdl.py $(CELLS:%=cells/%/%.cdl) | $(VENV)/.done
+build/lef/ixlib.lef: $(GDS) ixlib/layout/lef.py ixlib/layout/template.py ixlib/cdl.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | $(VENV)/.done
 	@mkdir -p $(@D)
 	@$(STAGE) lef $(PY) -m ixlib.layout.lef -o $@ $(GDS)
 
