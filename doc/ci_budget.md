@@ -4,11 +4,33 @@ CI must finish within 60 minutes on a 2-core machine, package installation inclu
 
 ## Measured with ixst_inv_1
 
-MEASURED_TABLE
+The times below come from one run of `bash .ci/run` on a clean clone of commit 6b7fc64, with an empty HOME and the run held to two cores by `taskset -c 0,1`. Only ixst_inv_1 is built, so characterisation, extraction for characterisation and the divider do not run yet.
+
+| stage | plan's budget | measured |
+|---|---|---|
+| installation (venv from requirements.txt) | not budgeted | 7 s |
+| layout and LEF, one cell | 4 min for ten cells | 1 s |
+| extraction | 1 min | inside signoff (pex, under 1 s) |
+| characterisation, two corners | 12 min | not built |
+| divider synthesis, place and route | 8 min | not built |
+| pytest and Icarus | 4 min | 6 s (148 tests, no Icarus yet) |
+| signoff run, with the stinv bench | 28 min | 18 s |
+| total | 57 min | 31 s |
+
+Inside the signoff run, the checks run side by side. The longest were abutment (18 s), drc (17 s), logic (6 s, both corners) and spec (5 s, the stinv bench at both corners). lvs, pex, lef, original and rebuilt took under a second each.
 
 ## Extrapolation to ten cells
 
-EXTRAPOLATION
+For ten cells we scale each measured stage by the device count, because Magic, the DRC deck and the extraction all grow with the number of shapes. The ten cells hold about 280 devices against the 6 of ixst_inv_1, a factor of about 47.
+
+| stage | ten cells, scaled |
+|---|---|
+| layout and LEF | under 1 min |
+| pytest | under 1 min, before the characteriser's and the divider's tests |
+| signoff drc and abutment | about 13 min at 47 times 17 s, and less in practice, because the DRC deck's fixed start-up is part of the 17 s |
+| signoff logic | a few minutes, because the flip-flops need sequences of vectors rather than one settle a vector |
+
+This scaling does not cover arcs, which re-simulates every Liberty table at one grid point for each cell and corner, nor the spec benches of the TMR cells, whose strike runs dominate. Those two are what the 25 minutes left for signoff must hold, and they are timed when the first flip-flop lands.
 
 ## Characterisation recount
 
