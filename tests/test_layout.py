@@ -18,7 +18,6 @@ CELL = "ixst_inv_1"
 PLAN = ROOT / "cells" / CELL / "layout.py"
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 CSV = ROOT / "sizing" / "ixlib.csv"
-MAGIC_FOUND = shutil.which("magic") is not None and magic.rcfile().is_file()
 
 
 def project(tmp_path, plan=None, table=None):
@@ -222,7 +221,6 @@ def test_missing_magic_executable_is_named(tmp_path):
         magic.run(CELL, tmp_path / "cell.tcl", outputs, magic=str(tmp_path / "no-magic-here"))
 
 
-@pytest.mark.skipif(not MAGIC_FOUND, reason="Magic or the IHP magicrc is not installed")
 def test_magic_draws_one_device_as_the_table_asks(tmp_path):
     device = next(device for device in sizing.cell_devices(CSV, CELL) if device.instance == "P1")
     outputs = magic.write_tcl(CELL, [(device, "bottom")], tmp_path / "cell.tcl", tmp_path / "devices")
@@ -259,7 +257,6 @@ def gate_heights(path):
     return sorted(round(gate.bbox().height() * layout.dbu, 3) for gate in (activ & poly).merged().each())
 
 
-@pytest.mark.skipif(not MAGIC_FOUND, reason="Magic or the IHP magicrc is not installed")
 def test_new_width_in_the_table_gives_a_new_layout(tmp_path):
     root = project(tmp_path, table=resized("N0", 0.70))
     gds, width = run_build(root)
@@ -267,7 +264,6 @@ def test_new_width_in_the_table_gives_a_new_layout(tmp_path):
     assert gate_heights(gds) == [0.4, 0.4, 0.6, 0.6, 0.7, 1.2]
 
 
-@pytest.mark.skipif(not MAGIC_FOUND, reason="Magic or the IHP magicrc is not installed")
 def test_plan_without_a_pin_for_a_port_is_rejected(tmp_path):
     plan = PLAN.read_text().replace('cell.pin("A", ', 'cell.metal(')
     assert 'cell.pin("A"' not in plan
@@ -276,14 +272,12 @@ def test_plan_without_a_pin_for_a_port_is_rejected(tmp_path):
         run_build(root)
 
 
-@pytest.mark.skipif(not MAGIC_FOUND, reason="Magic or the IHP magicrc is not installed")
 def test_device_too_wide_for_its_wire_channel_is_rejected(tmp_path):
     root = project(tmp_path, table=resized("N1", 0.80))
     with pytest.raises(LayoutError, match=r"layout\.py: N1 \(w 0\.8 um\) reaches down into the xn wire"):
         run_build(root)
 
 
-@pytest.mark.skipif(not MAGIC_FOUND, reason="Magic or the IHP magicrc is not installed")
 def test_device_too_wide_for_the_row_is_rejected(tmp_path):
     root = project(tmp_path, table=resized("P0", 1.30))
     with pytest.raises(LayoutError, match=r"layout\.py: P0 gate spans .* outside its row band"):
@@ -295,3 +289,9 @@ def test_command_line_exits_nonzero_and_names_the_plan(capsys):
 
     assert main(["ixno_such_cell_1"]) == 1
     assert "cells/ixno_such_cell_1/layout.py: cell plan not found" in capsys.readouterr().err
+
+
+def test_magic_and_rcfile_present():
+    # The device tests above need Magic; a machine without it must fail here, not skip.
+    assert shutil.which("magic") is not None, "magic is not on PATH"
+    assert magic.rcfile().is_file(), f"{magic.rcfile()} is missing"
