@@ -7,10 +7,9 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from ixlib import ROOT
+from ixlib import ROOT, kit
 
-KIT = "ihp-sg13g2"
-DEFAULT_PDK_ROOT = Path("/opt/pdk")
+KIT = kit.KIT
 RUNS = ROOT / "build" / "spice"
 TIMEOUT = 600.0  # seconds
 
@@ -24,13 +23,6 @@ THREADS = re.compile(r"(?im)^\s*set\s+num_threads\s*=\s*(\S+)")
 
 class SpiceError(RuntimeError):
     pass
-
-
-def kit_root():
-    given = os.environ.get("PDK_ROOT")
-    if given and (Path(given) / KIT).is_dir():
-        return Path(given)
-    return DEFAULT_PDK_ROOT
 
 
 def run(deck, *, name=None, expect=(), may_fail=(), cell=None, corner=None, files=None,
@@ -57,7 +49,7 @@ def run(deck, *, name=None, expect=(), may_fail=(), cell=None, corner=None, file
     for count in THREADS.findall(deck):
         if not count.isdigit() or int(count) > 1:
             fail(f"'set num_threads={count}': runs are single-threaded")
-    pdk_root = kit_root()
+    pdk_root = kit.root()
     spiceinit = pdk_root / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
         fail(f"no {KIT} kit under {pdk_root} ({spiceinit} is missing)")
@@ -81,8 +73,7 @@ def run(deck, *, name=None, expect=(), may_fail=(), cell=None, corner=None, file
     deck_path.write_text(deck if deck.endswith("\n") else deck + "\n")
 
     # ENVIRONMENT
-    env = dict(os.environ)
-    env.update(PDK=KIT, PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    env = kit.environment(pdk_root, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     executable = shutil.which(program, path=env.get("PATH", ""))
     if executable is None:
         fail(f"ngspice not found ({program})")

@@ -3,7 +3,7 @@ import time
 
 import pytest
 
-from ixlib import ROOT, spice
+from ixlib import ROOT, kit, spice
 
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "stinv.sp"
@@ -37,7 +37,7 @@ def test_nmos_current_whatever_pdk_says(monkeypatch, tmp_path, pdk):
 
 def test_pdk_root_without_kit_falls_back(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert spice.kit_root() == spice.DEFAULT_PDK_ROOT
+    assert kit.root() == kit.DEFAULT_ROOT
     assert "id" in spice.run(CASES / "spice_nmos.sp", expect=["id"], folder=tmp_path / "run")
 
 
@@ -139,3 +139,13 @@ def test_stinv_bench_agrees_with_dc_sweeps(tmp_path):
     assert bench["vdn_inv1"] == pytest.approx(sweeps["vdn"], abs=0.015)
     assert bench["hysteresis_v"] == pytest.approx(sweeps["vup"] - sweeps["vdn"], abs=0.02)
     assert sweeps["vup"] - sweeps["vdn"] > 0.05
+
+
+def test_magic_and_ngspice_find_the_same_kit(monkeypatch, tmp_path):
+    from ixlib.layout import magic
+
+    (tmp_path / kit.KIT).mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert magic.rcfile().parent.parent.parent == tmp_path / kit.KIT
+    assert kit.environment()["PDK_ROOT"] == str(tmp_path)
+    assert kit.environment()["PDK"] == kit.KIT

@@ -1,12 +1,10 @@
-import os
 import shutil
 import subprocess
 from pathlib import Path
 
+from ixlib import kit
 from ixlib.layout import LayoutError
 
-PDK = "ihp-sg13g2"
-PDK_ROOT = "/opt/pdk"
 GENERATORS = {"sg13_lv_nmos": "sg13g2::sg13_lv_nmos", "sg13_lv_pmos": "sg13g2::sg13_lv_pmos"}
 TIMEOUT_S = 300
 
@@ -79,11 +77,11 @@ def write_tcl(cell, drawn, tcl_path, out_dir):
     return outputs
 
 
-def rcfile(pdk_root=PDK_ROOT):
-    return Path(pdk_root) / PDK / "libs.tech" / "magic" / f"{PDK}.magicrc"
+def rcfile(pdk_root=None):
+    return Path(pdk_root or kit.root()) / kit.KIT / "libs.tech" / "magic" / f"{kit.KIT}.magicrc"
 
 
-def run(cell, tcl_path, outputs, magic="magic", pdk_root=PDK_ROOT, log_path=None):
+def run(cell, tcl_path, outputs, magic="magic", pdk_root=None, log_path=None):
     """Run Magic on tcl_path and check that every device GDS was written."""
     tcl_path = Path(tcl_path)
     executable = shutil.which(magic) or magic
@@ -95,7 +93,7 @@ def run(cell, tcl_path, outputs, magic="magic", pdk_root=PDK_ROOT, log_path=None
     for path in outputs.values():
         Path(path).unlink(missing_ok=True)
 
-    environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root))
+    environment = kit.environment(pdk_root)
     command = [executable, "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl_path)]
     try:
         result = subprocess.run(
