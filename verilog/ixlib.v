@@ -1,4 +1,4 @@
-// Functional models of the ixlib cells.
+// Written by python -m ixlib.verilog from cells/CELL/CELL.v and ixlib_typ_1p20V_25C.lib; delays at input slew 0.0966 ns, load 0.0234 pF
 `timescale 1ns / 1ps
 
 // ixst_inv_1: Schmitt inverter
@@ -7,4 +7,8 @@ module ixst_inv_1 (A, Y);
     output Y;
 
     not (Y, A);
+
+    specify
+        (A => Y) = (0.302, 0.236);
+    endspecify
 endmodule

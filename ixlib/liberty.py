@@ -1,0 +1,250 @@
+"""Liberty writer for characterised cells."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from ixlib import ROOT
+
+COMMAND = "python -m ixlib.liberty"
+LEAKAGE_UNIT_PW = 1.0
+
+
+class LibertyError(ValueError):
+    pass
+
+
+# INPUTS
+
+def lef_sizes(paths):
+    """{macro: (width, height)} in um from LEF files."""
+    sizes = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise LibertyError(f"{path}: LEF file not found")
+        macro = None
+        for line in path.read_text(errors="replace").splitlines():
+            words = line.split()
+            if words[:1] == ["MACRO"] and len(words) >= 2:
+                macro = words[1]
+            elif words[:1] == ["SIZE"] and macro:
+                match = re.fullmatch(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", line.strip())
+                if not match:
+                    raise LibertyError(f"{path}: cannot read '{line.strip()}' of {macro}")
+                sizes[macro] = (float(match[1]), float(match[2]))
+            elif words[:1] == ["END"] and words[1:2] == [macro]:
+                macro = None
+    return sizes
+
+
+def read_result(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no characterisation result; run python -m ixlib.char first")
+    try:
+        result = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise LibertyError(f"{path}: {error}") from None
+    for key in ("cell", "corner", "vdd", "temp", "inputs", "outputs", "slews_ns", "loads_pf", "arcs",
+                "capacitance_pf", "leakage"):
+        if key not in result:
+            raise LibertyError(f"{path}: no '{key}'")
+    shape = (len(result["slews_ns"]), len(result["loads_pf"]))
+    for arc in result["arcs"]:
+        for edge in ("rise", "fall"):
+            for table in ("delay_ns", "slew_ns", "energy_pj"):
+                values = arc.get(edge, {}).get(table)
+                if not _table_ok(values, shape):
+                    raise LibertyError(f"{path}: {arc.get('pin')}->{arc.get('output')} {edge} {table} "
+                                       f"is not a {shape[0]} x {shape[1]} table of numbers")
+    return result
+
+
+def _table_ok(values, shape):
+    if not isinstance(values, list) or len(values) != shape[0]:
+        return False
+    return all(isinstance(row, list) and len(row) == shape[1]
+               and all(isinstance(value, (int, float)) and value == value for value in row) for row in values)
+
+
+# TEXT
+
+def _list(values):
+    return ", ".join(f"{value:.6g}" for value in values)
+
+
+def _table(name, template, slews, loads, values, indent):
+    pad = " " * indent
+    rows = ", \\\n".join(f'{pad}    "{_list(row)}"' for row in values)
+    return (f"{pad}{name} ({template}) {{\n"
+            f'{pad}  index_1 ("{_list(slews)}");\n'
+            f'{pad}  index_2 ("{_list(loads)}");\n'
+            f"{pad}  values ( \\\n{rows} \\\n{pad}  );\n"
+            f"{pad}}}\n")
+
+
+def header(library, corner, vdd, temp, slews, loads):
+    size = f"{len(slews)}x{len(loads)}"
+    return f"""/* Written by {COMMAND}, from ngspice runs of python -m ixlib.char on extracted netlists */
+library ({library}) {{
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_capacitance : {loads[-1]:g};
+  default_max_transition : {slews[-1]:g};
+  default_output_pin_cap : 0;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  nom_process : 1;
+  nom_temperature : {temp:g};
+  nom_voltage : {vdd:g};
+  voltage_map (VDD, {vdd:g});
+  voltage_map (VSS, 0);
+  operating_conditions ({corner}) {{
+    process : 1;
+    temperature : {temp:g};
+    voltage : {vdd:g};
+  }}
+  default_operating_conditions : {corner};
+  lu_table_template (delay_{size}) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{_list(slews)}");
+    index_2 ("{_list(loads)}");
+  }}
+  power_lut_template (energy_{size}) {{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{_list(slews)}");
+    index_2 ("{_list(loads)}");
+  }}
+"""
+
+
+def cell_text(result, area):
+    slews, loads = result["slews_ns"], result["loads_pf"]
+    size = f"{len(slews)}x{len(loads)}"
+    leakage = result["leakage"]
+    if not leakage:
+        raise LibertyError(f"{result['cell']}: no leakage state")
+    mean = sum(state["value_pw"] for state in leakage) / len(leakage)
+    lines = [f"  cell ({result['cell']}) {{",
+             f"    area : {area:.4f};",
+             f"    cell_leakage_power : {mean / LEAKAGE_UNIT_PW:.6g};"]
+    for state in leakage:
+        lines += ["    leakage_power () {",
+                  f"      value : {state['value_pw'] / LEAKAGE_UNIT_PW:.6g};",
+                  f'      when : "{state["when"]}";',
+                  "    }"]
+    lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
+              "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+    text = "\n".join(lines) + "\n"
+
+    for pin in result["inputs"]:
+        capacitance = result["capacitance_pf"].get(pin)
+        if not capacitance or set(capacitance) != {"rise", "fall"}:
+            raise LibertyError(f"{result['cell']}: no rise and fall capacitance for {pin}")
+        text += (f"    pin ({pin}) {{\n"
+                 f'      direction : "input";\n'
+                 f"      related_power_pin : VDD;\n"
+                 f"      related_ground_pin : VSS;\n"
+                 f"      max_transition : {slews[-1]:g};\n"
+                 f"      capacitance : {(capacitance['rise'] + capacitance['fall']) / 2:.6g};\n"
+                 f"      rise_capacitance : {capacitance['rise']:.6g};\n"
+                 f"      fall_capacitance : {capacitance['fall']:.6g};\n"
+                 f"    }}\n")
+
+    for output, function in result["outputs"].items():
+        text += (f"    pin ({output}) {{\n"
+                 f'      direction : "output";\n'
+                 f'      function : "{function}";\n'
+                 f"      related_power_pin : VDD;\n"
+                 f"      related_ground_pin : VSS;\n"
+                 f"      max_capacitance : {loads[-1]:g};\n")
+        arcs = [arc for arc in result["arcs"] if arc["output"] == output]
+        if not arcs:
+            raise LibertyError(f"{result['cell']}: output {output} has no arc")
+        for arc in arcs:
+            text += (f"      timing () {{\n"
+                     f'        related_pin : "{arc["pin"]}";\n'
+                     f"        timing_sense : {arc['sense']};\n"
+                     f"        timing_type : combinational;\n")
+            text += _table("cell_rise", f"delay_{size}", slews, loads, arc["rise"]["delay_ns"], 8)
+            text += _table("rise_transition", f"delay_{size}", slews, loads, arc["rise"]["slew_ns"], 8)
+            text += _table("cell_fall", f"delay_{size}", slews, loads, arc["fall"]["delay_ns"], 8)
+            text += _table("fall_transition", f"delay_{size}", slews, loads, arc["fall"]["slew_ns"], 8)
+            text += "      }\n"
+        for arc in arcs:
+            text += (f"      internal_power () {{\n"
+                     f'        related_pin : "{arc["pin"]}";\n')
+            text += _table("rise_power", f"energy_{size}", slews, loads, arc["rise"]["energy_pj"], 8)
+            text += _table("fall_power", f"energy_{size}", slews, loads, arc["fall"]["energy_pj"], 8)
+            text += "      }\n"
+        text += "    }\n"
+    return text + "  }\n"
+
+
+def library_text(library, results, sizes):
+    if not results:
+        raise LibertyError(f"{library}: no cells")
+    first = results[0]
+    for result in results[1:]:
+        for key in ("corner", "vdd", "temp", "slews_ns", "loads_pf"):
+            if result[key] != first[key]:
+                raise LibertyError(f"{library}: {result['cell']} has {key} {result[key]}, "
+                                   f"{first['cell']} has {first[key]}")
+    text = header(library, first["corner"], first["vdd"], first["temp"], first["slews_ns"], first["loads_pf"])
+    for result in results:
+        if result["cell"] not in sizes:
+            raise LibertyError(f"{result['cell']}: no MACRO in the LEF files, so no area")
+        width, height = sizes[result["cell"]]
+        text += cell_text(result, width * height)
+    return text + "}\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Write a Liberty file from characterisation results.")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--library", required=True, help="library name")
+    parser.add_argument("--lef", action="append", required=True)
+    parser.add_argument("--results", default=str(ROOT / "build" / "char"))
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+    try:
+        results = [read_result(Path(args.results) / args.corner / cell / "result.json") for cell in args.cells]
+        for cell, result in zip(args.cells, results):
+            if result["cell"] != cell or result["corner"] != args.corner:
+                raise LibertyError(f"result for {cell} at {args.corner} names {result['cell']} at {result['corner']}")
+        text = library_text(args.library, results, lef_sizes(args.lef))
+    except LibertyError as error:
+        print(f"ixlib.liberty: {error}", file=sys.stderr)
+        return 1
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    print(f"wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
