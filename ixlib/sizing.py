@@ -45,11 +45,13 @@ def load(path):
         raise SizingError(f"{path}: sizing table not found")
     cells = {}
     with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
+        # A comment takes a whole line (the run that chose the sizes, say), so a '#' inside a row still fails.
+        rows = [(line, next(csv.reader([text]), [])) for line, text in enumerate(handle, start=1)
+                if not text.startswith("#")]
+        header_line, header = rows.pop(0) if rows else (1, None)
         if header != COLUMNS:
-            raise SizingError(f"{path}:1: header must be {','.join(COLUMNS)}")
-        for line, row in enumerate(reader, start=2):
+            raise SizingError(f"{path}:{header_line}: header must be {','.join(COLUMNS)}")
+        for line, row in rows:
             if not row or all(not field.strip() for field in row):
                 continue
             if len(row) != len(COLUMNS):

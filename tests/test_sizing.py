@@ -170,6 +170,51 @@ def test_sizing_table_garbled(tmp_path, text, message):
         sizing.load(table)
 
 
+# COMMENTS
+def test_comments_before_the_header_and_between_rows(tmp_path):
+    first, second = ROWS.splitlines(keepends=True)
+    table = tmp_path / "sizing.csv"
+    table.write_text("# sizes from a feedback-ratio sweep\n#cell,N0,sg13_lv_nmos,9.99,0.13,1\n"
+                     + HEADER + first + "# P0 wider for the rise delay\n" + second)
+    plain = tmp_path / "plain.csv"
+    plain.write_text(HEADER + ROWS)
+    assert sizing.load(table) == sizing.load(plain)
+
+
+def test_errors_count_comment_lines(tmp_path):
+    table = tmp_path / "sizing.csv"
+    table.write_text("# one\n# two\n" + HEADER + ROWS + "# six\ntcell,N1,sg13_lv_nmos,wide,0.13,1\n")
+    with pytest.raises(sizing.SizingError, match=r"sizing\.csv:7: w_um 'wide'"):
+        sizing.load(table)
+    table.write_text("# one\ncell,instance,model,w,l,nf\n" + ROWS)
+    with pytest.raises(sizing.SizingError, match=r"sizing\.csv:2: header"):
+        sizing.load(table)
+
+
+@pytest.mark.parametrize("row, message", [
+    ("tcell,N1,sg13_lv_nmos,0.40,0.13,1 # from the sweep", "nf '1 # from the sweep' is not a number"),
+    ("tcell,N1,sg13_lv_nmos,#0.40,0.13,1", "w_um '#0.40' is not a number"),
+    ("  # indented", "expected 6 fields, found 1"),
+    ("tcell,N1 # note", "expected 6 fields, found 2"),
+])
+def test_hash_inside_a_row_is_no_comment(tmp_path, row, message):
+    table = tmp_path / "sizing.csv"
+    table.write_text(HEADER + ROWS + row + "\n")
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.load(table)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("# only a comment\n", "header"),
+    ("# a comment\n" + HEADER + "# and another\n", "no devices"),
+])
+def test_comments_alone_are_refused(tmp_path, text, message):
+    table = tmp_path / "sizing.csv"
+    table.write_text(text)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.load(table)
+
+
 def test_sizing_table_missing(tmp_path):
     with pytest.raises(sizing.SizingError, match="not found"):
         sizing.load(tmp_path / "none.csv")
