@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 from types import SimpleNamespace
@@ -37,7 +38,7 @@ def resized(instance, width):
     for line in CSV.read_text().splitlines():
         fields = line.split(",")
         if fields[:2] == [CELL, instance]:
-            fields[3] = f"{width:.2f}"
+            fields[3] = f"{width:.3f}"
         lines.append(",".join(fields))
     return "\n".join(lines) + "\n"
 
@@ -231,8 +232,10 @@ def test_magic_draws_one_device_as_the_table_asks(tmp_path):
     assert drawn_device.pad.yc < drawn_device.gate.y0
 
     # A table row that Magic's drawing does not match stops the build.
-    wider = sizing.Device(CELL, "P1", device.model, 0.65, device.l_um, 1)
-    with pytest.raises(LayoutError, match=r"P1: .*P1\.gds: gate drawn 0\.6 x 0\.13 um, sizing table asks w 0\.65"):
+    wider = sizing.Device(CELL, "P1", device.model, device.w_um + 0.05 * device.nf, device.l_um, device.nf)
+    message = (f"gate drawn {device.finger_w_um:g} x {device.l_um:g} um, "
+               f"sizing table asks w {wider.finger_w_um:g}")
+    with pytest.raises(LayoutError, match=r"P1: .*P1\.gds: " + re.escape(message)):
         assemble.Device(CELL, wider, "bottom", outputs["P1"])
     with pytest.raises(LayoutError, match="gate contact is not on the top side"):
         assemble.Device(CELL, device, "top", outputs["P1"])
@@ -257,11 +260,20 @@ def gate_heights(path):
     return sorted(round(gate.bbox().height() * layout.dbu, 3) for gate in (activ & poly).merged().each())
 
 
+def finger_widths(table):
+    return sorted(round(device.finger_w_um, 3) for device in sizing.cell_devices(table, CELL) for _ in range(device.nf))
+
+
 def test_new_width_in_the_table_gives_a_new_layout(tmp_path):
-    root = project(tmp_path, table=resized("N0", 0.70))
+    n0 = next(device for device in sizing.cell_devices(CSV, CELL) if device.instance == "N0")
+    narrower = n0.w_um - 0.1 * n0.nf
+    root = project(tmp_path, table=resized("N0", narrower))
+    expected = finger_widths(root / "sizing" / "ixlib.csv")
+    assert round(n0.finger_w_um - 0.1, 3) in expected and expected != finger_widths(CSV)
+
     gds, width = run_build(root)
     assert width == pytest.approx(7 * row.SITE)
-    assert gate_heights(gds) == [0.4, 0.4, 0.6, 0.6, 0.7, 1.2]
+    assert gate_heights(gds) == expected
 
 
 def test_plan_without_a_pin_for_a_port_is_rejected(tmp_path):

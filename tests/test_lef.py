@@ -3,8 +3,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ixlib import ROOT
-from ixlib.layout import lef
+from ixlib import ROOT, sizing
+from ixlib.layout import assemble, lef
 
 CASES = Path(__file__).resolve().parent / "cases"
 CELL = "lef_inv"
@@ -110,7 +110,15 @@ def test_pins_follow_subckt_order():
     ports, areas = lef.read_schematic(ROOT / "cells/ixst_inv_1/ixst_inv_1.cdl", "ixst_inv_1")
     assert [(port.name, port.direction, port.use) for port in ports] == [
         ("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"), ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
-    assert areas == {"A": 390000, "Y": 130000}
+
+    # expected gate areas from the sizing table, wired as in the cell plan
+    gate_nets = assemble.load_plan(ROOT / "cells/ixst_inv_1/layout.py").GATE_NETS
+    expected = {}
+    for device in sizing.cell_devices(ROOT / "sizing/ixlib.csv", "ixst_inv_1"):
+        net = gate_nets[device.instance]
+        expected[net] = expected.get(net, 0) + round(device.w_um * 1000) * round(device.l_um * 1000)
+    assert sorted(expected) == ["A", "Y"]
+    assert areas == expected
 
 
 def test_gate_area_through_subcircuits(tmp_path):
