@@ -16,6 +16,7 @@ class FunctionError(ValueError):
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w]*)|(.))")
 OPERATORS = {"!", "&", "|", "^", "(", ")"}
+ALIASES = {"*": "&", "+": "|"}  # Liberty's other spellings of AND and OR
 
 
 def _tokens(text, where):
@@ -29,8 +30,8 @@ def _tokens(text, where):
         name, symbol = match.groups()
         if name:
             tokens.append(name)
-        elif symbol in OPERATORS:
-            tokens.append(symbol)
+        elif symbol in OPERATORS or symbol in ALIASES:
+            tokens.append(ALIASES.get(symbol, symbol))
         elif symbol and not symbol.isspace():
             raise FunctionError(f"{where}: '{symbol}' is not an operator of a cell function")
         position = match.end()

@@ -94,7 +94,7 @@ def corner(name, config=ROOT / "signoff" / "ixlib.toml"):
 
 # NETLISTS
 
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
+SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)[ \t]*(.*)$", re.I | re.M)
 
 
 def netlist_ports(path, cell):
