@@ -10,6 +10,12 @@ STAGE := scripts/stage
 
 CELLS := ixst_inv_1
 GDS := $(CELLS:%=build/gds/%.gds)
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+KIT_CELLS := sg13g2_inv_1
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%/result.json))
+LIBS := $(CORNERS:%=build/lib/ixlib_%.lib)
 
 # The machine points PDK at another kit, and the kit's .spiceinit and magicrc read it.
 export PDK_ROOT ?= /opt/pdk
@@ -17,11 +23,11 @@ export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all test venv layout lef lef-update extract pytest signoff pending clean
+.PHONY: all test venv layout lef lef-update extract char lib verilog views-update kit-char study pytest signoff pending clean
 
-all: layout lef signoff
+all: layout lef lib verilog signoff
 
-test: layout lef pytest signoff
+test: layout lef lib verilog pytest signoff
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.done
@@ -49,19 +55,56 @@ lef-update: build/lef/ixlib.lef
 	cp $< lef/ixlib.lef
 
 # EXTRACTION
-extract: layout
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) signoff/ixlib.toml
 	@$(STAGE) extract $(SIGNOFF) extract signoff/ixlib.toml $(CELLS)
+
+# CHARACTERISATION AND MODELS
+char: $(RESULTS)
+
+$(RESULTS) &: $(EXTRACTED) $(wildcard ixlib/char/*.py) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) | $(VENV)/.done
+	@$(STAGE) char $(PY) -m ixlib.char $(CELLS) $(CORNERS:%=--corner %)
+
+lib: $(LIBS)
+
+build/lib/ixlib_%.lib: $(RESULTS) build/lef/ixlib.lef ixlib/liberty.py
+	@$(STAGE) lib-$* $(PY) -m ixlib.liberty $(CELLS) --corner $* --library ixlib_$* --lef build/lef/ixlib.lef -o $@
+
+verilog: build/verilog/ixlib.v
+
+build/verilog/ixlib.v: build/lib/ixlib_typ_1p20V_25C.lib ixlib/verilog.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+	@$(STAGE) verilog $(PY) -m ixlib.verilog $(CELLS) --liberty $< -o $@
+
+# Copies the rebuilt Liberty and Verilog over the committed ones after a design change.
+views-update: lib verilog
+	cp $(LIBS) lib/
+	cp build/verilog/ixlib.v verilog/ixlib.v
+
+# KIT CELLS
+# Characterised by the same code for the study and the datasheets, never in CI.
+study: kit-char
+
+kit-char: | $(VENV)/.done
+	$(SIGNOFF) extract signoff/ixlib.toml $(KIT_CELLS)
+	$(PY) -m ixlib.char $(KIT_CELLS) $(CORNERS:%=--corner %) --out build/study/char
+	$(foreach corner,$(CORNERS),$(PY) -m ixlib.liberty $(KIT_CELLS) --corner $(corner) --library kit_$(corner) \
+		--lef $(KIT_LEF) --results build/study/char -o build/study/lib/kit_$(corner).lib &&) true
 
 # TESTS AND SIGN-OFF
 pytest: | $(VENV)/.done
 	@$(STAGE) pytest $(PY) -m pytest -q tests
 
-signoff: layout lef
-	@$(STAGE) signoff $(SIGNOFF) run signoff/ixlib.toml
+signoff: layout lef lib verilog
+	@table=build/signoff/ixlib/spec/table.md; rm -f $$table; \
+	$(STAGE) signoff $(SIGNOFF) run signoff/ixlib.toml; status=$$?; \
+	if [ -f $$table ]; then echo; echo "spec rows ($$table):"; cat $$table; \
+	else echo "signoff: no $$table, so the spec rows are not reported"; [ $$status != 0 ] || status=1; fi; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
 clean:
-	rm -rf build/gds build/magic build/lef build/signoff build/extracted
+	rm -rf build/gds build/magic build/lef build/signoff build/extracted build/char build/lib build/verilog build/study

@@ -125,3 +125,38 @@ These cases were raised by reading the plan, with nothing simulated. Each holds 
      - high
      - The budget is recounted in doc/ci_budget.md with smaller clock-to-Q and constraint grids for the TMR cells.
      - The recount in doc/ci_budget.md. It stays open as plan:part:ci_budget until the characteriser lands and the arcs check passes on the smaller grids.
+
+Review of the turn-2 changes
+----------------------------
+
+The changes to the plan after the first cell (routing lessons, TMR cells assembled from sub-cells, the thesis's definitions of I0, I1 and I2, the six-sweep stmaj row) and the next three work orders were reviewed once more, and each finding below was shown with a run or a count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The critical-charge search probes both ends first and requires the struck node to move within 20 ps, but at the 0 fC end nothing is injected and the node stays put, so every search would stop with a sense error before its first step.
+     - high
+     - The sense check applies to strikes above 0 fC. The 0 fC end is a run with no strike, which must not upset.
+     - Not built. The critical-charge search comes with ixmaj3_1 and ixstmaj3_1 (plan:part:study), with a search test whose bottom end is 0 fC and the reversed-source test.
+   * - T2
+     - The ratio sweep reaches I1/I0 = 0.1, which makes the series devices narrower than the model's 0.15 um, and ngspice runs them without a warning. The L sweep at equal W/L gives devices wider than one finger in the row, while the generator has no fingers.
+     - medium-high
+     - Points that cannot be drawn are marked so in the plots and never chosen.
+     - `make thesis` marks such points in doc/thesis_rerun.md and its plots, and tests/test_thesis.py holds the drawability rule just inside and just past each limit and refuses an undrawable point in the choice. sizing/ixlib.csv cites the run that chose its sizes.
+   * - T3
+     - In a mirror majority with one feedback pair on the C-branch nodes, four of the six sweeps have one feedback device alone on the switching path. Hysteresis of ixst_inv_1 with one device held off fell to 0.109 V and 0.112 V at slow, so ratios chosen with both devices acting leave the voter's row with almost no margin.
+     - high
+     - The ratio sweep reports one-device hysteresis at slow, and the ratios are chosen so that one device alone gives at least 0.10 V. The stmaj row's wording says that one device alone acts in four sweeps.
+     - The one-device hysteresis of every ratio point at slow in doc/thesis_rerun.md and the choice in tests/test_thesis.py. spec:stmaj_hysteresis and the open-feedback fault come with ixstmaj3_1 (ixlib:spec:stmaj_hysteresis and plan:fault:ixstmaj3_1_open_feedback).
+   * - T4
+     - At the kit's 7 x 7 grid with every side state, the first four cells and the two kit cells need about 1,370 transients a corner, and CI with the TMR pair comes to about 61 to 67 minutes.
+     - medium-high
+     - 5 x 5 delay grids in CI, a largest transient step of 10 ps, kit cells characterised in `make study` outside CI.
+     - ixlib/char/setup.py holds the 5 x 5 grid and the step. signoff's arcs check passes on the 5 x 5 tables of ixst_inv_1 at both corners. doc/ci_budget.md keeps the measured characterisation time with its run, and `make kit-char` runs the kit cells outside `make test`.

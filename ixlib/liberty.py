@@ -70,6 +70,26 @@ def _table_ok(values, shape):
                and all(isinstance(value, (int, float)) and value == value for value in row) for row in values)
 
 
+def max_capacitance(result, output):
+    """The load at which the slowest output edge reaches the library's largest input slew.
+
+    A cell may drive no more than this, so that the pin it drives never sees a slew
+    beyond the tables. Interpolated linearly between grid loads.
+    """
+    slews, loads = result["slews_ns"], result["loads_pf"]
+    limit = slews[-1]
+    worst = [max(row[j] for arc in result["arcs"] if arc["output"] == output
+                 for edge in ("rise", "fall") for row in arc[edge]["slew_ns"]) for j in range(len(loads))]
+    if worst[0] > limit:
+        raise LibertyError(f"{result['cell']}: {output} slew is {worst[0]:g} ns at the smallest load, "
+                           f"beyond the {limit:g} ns that the tables span")
+    for j in range(1, len(loads)):
+        if worst[j] > limit:
+            share = (limit - worst[j - 1]) / (worst[j] - worst[j - 1])
+            return loads[j - 1] + share * (loads[j] - loads[j - 1])
+    return loads[-1]
+
+
 # TEXT
 
 def _list(values):
@@ -179,7 +199,7 @@ def cell_text(result, area):
                  f'      function : "{function}";\n'
                  f"      related_power_pin : VDD;\n"
                  f"      related_ground_pin : VSS;\n"
-                 f"      max_capacitance : {loads[-1]:g};\n")
+                 f"      max_capacitance : {max_capacitance(result, output):.4g};\n")
         arcs = [arc for arc in result["arcs"] if arc["output"] == output]
         if not arcs:
             raise LibertyError(f"{result['cell']}: output {output} has no arc")

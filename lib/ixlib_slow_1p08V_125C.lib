@@ -80,7 +80,7 @@ library (ixlib_slow_1p08V_125C) {
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      max_capacitance : 0.1394;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

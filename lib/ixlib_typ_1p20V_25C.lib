@@ -80,7 +80,7 @@ library (ixlib_typ_1p20V_25C) {
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      max_capacitance : 0.2183;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

@@ -11,7 +11,8 @@ CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 
 def result(cell="ixst_inv_1", corner="typ_1p20V_25C"):
     table = [[0.1 * (i + 1) + 0.01 * j for j in range(2)] for i in range(2)]
-    edge = {"delay_ns": table, "slew_ns": table, "energy_pj": table, "side": [["", ""], ["", ""]]}
+    edge = {"delay_ns": table, "slew_ns": [[0.01, 0.02], [0.03, 0.04]], "energy_pj": table,
+            "side": [["", ""], ["", ""]]}
     return {
         "cell": cell, "corner": corner, "vdd": 1.2, "temp": 25.0,
         "inputs": ["A"], "outputs": {"Y": "!A"},
@@ -99,6 +100,29 @@ def test_garbled_lef_size_fails(tmp_path):
 def test_cells_of_two_corners_do_not_mix(tmp_path):
     with pytest.raises(liberty.LibertyError, match="has vdd"):
         liberty.library_text("x", [result(), {**result(), "vdd": 1.08}], liberty.lef_sizes([lef(tmp_path)]))
+
+
+def slewed(rise, fall):
+    data = result()
+    data["slews_ns"] = [0.0186, 1.0]
+    data["arcs"][0]["rise"]["slew_ns"] = [[0.1, 0.2], rise]
+    data["arcs"][0]["fall"]["slew_ns"] = [[0.1, 0.2], fall]
+    return data
+
+
+@pytest.mark.parametrize("rise, fall", [([0.5, 1.5], [0.4, 0.8]), ([0.4, 0.8], [0.5, 1.5])])
+def test_max_capacitance_follows_the_slower_edge(rise, fall):
+    # The slower edge crosses 1.0 ns halfway between the two loads.
+    assert liberty.max_capacitance(slewed(rise, fall), "Y") == pytest.approx(0.001 + 0.5 * 0.0224)
+
+
+def test_max_capacitance_just_inside_takes_the_largest_load():
+    assert liberty.max_capacitance(slewed([0.5, 1.0], [0.4, 0.999]), "Y") == pytest.approx(0.0234)
+
+
+def test_output_too_slow_at_the_smallest_load_fails():
+    with pytest.raises(liberty.LibertyError, match="beyond the 1 ns"):
+        liberty.max_capacitance(slewed([1.001, 2.0], [0.4, 0.8]), "Y")
 
 
 # COMMITTED LIBERTY

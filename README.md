@@ -13,7 +13,18 @@ make        # builds every cell and view from source and runs the sign-off
 make test   # the test command: builds, runs pytest, then the whole sign-off
 ```
 
-Both create a Python 3.11 virtual environment in build/venv from requirements.txt. The commands need the tools that the machine image provides: Magic 8.3, KLayout, netgen, ngspice 45, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). They also need `signoff`, the sign-off command installed on the machine. A cell or view is signed off only when the last line of `signoff run signoff/ixlib.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+Both create a Python 3.11 virtual environment in build/venv from requirements.txt. The commands need the tools that the machine image provides: Magic 8.3, KLayout, netgen, ngspice 45, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). They also need `signoff`, the sign-off command installed on the machine.
+
+The last step of both is `signoff run signoff/ixlib.toml`, and its verdict line sets the exit status of make:
+
+| verdict | meaning | make |
+|---|---|---|
+| SIGNOFF PASS | every check passed or had nothing to judge | exits 0 |
+| SIGNOFF OPEN | everything that failed is listed in signoff/pending | exits 0 |
+| SIGNOFF FAIL | a check failed that signoff/pending does not list | fails |
+| SIGNOFF ERROR | the configuration could not be read | fails |
+
+A cell or view is signed off only on SIGNOFF PASS, so an exit status of 0 alone is not a sign-off. After the verdict, make prints the specification table that signoff leaves in build/signoff/ixlib/spec/table.md, with each row's limit, worst value, corner and status. If that table is missing, make fails even on SIGNOFF PASS or OPEN.
 
 ## Layout
 
