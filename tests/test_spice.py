@@ -135,9 +135,10 @@ def test_stinv_bench_agrees_with_dc_sweeps(tmp_path):
                        expect=["vup", "vdn"], folder=tmp_path / "sweeps")
 
     assert bench["hysteresis_v"] == pytest.approx(bench["vup_inv1"] - bench["vdn_inv1"], abs=1e-5)
-    assert bench["vup_inv1"] == pytest.approx(sweeps["vup"], abs=0.015)
-    assert bench["vdn_inv1"] == pytest.approx(sweeps["vdn"], abs=0.015)
-    assert bench["hysteresis_v"] == pytest.approx(sweeps["vup"] - sweeps["vdn"], abs=0.02)
+    # The 100 us ramp read within 0.4 mV of separate DC sweeps on the extracted cell.
+    assert bench["vup_inv1"] == pytest.approx(sweeps["vup"], abs=0.002)
+    assert bench["vdn_inv1"] == pytest.approx(sweeps["vdn"], abs=0.002)
+    assert bench["hysteresis_v"] == pytest.approx(sweeps["vup"] - sweeps["vdn"], abs=0.002)
     assert sweeps["vup"] - sweeps["vdn"] > 0.05
 
 
