@@ -279,3 +279,19 @@ def test_kit_inverter_near_the_kit_tables(tmp_path):
     assert float(np.median(errors)) < 0.10
     # Rise and fall differ by more than the tolerance at the largest load, so a swap shows.
     assert arc["rise"]["delay_ns"][0][-1] > 1.15 * arc["fall"]["delay_ns"][0][-1]
+
+
+def test_failed_run_leaves_no_result(tmp_path, capsys):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    # Y is tied low inside, so the output never rises and the run must stop.
+    (extracted / "ixst_inv_1.spice").write_text(
+        ".subckt ixst_inv_1 A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.8u l=0.13u\nR0 Y VSS 1k\n.ends\n")
+    stale = tmp_path / "char" / "typ_1p20V_25C" / "ixst_inv_1" / "result.json"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
+    status = char_main(["ixst_inv_1", "--corner", "typ_1p20V_25C", "--out", str(tmp_path / "char"),
+                        "--extracted", str(extracted), "--jobs", "2"])
+    assert status == 1
+    assert "ixst_inv_1 A->Y" in capsys.readouterr().err
+    assert not stale.exists()

@@ -50,6 +50,10 @@ def main(argv=None):
         print(f"ixlib.char: {error}", file=sys.stderr)
         return 1
 
+    # A failed run must leave no result behind, not even an old one
+    for cell, corner, netlist, ports, folder, jobs in work:
+        (folder / "result.json").unlink(missing_ok=True)
+
     # One pool for every session, so that all cores stay busy across cells and corners
     times = {}
 
