@@ -1,0 +1,824 @@
+"""Datasheets of ixlib cells beside a kit cell, from Liberty, LEF, the Schmitt bench and ngspice sweeps."""
+
+import argparse
+import datetime
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ixlib import ROOT, kit, spice
+from ixlib.char import function, setup
+
+COMMAND = "python -m ixlib.datasheet"
+KIT_CELL = "sg13g2_inv_1"
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")  # the first is the typical corner of the plot and cross-checks
+SLEW_NS = 0.0966
+LOADS_PF = (0.0234, 0.0648)
+SITE_UM = 0.48
+SWEEP_STEP_V = 1e-4
+
+OUR_LIBERTY = "lib/ixlib_{corner}.lib"
+KIT_LIBERTY = "build/study/lib/kit_{corner}.lib"
+OUR_LEF = "lef/ixlib.lef"
+KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+EXTRACTED = "build/extracted/{cell}.spice"
+CONFIG = "signoff/ixlib.toml"
+BENCH = "stinv"
+BENCH_DECK = "benches/stinv.sp"
+
+# Liberty units the tables below are written in
+UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW"}
+LOAD_UNIT = [1.0, "pf"]
+SLEW_VARIABLE = "input_net_transition"
+LOAD_VARIABLE = "total_output_net_capacitance"
+
+# Cross-check limits: relative share, or an absolute floor in the figure's own unit
+TIMING_SHARE = 0.03
+CAPACITANCE_SHARE = 0.03
+LEAKAGE_SHARE = 0.02
+HYSTERESIS_V = 0.001
+AREA_UM2 = 0.001
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# LIBERTY
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    capacitance: float = None  # pF, inputs only
+    function: str = None  # outputs only
+
+
+@dataclass
+class CellFigures:
+    path: Path
+    cell: str
+    library: object
+    area: float
+    leakage_mean: float
+    leakage: dict  # when: pW
+    pins: list
+    arcs: dict = field(default_factory=dict)  # (related pin, output): timing group
+
+    @property
+    def inputs(self):
+        return [pin for pin in self.pins if pin.direction == "input"]
+
+    @property
+    def outputs(self):
+        return [pin for pin in self.pins if pin.direction == "output"]
+
+    def capacitance(self, name):
+        return next(pin.capacitance for pin in self.inputs if pin.name == name)
+
+    def timing(self, related, output, table):
+        where = f"{self.path}: {self.cell} {related}->{output}"
+        timing = self.arcs.get((related, output))
+        if timing is None:
+            raise DatasheetError(f"{where}: no timing arc")
+        groups = timing.get_groups(table)
+        if len(groups) != 1:
+            raise DatasheetError(f"{where}: {len(groups)} {table} tables")
+        return groups[0]
+
+    def point(self, related, output, table, slew, load):
+        group = self.timing(related, output, table)
+        return table_point(self.library, group, slew, load, f"{self.path}: {self.cell} {related}->{output} {table}")
+
+
+def _name(value):
+    return str(value).strip().strip('"')
+
+
+def _number(value, where):
+    try:
+        number = float(_name(value))
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{where}: '{value}' is not a number") from None
+    if not math.isfinite(number):
+        raise DatasheetError(f"{where}: '{value}' is not a finite number")
+    return number
+
+
+def read_liberty(path):
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: Liberty file not found")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise DatasheetError(f"{path}: cannot parse: {error}") from None
+    for key, unit in UNITS.items():
+        if _name(library[key]) != unit:
+            raise DatasheetError(f"{path}: {key} is {library[key]}, not {unit}")
+    load_unit = library.get_attributes("capacitive_load_unit")
+    if len(load_unit) != 1 or [float(load_unit[0][0]), str(load_unit[0][1]).lower()] != LOAD_UNIT:
+        raise DatasheetError(f"{path}: capacitive_load_unit is {load_unit}, not (1,pf)")
+    return library
+
+
+def _axis(group, name, where):
+    try:
+        return [float(value) for value in group.get_array(name).ravel()]
+    except Exception as error:
+        raise DatasheetError(f"{where}: cannot read {name} ({type(error).__name__}: {error})") from None
+
+
+def table_point(library, table, slew, load, where):
+    """The table's value at one input slew and one load, both of which must be on its grid."""
+    template_name = _name(table.args[0]) if table.args else ""
+    templates = [group for group in library.get_groups("lu_table_template") if _name(group.args[0]) == template_name]
+    if len(templates) != 1:
+        raise DatasheetError(f"{where}: {len(templates)} lu_table_template groups named '{template_name}'")
+    variables = [_name(templates[0][f"variable_{index}"]) for index in (1, 2)]
+    if sorted(variables) != sorted([SLEW_VARIABLE, LOAD_VARIABLE]):
+        raise DatasheetError(f"{where}: template {template_name} has variables {variables}, "
+                             f"not {SLEW_VARIABLE} and {LOAD_VARIABLE}")
+
+    first = _axis(table, "index_1", where)
+    second = _axis(table, "index_2", where)
+    try:
+        values = table.get_array("values")
+    except Exception as error:
+        raise DatasheetError(f"{where}: cannot read values ({type(error).__name__}: {error})") from None
+    if values.shape != (len(first), len(second)):
+        raise DatasheetError(f"{where}: values are {'x'.join(map(str, values.shape))}, "
+                             f"the indices {len(first)}x{len(second)}")
+
+    wanted = (slew, load) if variables[0] == SLEW_VARIABLE else (load, slew)
+    position = []
+    for axis, value, variable in zip((first, second), wanted, variables):
+        matches = [index for index, entry in enumerate(axis) if abs(entry - value) <= 1e-9 * max(1.0, abs(value))]
+        if len(matches) != 1:
+            raise DatasheetError(f"{where}: {variable} {value:g} is not on the grid "
+                                 f"({', '.join(f'{entry:g}' for entry in axis)})")
+        position.append(matches[0])
+    return _number(values[position[0]][position[1]], where)
+
+
+def cell_figures(path, cell):
+    path = Path(path)
+    library = read_liberty(path)
+    groups = [group for group in library.get_groups("cell") if _name(group.args[0]) == cell]
+    if len(groups) != 1:
+        raise DatasheetError(f"{path}: {len(groups)} cells named {cell}")
+    group = groups[0]
+    where = f"{path}: {cell}"
+
+    leakage = {}
+    for state in group.get_groups("leakage_power"):
+        when = _name(state["when"]) if state["when"] is not None else ""
+        if not when or when in leakage:
+            raise DatasheetError(f"{where}: leakage_power with {'a repeated' if when else 'no'} when '{when}'")
+        leakage[when] = _number(state["value"], f"{where} leakage when {when}")
+    if not leakage:
+        raise DatasheetError(f"{where}: no leakage_power states")
+
+    pins = []
+    for pg_pin in group.get_groups("pg_pin"):
+        pins.append(Pin(_name(pg_pin.args[0]), _name(pg_pin["pg_type"]).replace("primary_", "")))
+    arcs = {}
+    for pin_group in group.get_groups("pin"):
+        name = _name(pin_group.args[0])
+        direction = _name(pin_group["direction"])
+        pin = Pin(name, direction)
+        if direction == "input":
+            pin.capacitance = _number(pin_group["capacitance"], f"{where} pin {name} capacitance")
+        elif direction == "output":
+            if pin_group["function"] is None:
+                raise DatasheetError(f"{where}: output {name} has no function")
+            pin.function = _name(pin_group["function"])
+            for timing in pin_group.get_groups("timing"):
+                related = _name(timing["related_pin"])
+                if (related, name) in arcs:
+                    raise DatasheetError(f"{where}: two timing groups from {related} to {name}")
+                arcs[(related, name)] = timing
+        else:
+            raise DatasheetError(f"{where}: pin {name} has direction '{direction}'")
+        pins.append(pin)
+    figures = CellFigures(path, cell, library, _number(group["area"], f"{where} area"),
+                          _number(group["cell_leakage_power"], f"{where} cell_leakage_power"), leakage, pins, arcs)
+    if not figures.inputs or not figures.outputs:
+        raise DatasheetError(f"{where}: needs an input and an output pin")
+    return figures
+
+
+def logic(figures):
+    """The cell's function as ixlib.char reads it, from the Liberty pins."""
+    outputs = {pin.name: function.parse(pin.function, f"{figures.path}: {figures.cell}/{pin.name}")
+               for pin in figures.outputs}
+    return function.Cell(figures.cell, [pin.name for pin in figures.inputs], outputs)
+
+
+# LEF
+
+def lef_width(path, macro):
+    """(width um, height um, width in CoreSite sites) of a LEF macro."""
+    from ixlib.liberty import LibertyError, lef_sizes
+
+    try:
+        sizes = lef_sizes([path])
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    if macro not in sizes:
+        raise DatasheetError(f"{path}: no MACRO {macro} with a SIZE")
+    width, height = sizes[macro]
+    sites = round(width / SITE_UM)
+    if sites < 1 or abs(sites * SITE_UM - width) > 1e-6:
+        raise DatasheetError(f"{path}: {macro} is {width:g} um wide, no whole number of {SITE_UM:g} um sites")
+    return width, height, sites
+
+
+# SCHMITT BENCH
+
+def bench_instances(text, cell):
+    """Names of the bench's instances of the cell, without their leading x."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if nodes and nodes[-1] == cell:
+            found.append(words[0][1:].lower())
+    return found
+
+
+def signoff_figures(text, bench, corners):
+    """{corner: {figure: value}} from the lines `BENCH CORNER: name=value, ...` that signoff sim prints."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(rf"{re.escape(bench)} (\S+): (.*)", line.strip())
+        if not match or match[1] not in corners:
+            continue
+        if match[1] in found:
+            raise DatasheetError(f"signoff sim printed {bench} at {match[1]} twice")
+        figures = {}
+        for item in match[2].split(","):
+            name, equals, value = item.strip().partition("=")
+            if not equals or not re.fullmatch(r"\w+", name):
+                raise DatasheetError(f"signoff sim: cannot read '{item.strip()}' in '{line.strip()}'")
+            figures[name.lower()] = _number(value, f"signoff sim {bench} {match[1]} {name}")
+        found[match[1]] = figures
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise DatasheetError(f"signoff sim printed no {bench} figures at {', '.join(missing)}")
+    return found
+
+
+def cell_hysteresis(figures, instances, corner, cell):
+    """Least hysteresis over the cell's instances in the bench, in V."""
+    if not instances:
+        raise DatasheetError(f"{BENCH_DECK} holds no instance of {cell}")
+    names = [f"hysteresis_{instance}" for instance in instances]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"signoff sim printed no {', '.join(missing)} at {corner}")
+    return min(figures[name] for name in names)
+
+
+def run_bench(cell, folder, root=ROOT):
+    """Hysteresis of the cell at every corner, in V, and the command that measured it."""
+    program = shutil.which("signoff")
+    if program is None:
+        raise DatasheetError("signoff not found")
+    deck = Path(root) / BENCH_DECK
+    if not deck.is_file():
+        raise DatasheetError(f"{deck}: bench not found")
+    instances = bench_instances(deck.read_text(), cell)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(CORNERS), "-j", "1",
+               "--out", os.path.relpath(folder / BENCH, root)]
+    process = subprocess.run([program] + command[1:], cwd=root, env=kit.environment(), text=True,
+                             capture_output=True, stdin=subprocess.DEVNULL)
+    (folder / f"{BENCH}.log").write_text(process.stdout + process.stderr)
+    if process.returncode != 0:
+        raise DatasheetError(f"{' '.join(command)} exited with {process.returncode}; see {folder / f'{BENCH}.log'}")
+    figures = signoff_figures(process.stdout, BENCH, CORNERS)
+    return {corner: cell_hysteresis(figures[corner], instances, corner, cell) for corner in CORNERS}, command
+
+
+# NGSPICE RUNS
+
+def _header(title, corner, netlist):
+    return [f"* {title}", f".lib cornerMOSlv.lib {corner.section}", f".temp {corner.temp:g}",
+            f'.include "{Path(netlist).resolve()}"']
+
+
+def _instance(name, logic_cell, ports, nets):
+    pins = list(logic_cell.inputs) + list(logic_cell.outputs) + ["VDD", "VSS"]
+    stray = [port for port in ports if port not in pins]
+    if stray:
+        raise DatasheetError(f"{logic_cell.name}: port {', '.join(stray)} of the netlist is no Liberty pin")
+    missing = [pin for pin in pins if pin not in ports]
+    if missing:
+        raise DatasheetError(f"{logic_cell.name}: pin {', '.join(missing)} is missing from the netlist")
+    return f"{name} {' '.join(nets[port] for port in ports)} {logic_cell.name}"
+
+
+def swept_input(logic_cell):
+    """(pin, output, side state, output falls as the pin rises) of the first input and output."""
+    output = next(iter(logic_cell.outputs))
+    for pin in logic_cell.inputs:
+        sides = logic_cell.side_states(pin, output)
+        if sides:
+            side = sides[0]
+            return pin, output, side, logic_cell.value(output, {**side, pin: 1}) == 0
+    raise DatasheetError(f"{logic_cell.name}: {output} depends on no input")
+
+
+def sweep_deck(logic_cell, ports, netlist, corner):
+    pin, output, side, inverting = swept_input(logic_cell)
+    vdd = corner.vdd
+    nets = {name: name.lower() for name in ports}
+    nets.update(VDD="vdd", VSS="0")
+    lines = _header(f"ixlib.datasheet transfer curve of {logic_cell.name} at {corner.name}", corner, netlist)
+    lines += [_instance("xdut", logic_cell, ports, nets), f"vvdd vdd 0 {vdd:g}", f"vin {pin.lower()} 0 0"]
+    lines += [f"v{name.lower()} {name.lower()} 0 {vdd * value:g}" for name, value in side.items()]
+    falling, rising = ("fall", "rise") if inverting else ("rise", "fall")
+    out = output.lower()
+    # Each dc point starts from the last one, so each sweep stays on its own branch of the hysteresis.
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc vin 0 {vdd:g} {SWEEP_STEP_V:g}",
+              f"meas dc vup find v({pin.lower()}) when v({out})={vdd / 2:g} {falling}=1",
+              f"wrdata up.txt v({out})",
+              f"dc vin {vdd:g} 0 -{SWEEP_STEP_V:g}",
+              f"meas dc vdn find v({pin.lower()}) when v({out})={vdd / 2:g} {rising}=1",
+              f"wrdata down.txt v({out})",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(path):
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: ngspice wrote no sweep")
+    lines = path.read_text().splitlines()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise DatasheetError(f"{path}: unreadable row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 10:
+        raise DatasheetError(f"{path}: expected rows of input and output voltage")
+    return data
+
+
+@dataclass
+class Sweep:
+    cell: str
+    corner: str
+    pin: str
+    output: str
+    up: object  # rows of input and output voltage
+    down: object
+    vup: float
+    vdn: float
+
+    @property
+    def hysteresis(self):
+        return self.vup - self.vdn
+
+
+def run_sweep(logic_cell, ports, netlist, corner, folder):
+    pin, output, _, _ = swept_input(logic_cell)
+    values = spice.run(sweep_deck(logic_cell, ports, netlist, corner), name="sweep.sp", cell=logic_cell.name,
+                       corner=corner.name, folder=folder, expect=["vup", "vdn"])
+    return Sweep(logic_cell.name, corner.name, pin, output, read_sweep(Path(folder) / "up.txt"),
+                 read_sweep(Path(folder) / "down.txt"), values["vup"], values["vdn"])
+
+
+def transient_deck(logic_cell, ports, netlist, corner, slew_ns, load_pf):
+    """Both input edges at one table point, measured with ngspice's own .meas, and the input charge of each."""
+    pin, output, side, inverting = swept_input(logic_cell)
+    vdd = corner.vdd
+    full = slew_ns / (setup.SLEW_HIGH - setup.SLEW_LOW)
+    settle = 4.0 + 80.0 * load_pf
+    rise_at, fall_at = 0.5, 0.5 + full + settle
+    stop = fall_at + full + settle
+    points = [0, 0, rise_at, 0, rise_at + full, vdd, fall_at, vdd, fall_at + full, 0, stop, 0]
+    wave = " ".join(f"{value:.6g}n" if index % 2 == 0 else f"{value:g}" for index, value in enumerate(points))
+    nets = {name: name.lower() for name in ports}
+    nets.update(VDD="vdd", VSS="0")
+    low, middle, high = setup.SLEW_LOW * vdd, setup.DELAY_SHARE * vdd, setup.SLEW_HIGH * vdd
+    a, y = pin.lower(), output.lower()
+    after_rise, after_fall = ("fall", "rise") if inverting else ("rise", "fall")
+    lines = _header(f"ixlib.datasheet second timing run of {logic_cell.name} at {corner.name}", corner, netlist)
+    lines += [_instance("xdut", logic_cell, ports, nets), f"vvdd vdd 0 {vdd:g}", f"vin {a} 0 pwl({wave})",
+              f"cload {y} 0 {load_pf:g}p"]
+    lines += [f"v{name.lower()} {name.lower()} 0 {vdd * value:g}" for name, value in side.items()]
+    trigger = f"trig v({a}) val={middle:g}"
+    target = f"targ v({y}) val={middle:g}"
+    lines += [f".tran 1p {stop:.6g}n 0 1p",
+              f".meas tran delay_{after_rise} {trigger} rise=1 {target} {after_rise}=1",
+              f".meas tran delay_{after_fall} {trigger} fall=1 {target} {after_fall}=1",
+              f".meas tran slew_rise trig v({y}) val={low:g} rise=1 targ v({y}) val={high:g} rise=1",
+              f".meas tran slew_fall trig v({y}) val={high:g} fall=1 targ v({y}) val={low:g} fall=1",
+              f".meas tran charge_rise integ i(vin) from=0 to={fall_at:.6g}n",
+              f".meas tran charge_fall integ i(vin) from={fall_at:.6g}n to={stop:.6g}n",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_transient(logic_cell, ports, netlist, corner, folder, slew_ns, load_pf):
+    """{delay_rise, delay_fall, slew_rise, slew_fall: ns of the output edge, capacitance: pF}."""
+    names = ["delay_rise", "delay_fall", "slew_rise", "slew_fall", "charge_rise", "charge_fall"]
+    values = spice.run(transient_deck(logic_cell, ports, netlist, corner, slew_ns, load_pf), name="transient.sp",
+                       cell=logic_cell.name, corner=corner.name, folder=folder, expect=names)
+    found = {name: values[name] * 1e9 for name in names[:4]}
+    found["capacitance"] = (abs(values["charge_rise"]) + abs(values["charge_fall"])) / 2 / corner.vdd * 1e12
+    return found
+
+
+def leakage_deck(logic_cell, ports, netlist, corner):
+    vdd = corner.vdd
+    lines = _header(f"ixlib.datasheet leakage of {logic_cell.name} at {corner.name}", corner, netlist)
+    prints = []
+    for index, state in enumerate(logic_cell.states()):
+        nets = {name: f"{name.lower()}{index}" for name in ports}
+        nets.update(VDD=f"vdd{index}", VSS="0")
+        lines += [_instance(f"x{index}", logic_cell, ports, nets), f"vvdd{index} vdd{index} 0 {vdd:g}"]
+        power = f"-{vdd:g}*i(vvdd{index})"
+        for name, value in state.items():
+            lines.append(f"v{name.lower()}{index} {name.lower()}{index} 0 {vdd * value:g}")
+            power += f" - {vdd * value:g}*i(v{name.lower()}{index})"
+        prints += [f"let leak{index} = ({power}) * 1e12", f"print leak{index}"]
+    lines += [".control", "op"] + prints + ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_leakage(logic_cell, ports, netlist, corner, folder):
+    """{when: pW} from one operating point per input state."""
+    states = list(logic_cell.states())
+    values = spice.run(leakage_deck(logic_cell, ports, netlist, corner), name="leakage.sp", cell=logic_cell.name,
+                       corner=corner.name, folder=folder, expect=[f"leak{index}" for index in range(len(states))])
+    return {function.condition(state): values[f"leak{index}"] for index, state in enumerate(states)}
+
+
+# CROSS-CHECKS
+
+@dataclass
+class Check:
+    figure: str
+    unit: str
+    sheet: float
+    second: float
+    method: str
+    share: float = 0.0
+    floor: float = 0.0
+
+    @property
+    def limit(self):
+        return max(self.floor, self.share * abs(self.second))
+
+    @property
+    def passed(self):
+        return abs(self.sheet - self.second) <= self.limit
+
+
+def judge(checks):
+    failed = [check for check in checks if not check.passed]
+    if failed:
+        raise DatasheetError("; ".join(f"{check.figure}: {check.sheet:.6g} {check.unit} in the datasheet, "
+                                       f"{check.second:.6g} {check.unit} by {check.method} (limit "
+                                       f"{check.limit:.3g} {check.unit})" for check in failed))
+    return checks
+
+
+# PLOT
+
+def plot(sweeps, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    colours = ("tab:red", "tab:blue")
+    for sweep, colour in zip(sweeps, colours):
+        axes.plot(sweep.up[:, 0], sweep.up[:, 1], color=colour, label=f"{sweep.cell}, rising input")
+        axes.plot(sweep.down[:, 0], sweep.down[:, 1], color=colour, linestyle="--",
+                  label=f"{sweep.cell}, falling input")
+    corner = sweeps[0].corner
+    axes.set_xlabel(f"{sweeps[0].pin} (V)")
+    axes.set_ylabel(f"{sweeps[0].output} (V)")
+    axes.set_title(f"Transfer curves at {corner}", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
+# RUN RECORDS
+
+def _git(*words, root=ROOT):
+    process = subprocess.run(["git", *words], cwd=root, text=True, capture_output=True)
+    if process.returncode != 0:
+        raise DatasheetError(f"git {' '.join(words)}: {process.stderr.strip() or 'failed'}")
+    return process.stdout
+
+
+def tree_state(root=ROOT):
+    commit = _git("rev-parse", "--short", "HEAD", root=root).strip()
+    changed = [line for line in _git("status", "--porcelain", root=root).splitlines() if not line.startswith("??")]
+    return commit + (" + uncommitted changes" if changed else "")
+
+
+def file_state(paths, root=ROOT):
+    """(commit, date) of the last commit that touched the paths, noting tracked changes since."""
+    record = _git("log", "-1", "--format=%h %cs", "--", *paths, root=root).split()
+    if len(record) != 2:
+        raise DatasheetError(f"{', '.join(paths)}: never committed")
+    changed = _git("status", "--porcelain", "--", *paths, root=root).strip()
+    return record[0] + (" + uncommitted changes" if changed else ""), record[1]
+
+
+def written_state(paths, root=ROOT):
+    """(commit, date) of files that are never committed: the last commit before the newest of them was written."""
+    for path in paths:
+        if not path.is_file():
+            raise DatasheetError(f"{path}: Liberty file not found; run make kit-char")
+    written = max(int(path.stat().st_mtime) for path in paths)
+    commit = _git("log", "-1", "--format=%h", f"--before=@{written}", root=root).strip()
+    if not commit:
+        raise DatasheetError(f"{', '.join(map(str, paths))}: no commit precedes them")
+    return commit, datetime.datetime.fromtimestamp(written).date().isoformat()
+
+
+# TEXT
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def _ns(value):
+    return f"{value:.3f}"
+
+
+def _ff(value):
+    return f"{value * 1e3:.2f}"
+
+
+def _pw(value):
+    return f"{value:.1f}"
+
+
+def _mv(value):
+    return f"{value * 1e3:.1f}"
+
+
+def render(sheet):
+    cell, kit_cell = sheet["cell"], sheet["kit"]
+    ours, theirs = sheet["ours"], sheet["theirs"]
+    typical = CORNERS[0]
+    width, height, sites = sheet["size"]
+    kit_width, _, kit_sites = sheet["kit_size"]
+    functions = ", ".join(f"{pin.name} = {pin.function}" for pin in ours[typical].outputs)
+
+    text = [f"<!-- Written by {sheet['command']}; rerun it (or make datasheets) rather than edit this file -->",
+            f"# {cell}", ""]
+
+    # summary
+    capacitance_ratios = ", ".join(
+        f"{ours[typical].capacitance(pin.name) / theirs[typical].capacitance(pin.name):.2f} times the input "
+        f"capacitance on {pin.name}" for pin in ours[typical].inputs)
+    delay_ratios = [row["ours"] / row["theirs"] for row in sheet["timing"]
+                    if row["corner"] == typical and row["kind"] == "delay"]
+    text += [f"{cell} is a cell of ixlib with the function {functions}. It is {sites} CoreSite sites "
+             f"({width:g} um) wide on the {height:g} um row. We compare it with {kit_cell} of the kit, "
+             f"characterised by the same code from its own extracted netlist. At {typical} it has "
+             f"{capacitance_ratios}, and its delays at the points below are {min(delay_ratios):.2f} to "
+             f"{max(delay_ratios):.2f} times those of {kit_cell}.", "",
+             "Each table names the runs it comes from, which are listed under Runs at the end.", ""]
+
+    # pins
+    text += ["## Pins", "", f"Capacitance is the Liberty pin capacitance at {typical} (run lib).", ""]
+    rows = []
+    for pin in sorted(ours[typical].pins, key=lambda pin: pin.direction in ("power", "ground")):
+        rows.append([pin.name, pin.direction, _ff(pin.capacitance) if pin.capacitance is not None else "",
+                     pin.function or ""])
+    text += [_table(["Pin", "Direction", "Capacitance (fF)", "Function"], rows), ""]
+
+    # size
+    text += ["## Size", "",
+             "Widths are the LEF SIZE of each cell, and areas come from the Liberty (runs lib and kit-char).", ""]
+    text += [_table(["", cell, kit_cell], [
+        ["Width (um)", f"{width:.2f}", f"{kit_width:.2f}"],
+        ["Width (CoreSite sites)", sites, kit_sites],
+        ["Area (um2)", f"{ours[typical].area:.2f}", f"{theirs[typical].area:.2f}"]]), ""]
+
+    # hysteresis
+    text += ["## Hysteresis", "",
+             f"The bench figure is the switching level on a rising input less the one on a falling input, "
+             f"read from the {BENCH} bench on the extracted netlist (run {BENCH}). The sweep figures come from "
+             f"DC sweeps up and down in {SWEEP_STEP_V * 1e3:g} mV steps (run datasheet).", ""]
+    rows = [[corner, _mv(sheet["hysteresis"][corner]), _mv(sheet["sweeps"][(cell, corner)].hysteresis),
+             _mv(sheet["sweeps"][(kit_cell, corner)].hysteresis)] for corner in CORNERS]
+    text += [_table(["Corner", f"{cell}, bench (mV)", f"{cell}, sweeps (mV)", f"{kit_cell}, sweeps (mV)"], rows), ""]
+
+    # timing
+    text += ["## Delay and output slew", "",
+             f"Delay runs from 50% of the input to 50% of the output, and slew is the output's 20% to 80% time. "
+             f"Every figure is the Liberty table value at an input slew of {SLEW_NS:g} ns (runs lib and kit-char).",
+             ""]
+    rows = []
+    for row in sheet["timing"]:
+        if row["kind"] != "delay":
+            continue
+        slew = next(other for other in sheet["timing"] if other["kind"] == "slew" and
+                    all(other[key] == row[key] for key in ("corner", "arc", "load", "edge")))
+        rows.append([row["corner"], row["arc"], f"{row['load']:g}", row["edge"], _ns(row["ours"]),
+                     _ns(row["theirs"]), _ns(slew["ours"]), _ns(slew["theirs"])])
+    text += [_table(["Corner", "Arc", "Load (pF)", "Output", f"Delay {cell} (ns)", f"Delay {kit_cell} (ns)",
+                     f"Slew {cell} (ns)", f"Slew {kit_cell} (ns)"], rows), ""]
+
+    # capacitance and leakage
+    text += ["## Input capacitance and leakage", "",
+             "Leakage is given for each input state and as the mean over the states, which is the Liberty "
+             "cell_leakage_power (runs lib and kit-char).", ""]
+    rows = []
+    for corner in CORNERS:
+        for pin in ours[corner].inputs:
+            rows.append([corner, f"{pin.name} capacitance (fF)", _ff(pin.capacitance),
+                         _ff(theirs[corner].capacitance(pin.name))])
+        rows.append([corner, "Leakage, mean (pW)", _pw(ours[corner].leakage_mean), _pw(theirs[corner].leakage_mean)])
+        for when, value in ours[corner].leakage.items():
+            rows.append([corner, f"Leakage, {when} (pW)", _pw(value), _pw(theirs[corner].leakage[when])])
+    text += [_table(["Corner", "Figure", cell, kit_cell], rows), ""]
+
+    # transfer curve
+    up = sheet["sweeps"][(cell, typical)]
+    overlap = (f", and on {kit_cell} they lie on the rising ones"
+               if abs(sheet["sweeps"][(kit_cell, typical)].hysteresis) < HYSTERESIS_V else "")
+    text += ["## Transfer curve", "",
+             f"Both cells were swept at {typical} (mos_tt, .temp 25), {up.pin} from 0 to the supply and back "
+             f"(run datasheet). The dashed curves are the falling sweeps{overlap}.", "",
+             f"![Transfer curves of {cell} and {kit_cell}]({sheet['plot'].name})", ""]
+
+    # cross-checks
+    text += ["## Cross-checks", "",
+             f"Each kind of figure above was compared at one point with a second method (run datasheet), and "
+             f"the datasheet is written only when all of them agree within the limit.", ""]
+    rows = [[check.figure, f"{check.sheet:.4g} {check.unit}", f"{check.second:.4g} {check.unit}", check.method,
+             f"{check.limit:.3g} {check.unit}"] for check in sheet["checks"]]
+    text += [_table(["Figure", "Datasheet", "Second method", "Method", "Limit"], rows), ""]
+
+    # runs
+    text += ["## Runs", "", _table(["Run", "Command", "Commit", "Date"], sheet["runs"]), ""]
+    return "\n".join(text)
+
+
+# MAIN
+
+def build(cell, kit_cell, out, work, command, root=ROOT):
+    root = Path(root)
+    corners = {name: setup.corner(name, root / CONFIG) for name in CORNERS}
+    typical = corners[CORNERS[0]]
+    today = datetime.date.today().isoformat()
+
+    # Liberty and LEF
+    our_paths = [root / OUR_LIBERTY.format(corner=corner) for corner in CORNERS]
+    kit_paths = [root / KIT_LIBERTY.format(corner=corner) for corner in CORNERS]
+    kit_commit, kit_date = written_state(kit_paths, root)
+    ours = {corner: cell_figures(path, cell) for corner, path in zip(CORNERS, our_paths)}
+    theirs = {corner: cell_figures(path, kit_cell) for corner, path in zip(CORNERS, kit_paths)}
+    size = lef_width(root / OUR_LEF, cell)
+    kit_size = lef_width(kit.root() / kit.KIT / KIT_LEF, kit_cell)
+    for corner in CORNERS:
+        mine = [(pin.name, pin.direction) for pin in ours[corner].pins]
+        other = [(pin.name, pin.direction) for pin in theirs[corner].pins]
+        if sorted(mine) != sorted(other) or set(ours[corner].leakage) != set(theirs[corner].leakage):
+            raise DatasheetError(f"{kit_cell} has pins {other} and leakage states {list(theirs[corner].leakage)}, "
+                                 f"{cell} has {mine} and {list(ours[corner].leakage)}")
+
+    # table points
+    timing = []
+    for corner in CORNERS:
+        for related, output in ours[corner].arcs:
+            for load in LOADS_PF:
+                for edge in ("rise", "fall"):
+                    for kind, table in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
+                        timing.append({"corner": corner, "arc": f"{related} to {output}", "load": load, "edge": edge,
+                                       "kind": kind,
+                                       "ours": ours[corner].point(related, output, table, SLEW_NS, load),
+                                       "theirs": theirs[corner].point(related, output, table, SLEW_NS, load)})
+
+    # ngspice runs
+    work = Path(work)
+    if work.exists():
+        shutil.rmtree(work)
+    logic_cells = {cell: logic(ours[typical.name]), kit_cell: logic(theirs[typical.name])}
+    netlists = {name: root / EXTRACTED.format(cell=name) for name in logic_cells}
+    try:
+        ports = {name: setup.netlist_ports(netlists[name], name) for name in logic_cells}
+    except setup.SetupError as error:
+        raise DatasheetError(str(error)) from None
+    sweeps = {}
+    try:
+        for corner in corners.values():
+            for name, logic_cell in logic_cells.items():
+                sweeps[(name, corner.name)] = run_sweep(logic_cell, ports[name], netlists[name], corner,
+                                                        work / f"sweep_{name}_{corner.name}")
+        pin, output, _, _ = swept_input(logic_cells[cell])
+        transient = run_transient(logic_cells[cell], ports[cell], netlists[cell], typical, work / "transient",
+                                  SLEW_NS, LOADS_PF[0])
+        leakage = {name: run_leakage(logic_cells[name], ports[name], netlists[name], typical,
+                                     work / f"leakage_{name}") for name in logic_cells}
+    except (spice.SpiceError, function.FunctionError) as error:
+        raise DatasheetError(str(error)) from None
+    hysteresis, bench_command = run_bench(cell, work, root)
+
+    # cross-checks
+    point = f"{typical.name}, {SLEW_NS:g} ns, {LOADS_PF[0]:g} pF"
+    method = "ngspice transient with .meas"
+    checks = []
+    for edge in ("rise", "fall"):
+        checks.append(Check(f"{cell} {output} {edge} delay, {point}", "ns",
+                            ours[typical.name].point(pin, output, f"cell_{edge}", SLEW_NS, LOADS_PF[0]),
+                            transient[f"delay_{edge}"], method, TIMING_SHARE))
+        checks.append(Check(f"{cell} {output} {edge} slew, {point}", "ns",
+                            ours[typical.name].point(pin, output, f"{edge}_transition", SLEW_NS, LOADS_PF[0]),
+                            transient[f"slew_{edge}"], method, TIMING_SHARE))
+    checks.append(Check(f"{cell} {pin} capacitance, {typical.name}", "fF",
+                        ours[typical.name].capacitance(pin) * 1e3, transient["capacitance"] * 1e3,
+                        "input charge of both edges of that transient over the supply", CAPACITANCE_SHARE))
+    for name, figures in ((cell, ours[typical.name]), (kit_cell, theirs[typical.name])):
+        for when, value in figures.leakage.items():
+            if when not in leakage[name]:
+                raise DatasheetError(f"{figures.path}: {name} leakage state {when} is no input state of its pins")
+            checks.append(Check(f"{name} leakage, {when}, {typical.name}", "pW", value, leakage[name][when],
+                                "ngspice operating point, power of every source", LEAKAGE_SHARE))
+        checks.append(Check(f"{name} leakage, mean, {typical.name}", "pW", figures.leakage_mean,
+                            sum(figures.leakage.values()) / len(figures.leakage),
+                            "mean of the Liberty states", LEAKAGE_SHARE))
+    for corner in CORNERS:
+        checks.append(Check(f"{cell} hysteresis, {corner}", "mV", hysteresis[corner] * 1e3,
+                            sweeps[(cell, corner)].hysteresis * 1e3, "DC sweeps up and down", floor=HYSTERESIS_V * 1e3))
+    for name, figures, (width, height, _) in ((cell, ours[typical.name], size),
+                                              (kit_cell, theirs[typical.name], kit_size)):
+        checks.append(Check(f"{name} area", "um2", figures.area, width * height, "LEF width times height",
+                            floor=AREA_UM2))
+    judge(checks)
+
+    # plot and text
+    out = Path(out)
+    plot_path = out / f"{cell}_vtc.png"
+    plot([sweeps[(cell, typical.name)], sweeps[(kit_cell, typical.name)]], plot_path)
+    lib_commit, lib_date = file_state([OUR_LIBERTY.format(corner=corner) for corner in CORNERS], root)
+    tree = tree_state(root)
+    runs = [["lib", "`make lib`, copied into lib/ by `make views-update`", lib_commit, lib_date],
+            ["kit-char", "`make kit-char`", f"{kit_commit} (the last commit before its Liberty was written)", kit_date],
+            [BENCH, f"`{' '.join(bench_command)}`", tree, today],
+            ["datasheet", f"`{command}`", tree, today]]
+    sheet = {"cell": cell, "kit": kit_cell, "ours": ours, "theirs": theirs, "size": size, "kit_size": kit_size,
+             "hysteresis": hysteresis, "sweeps": sweeps, "timing": timing, "checks": checks, "plot": plot_path,
+             "runs": runs, "command": command}
+    path = out / f"{cell}.md"
+    path.write_text(render(sheet))
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Write a cell's datasheet beside a kit cell.")
+    parser.add_argument("cell")
+    parser.add_argument("--kit", default=KIT_CELL, help="kit cell to compare with")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheets"))
+    parser.add_argument("--work", default=None, help="folder of the runs (default build/datasheet/CELL)")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    args = parser.parse_args(argv)
+    work = args.work or ROOT / "build" / "datasheet" / args.cell
+    try:
+        path = build(args.cell, args.kit, args.out, work, " ".join([COMMAND] + argv))
+    except (DatasheetError, setup.SetupError, function.FunctionError) as error:
+        print(f"ixlib.datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

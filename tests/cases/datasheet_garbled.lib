@@ -1,0 +1,56 @@
+/* Test input of tests/test_datasheet.py: both axes share their index values, so a swapped read gives another number */
+library (datasheet_case) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  lu_table_template (slew_first) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.03");
+    index_2 ("0.01, 0.02, 0.03");
+  }
+  lu_table_template (load_first) {
+    variable_1 : total_output_net_capacitance;
+    variable_2 : input_net_transition;
+    index_1 ("0.01, 0.02, 0.03");
+    index_2 ("0.01, 0.02, 0.03");
+  }
+  cell (dsinv) {
+    area : 5.4432;
+    cell_leakage_power : 60;
+    leakage_power () {
+      value : 40;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 80;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.003;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (slew_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "0.111, 0.112, 0.113", \
+            "0.121, 0.122, 0.123", \
+            "0.131, 0.132, 0.133" \
+    
