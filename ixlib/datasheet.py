@@ -524,7 +524,7 @@ def plot(sweeps, path):
     axes.set_ylabel(f"{sweeps[0].output} (V)")
     axes.set_title(f"Transfer curves at {corner}", fontsize=10)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="upper right")
+    axes.legend(fontsize=7, loc="center right")
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, metadata={"Software": None})
