@@ -81,12 +81,13 @@ def _stop(job, slew_ns, load_pf, attempt):
     return setup.EDGE_NS + full + (SETTLE_NS + SETTLE_NS_PER_PF * load_pf) * 2 ** attempt
 
 
-def deck(job, attempt=0):
+def deck(job, attempt=0, points=None):
     cell, corner = job.cell, job.corner
     vdd = corner.vdd
     pin = job.pin.lower()
     start, end = (0.0, vdd) if job.input_edge == "rise" else (vdd, 0.0)
-    points = [(i, j) for i in range(len(job.slews)) for j in range(len(job.loads))]
+    if points is None:
+        points = [(i, j) for i in range(len(job.slews)) for j in range(len(job.loads))]
 
     lines = [_header(f"ixlib.char {job.label}", corner, job.netlist), _instance(cell, job.ports),
              f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
@@ -174,21 +175,23 @@ def internal_energy(job, figures, slew_ns, load_pf, leakage):
 
 
 def run_job(job):
-    """Run one session, retrying with a longer window while an output has not settled."""
+    """Run one session, then again with a window twice as long for each point whose output has not settled."""
+    points = [(i, j) for i in range(len(job.slews)) for j in range(len(job.loads))]
     for attempt in range(ATTEMPTS):
-        if job.folder.exists():
+        folder = job.folder if attempt == 0 else job.folder / f"window{attempt}"
+        if job.folder.exists() and attempt == 0:
             shutil.rmtree(job.folder)
-        text, points = deck(job, attempt)
+        text, points = deck(job, attempt, points)
         try:
-            spice.run(text, name="char.sp", cell=job.cell.name, corner=job.corner.name, folder=job.folder)
+            spice.run(text, name="char.sp", cell=job.cell.name, corner=job.corner.name, folder=folder)
         except spice.SpiceError as error:
             raise CharError(f"{job.label}: {error}") from None
         job.runs += len(points)
         unsettled = []
         for i, j in points:
             where = (f"{job.label}, slew {job.slews[i]:g} ns, load {job.loads[j]:g} pF "
-                     f"(output {job.output_edge}); see {job.folder}")
-            data = read_wrdata(job.folder / f"point_{i}_{j}.txt", 4)
+                     f"(output {job.output_edge}); see {folder}")
+            data = read_wrdata(folder / f"point_{i}_{j}.txt", 4)
             figures = judge_point(job, data, where)
             if figures is None:
                 unsettled.append((i, j))
@@ -196,7 +199,7 @@ def run_job(job):
                 job.results[(i, j)] = figures
         if not unsettled:
             return job
-        job.results.clear()
+        points = unsettled
     raise CharError(f"{job.label}: output never settles to its rail at {len(unsettled)} grid points, "
                     f"after {ATTEMPTS} windows; see {job.folder}")
 
