@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all test venv layout lef lef-update extract char lib verilog views-update kit-char study pytest signoff pending clean
+.PHONY: all test venv layout lef lef-update extract char lib verilog views-update kit-char datasheets study pytest signoff pending clean thesis
 
 all: layout lef lib verilog signoff
 
@@ -91,6 +91,13 @@ kit-char: | $(VENV)/.done
 	$(foreach corner,$(CORNERS),$(PY) -m ixlib.liberty $(KIT_CELLS) --corner $(corner) --library kit_$(corner) \
 		--lef $(KIT_LEF) --results build/study/char -o build/study/lib/kit_$(corner).lib &&) true
 
+# DATASHEETS
+# Each cell beside sg13g2_inv_1, whose Liberty kit-char writes again first.
+DATASHEET_CELLS := ixst_inv_1
+
+datasheets: kit-char $(DATASHEET_CELLS:%=build/extracted/%.spice) | $(VENV)/.done
+	$(foreach cell,$(DATASHEET_CELLS),$(PY) -m ixlib.datasheet $(cell) &&) true
+
 # TESTS AND SIGN-OFF
 pytest: | $(VENV)/.done
 	@$(STAGE) pytest $(PY) -m pytest -q tests
@@ -101,6 +108,11 @@ signoff: layout lef lib verilog
 	if [ -f $$table ]; then echo; echo "spec rows ($$table):"; cat $$table; \
 	else echo "signoff: no $$table, so the spec rows are not reported"; [ $$status != 0 ] || status=1; fi; \
 	exit $$status
+
+# THESIS RE-RUN
+# The L and ratio steps of the ST thesis on SG13G2: writes doc/thesis_rerun.md and doc/thesis/*.png.
+thesis: | $(VENV)/.done
+	@$(STAGE) thesis $(PY) -m ixlib.thesis
 
 pending:
 	@echo "signoff/pending:"
