@@ -49,13 +49,13 @@ library (ixlib_slow_1p08V_125C) {
   }
   cell (ixst_inv_1) {
     area : 12.7008;
-    cell_leakage_power : 545.598;
+    cell_leakage_power : 483.766;
     leakage_power () {
-      value : 381.95;
+      value : 352.231;
       when : "!A";
     }
     leakage_power () {
-      value : 709.246;
+      value : 615.301;
       when : "A";
     }
     pg_pin (VDD) {
@@ -71,16 +71,16 @@ library (ixlib_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00558334;
-      rise_capacitance : 0.00559005;
-      fall_capacitance : 0.00557662;
+      capacitance : 0.00458631;
+      rise_capacitance : 0.00459097;
+      fall_capacitance : 0.00458165;
     }
     pin (Y) {
       direction : "output";
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.1394;
+      max_capacitance : 0.06929;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -89,44 +89,44 @@ library (ixlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0943426, 0.407975, 0.986186, 2.59591, 4.2729", \
-            "0.126808, 0.446612, 1.02586, 2.63598, 4.31303", \
-            "0.245762, 0.577655, 1.15936, 2.77075, 4.44812", \
-            "0.622485, 1.11314, 1.70746, 3.32556, 5.00478", \
-            "1.03631, 1.76602, 2.42746, 4.06101, 5.74432" \
+            "0.132288, 0.77899, 1.97314, 5.297, 8.75966", \
+            "0.164113, 0.81861, 2.01378, 5.33801, 8.80073", \
+            "0.290442, 0.952886, 2.15042, 5.47583, 8.93883", \
+            "0.735115, 1.50588, 2.71081, 6.04069, 9.50497", \
+            "1.22091, 2.23426, 3.4547, 6.79214, 10.2586" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0592787, 0.45302, 1.18324, 3.21622, 5.334", \
-            "0.0596941, 0.453382, 1.18351, 3.21637, 5.3341", \
-            "0.0778025, 0.453603, 1.18369, 3.21651, 5.33421", \
-            "0.138826, 0.479261, 1.18387, 3.21665, 5.33433", \
-            "0.177947, 0.604395, 1.20568, 3.21672, 5.33439" \
+            "0.101382, 0.888553, 2.34797, 6.4098, 10.641", \
+            "0.102177, 0.889162, 2.34837, 6.41002, 10.6411", \
+            "0.110838, 0.8895, 2.34866, 6.41021, 10.6413", \
+            "0.195812, 0.889799, 2.34892, 6.41041, 10.6415", \
+            "0.257182, 0.934486, 2.34905, 6.41052, 10.6415" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0757682, 0.317931, 0.765247, 2.01095, 3.30878", \
-            "0.112223, 0.359572, 0.807554, 2.05347, 3.35132", \
-            "0.232254, 0.495437, 0.945595, 2.19248, 3.49054", \
-            "0.610611, 1.03767, 1.50233, 2.75638, 4.05628", \
-            "1.02819, 1.6732, 2.22976, 3.50167, 4.80628" \
+            "0.0842794, 0.463956, 1.16693, 3.12423, 5.16338", \
+            "0.122297, 0.505824, 1.20915, 3.16655, 5.20571", \
+            "0.244074, 0.64142, 1.34611, 3.30407, 5.34336", \
+            "0.631232, 1.18341, 1.89918, 3.86202, 5.90248", \
+            "1.07194, 1.86671, 2.62538, 4.60118, 6.64485" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0452659, 0.343797, 0.898081, 2.44177, 4.0499", \
-            "0.04566, 0.344204, 0.898386, 2.44195, 4.05003", \
-            "0.0659585, 0.344403, 0.898591, 2.4421, 4.05015", \
-            "0.119282, 0.383682, 0.89874, 2.44224, 4.05027", \
-            "0.155557, 0.514945, 0.944176, 2.44229, 4.05033" \
+            "0.0619563, 0.536134, 1.41669, 3.86798, 6.42154", \
+            "0.0624794, 0.536671, 1.41708, 3.8682, 6.4217", \
+            "0.0814754, 0.536947, 1.41733, 3.86838, 6.42184", \
+            "0.146367, 0.552769, 1.41753, 3.86855, 6.42198", \
+            "0.186176, 0.661358, 1.42545, 3.86862, 6.42205" \
           );
         }
       }
@@ -136,22 +136,22 @@ library (ixlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00816963, 0.0127464, 0.0212168, 0.0438606, 0.0663967", \
-            "0.00778948, 0.0128866, 0.0214356, 0.0441336, 0.0666969", \
-            "0.00933171, 0.0155165, 0.0242801, 0.0471244, 0.0697528", \
-            "0.016161, 0.0270054, 0.0373299, 0.061066, 0.0840297", \
-            "0.0236921, 0.039523, 0.0533539, 0.0791798, 0.102817" \
+            "0.00794295, 0.0198288, 0.0419895, 0.102651, 0.164896", \
+            "0.00767246, 0.0200752, 0.0422965, 0.102996, 0.165258", \
+            "0.00964087, 0.0229914, 0.0453641, 0.106157, 0.168456", \
+            "0.0180352, 0.0360971, 0.0593068, 0.120574, 0.183046", \
+            "0.0272745, 0.0520896, 0.0773949, 0.139674, 0.202469" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00207962, 0.00665554, 0.0152586, 0.0392458, 0.0642368", \
-            "0.00188851, 0.00702455, 0.0156891, 0.0397066, 0.0647077", \
-            "0.00368977, 0.0103134, 0.0192297, 0.0433527, 0.0683793", \
-            "0.0109672, 0.0228387, 0.0339923, 0.0591471, 0.0844241", \
-            "0.0185924, 0.0358087, 0.0513097, 0.0793049, 0.105298" \
+            "0.00207786, 0.0100178, 0.0247884, 0.0659287, 0.108799", \
+            "0.00216626, 0.0104485, 0.0252511, 0.0664122, 0.109292", \
+            "0.0040859, 0.013813, 0.0287648, 0.069986, 0.112881", \
+            "0.0113433, 0.0270332, 0.0435631, 0.0854376, 0.128485", \
+            "0.0197127, 0.0413898, 0.0617226, 0.105484, 0.148984" \
           );
         }
       }

@@ -49,13 +49,13 @@ library (ixlib_typ_1p20V_25C) {
   }
   cell (ixst_inv_1) {
     area : 12.7008;
-    cell_leakage_power : 86.8788;
+    cell_leakage_power : 76.8575;
     leakage_power () {
-      value : 80.6621;
+      value : 70.8819;
       when : "!A";
     }
     leakage_power () {
-      value : 93.0954;
+      value : 82.8331;
       when : "A";
     }
     pg_pin (VDD) {
@@ -71,16 +71,16 @@ library (ixlib_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00580761;
-      rise_capacitance : 0.00580912;
-      fall_capacitance : 0.00580609;
+      capacitance : 0.00476545;
+      rise_capacitance : 0.00476661;
+      fall_capacitance : 0.0047643;
     }
     pin (Y) {
       direction : "output";
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.2183;
+      max_capacitance : 0.1135;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -89,44 +89,44 @@ library (ixlib_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.061442, 0.262937, 0.631431, 1.65707, 2.72553", \
-            "0.0966246, 0.302152, 0.671754, 1.69788, 2.76646", \
-            "0.203321, 0.43228, 0.804455, 1.83206, 2.90104", \
-            "0.531886, 0.937847, 1.33706, 2.37367, 3.44513", \
-            "0.881025, 1.49174, 2.02518, 3.08777, 4.16542" \
+            "0.0818634, 0.476741, 1.20253, 3.22245, 5.32665", \
+            "0.116906, 0.516979, 1.24392, 3.26429, 5.36861", \
+            "0.238264, 0.649666, 1.37885, 3.40052, 5.50517", \
+            "0.617354, 1.18545, 1.92364, 3.95044, 6.05664", \
+            "1.01463, 1.85758, 2.64174, 4.68016, 6.78944" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0380045, 0.291807, 0.762205, 2.0721, 3.43665", \
-            "0.038596, 0.292064, 0.76237, 2.07219, 3.43671", \
-            "0.0627301, 0.292142, 0.762491, 2.07227, 3.43676", \
-            "0.101278, 0.355832, 0.766201, 2.07235, 3.43684", \
-            "0.128322, 0.473924, 0.850855, 2.07239, 3.43687" \
+            "0.0621978, 0.546943, 1.44559, 3.94695, 6.55259", \
+            "0.0626488, 0.547293, 1.44584, 3.94707, 6.55267", \
+            "0.0849964, 0.547494, 1.446, 3.94719, 6.55276", \
+            "0.143313, 0.563552, 1.44615, 3.94731, 6.55286", \
+            "0.18656, 0.675613, 1.45287, 3.94737, 6.55291" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0482942, 0.193592, 0.460282, 1.20297, 1.97674", \
-            "0.0868517, 0.236165, 0.503552, 1.2465, 2.02033", \
-            "0.191944, 0.370179, 0.64022, 1.3844, 2.15853", \
-            "0.518235, 0.866752, 1.18063, 1.93589, 2.71286", \
-            "0.874635, 1.40425, 1.85829, 2.65977, 3.44458" \
+            "0.0528821, 0.277596, 0.6926, 1.8481, 3.05192", \
+            "0.0910032, 0.319419, 0.734796, 1.89044, 3.09429", \
+            "0.193503, 0.449982, 0.867309, 2.02376, 3.22779", \
+            "0.517508, 0.952077, 1.39312, 2.5579, 3.76397", \
+            "0.875884, 1.51186, 2.07459, 3.26146, 4.47334" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0270549, 0.206014, 0.537913, 1.46239, 2.42561", \
-            "0.0287207, 0.206236, 0.538083, 1.46251, 2.42569", \
-            "0.0506011, 0.206351, 0.538218, 1.4626, 2.42576", \
-            "0.0842333, 0.286605, 0.553897, 1.46267, 2.42583", \
-            "0.107141, 0.388352, 0.664964, 1.46844, 2.42585" \
+            "0.0366877, 0.317649, 0.839125, 2.2912, 3.80389", \
+            "0.0384121, 0.317982, 0.839355, 2.29134, 3.80398", \
+            "0.0632721, 0.318133, 0.839496, 2.29145, 3.80406", \
+            "0.100282, 0.377381, 0.841917, 2.29154, 3.80415", \
+            "0.124196, 0.500388, 0.916817, 2.29158, 3.80418" \
           );
         }
       }
@@ -136,22 +136,22 @@ library (ixlib_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0100092, 0.0161922, 0.0271808, 0.0577196, 0.089457", \
-            "0.0101923, 0.0171411, 0.0282891, 0.0588986, 0.0906572", \
-            "0.0138665, 0.023193, 0.0348481, 0.065716, 0.0975418", \
-            "0.0275774, 0.0452852, 0.0611493, 0.0941196, 0.126498", \
-            "0.0412836, 0.0681386, 0.0914118, 0.130086, 0.163959" \
+            "0.0095647, 0.024404, 0.0511555, 0.121442, 0.204599", \
+            "0.00993801, 0.02556, 0.0524548, 0.122864, 0.205964", \
+            "0.0144619, 0.0320626, 0.0593343, 0.130081, 0.213044", \
+            "0.0305631, 0.0579337, 0.087635, 0.160083, 0.242694", \
+            "0.0462506, 0.0868453, 0.123037, 0.199117, 0.281725" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00222268, 0.00823714, 0.0191805, 0.0496692, 0.0814322", \
-            "0.0028174, 0.00988441, 0.0209636, 0.0515084, 0.0832866", \
-            "0.00697182, 0.0173818, 0.0291948, 0.0600519, 0.0919055", \
-            "0.0213959, 0.0414932, 0.0596806, 0.0940249, 0.126733", \
-            "0.0358747, 0.0658206, 0.0925366, 0.13576, 0.170986" \
+            "0.00229391, 0.0125065, 0.031294, 0.0836049, 0.138099", \
+            "0.00308631, 0.0141406, 0.0330008, 0.0853456, 0.13985", \
+            "0.00686117, 0.0213714, 0.0407255, 0.0932666, 0.147818", \
+            "0.0209374, 0.0457535, 0.0702121, 0.125103, 0.180213", \
+            "0.0355476, 0.0706268, 0.103792, 0.165201, 0.221982" \
           );
         }
       }

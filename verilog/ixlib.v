@@ -9,6 +9,6 @@ module ixst_inv_1 (A, Y);
     not (Y, A);
 
     specify
-        (A => Y) = (0.302, 0.236);
+        (A => Y) = (0.517, 0.319);
     endspecify
 endmodule
