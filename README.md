@@ -2,7 +2,7 @@
 
 ixlib is a small cell library for IHP SG13G2 at 1.2 V. It exists to choose a voter and filter style for triple-redundant registers, lowest energy first, and holds Schmitt-trigger gates, three majority voters, a transient filter, a flip-flop and two TMR flip-flops. The cells sit on the kit's 3.78 um row with the 0.48 um CoreSite and abut sg13g2_stdcell.
 
-Only ixst_inv_1, the six-transistor Schmitt inverter, is drawn so far. Everything still to come stands in signoff/pending.
+Only ixst_inv_1, the six-transistor Schmitt inverter, is drawn and characterised so far. Its datasheet is doc/datasheets/ixst_inv_1.md. Everything still to come stands in signoff/pending.
 
 ## Set-up
 
@@ -30,16 +30,28 @@ A cell or view is signed off only on SIGNOFF PASS, so an exit status of 0 alone 
 
 | path | contents |
 |---|---|
-| sizing/ixlib.csv | device sizes, one row a device |
+| sizing/ixlib.csv | device sizes, one row a device, citing the run that chose them |
 | cells/CELL/CELL.cdl | schematic, written by hand |
+| cells/CELL/CELL.v | functional Verilog body, written by hand |
 | cells/CELL/layout.py | device order, shared diffusions and wiring of the cell |
 | ixlib/layout | Magic Tcl writer, KLayout placement and the LEF writer |
+| ixlib/char | characteriser (ngspice decks, measures, side states, leakage) |
+| ixlib/liberty.py, ixlib/verilog.py | Liberty writer, and the Verilog writer that adds specify delays |
+| ixlib/thesis | the re-run of the thesis's L and ratio steps (`make thesis`) |
+| ixlib/datasheet.py | datasheet generator (`make datasheets`) |
 | lef/ixlib.lef | LEF, generated from the GDS and committed |
-| verilog/ixlib.v | functional models |
+| lib/ixlib_CORNER.lib | Liberty at typ_1p20V_25C and slow_1p08V_125C, generated and committed |
+| verilog/ixlib.v | Verilog models with specify delays, generated and committed |
 | benches | spec benches run by signoff |
 | signoff | sign-off configuration, limits and the open list |
-| doc | design review, CI budget |
+| doc | design review, CI budget, thesis re-run, datasheets |
 
 The layout flow runs `python -m ixlib.layout CELL`, which writes build/magic/CELL.tcl, draws each device with Magic's `sg13g2::sg13_lv_nmos` and `sg13_lv_pmos` generators, and places and wires them with klayout.db into build/gds/CELL.gds. After a layout change, `make lef-update` copies the rebuilt LEF into lef/ixlib.lef, which sign-off compares with the one that CI rebuilds.
+
+## Characterisation
+
+`make char` runs `python -m ixlib.char` on build/extracted/CELL.spice, the netlist that `signoff extract` writes, at both CI corners. Every combinational arc is simulated in every side state that sensitises it, on a 5 x 5 grid of input slew (0.0186 to 2.5074 ns) and load (1 to 300 fF) with a straight input ramp, and each table point keeps the slowest side state. Pin capacitance is the input charge over the swing, internal energy is the supply energy less leakage and, on a rising output, the load's CV2, and leakage is read from an operating point in every input state after each output is checked against the function. Sessions run single-threaded in build/char/CORNER/CELL, from one pool sized by IXLIB_JOBS (default: every core), and the run count and wall time of each cell and corner are printed. `make lib` and `make verilog` write build/lib and build/verilog, and `make views-update` copies them over the committed files after a design change, as `make lef-update` does for the LEF.
+
+Kit cells go through the same code outside CI: `make kit-char` (also run by `make study` and `make datasheets`) characterises sg13g2_inv_1 into build/study.
 
 The Makefile exports PDK=ihp-sg13g2, because the machine points PDK at another kit and the kit's .spiceinit and magicrc read it.
