@@ -11,7 +11,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ixlib import ROOT, kit, spice
+from ixlib import ROOT, kit, liberty, spice
 from ixlib.char import function, setup
 
 COMMAND = "python -m ixlib.datasheet"
@@ -111,15 +111,8 @@ def _number(value, where):
 
 
 def read_liberty(path):
-    from liberty.parser import parse_liberty
-
     path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: Liberty file not found")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise DatasheetError(f"{path}: cannot parse: {error}") from None
+    library = liberty.parse(path, DatasheetError)
     for key, unit in UNITS.items():
         if _name(library[key]) != unit:
             raise DatasheetError(f"{path}: {key} is {library[key]}, not {unit}")
@@ -226,11 +219,9 @@ def logic(figures):
 
 def lef_width(path, macro):
     """(width um, height um, width in CoreSite sites) of a LEF macro."""
-    from ixlib.liberty import LibertyError, lef_sizes
-
     try:
-        sizes = lef_sizes([path])
-    except LibertyError as error:
+        sizes = liberty.lef_sizes([path])
+    except liberty.LibertyError as error:
         raise DatasheetError(str(error)) from None
     if macro not in sizes:
         raise DatasheetError(f"{path}: no MACRO {macro} with a SIZE")

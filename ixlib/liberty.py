@@ -16,6 +16,28 @@ class LibertyError(ValueError):
     pass
 
 
+# READING
+
+def parse(path, error=LibertyError):
+    """The library group of a Liberty file, read by liberty-parser."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: Liberty file not found")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as problem:
+        raise error(f"{path}: cannot parse: {problem}") from None
+
+
+def find_cell(library, cell, path, error=LibertyError):
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if not groups:
+        raise error(f"{path}: no cell {cell}")
+    return groups[0]
+
+
 # INPUTS
 
 def lef_sizes(paths):

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from ixlib import ROOT
+from ixlib import ROOT, liberty
 
 COMMAND = "python -m ixlib.verilog"
 
@@ -38,20 +38,10 @@ def _point(table, where):
 
 def delays(liberty_path, cell):
     """[(related pin, output, rise ns, fall ns)] of a cell's combinational arcs."""
-    from liberty.parser import parse_liberty
-
     liberty_path = Path(liberty_path)
-    if not liberty_path.is_file():
-        raise VerilogError(f"{liberty_path}: Liberty file not found")
-    try:
-        library = parse_liberty(liberty_path.read_text())
-    except Exception as error:
-        raise VerilogError(f"{liberty_path}: cannot parse: {error}") from None
-    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
-    if not groups:
-        raise VerilogError(f"{liberty_path}: no cell {cell}")
+    group = liberty.find_cell(liberty.parse(liberty_path, VerilogError), cell, liberty_path, VerilogError)
     found = []
-    for pin in groups[0].get_groups("pin"):
+    for pin in group.get_groups("pin"):
         output = str(pin.args[0]).strip('"')
         for timing in pin.get_groups("timing"):
             related = str(timing["related_pin"]).strip('"')

@@ -257,20 +257,12 @@ def from_verilog(path, cell):
 # LIBERTY
 
 def from_liberty(path, cell):
-    from liberty.parser import parse_liberty
+    from ixlib import liberty
 
     path = Path(path)
-    if not path.is_file():
-        raise FunctionError(f"{path}: Liberty file not found")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise FunctionError(f"{path}: cannot parse: {error}") from None
-    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
-    if not groups:
-        raise FunctionError(f"{path}: no cell {cell}")
+    group = liberty.find_cell(liberty.parse(path, FunctionError), cell, path, FunctionError)
     inputs, outputs = [], {}
-    for pin in groups[0].get_groups("pin"):
+    for pin in group.get_groups("pin"):
         name = str(pin.args[0]).strip('"')
         direction = str(pin["direction"]).strip('"')
         if direction == "input":
