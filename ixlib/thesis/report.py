@@ -506,6 +506,11 @@ def write(results, doc_path, plot_dir, command):
     add("")
     add(f"Why: {choice['reason']}")
     add("")
+    add("Note that tp and energy here come from a chain with 1 fF a stage. The series devices N1 and P1 set the "
+        "output drive, so at the loads of a routed block a small I1/I0 costs more delay than these figures show, "
+        "while the energy, by then mostly the load's, barely moves. The Liberty and the datasheet of ixst_inv_1 "
+        "give the delays at those loads.")
+    add("")
     if choice["refused"]:
         add("Refused by the layout generator on the way (lower energy, drawable by the row rule):")
         add("")
