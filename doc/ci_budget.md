@@ -4,33 +4,59 @@ CI must finish within 60 minutes on a 2-core machine, package installation inclu
 
 ## Measured with ixst_inv_1
 
-The times below come from one run of `bash .ci/run` on a clean clone of commit 6b7fc64, with an empty HOME and the run held to two cores by `taskset -c 0,1`. Only ixst_inv_1 is built, so characterisation, extraction for characterisation and the divider do not run yet.
+The times below come from one run of `bash .ci/run` on a clean clone of commit 9b2e339, with an empty HOME and the run held to two cores by `taskset -c 0,1`. Only ixst_inv_1 is built, so the divider does not run yet.
 
 | stage | plan's budget | measured |
 |---|---|---|
-| installation (venv from requirements.txt) | not budgeted | 7 s |
+| installation (venv from requirements.txt) | 1 min | 30 s |
 | layout and LEF, one cell | 4 min for ten cells | 1 s |
-| extraction | 1 min | inside signoff (pex, under 1 s) |
-| characterisation, two corners | 12 min | not built |
+| extraction | 1 min | 1 s |
+| characterisation, two corners | 17 min | 9 s |
+| Liberty and Verilog | in characterisation | 1 s |
 | divider synthesis, place and route | 8 min | not built |
-| pytest and Icarus | 4 min | 6 s (148 tests, no Icarus yet) |
-| signoff run, with the stinv bench | 28 min | 18 s |
-| total | 57 min | 31 s |
+| pytest and Icarus | 4 min | 29 s (300 tests, no Icarus yet) |
+| signoff run, with the stinv bench | 25 min | 19 s |
+| total | 60 min | 90 s |
 
-Inside the signoff run, the checks run side by side. The longest were abutment (18 s), drc (17 s), logic (6 s, both corners) and spec (5 s, the stinv bench at both corners). lvs, pex, lef, original and rebuilt took under a second each.
+Inside the signoff run, the checks run side by side. The longest were abutment (18 s), arcs (16 s, both corners), logic (15 s), drc (15 s) and spec (8 s, the stinv bench at both corners). Installation grew from 7 s to 30 s with numpy, matplotlib and liberty-parser.
 
-## Extrapolation to ten cells
+## Characterisation of ixst_inv_1
+
+`python -m ixlib.char` printed these figures in the same run, with two ngspice sessions at a time:
+
+| corner | transients and operating points | wall time |
+|---|---|---|
+| typ_1p20V_25C | 57 | 6.8 s |
+| slow_1p08V_125C | 67 | 8.9 s |
+
+Both corners shared the two cores and ended after 9 s. Each corner holds 50 transients (one arc, two input edges, 25 grid points) and one operating point for the two leakage states. The runs beyond 51 are grid points whose output had not settled in its first window and ran again in one twice as long, which happens at the largest loads and mostly at the slow corner. On one core the slow corner alone took 5.3 s for 52 runs, about 0.1 s a transient.
+
+## Extrapolation of characterisation to ten cells
+
+The characteriser simulates every side state that sensitises an arc at every grid point and keeps the slowest, so the count grows with the side states, not only with the pins:
+
+| cell | arcs x side states x edges x 25 points | transients a corner |
+|---|---|---|
+| ixst_inv_1, ixst_inv_2 | 1 x 1 x 2 x 25 | 50 each |
+| ixst_nand2_1 | 2 x 1 x 2 x 25 | 100 |
+| ixmaj3_1, ixmaj3n_1, ixstmaj3_1 | 3 x 2 x 2 x 25 | 300 each |
+| ixstfilt_1 | 1 x 1 x 2 x 25 | 50 |
+| total, combinational | | 1,150 |
+
+The seven combinational cells need about 1,150 transients a corner, twice the 560 of the recount below. At the 0.13 s of processor time a transient measured here, doubled for cells of 12 to 20 devices, that is about 300 s a corner, or 5 minutes for both corners on two cores. With the flip-flop estimates of the recount (111 s a corner for ixdff_1 and 691 s for the TMR pair), characterisation comes to about 18 minutes against the 17 budgeted. The flip-flop figures are still estimates, so plan:part:ci_budget stays open until ixdff_1 and the TMR cells are timed.
+
+## Extrapolation of the drawn checks to ten cells
 
 For ten cells we scale each measured stage by the device count, because Magic, the DRC deck and the extraction all grow with the number of shapes. The ten cells hold about 280 devices against the 6 of ixst_inv_1, a factor of about 47.
 
 | stage | ten cells, scaled |
 |---|---|
 | layout and LEF | under 1 min |
-| pytest | under 1 min, before the characteriser's and the divider's tests |
+| pytest | about 1 min, before the divider's tests (29 s now, of which the kit inverter's characterisation and the thesis tests take about 20 s) |
 | signoff drc and abutment | about 13 min at 47 times 17 s, and less in practice, because the DRC deck's fixed start-up is part of the 17 s |
 | signoff logic | a few minutes, because the flip-flops need sequences of vectors rather than one settle a vector |
 
-This scaling does not cover arcs, which re-simulates every Liberty table at one grid point for each cell and corner, nor the spec benches of the TMR cells, whose strike runs dominate. Those two are what the 25 minutes left for signoff must hold, and they are timed when the first flip-flop lands.
+arcs took 16 s for ixst_inv_1 at both corners, which scales to under 3 minutes for the combinational cells. It does not yet cover the constraint probes of the flip-flops, nor the spec benches of the TMR cells, whose strike runs dominate. Those are what the 25 minutes left for signoff must hold, and they are timed when the first flip-flop lands.
 
 ## Characterisation recount
 
@@ -67,4 +93,4 @@ Two corners on two cores then take about 17 minutes. The total stays under 60 mi
 | signoff run, with the spec benches | 25 min |
 | total | 60 min |
 
-The smaller grids must still pass signoff's arcs check, which compares tables at grid points and at sharp bends. That is not known until the characteriser lands, so the recount stays open in signoff/pending as plan:part:ci_budget.
+The 5 x 5 tables of ixst_inv_1 pass signoff's arcs check at both corners, at a grid point and at three sharp bends (run above). The flip-flop grids are not tried yet, so the recount stays open in signoff/pending as plan:part:ci_budget.
