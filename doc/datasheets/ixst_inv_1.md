@@ -98,6 +98,6 @@ Each kind of figure above was compared at one point with a second method (run da
 | Run | Command | Commit | Date |
 |---|---|---|---|
 | lib | `make lib`, copied into lib/ by `make views-update` | 5022bd6 | 2026-12-20 |
-| kit-char | `make kit-char` | 5022bd6 (the last commit before its Liberty was written) | 2026-12-20 |
-| stinv | `signoff sim signoff/ixlib.toml stinv --corner typ_1p20V_25C,slow_1p08V_125C -j 1 --out build/datasheet/ixst_inv_1/stinv` | 5022bd6 + uncommitted changes | 2026-12-20 |
-| datasheet | `python -m ixlib.datasheet ixst_inv_1` | 5022bd6 + uncommitted changes | 2026-12-20 |
+| kit-char | `make kit-char` | 85343bf (the last commit before its Liberty was written) | 2026-12-20 |
+| stinv | `signoff sim signoff/ixlib.toml stinv --corner typ_1p20V_25C,slow_1p08V_125C -j 1 --out build/datasheet/ixst_inv_1/stinv` | 85343bf | 2026-12-20 |
+| datasheet | `python -m ixlib.datasheet ixst_inv_1` | 85343bf | 2026-12-20 |
