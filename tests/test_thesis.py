@@ -139,7 +139,7 @@ def test_missing_kit_netlist_fails(tmp_path, monkeypatch):
 
 
 # SIZES AND DRAWABILITY
-def test_today_is_the_start():
+def test_start_is_half_of_the_rail_devices():
     base = sizes.base_widths(SIZING)
     start = sizes.point(base, 0.13, 0.5, 0.5)
     assert start.widths == (0.80, 0.40, 0.40, 1.20, 0.60, 0.60)
