@@ -295,3 +295,22 @@ def test_failed_run_leaves_no_result(tmp_path, capsys):
     assert status == 1
     assert "ixst_inv_1 A->Y" in capsys.readouterr().err
     assert not stale.exists()
+
+
+def test_result_carries_the_grid_that_ran(tmp_path):
+    cell = function.Cell("c", ["A"], {"Y": ("!", "A")})
+    jobs = []
+    for edge in ("rise", "fall"):
+        job = combinational.Job(cell, TYP, None, [], "A", "Y", {}, edge, tmp_path / edge)
+        job.slews, job.loads = (0.05,), (0.002,)
+        job.results[(0, 0)] = (0.1, 0.05, 1e-15, 0.004, 1e-9)
+        jobs.append(job)
+    leakage = [{"when": "!A", "value_pw": 80.0}, {"when": "A", "value_pw": 90.0}]
+    result = combinational.assemble(cell, TYP, jobs, leakage)
+    assert result["slews_ns"] == [0.05] and result["loads_pf"] == [0.002]
+    # The rising output is charged with the 2 fF load's CV2, not the default grid's 1 fF; leakage is
+    # under 0.1 aJ here.
+    assert result["arcs"][0]["rise"]["energy_pj"][0][0] == pytest.approx(1e-3 - 0.002 * 1.2 ** 2, rel=1e-4)
+    jobs[1].loads = (0.003,)
+    with pytest.raises(combinational.CharError, match="different grids"):
+        combinational.assemble(cell, TYP, jobs, leakage)

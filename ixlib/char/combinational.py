@@ -98,7 +98,7 @@ def deck(job, attempt=0, points=None):
         else:
             lines.append(f"v{name.lower()} {name.lower()} 0 {vdd * job.side[name]:g}")
     for name in cell.outputs:
-        lines.append(f"cload_{name.lower()} {name.lower()} 0 {setup.LOADS_PF[0]:g}p")
+        lines.append(f"cload_{name.lower()} {name.lower()} 0 {job.loads[0]:g}p")
 
     vectors = f"v({pin}) v({job.output.lower()}) i(v{pin}) i(vvdd)"
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}"]
@@ -229,7 +229,10 @@ def pick_slowest(jobs, shape):
 
 def assemble(cell, corner, jobs, leakage):
     """The characterised figures of one cell at one corner, as plain data for the Liberty writer."""
-    shape = (len(setup.SLEWS_NS), len(setup.LOADS_PF))
+    slews, loads = jobs[0].slews, jobs[0].loads
+    if any(job.slews != slews or job.loads != loads for job in jobs):
+        raise CharError(f"{cell.name} at {corner.name}: the sessions ran on different grids")
+    shape = (len(slews), len(loads))
     arcs = []
     capacitance = {pin: {} for pin in cell.inputs}
     for output in cell.outputs:
@@ -247,8 +250,8 @@ def assemble(cell, corner, jobs, leakage):
                 arc[out_edge] = {
                     "delay_ns": [[table[(i, j)].results[(i, j)][0] for j in columns] for i in rows],
                     "slew_ns": [[table[(i, j)].results[(i, j)][1] for j in columns] for i in rows],
-                    "energy_pj": [[internal_energy(table[(i, j)], table[(i, j)].results[(i, j)], setup.SLEWS_NS[i],
-                                                   setup.LOADS_PF[j], leakage) for j in columns] for i in rows],
+                    "energy_pj": [[internal_energy(table[(i, j)], table[(i, j)].results[(i, j)], slews[i], loads[j],
+                                                   leakage) for j in columns] for i in rows],
                     "side": [[function.condition(table[(i, j)].side) for j in columns] for i in rows],
                 }
             arcs.append(arc)
@@ -267,8 +270,8 @@ def assemble(cell, corner, jobs, leakage):
         "temp": corner.temp,
         "inputs": list(cell.inputs),
         "outputs": {name: function.text(tree) for name, tree in cell.outputs.items()},
-        "slews_ns": list(setup.SLEWS_NS),
-        "loads_pf": list(setup.LOADS_PF),
+        "slews_ns": list(slews),
+        "loads_pf": list(loads),
         "arcs": arcs,
         "capacitance_pf": capacitance,
         "leakage": leakage,
