@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from ixlib import ROOT
+from ixlib import ROOT, write_output
 
 COMMAND = "python -m ixlib.liberty"
 LEAKAGE_UNIT_PW = 1.0
@@ -281,10 +281,7 @@ def main(argv=None):
     except LibertyError as error:
         print(f"ixlib.liberty: {error}", file=sys.stderr)
         return 1
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
-    print(f"wrote {output}")
+    write_output(args.output, text)
     return 0
 
 

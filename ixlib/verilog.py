@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from ixlib import ROOT, liberty
+from ixlib import ROOT, liberty, write_output
 
 COMMAND = "python -m ixlib.verilog"
 
@@ -97,10 +97,7 @@ def main(argv=None):
     except VerilogError as error:
         print(f"ixlib.verilog: {error}", file=sys.stderr)
         return 1
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
-    print(f"wrote {output}")
+    write_output(args.output, text)
     return 0
 
 
