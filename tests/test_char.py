@@ -58,6 +58,71 @@ def test_xor_is_refused_as_not_unate(tmp_path):
         function.from_verilog(source, "x").sense("A", "Y")
 
 
+# THREE-INPUT VOTERS
+
+VOTERS = ("ixmaj3_1", "ixstmaj3_1")
+MAJORITY_SIDES = {"A": [{"B": 0, "C": 1}, {"B": 1, "C": 0}], "B": [{"A": 0, "C": 1}, {"A": 1, "C": 0}],
+                  "C": [{"A": 0, "B": 1}, {"A": 1, "B": 0}]}
+
+
+def voter(name="ixmaj3_1"):
+    return function.from_verilog(ROOT / "cells" / name / f"{name}.v", name)
+
+
+@pytest.mark.parametrize("name", VOTERS)
+def test_voter_body_is_the_majority(name):
+    cell = voter(name)
+    assert cell.inputs == ["A", "B", "C"] and list(cell.outputs) == ["Y"]
+    assert [cell.value("Y", state) for state in cell.states()] == [0, 0, 0, 1, 0, 1, 1, 1]
+    assert function.text(cell.outputs["Y"]) == "(A&B)|(A&C)|(B&C)"
+
+
+@pytest.mark.parametrize("name", VOTERS)
+def test_voter_has_exactly_two_side_states_a_pin(name):
+    cell = voter(name)
+    for pin in cell.inputs:
+        assert cell.side_states(pin, "Y") == MAJORITY_SIDES[pin]
+        assert cell.sense(pin, "Y") == "positive_unate"
+
+
+def test_voter_sessions_cover_every_side_state_and_edge(tmp_path):
+    jobs = combinational.jobs_for(voter(), TYP, tmp_path / "n.spice", ["A", "B", "C", "Y", "VDD", "VSS"], tmp_path)
+    assert len(jobs) == 12
+    assert {(job.pin, function.condition(job.side), job.input_edge) for job in jobs} == {
+        (pin, function.condition(side), edge) for pin, sides in MAJORITY_SIDES.items() for side in sides
+        for edge in ("rise", "fall")}
+    assert all(job.output_edge == job.input_edge for job in jobs)
+    assert len({job.folder for job in jobs}) == 12
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("!A", "!A"), ("!(A&B)", "!(A&B)"), ("(!S*A0)+(S*A1)", "(!S&A0)|(S&A1)"), ("(A|B)&C", "(A|B)&C"),
+    ("A&(B&C)", "A&B&C"), ("!((A1*A2)+(B1*B2)+C1)", "!((A1&A2)|(B1&B2)|C1)"),
+])
+def test_liberty_text_reads_back_to_the_same_function(text, expected):
+    tree = function.parse(text)
+    assert function.text(tree) == expected
+    again = function.parse(function.text(tree))
+    for bits in range(2 ** len(function.names(tree))):
+        values = {name: (bits >> index) & 1 for index, name in enumerate(sorted(function.names(tree)))}
+        assert function.evaluate(again, values) == function.evaluate(tree, values)
+
+
+@pytest.mark.parametrize("body", [
+    "assign Y = (A & B) | (A & C) | (B & C;",
+    "assign Y = (A & B) | | (B & C);",
+    "assign Y = (A & B) (A & C);",
+    "assign Y = (A & B) | (A & C) | (B & D);",
+    "assign Y = (A && B) | (A & C) | (B & C);",
+    "assign Y = (A & B) | (A & C) | (B # C);",
+])
+def test_garbled_voter_body_fails(tmp_path, body):
+    source = tmp_path / "maj.v"
+    source.write_text(f"module maj (A, B, C, Y);\n input A, B, C;\n output Y;\n {body}\nendmodule\n")
+    with pytest.raises(function.FunctionError, match="maj.v: maj"):
+        function.from_verilog(source, "maj")
+
+
 def test_kit_liberty_function():
     path = kit.root() / kit.KIT / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
     cell = function.from_liberty(path, "sg13g2_nand2_1")
@@ -162,6 +227,71 @@ def test_slowest_side_state_in_both_orders(first, second):
     assert picked.results[(0, 0)][0] == max(first, second)
 
 
+def voter_jobs(tmp_path, first, second):
+    """Sessions of a voter whose two side states of A give the delays first and second at (0, 0)
+    and the reverse at (0, 1); every other arc takes 0.1 ns."""
+    cell = voter()
+    jobs = combinational.jobs_for(cell, TYP, None, [], tmp_path)
+    for job in jobs:
+        job.slews, job.loads = (0.05,), (0.001, 0.002)
+        slow_side = job.pin == "A" and job.side == MAJORITY_SIDES["A"][1]
+        for point in ((0, 0), (0, 1)):
+            delay = 0.1
+            if job.pin == "A":
+                delay = (second if slow_side else first) if point == (0, 0) else (first if slow_side else second)
+            # The slew follows the delay, so that the table shows which state was kept.
+            job.results[point] = (delay, delay / 2, delay * 1e-14, 0.004, 2e-9)
+    return cell, jobs
+
+
+def voter_leakage(cell):
+    return [{"when": function.condition(state), "value_pw": 100.0 + 10 * index}
+            for index, state in enumerate(cell.states())]
+
+
+@pytest.mark.parametrize("first, second", [(0.30, 0.20), (0.20, 0.30)])
+def test_voter_keeps_the_slower_side_state_at_each_point(tmp_path, first, second):
+    cell, jobs = voter_jobs(tmp_path, first, second)
+    result = combinational.assemble(cell, TYP, jobs, voter_leakage(cell))
+    arc = next(arc for arc in result["arcs"] if arc["pin"] == "A")
+    slower = "!B&C" if first > second else "B&!C"
+    for edge in ("rise", "fall"):
+        assert arc[edge]["delay_ns"] == [[0.30, 0.30]]
+        assert arc[edge]["slew_ns"] == [[0.15, 0.15]]
+        assert arc[edge]["side"] == [[slower, "B&!C" if slower == "!B&C" else "!B&C"]]
+    assert [arc["pin"] for arc in result["arcs"]] == ["A", "B", "C"]
+    assert {arc["sense"] for arc in result["arcs"]} == {"positive_unate"}
+    assert result["runs"] == 8
+
+
+@pytest.mark.parametrize("low_side", [0, 1])
+def test_voter_capacitance_is_the_larger_side_state(tmp_path, low_side):
+    cell, jobs = voter_jobs(tmp_path, 0.3, 0.2)
+    for job in jobs:
+        if job.pin == "B":
+            charge = 0.003 if job.side["A"] == low_side else 0.005
+            job.results[(0, 0)] = job.results[(0, 0)][:3] + (charge,) + job.results[(0, 0)][4:]
+    result = combinational.assemble(cell, TYP, jobs, voter_leakage(cell))
+    assert result["capacitance_pf"]["B"] == {"rise": 0.005, "fall": 0.005}
+    assert result["capacitance_pf"]["C"] == {"rise": 0.004, "fall": 0.004}
+
+
+def test_voter_energy_takes_leakage_of_its_own_start_and_end_states(tmp_path):
+    cell = voter()
+    job = combinational.Job(cell, TYP, None, [], "A", "Y", {"B": 0, "C": 1}, "rise", tmp_path)
+    leakage = voter_leakage(cell)
+    power = {state["when"]: state["value_pw"] * 1e-12 for state in leakage}
+    figures = (0.2, 0.1, 50e-15, 0.004, 2e-9)
+    middle = (setup.EDGE_NS + 0.05 / 0.6 / 2) * 1e-9
+    expected = 50e-15 - power["!A&!B&C"] * middle - power["A&!B&C"] * (2e-9 - middle) - 0.001e-12 * 1.2 ** 2
+    assert combinational.internal_energy(job, figures, 0.05, 0.001, leakage) == pytest.approx(expected * 1e12)
+    job.input_edge = "fall"
+    expected = 50e-15 - power["A&!B&C"] * middle - power["!A&!B&C"] * (2e-9 - middle)
+    assert combinational.internal_energy(job, figures, 0.05, 0.001, leakage) == pytest.approx(expected * 1e12)
+    with pytest.raises(combinational.CharError, match="no leakage for state A&!B&C"):
+        combinational.internal_energy(job, figures, 0.05, 0.001, leakage[:5])
+
+
 def test_no_side_state_fails():
     with pytest.raises(measure.MeasureError, match="no side state"):
         measure.slowest([])
@@ -236,6 +366,50 @@ def test_leakage_state_just_inside_ten_percent_passes():
     values["out1_y"] = 0.121
     with pytest.raises(combinational.CharError):
         combinational.judge_leakage(cell, TYP, list(cell.states()), values, "c")
+
+
+def voter_levels(cell):
+    values = {}
+    for index, state in enumerate(cell.states()):
+        values[f"leak{index}"] = (100 + index) * 1e-12
+        values[f"out{index}_y"] = 1.2 * cell.value("Y", state)
+    return values
+
+
+def test_voter_leakage_in_all_eight_states():
+    cell = voter()
+    found = combinational.judge_leakage(cell, TYP, list(cell.states()), voter_levels(cell), "maj")
+    assert [state["when"] for state in found] == [
+        "!A&!B&!C", "!A&!B&C", "!A&B&!C", "!A&B&C", "A&!B&!C", "A&!B&C", "A&B&!C", "A&B&C"]
+    assert found[3]["value_pw"] == pytest.approx(103.0)
+
+
+@pytest.mark.parametrize("index, when", [(3, "!A&B&C"), (4, "A&!B&!C")])
+def test_voter_output_against_the_function_in_each_state(index, when):
+    cell = voter()
+    values = voter_levels(cell)
+    values[f"out{index}_y"] = 1.2 - values[f"out{index}_y"]
+    with pytest.raises(combinational.CharError, match=f"in state {when} Y sits at"):
+        combinational.judge_leakage(cell, TYP, list(cell.states()), values, "maj")
+    del values[f"leak{index}"]
+    with pytest.raises(combinational.CharError, match=f"no leakage printed for state {when}"):
+        combinational.judge_leakage(cell, TYP, list(cell.states()), values, "maj")
+
+
+def test_voter_leakage_deck_holds_every_state(tmp_path):
+    cell = voter()
+    text, states = combinational.leakage_deck(cell, TYP, tmp_path / "n.spice", ["A", "B", "C", "Y", "VDD", "VSS"])
+    assert len(states) == 8 and text.count("xdut a b c y vdd vss ixmaj3_1") == 8
+    assert "let leak5 = - 1.2 * i(v.x5.vvdd) - 1.2 * i(v.x5.va) - 0 * i(v.x5.vb) - 1.2 * i(v.x5.vc)" in text
+    assert ".temp 25" in text and ".lib cornerMOSlv.lib mos_tt" in text
+
+
+def test_voter_deck_holds_the_side_inputs(tmp_path):
+    job = combinational.Job(voter(), TYP, tmp_path / "n.spice", ["A", "B", "C", "Y", "VDD", "VSS"], "B", "Y",
+                            {"A": 1, "C": 0}, "fall", tmp_path)
+    text, _ = combinational.deck(job)
+    assert "va a 0 1.2" in text and "vc c 0 0" in text and "vb b 0 pwl(" in text
+    assert "save v(b) v(y) i(vb) i(vvdd)" in text and text.count("\ntran ") == 25
 
 
 # KIT INVERTER AGAINST THE KIT'S OWN TABLES

@@ -125,6 +125,112 @@ def test_output_too_slow_at_the_smallest_load_fails():
         liberty.max_capacitance(slewed([1.001, 2.0], [0.4, 0.8]), "Y")
 
 
+# THREE-INPUT CELLS
+
+MAJORITY = "(A&B)|(A&C)|(B&C)"
+STATES = ["!A&!B&!C", "!A&!B&C", "!A&B&!C", "!A&B&C", "A&!B&!C", "A&!B&C", "A&B&!C", "A&B&C"]
+
+
+def voter_result(corner="typ_1p20V_25C"):
+    data = result(cell="ixmaj3_1", corner=corner)
+    data["inputs"] = ["A", "B", "C"]
+    data["outputs"] = {"Y": MAJORITY}
+    data["arcs"] = []
+    for number, pin in enumerate(("A", "B", "C")):
+        arc = {"pin": pin, "output": "Y", "sense": "positive_unate"}
+        for edge, offset in (("rise", 0.0), ("fall", 0.5)):
+            table = [[offset + number + 0.1 * (i + 1) + 0.01 * j for j in range(2)] for i in range(2)]
+            arc[edge] = {"delay_ns": table, "slew_ns": [[0.01, 0.02], [0.03, 0.04]],
+                         "energy_pj": [[0.001 * (number + 1)] * 2] * 2, "side": [["", ""], ["", ""]]}
+        data["arcs"].append(arc)
+    data["capacitance_pf"] = {"A": {"rise": 0.005, "fall": 0.004}, "B": {"rise": 0.006, "fall": 0.006},
+                              "C": {"rise": 0.002, "fall": 0.003}}
+    data["leakage"] = [{"when": when, "value_pw": 100.0 + 10 * index} for index, when in enumerate(STATES)]
+    return data
+
+
+def voter_lef(folder):
+    path = folder / "voter.lef"
+    path.write_text("MACRO ixmaj3_1\n  CLASS CORE ;\n  SIZE 4.800 BY 3.780 ;\nEND ixmaj3_1\n")
+    return path
+
+
+def voter_library(tmp_path):
+    text = liberty.library_text("x", [voter_result()], liberty.lef_sizes([voter_lef(tmp_path)]))
+    path = tmp_path / "voter.lib"
+    path.write_text(text)
+    return path
+
+
+def test_voter_arcs_leakage_and_capacitance_read_back(tmp_path):
+    cell = cell_group(voter_library(tmp_path).read_text(), "ixmaj3_1")
+    states = {str(group["when"]).strip('"'): float(group["value"]) for group in cell.get_groups("leakage_power")}
+    assert list(states) == STATES and states["A&!B&C"] == 150.0
+    assert float(cell["cell_leakage_power"]) == pytest.approx(135.0)
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert list(pins) == ["A", "B", "C", "Y"]
+    assert [float(pins[name]["capacitance"]) for name in "ABC"] == pytest.approx([0.0045, 0.006, 0.0025])
+    assert float(pins["C"]["fall_capacitance"]) == pytest.approx(0.003)
+    assert str(pins["Y"]["function"]).strip('"') == MAJORITY
+    timings = pins["Y"].get_groups("timing")
+    assert [str(timing["related_pin"]).strip('"') for timing in timings] == ["A", "B", "C"]
+    assert {str(timing["timing_sense"]) for timing in timings} == {"positive_unate"}
+    # Each pin keeps its own tables: C's rise is 2 ns above A's.
+    assert timings[2].get_groups("cell_rise")[0].get_array("values")[0][0] == pytest.approx(2.1)
+    assert timings[0].get_groups("cell_fall")[0].get_array("values")[1][1] == pytest.approx(0.71)
+    powers = pins["Y"].get_groups("internal_power")
+    assert [str(power["related_pin"]).strip('"') for power in powers] == ["A", "B", "C"]
+    assert powers[1].get_groups("rise_power")[0].get_array("values")[0][0] == pytest.approx(0.002)
+
+
+def test_voter_function_reads_back_as_the_majority(tmp_path):
+    from ixlib.char import function
+
+    cell = function.from_liberty(voter_library(tmp_path), "ixmaj3_1")
+    assert cell.inputs == ["A", "B", "C"]
+    assert [cell.value("Y", state) for state in cell.states()] == [0, 0, 0, 1, 0, 1, 1, 1]
+
+
+def test_voter_pin_without_capacitance_fails(tmp_path):
+    data = voter_result()
+    del data["capacitance_pf"]["C"]
+    with pytest.raises(liberty.LibertyError, match="no rise and fall capacitance for C"):
+        liberty.library_text("x", [data], liberty.lef_sizes([voter_lef(tmp_path)]))
+
+
+@pytest.mark.parametrize("slow, fast", [(0, 2), (2, 0)])
+def test_voter_max_capacitance_follows_the_slowest_arc(slow, fast):
+    data = voter_result()
+    data["slews_ns"] = [0.0186, 1.0]
+    for arc in data["arcs"]:
+        for edge in ("rise", "fall"):
+            arc[edge]["slew_ns"] = [[0.1, 0.2], [0.4, 0.8]]
+    data["arcs"][slow]["fall"]["slew_ns"] = [[0.1, 0.2], [0.5, 1.5]]
+    data["arcs"][fast]["rise"]["slew_ns"] = [[0.1, 0.2], [0.3, 0.6]]
+    assert liberty.max_capacitance(data, "Y") == pytest.approx(0.001 + 0.5 * 0.0224)
+
+
+def test_voter_specify_lines_for_each_pin(tmp_path):
+    path = voter_library(tmp_path)
+    arcs = verilog.delays(path, "ixmaj3_1")
+    # Slew 0.0966 ns is row 1 and load 0.0234 pF column 1.
+    assert arcs == [("A", "Y", pytest.approx(0.21), pytest.approx(0.71)),
+                    ("B", "Y", pytest.approx(1.21), pytest.approx(1.71)),
+                    ("C", "Y", pytest.approx(2.21), pytest.approx(2.71))]
+    text = verilog.module_text(ROOT / "cells" / "ixmaj3_1" / "ixmaj3_1.v", "ixmaj3_1", arcs)
+    lines = [line.strip() for line in text.splitlines() if "=>" in line]
+    assert lines == ["(A => Y) = (0.210, 0.710);", "(B => Y) = (1.210, 1.710);", "(C => Y) = (2.210, 2.710);"]
+    assert text.index("assign Y") < text.index("specify") < text.index("endmodule")
+
+
+def test_voter_arc_missing_from_the_liberty_is_not_invented(tmp_path):
+    data = voter_result()
+    data["arcs"] = data["arcs"][:2]
+    path = tmp_path / "two.lib"
+    path.write_text(liberty.library_text("x", [data], liberty.lef_sizes([voter_lef(tmp_path)])))
+    assert [arc[0] for arc in verilog.delays(path, "ixmaj3_1")] == ["A", "B"]
+
+
 # COMMITTED LIBERTY
 
 @pytest.mark.parametrize("corner", CORNERS)

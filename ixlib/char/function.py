@@ -113,13 +113,20 @@ def evaluate(tree, values):
     return {"&": left & right, "|": left | right, "^": left ^ right}[tree[0]]
 
 
-def text(tree):
+def _operands(tree, symbol):
+    if isinstance(tree, tuple) and tree[0] == symbol:
+        return _operands(tree[1], symbol) + _operands(tree[2], symbol)
+    return [tree]
+
+
+def text(tree, outer=True):
+    """Liberty text of a tree, with chains of one operator written flat, as in (A&B)|(A&C)|(B&C)."""
     if isinstance(tree, str):
         return tree
     if tree[0] == "!":
-        inner = text(tree[1])
-        return f"!{inner}" if isinstance(tree[1], str) else f"!({inner})"
-    return f"({text(tree[1])}{tree[0]}{text(tree[2])})"
+        return f"!{tree[1]}" if isinstance(tree[1], str) else f"!({text(tree[1])})"
+    joined = tree[0].join(text(operand, outer=False) for operand in _operands(tree, tree[0]))
+    return joined if outer else f"({joined})"
 
 
 # CELLS
