@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from ixlib import ROOT, write_output
+from ixlib.char import function
 
 COMMAND = "python -m ixlib.liberty"
 LEAKAGE_UNIT_PW = 1.0
@@ -74,6 +75,13 @@ def read_result(path):
                 "capacitance_pf", "leakage"):
         if key not in result:
             raise LibertyError(f"{path}: no '{key}'")
+    if not isinstance(result["outputs"], dict) or not result["outputs"]:
+        raise LibertyError(f"{path}: no output functions")
+    for output, text in result["outputs"].items():
+        try:
+            result["outputs"][output] = function.text(function.parse(str(text), f"{path}: {output}"))
+        except function.FunctionError as error:
+            raise LibertyError(str(error)) from None
     shape = (len(result["slews_ns"]), len(result["loads_pf"]))
     for arc in result["arcs"]:
         for edge in ("rise", "fall"):

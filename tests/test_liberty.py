@@ -69,6 +69,9 @@ def test_written_library_reads_back(tmp_path):
     lambda data: data["arcs"][0]["fall"].update(slew_ns=[[0.1, "x"], [0.1, 0.2]]),
     lambda data: data["arcs"][0]["rise"].pop("energy_pj"),
     lambda data: data.pop("leakage"),
+    lambda data: data["outputs"].update(Y="(A&B"),
+    lambda data: data["outputs"].update(Y="A # B"),
+    lambda data: data.update(outputs={}),
 ])
 def test_garbled_result_names_the_file(tmp_path, damage):
     data = result()
@@ -181,6 +184,14 @@ def test_voter_arcs_leakage_and_capacitance_read_back(tmp_path):
     powers = pins["Y"].get_groups("internal_power")
     assert [str(power["related_pin"]).strip('"') for power in powers] == ["A", "B", "C"]
     assert powers[1].get_groups("rise_power")[0].get_array("values")[0][0] == pytest.approx(0.002)
+
+
+def test_nested_function_of_an_older_result_is_written_flat(tmp_path):
+    data = voter_result()
+    data["outputs"]["Y"] = "(((A&B)|(A&C))|(B&C))"
+    path = write_result(tmp_path, data)
+    text = liberty.library_text("x", [liberty.read_result(path)], liberty.lef_sizes([voter_lef(tmp_path)]))
+    assert f'function : "{MAJORITY}";' in text
 
 
 def test_voter_function_reads_back_as_the_majority(tmp_path):
