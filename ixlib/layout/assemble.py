@@ -127,16 +127,21 @@ class Device:
             )
 
         pad_cont = cont.outside(activ)
-        if pad_cont.count() != 1:
-            raise LayoutError(f"{where}: expected one gate contact, found {pad_cont.count()}")
+        wanted = 0 if self.gate_side == "none" else 1
+        if pad_cont.count() != wanted:
+            raise LayoutError(f"{where}: expected {wanted or 'no'} gate contact, found {pad_cont.count()}")
         self._gate = gate
         self._activ = Rect.of(activ.bbox().to_dtype(DBU))
-        self._pad_cont = Rect.of(pad_cont.bbox().to_dtype(DBU))
-        pad_metal = metal.interacting(pad_cont)
-        self._pad = Rect.of(pad_metal.bbox().to_dtype(DBU))
-        self._pad_poly = Rect.of((poly & pad_cont.sized(units(row.CONT_POLY_ENCLOSURE))).bbox().to_dtype(DBU))
-        if (self._pad_cont.yc > gate.yc) != (self.gate_side == "top"):
-            raise LayoutError(f"{where}: gate contact is not on the {self.gate_side} side")
+        self._poly = Rect.of(poly.bbox().to_dtype(DBU))
+        if wanted:
+            self._pad_cont = Rect.of(pad_cont.bbox().to_dtype(DBU))
+            pad_metal = metal.interacting(pad_cont)
+            self._pad = Rect.of(pad_metal.bbox().to_dtype(DBU))
+            self._pad_poly = Rect.of((poly & pad_cont.sized(units(row.CONT_POLY_ENCLOSURE))).bbox().to_dtype(DBU))
+            if (self._pad_cont.yc > gate.yc) != (self.gate_side == "top"):
+                raise LayoutError(f"{where}: gate contact is not on the {self.gate_side} side")
+        else:
+            self._pad = self._pad_poly = None
 
         sides = {}
         for side, keep in (("left", lambda r: r.xc < gate.xc), ("right", lambda r: r.xc > gate.xc)):
@@ -186,12 +191,17 @@ class Device:
         return self._at(self._gate)
 
     @property
+    def poly(self):
+        """The device's whole GatPoly, end caps included."""
+        return self._at(self._poly)
+
+    @property
     def pad(self):
-        return self._at(self._pad)
+        return self._at(self._pad) if self._pad else None
 
     @property
     def pad_poly(self):
-        return self._at(self._pad_poly)
+        return self._at(self._pad_poly) if self._pad_poly else None
 
     @property
     def left(self):
@@ -222,6 +232,8 @@ class Device:
     @property
     def pad_reach(self):
         """Activ edge to the far edge of the gate contact's Metal1."""
+        if self._pad is None:
+            return 0.0
         if self.gate_side == "top":
             return row.snap(self._pad.y1 - self._activ.y1)
         return row.snap(self._activ.y0 - self._pad.y0)
@@ -264,6 +276,14 @@ class Cell:
         if rect.width < row.POLY_WIDTH - 1e-9 or rect.height < row.POLY_WIDTH - 1e-9:
             raise LayoutError(f"{self.plan_path}: GatPoly {rect} is narrower than {row.POLY_WIDTH} um")
         return self._add(row.GATPOLY, rect)
+
+    def gate_contact(self, x, y):
+        """A GatPoly contact centred on (x, y) with the Metal1 that Magic draws on its own."""
+        half = row.CONT_SIZE / 2
+        reach = half + row.CONT_POLY_ENCLOSURE
+        self._add(row.GATPOLY, Rect(x - reach, y - reach, x + reach, y + reach))
+        self._add(row.CONT, Rect(x - half, y - half, x + half, y + half))
+        return self._add(row.METAL1, Rect(x - half - row.METAL1_CONT_END, y - half, x + half + row.METAL1_CONT_END, y + half))
 
     def pin(self, net, x0, y0, x1, y1):
         rect = self.metal(x0, y0, x1, y1)

@@ -8,8 +8,9 @@ from ixlib.layout import LayoutError
 GENERATORS = {"sg13_lv_nmos": "sg13g2::sg13_lv_nmos", "sg13_lv_pmos": "sg13g2::sg13_lv_pmos"}
 TIMEOUT_S = 300
 
-# Metal1 only and a single gate contact: the assembler owns everything above
-# Metal1, and a second contact would block the wiring on the far side.
+# Metal1 only and at most one gate contact: the assembler owns everything above
+# Metal1, and a second contact would block the wiring on the far side. A device
+# drawn with no gate contact takes its gate from poly drawn by the cell plan.
 FIXED_OPTIONS = {
     "m": 1,
     "viasrc": 0,
@@ -27,12 +28,12 @@ def _number(value):
 
 
 def device_options(device, gate):
-    if gate not in ("top", "bottom"):
-        raise LayoutError(f"{device.cell}: {device.instance}: gate contact side '{gate}' is not top or bottom")
+    if gate not in ("top", "bottom", "none"):
+        raise LayoutError(f"{device.cell}: {device.instance}: gate contact side '{gate}' is not top, bottom or none")
     options = {"w": _number(device.finger_w_um), "l": _number(device.l_um), "nf": device.nf}
     options.update(FIXED_OPTIONS)
     options["topc"] = 1 if gate == "top" else 0
-    options["botc"] = 0 if gate == "top" else 1
+    options["botc"] = 1 if gate == "bottom" else 0
     return options
 
 

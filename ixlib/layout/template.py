@@ -29,6 +29,7 @@ TAP_CONT_PITCH = 0.48
 CONT_SIZE = 0.16
 CONT_SPACE = 0.18
 CONT_POLY_ENCLOSURE = 0.07
+METAL1_CONT_END = 0.05         # M1.c1, on the two ends of a gate contact
 METAL1_WIDTH = 0.16
 METAL1_SPACE = 0.18
 METAL1_RAIL_SPACE = 0.22       # M1.e, the rails are wider than 0.3 um
