@@ -12,3 +12,18 @@ module ixst_inv_1 (A, Y);
         (A => Y) = (0.517, 0.319);
     endspecify
 endmodule
+
+
+// ixmaj3_1: three-input majority voter
+module ixmaj3_1 (A, B, C, Y);
+    input A, B, C;
+    output Y;
+
+    assign Y = (A & B) | (A & C) | (B & C);
+
+    specify
+        (A => Y) = (0.286, 0.319);
+        (B => Y) = (0.283, 0.309);
+        (C => Y) = (0.286, 0.314);
+    endspecify
+endmodule
