@@ -1,6 +1,7 @@
-"""Datasheets of ixlib cells beside a kit cell, from Liberty, LEF, the Schmitt bench and ngspice sweeps."""
+"""Datasheets of ixlib cells beside a kit cell, from Liberty, LEF, the Schmitt benches and ngspice sweeps."""
 
 import argparse
+import csv
 import datetime
 import math
 import os
@@ -28,18 +29,26 @@ OUR_LEF = "lef/ixlib.lef"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 EXTRACTED = "build/extracted/{cell}.spice"
 CONFIG = "signoff/ixlib.toml"
+SPEC_VALUES = "build/signoff/ixlib/spec/values.csv"
+
+# SCHMITT BENCHES
+# ixst_inv_1 shares its bench with other cells, so its own figure is read from what signoff sim prints.
+# The stmaj bench holds ixstmaj3_1 alone, so its spec row is the cell's figure, read from the last sign-off run.
 BENCH = "stinv"
 BENCH_DECK = "benches/stinv.sp"
+STINV_CELLS = ("ixst_inv_1",)
+SPEC_ROWS = {"ixstmaj3_1": "stmaj_hysteresis"}
 
-# Liberty units the tables below are written in
-UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW"}
+# Liberty units the tables below are written in; internal energy is in voltage times load units, pJ
+UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW", "voltage_unit": "1V"}
 LOAD_UNIT = [1.0, "pf"]
-SLEW_VARIABLE = "input_net_transition"
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLE = "total_output_net_capacitance"
 
 # Cross-check limits: relative share, or an absolute floor in the figure's own unit
 TIMING_SHARE = 0.03
 CAPACITANCE_SHARE = 0.03
+ENERGY_SHARE = 0.05
 LEAKAGE_SHARE = 0.02
 HYSTERESIS_V = 0.001
 AREA_UM2 = 0.001
@@ -69,6 +78,7 @@ class CellFigures:
     leakage: dict  # when: pW
     pins: list
     arcs: dict = field(default_factory=dict)  # (related pin, output): timing group
+    powers: dict = field(default_factory=dict)  # (related pin, output): internal_power group
 
     @property
     def inputs(self):
@@ -94,6 +104,17 @@ class CellFigures:
     def point(self, related, output, table, slew, load):
         group = self.timing(related, output, table)
         return table_point(self.library, group, slew, load, f"{self.path}: {self.cell} {related}->{output} {table}")
+
+    def energy(self, related, output, edge, slew, load):
+        """Internal energy of an output edge, in pJ."""
+        where = f"{self.path}: {self.cell} {related}->{output} {edge}_power"
+        power = self.powers.get((related, output))
+        if power is None:
+            raise DatasheetError(f"{where}: no internal_power group")
+        groups = power.get_groups(f"{edge}_power")
+        if len(groups) != 1:
+            raise DatasheetError(f"{where}: {len(groups)} tables")
+        return table_point(self.library, groups[0], slew, load, where)
 
 
 def _name(value):
@@ -132,13 +153,15 @@ def _axis(group, name, where):
 def table_point(library, table, slew, load, where):
     """The table's value at one input slew and one load, both of which must be on its grid."""
     template_name = _name(table.args[0]) if table.args else ""
-    templates = [group for group in library.get_groups("lu_table_template") if _name(group.args[0]) == template_name]
+    templates = [group for kind in ("lu_table_template", "power_lut_template") for group in library.get_groups(kind)
+                 if _name(group.args[0]) == template_name]
     if len(templates) != 1:
-        raise DatasheetError(f"{where}: {len(templates)} lu_table_template groups named '{template_name}'")
+        raise DatasheetError(f"{where}: {len(templates)} table templates named '{template_name}'")
     variables = [_name(templates[0][f"variable_{index}"]) for index in (1, 2)]
-    if sorted(variables) != sorted([SLEW_VARIABLE, LOAD_VARIABLE]):
+    if LOAD_VARIABLE not in variables or not set(variables) - {LOAD_VARIABLE} <= set(SLEW_VARIABLES) \
+            or len(set(variables)) != 2:
         raise DatasheetError(f"{where}: template {template_name} has variables {variables}, "
-                             f"not {SLEW_VARIABLE} and {LOAD_VARIABLE}")
+                             f"not an input slew and {LOAD_VARIABLE}")
 
     first = _axis(table, "index_1", where)
     second = _axis(table, "index_2", where)
@@ -150,7 +173,7 @@ def table_point(library, table, slew, load, where):
         raise DatasheetError(f"{where}: values are {'x'.join(map(str, values.shape))}, "
                              f"the indices {len(first)}x{len(second)}")
 
-    wanted = (slew, load) if variables[0] == SLEW_VARIABLE else (load, slew)
+    wanted = (slew, load) if variables[0] in SLEW_VARIABLES else (load, slew)
     position = []
     for axis, value, variable in zip((first, second), wanted, variables):
         matches = [index for index, entry in enumerate(axis) if abs(entry - value) <= 1e-9 * max(1.0, abs(value))]
@@ -182,7 +205,7 @@ def cell_figures(path, cell):
     pins = []
     for pg_pin in group.get_groups("pg_pin"):
         pins.append(Pin(_name(pg_pin.args[0]), _name(pg_pin["pg_type"]).replace("primary_", "")))
-    arcs = {}
+    arcs, powers = {}, {}
     for pin_group in group.get_groups("pin"):
         name = _name(pin_group.args[0])
         direction = _name(pin_group["direction"])
@@ -198,11 +221,17 @@ def cell_figures(path, cell):
                 if (related, name) in arcs:
                     raise DatasheetError(f"{where}: two timing groups from {related} to {name}")
                 arcs[(related, name)] = timing
+            for power in pin_group.get_groups("internal_power"):
+                related = _name(power["related_pin"])
+                if (related, name) in powers:
+                    raise DatasheetError(f"{where}: two internal_power groups from {related} to {name}")
+                powers[(related, name)] = power
         else:
             raise DatasheetError(f"{where}: pin {name} has direction '{direction}'")
         pins.append(pin)
     figures = CellFigures(path, cell, library, _number(group["area"], f"{where} area"),
-                          _number(group["cell_leakage_power"], f"{where} cell_leakage_power"), leakage, pins, arcs)
+                          _number(group["cell_leakage_power"], f"{where} cell_leakage_power"), leakage, pins, arcs,
+                          powers)
     if not figures.inputs or not figures.outputs:
         raise DatasheetError(f"{where}: needs an input and an output pin")
     return figures
@@ -213,6 +242,20 @@ def logic(figures):
     outputs = {pin.name: function.parse(pin.function, f"{figures.path}: {figures.cell}/{pin.name}")
                for pin in figures.outputs}
     return function.Cell(figures.cell, [pin.name for pin in figures.inputs], outputs)
+
+
+def counterparts(ours, theirs, what, kit_cell):
+    """{ours: theirs} that pairs each entry with the kit cell's entry of the same name, or with its only one."""
+    theirs = list(theirs)
+    found = {}
+    for name in ours:
+        if name in theirs:
+            found[name] = name
+        elif len(theirs) == 1:
+            found[name] = theirs[0]
+        else:
+            raise DatasheetError(f"{kit_cell} has no {what} {name} and more than one other to stand for it")
+    return found
 
 
 # LEF
@@ -286,6 +329,33 @@ def cell_hysteresis(figures, instances, corner, cell):
     return min(figures[name] for name in names)
 
 
+def spec_hysteresis(path, row, corners):
+    """{corner: V} of one spec row in the values.csv of a sign-off run, measured on the extracted netlists."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no spec values; run make signoff")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        columns = {"row", "where", "value", "unit", "netlist"}
+        if not columns <= set(reader.fieldnames or ()):
+            raise DatasheetError(f"{path}: header {reader.fieldnames} lacks {', '.join(sorted(columns))}")
+        found = {}
+        for line in reader:
+            if line["row"] != row or line["where"] not in corners:
+                continue
+            where = f"{path}: {row} at {line['where']}"
+            if line["where"] in found:
+                raise DatasheetError(f"{where}: given twice")
+            if line["unit"] != "V" or line["netlist"] != "layout":
+                raise DatasheetError(f"{where}: in '{line['unit']}' on the '{line['netlist']}' netlist, "
+                                     f"not in V on the layout")
+            found[line["where"]] = _number(line["value"], where)
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise DatasheetError(f"{path}: no {row} at {', '.join(missing)}; run make signoff with its bench")
+    return found
+
+
 def run_bench(cell, folder, root=ROOT):
     """Hysteresis of the cell at every corner, in V, and the command that measured it."""
     program = shutil.which("signoff")
@@ -326,25 +396,36 @@ def _instance(name, logic_cell, ports, nets):
     return f"{name} {' '.join(nets[port] for port in ports)} {logic_cell.name}"
 
 
-def swept_input(logic_cell):
-    """(pin, output, side state, output falls as the pin rises) of the first input and output."""
+def sensitised(logic_cell):
+    """[(pin, output, side state, output falls as the pin rises)] of every input of the first output,
+    in each side state that sensitises it."""
     output = next(iter(logic_cell.outputs))
+    found = []
     for pin in logic_cell.inputs:
-        sides = logic_cell.side_states(pin, output)
-        if sides:
-            side = sides[0]
-            return pin, output, side, logic_cell.value(output, {**side, pin: 1}) == 0
-    raise DatasheetError(f"{logic_cell.name}: {output} depends on no input")
+        for side in logic_cell.side_states(pin, output):
+            found.append((pin, output, side, logic_cell.value(output, {**side, pin: 1}) == 0))
+    if not found:
+        raise DatasheetError(f"{logic_cell.name}: {output} depends on no input")
+    return found
 
 
-def sweep_deck(logic_cell, ports, netlist, corner):
-    pin, output, side, inverting = swept_input(logic_cell)
+def swept_input(logic_cell):
+    """The first input of sensitised(), in its first side state."""
+    return sensitised(logic_cell)[0]
+
+
+def _side_sources(side, vdd):
+    return [f"v{name.lower()} {name.lower()} 0 {vdd * value:g}" for name, value in side.items()]
+
+
+def sweep_deck(logic_cell, ports, netlist, corner, sweep=None):
+    pin, output, side, inverting = sweep or swept_input(logic_cell)
     vdd = corner.vdd
     nets = {name: name.lower() for name in ports}
     nets.update(VDD="vdd", VSS="0")
     lines = _header(f"ixlib.datasheet transfer curve of {logic_cell.name} at {corner.name}", corner, netlist)
     lines += [_instance("xdut", logic_cell, ports, nets), f"vvdd vdd 0 {vdd:g}", f"vin {pin.lower()} 0 0"]
-    lines += [f"v{name.lower()} {name.lower()} 0 {vdd * value:g}" for name, value in side.items()]
+    lines += _side_sources(side, vdd)
     falling, rising = ("fall", "rise") if inverting else ("rise", "fall")
     out = output.lower()
     # Each dc point starts from the last one, so each sweep stays on its own branch of the hysteresis.
@@ -391,53 +472,116 @@ class Sweep:
         return self.vup - self.vdn
 
 
-def run_sweep(logic_cell, ports, netlist, corner, folder):
-    pin, output, _, _ = swept_input(logic_cell)
-    values = spice.run(sweep_deck(logic_cell, ports, netlist, corner), name="sweep.sp", cell=logic_cell.name,
+def run_sweep(logic_cell, ports, netlist, corner, folder, sweep=None):
+    sweep = sweep or swept_input(logic_cell)
+    pin, output, _, _ = sweep
+    values = spice.run(sweep_deck(logic_cell, ports, netlist, corner, sweep), name="sweep.sp", cell=logic_cell.name,
                        corner=corner.name, folder=folder, expect=["vup", "vdn"])
     return Sweep(logic_cell.name, corner.name, pin, output, read_sweep(Path(folder) / "up.txt"),
                  read_sweep(Path(folder) / "down.txt"), values["vup"], values["vdn"])
 
 
-def transient_deck(logic_cell, ports, netlist, corner, slew_ns, load_pf):
-    """Both input edges at one table point, measured with ngspice's own .meas, and the input charge of each."""
-    pin, output, side, inverting = swept_input(logic_cell)
-    vdd = corner.vdd
+def least_hysteresis(sweeps):
+    """The sweep with the least hysteresis."""
+    if not sweeps:
+        raise DatasheetError("no sweep to choose from")
+    return min(sweeps, key=lambda sweep: sweep.hysteresis)
+
+
+def _output_edge(input_edge, inverting):
+    return {"rise": "fall", "fall": "rise"}[input_edge] if inverting else input_edge
+
+
+def transient_times(slew_ns, load_pf):
+    """(input ramp, edge start, stop) of a second timing run, in ns."""
     full = slew_ns / (setup.SLEW_HIGH - setup.SLEW_LOW)
-    settle = 4.0 + 80.0 * load_pf
-    rise_at, fall_at = 0.5, 0.5 + full + settle
-    stop = fall_at + full + settle
-    points = [0, 0, rise_at, 0, rise_at + full, vdd, fall_at, vdd, fall_at + full, 0, stop, 0]
+    start = 0.5
+    return full, start, start + full + 4.0 + 80.0 * load_pf
+
+
+def transient_deck(logic_cell, ports, netlist, corner, slew_ns, load_pf, sweep=None, input_edge="rise"):
+    """One input edge at one table point from the operating point, measured with ngspice's own .meas:
+    delay, output slew, and the charge of the input source and of the supply over the run."""
+    pin, output, side, inverting = sweep or swept_input(logic_cell)
+    vdd = corner.vdd
+    full, start, stop = transient_times(slew_ns, load_pf)
+    before, after = (0, vdd) if input_edge == "rise" else (vdd, 0)
+    output_edge = _output_edge(input_edge, inverting)
+    points = [0, before, start, before, start + full, after, stop, after]
     wave = " ".join(f"{value:.6g}n" if index % 2 == 0 else f"{value:g}" for index, value in enumerate(points))
     nets = {name: name.lower() for name in ports}
     nets.update(VDD="vdd", VSS="0")
     low, middle, high = setup.SLEW_LOW * vdd, setup.DELAY_SHARE * vdd, setup.SLEW_HIGH * vdd
+    first, second = (low, high) if output_edge == "rise" else (high, low)
     a, y = pin.lower(), output.lower()
-    after_rise, after_fall = ("fall", "rise") if inverting else ("rise", "fall")
     lines = _header(f"ixlib.datasheet second timing run of {logic_cell.name} at {corner.name}", corner, netlist)
     lines += [_instance("xdut", logic_cell, ports, nets), f"vvdd vdd 0 {vdd:g}", f"vin {a} 0 pwl({wave})",
               f"cload {y} 0 {load_pf:g}p"]
-    lines += [f"v{name.lower()} {name.lower()} 0 {vdd * value:g}" for name, value in side.items()]
-    trigger = f"trig v({a}) val={middle:g}"
-    target = f"targ v({y}) val={middle:g}"
+    lines += _side_sources(side, vdd)
     lines += [f".tran 1p {stop:.6g}n 0 1p",
-              f".meas tran delay_{after_rise} {trigger} rise=1 {target} {after_rise}=1",
-              f".meas tran delay_{after_fall} {trigger} fall=1 {target} {after_fall}=1",
-              f".meas tran slew_rise trig v({y}) val={low:g} rise=1 targ v({y}) val={high:g} rise=1",
-              f".meas tran slew_fall trig v({y}) val={high:g} fall=1 targ v({y}) val={low:g} fall=1",
-              f".meas tran charge_rise integ i(vin) from=0 to={fall_at:.6g}n",
-              f".meas tran charge_fall integ i(vin) from={fall_at:.6g}n to={stop:.6g}n",
+              f".meas tran delay trig v({a}) val={middle:g} {input_edge}=1 targ v({y}) val={middle:g} {output_edge}=1",
+              f".meas tran slew trig v({y}) val={first:g} {output_edge}=1 targ v({y}) val={second:g} {output_edge}=1",
+              f".meas tran charge integ i(vin) from=0 to={stop:.6g}n",
+              f".meas tran supply integ i(vvdd) from=0 to={stop:.6g}n",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_transient(logic_cell, ports, netlist, corner, folder, slew_ns, load_pf):
-    """{delay_rise, delay_fall, slew_rise, slew_fall: ns of the output edge, capacitance: pF}."""
-    names = ["delay_rise", "delay_fall", "slew_rise", "slew_fall", "charge_rise", "charge_fall"]
-    values = spice.run(transient_deck(logic_cell, ports, netlist, corner, slew_ns, load_pf), name="transient.sp",
-                       cell=logic_cell.name, corner=corner.name, folder=folder, expect=names)
-    found = {name: values[name] * 1e9 for name in names[:4]}
-    found["capacitance"] = (abs(values["charge_rise"]) + abs(values["charge_fall"])) / 2 / corner.vdd * 1e12
+def run_transient(logic_cell, ports, netlist, corner, folder, slew_ns, load_pf, sweep=None, input_edge="rise"):
+    """{delay, slew: ns of the output edge, charge, supply: C into the input source and into the supply's
+    positive terminal over the run}."""
+    names = ["delay", "slew", "charge", "supply"]
+    values = spice.run(transient_deck(logic_cell, ports, netlist, corner, slew_ns, load_pf, sweep, input_edge),
+                       name="transient.sp", cell=logic_cell.name, corner=corner.name, folder=folder, expect=names)
+    return {"delay": values["delay"] * 1e9, "slew": values["slew"] * 1e9, "charge": values["charge"],
+            "supply": values["supply"]}
+
+
+def edge_energy(supply_charge, vdd, load_pf, output_edge, stop, middle, power_before_pw, power_after_pw):
+    """Internal energy of one output edge, in pJ: the supply's energy over the run less leakage, the start
+    state's up to the middle of the input edge and the end state's after it, and on a rising output the
+    load's CV2. Times are in ns from the start of the run."""
+    leak = (power_before_pw * middle + power_after_pw * (stop - middle)) * 1e-21
+    energy = -vdd * supply_charge - leak
+    if output_edge == "rise":
+        energy -= load_pf * 1e-12 * vdd ** 2
+    return energy * 1e12
+
+
+def second_method(logic_cell, ports, netlist, corner, folder, slew_ns, load_pf, leakage_pw):
+    """Delay, slew and energy of each output edge of the first input, from the side state with the larger
+    delay, as the characteriser keeps them, and its input capacitance from the larger charge of each input
+    edge: {pin, output, delay_rise, ..., energy_rise, energy_fall: pJ, capacitance: pF}."""
+    vdd = corner.vdd
+    full, start, stop = transient_times(slew_ns, load_pf)
+    first = swept_input(logic_cell)
+    runs = []
+    for index, sweep in enumerate(item for item in sensitised(logic_cell) if item[0] == first[0]):
+        pin, output, side, inverting = sweep
+        for input_edge in ("rise", "fall"):
+            values = run_transient(logic_cell, ports, netlist, corner, Path(folder) / f"side{index}_{input_edge}",
+                                   slew_ns, load_pf, sweep, input_edge)
+            power = []
+            for level in ((0, 1) if input_edge == "rise" else (1, 0)):
+                state = {**side, pin: level}
+                when = function.condition({name: state[name] for name in logic_cell.inputs})
+                if when not in leakage_pw:
+                    raise DatasheetError(f"{logic_cell.name}: no leakage in state {when}")
+                power.append(leakage_pw[when])
+            values["input_edge"] = input_edge
+            values["output_edge"] = _output_edge(input_edge, inverting)
+            values["energy"] = edge_energy(values["supply"], vdd, load_pf, values["output_edge"], stop,
+                                           start + full / 2, *power)
+            runs.append(values)
+    found = {"pin": first[0], "output": first[1]}
+    for edge in ("rise", "fall"):
+        slowest = max((values for values in runs if values["output_edge"] == edge),
+                      key=lambda values: values["delay"])
+        for kind in ("delay", "slew", "energy"):
+            found[f"{kind}_{edge}"] = slowest[kind]
+    charges = [max(abs(values["charge"]) for values in runs if values["input_edge"] == edge)
+               for edge in ("rise", "fall")]
+    found["capacitance"] = sum(charges) / 2 / vdd * 1e12
     return found
 
 
@@ -454,16 +598,36 @@ def leakage_deck(logic_cell, ports, netlist, corner):
             lines.append(f"v{name.lower()}{index} {name.lower()}{index} 0 {vdd * value:g}")
             power += f" - {vdd * value:g}*i(v{name.lower()}{index})"
         prints += [f"let leak{index} = ({power}) * 1e12", f"print leak{index}"]
+        for output in logic_cell.outputs:
+            prints += [f"let out{index}_{output.lower()} = v({nets[output]})", f"print out{index}_{output.lower()}"]
     lines += [".control", "op"] + prints + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def run_leakage(logic_cell, ports, netlist, corner, folder):
-    """{when: pW} from one operating point per input state."""
+    """({when: pW}, {when: {output: V}}) from one operating point per input state."""
     states = list(logic_cell.states())
+    names = [f"leak{index}" for index in range(len(states))]
+    names += [f"out{index}_{output.lower()}" for index in range(len(states)) for output in logic_cell.outputs]
     values = spice.run(leakage_deck(logic_cell, ports, netlist, corner), name="leakage.sp", cell=logic_cell.name,
-                       corner=corner.name, folder=folder, expect=[f"leak{index}" for index in range(len(states))])
-    return {function.condition(state): values[f"leak{index}"] for index, state in enumerate(states)}
+                       corner=corner.name, folder=folder, expect=names)
+    power = {function.condition(state): values[f"leak{index}"] for index, state in enumerate(states)}
+    levels = {function.condition(state): {output: values[f"out{index}_{output.lower()}"]
+                                          for output in logic_cell.outputs} for index, state in enumerate(states)}
+    return power, levels
+
+
+def function_matches(logic_cell, levels, vdd):
+    """Number of input states in which every output sits within 10% of the rail that the function gives."""
+    matched = 0
+    for state in logic_cell.states():
+        when = function.condition(state)
+        if when not in levels:
+            raise DatasheetError(f"{logic_cell.name}: no output level in state {when}")
+        if all(abs(levels[when][output] - vdd * logic_cell.value(output, state)) <= 0.1 * vdd
+               for output in logic_cell.outputs):
+            matched += 1
+    return matched
 
 
 # CROSS-CHECKS
@@ -546,11 +710,11 @@ def file_state(paths, root=ROOT):
     return record[0] + (" + uncommitted changes" if changed else ""), record[1]
 
 
-def written_state(paths, root=ROOT):
+def written_state(paths, root=ROOT, missing="Liberty file not found; run make kit-char"):
     """(commit, date) of files that are never committed: the last commit before the newest of them was written."""
     for path in paths:
         if not path.is_file():
-            raise DatasheetError(f"{path}: Liberty file not found; run make kit-char")
+            raise DatasheetError(f"{path}: {missing}")
     written = max(int(path.stat().st_mtime) for path in paths)
     commit = _git("log", "-1", "--format=%h", f"--before=@{written}", root=root).strip()
     if not commit:
@@ -562,7 +726,7 @@ def written_state(paths, root=ROOT):
 
 def _table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    lines += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |" for row in rows]
     return "\n".join(lines)
 
 
@@ -582,29 +746,58 @@ def _mv(value):
     return f"{value * 1e3:.1f}"
 
 
+def _fj(value):
+    return f"{value * 1e3:.2f}"
+
+
+def _listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def _levels(side):
+    return _listed([f"{name} at {value}" for name, value in side.items()])
+
+
 def render(sheet):
     cell, kit_cell = sheet["cell"], sheet["kit"]
     ours, theirs = sheet["ours"], sheet["theirs"]
     typical = CORNERS[0]
     width, height, sites = sheet["size"]
     kit_width, _, kit_sites = sheet["kit_size"]
+    pins = sheet["pins"]
     functions = ", ".join(f"{pin.name} = {pin.function}" for pin in ours[typical].outputs)
 
     text = [f"<!-- Written by {sheet['command']}; rerun it (or make datasheets) rather than edit this file -->",
             f"# {cell}", ""]
 
     # summary
-    capacitance_ratios = ", ".join(
-        f"{ours[typical].capacitance(pin.name) / theirs[typical].capacitance(pin.name):.2f} times the input "
-        f"capacitance on {pin.name}" for pin in ours[typical].inputs)
+    capacitance_ratios = _listed([
+        f"{ours[typical].capacitance(pin.name) / theirs[typical].capacitance(pins[pin.name]):.2f} times the input "
+        f"capacitance on {pin.name}" if pins[pin.name] == pin.name else
+        f"{ours[typical].capacitance(pin.name) / theirs[typical].capacitance(pins[pin.name]):.2f} times that of "
+        f"{kit_cell}'s {pins[pin.name]} on {pin.name}" for pin in ours[typical].inputs])
     delay_ratios = [row["ours"] / row["theirs"] for row in sheet["timing"]
                     if row["corner"] == typical and row["kind"] == "delay"]
-    text += [f"{cell} is a cell of ixlib with the function {functions}. It is {sites} CoreSite sites "
-             f"({width:g} um) wide on the {height:g} um row. We compare it with {kit_cell} of the kit, "
-             f"characterised by the same code from its own extracted netlist. At {typical} it has "
-             f"{capacitance_ratios}, and its delays at the points below are {min(delay_ratios):.2f} to "
-             f"{max(delay_ratios):.2f} times those of {kit_cell}.", "",
-             "Each table names the runs it comes from, which are listed under Runs at the end.", ""]
+    summary = (f"{cell} is a cell of ixlib with the function {functions}. It is {sites} CoreSite sites "
+               f"({width:g} um) wide on the {height:g} um row. We compare it with {kit_cell} of the kit, "
+               f"characterised by the same code from its own extracted netlist. At {typical} it has "
+               f"{capacitance_ratios}, and its delays at the points below are {min(delay_ratios):.2f} to "
+               f"{max(delay_ratios):.2f} times those of {kit_cell}.")
+    stand_ins = sorted({kit for ours_pin, kit in pins.items() if ours_pin != kit})
+    if stand_ins:
+        summary += (f" {kit_cell} has the single input {_listed(stand_ins)}, so its columns give that input and "
+                    f"the arc {stand_ins[0]} to {theirs[typical].outputs[0].name} in every row, and its leakage "
+                    f"in the states of {cell} only as the mean.")
+    text += [summary, "", "Each table names the runs it comes from, which are listed under Runs at the end.", ""]
+
+    # function
+    logic_cell = sheet["logic"]
+    text += ["## Function", "", "The table follows the Liberty function of each output (run lib).", ""]
+    rows = [[state[name] for name in logic_cell.inputs] + [logic_cell.value(output, state)
+                                                          for output in logic_cell.outputs]
+            for state in logic_cell.states()]
+    text += [_table(list(logic_cell.inputs) + list(logic_cell.outputs), rows), ""]
 
     # pins
     text += ["## Pins", "", f"Capacitance is the Liberty pin capacitance at {typical} (run lib).", ""]
@@ -623,13 +816,14 @@ def render(sheet):
         ["Area (um2)", f"{ours[typical].area:.2f}", f"{theirs[typical].area:.2f}"]]), ""]
 
     # hysteresis
-    text += ["## Hysteresis", "",
-             f"The bench figure is the switching level on a rising input less the one on a falling input, "
-             f"read from the {BENCH} bench on the extracted netlist (run {BENCH}). The sweep figures come from "
-             f"DC sweeps up and down in {SWEEP_STEP_V * 1e3:g} mV steps (run datasheet).", ""]
-    rows = [[corner, _mv(sheet["hysteresis"][corner]), _mv(sheet["sweeps"][(cell, corner)].hysteresis),
-             _mv(sheet["sweeps"][(kit_cell, corner)].hysteresis)] for corner in CORNERS]
-    text += [_table(["Corner", f"{cell}, bench (mV)", f"{cell}, sweeps (mV)", f"{kit_cell}, sweeps (mV)"], rows), ""]
+    bench = sheet["bench"]
+    if bench:
+        text += ["## Hysteresis", "", bench["text"], ""]
+        rows = [[corner, _mv(sheet["hysteresis"][corner]),
+                 _mv(least_hysteresis(sheet["sweeps"][(cell, corner)]).hysteresis),
+                 _mv(least_hysteresis(sheet["sweeps"][(kit_cell, corner)]).hysteresis)] for corner in CORNERS]
+        text += [_table(["Corner", f"{cell}, bench (mV)", f"{cell}, sweeps (mV)", f"{kit_cell}, sweeps (mV)"],
+                        rows), ""]
 
     # timing
     text += ["## Delay and output slew", "",
@@ -647,6 +841,22 @@ def render(sheet):
     text += [_table(["Corner", "Arc", "Load (pF)", "Output", f"Delay {cell} (ns)", f"Delay {kit_cell} (ns)",
                      f"Slew {cell} (ns)", f"Slew {kit_cell} (ns)"], rows), ""]
 
+    # energy
+    text += ["## Internal energy", "",
+             f"Internal energy is the supply energy of one output edge less leakage and, on a rising output, "
+             f"the load's CV2. Every figure is the Liberty internal_power value at an input slew of {SLEW_NS:g} ns "
+             f"(runs lib and kit-char).", ""]
+    rows = []
+    for row in sheet["energy"]:
+        if row["edge"] != "rise":
+            continue
+        fall = next(other for other in sheet["energy"] if other["edge"] == "fall" and
+                    all(other[key] == row[key] for key in ("corner", "arc", "load")))
+        rows.append([row["corner"], row["arc"], f"{row['load']:g}", _fj(row["ours"]), _fj(row["theirs"]),
+                     _fj(fall["ours"]), _fj(fall["theirs"])])
+    text += [_table(["Corner", "Arc", "Load (pF)", f"Rising output {cell} (fJ)", f"Rising output {kit_cell} (fJ)",
+                     f"Falling output {cell} (fJ)", f"Falling output {kit_cell} (fJ)"], rows), ""]
+
     # capacitance and leakage
     text += ["## Input capacitance and leakage", "",
              "Leakage is given for each input state and as the mean over the states, which is the Liberty "
@@ -655,19 +865,22 @@ def render(sheet):
     for corner in CORNERS:
         for pin in ours[corner].inputs:
             rows.append([corner, f"{pin.name} capacitance (fF)", _ff(pin.capacitance),
-                         _ff(theirs[corner].capacitance(pin.name))])
+                         _ff(theirs[corner].capacitance(pins[pin.name]))])
         rows.append([corner, "Leakage, mean (pW)", _pw(ours[corner].leakage_mean), _pw(theirs[corner].leakage_mean)])
         for when, value in ours[corner].leakage.items():
-            rows.append([corner, f"Leakage, {when} (pW)", _pw(value), _pw(theirs[corner].leakage[when])])
+            kit_value = theirs[corner].leakage.get(when)
+            rows.append([corner, f"Leakage, {when} (pW)", _pw(value), _pw(kit_value) if kit_value is not None else ""])
     text += [_table(["Corner", "Figure", cell, kit_cell], rows), ""]
 
     # transfer curve
-    up = sheet["sweeps"][(cell, typical)]
-    overlap = (f", and on {kit_cell} they lie on the rising ones"
-               if abs(sheet["sweeps"][(kit_cell, typical)].hysteresis) < HYSTERESIS_V else "")
+    plotted = sheet["sweeps"][(cell, typical)][0]
+    side = f" with {_levels(sheet['plotted_side'])}" if sheet["plotted_side"] else ""
+    flat = [name for name in (cell, kit_cell)
+            if abs(least_hysteresis(sheet["sweeps"][(name, typical)]).hysteresis) < HYSTERESIS_V]
+    overlap = f", and on {_listed(flat)} they lie on the rising ones" if flat else ""
     text += ["## Transfer curve", "",
-             f"Both cells were swept at {typical} (mos_tt, .temp 25), {up.pin} from 0 to the supply and back "
-             f"(run datasheet). The dashed curves are the falling sweeps{overlap}.", "",
+             f"Both cells were swept at {typical} (mos_tt, .temp 25), {plotted.pin} from 0 to the supply and back"
+             f"{side} (run datasheet). The dashed curves are the falling sweeps{overlap}.", "",
              f"![Transfer curves of {cell} and {kit_cell}]({sheet['plot'].name})", ""]
 
     # cross-checks
@@ -685,6 +898,40 @@ def render(sheet):
 
 # MAIN
 
+STINV_TEXT = (f"The bench figure is the switching level on a rising input less the one on a falling input, read "
+              f"from the {BENCH} bench on the extracted netlist (run {BENCH}). The sweep figures come from DC sweeps "
+              f"up and down in {SWEEP_STEP_V * 1e3:g} mV steps (run datasheet).")
+SPEC_TEXT = ("The bench figure is the {row} row of the last sign-off run, on the extracted netlist (run signoff). "
+             "The sweep figures are the least over DC sweeps up and down in {step:g} mV steps of each input in each "
+             "side state (run datasheet).")
+
+
+def timing_rows(ours, theirs, arcs):
+    rows = []
+    for corner in CORNERS:
+        for (related, output), (kit_related, kit_output) in arcs.items():
+            for load in LOADS_PF:
+                for edge in ("rise", "fall"):
+                    for kind, table in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
+                        rows.append({"corner": corner, "arc": f"{related} to {output}", "load": load, "edge": edge,
+                                     "kind": kind,
+                                     "ours": ours[corner].point(related, output, table, SLEW_NS, load),
+                                     "theirs": theirs[corner].point(kit_related, kit_output, table, SLEW_NS, load)})
+    return rows
+
+
+def energy_rows(ours, theirs, arcs):
+    rows = []
+    for corner in CORNERS:
+        for (related, output), (kit_related, kit_output) in arcs.items():
+            for load in LOADS_PF:
+                for edge in ("rise", "fall"):
+                    rows.append({"corner": corner, "arc": f"{related} to {output}", "load": load, "edge": edge,
+                                 "ours": ours[corner].energy(related, output, edge, SLEW_NS, load),
+                                 "theirs": theirs[corner].energy(kit_related, kit_output, edge, SLEW_NS, load)})
+    return rows
+
+
 def build(cell, kit_cell, out, work, command, root=ROOT):
     root = Path(root)
     corners = {name: setup.corner(name, root / CONFIG) for name in CORNERS}
@@ -700,23 +947,33 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
     size = lef_width(root / OUR_LEF, cell)
     kit_size = lef_width(kit.root() / kit.KIT / KIT_LEF, kit_cell)
     for corner in CORNERS:
-        mine = [(pin.name, pin.direction) for pin in ours[corner].pins]
-        other = [(pin.name, pin.direction) for pin in theirs[corner].pins]
-        if sorted(mine) != sorted(other) or set(ours[corner].leakage) != set(theirs[corner].leakage):
-            raise DatasheetError(f"{kit_cell} has pins {other} and leakage states {list(theirs[corner].leakage)}, "
-                                 f"{cell} has {mine} and {list(ours[corner].leakage)}")
+        supplies = [{(pin.name, pin.direction) for pin in figures.pins if pin.direction in ("power", "ground")}
+                 for figures in (ours[corner], theirs[corner])]
+        if supplies[0] != supplies[1]:
+            raise DatasheetError(f"{kit_cell} has supply pins {sorted(supplies[1])}, {cell} has {sorted(supplies[0])}")
+        if len(ours[corner].outputs) != 1 or len(theirs[corner].outputs) != 1:
+            raise DatasheetError(f"{cell} and {kit_cell} must have one output each")
+    pins = counterparts([pin.name for pin in ours[typical.name].inputs],
+                        [pin.name for pin in theirs[typical.name].inputs], "input", kit_cell)
+    kit_output = theirs[typical.name].outputs[0].name
+    arcs = {(related, output): (pins[related], kit_output) for related, output in ours[typical.name].arcs}
+    timing = timing_rows(ours, theirs, arcs)
+    energy = energy_rows(ours, theirs, arcs)
 
-    # table points
-    timing = []
-    for corner in CORNERS:
-        for related, output in ours[corner].arcs:
-            for load in LOADS_PF:
-                for edge in ("rise", "fall"):
-                    for kind, table in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
-                        timing.append({"corner": corner, "arc": f"{related} to {output}", "load": load, "edge": edge,
-                                       "kind": kind,
-                                       "ours": ours[corner].point(related, output, table, SLEW_NS, load),
-                                       "theirs": theirs[corner].point(related, output, table, SLEW_NS, load)})
+    # Schmitt bench of the cell, if it has one
+    spec_row = SPEC_ROWS.get(cell)
+    bench_run = None
+    if cell in STINV_CELLS:
+        bench = {"text": STINV_TEXT}
+    elif spec_row:
+        values_path = root / SPEC_VALUES
+        hysteresis = spec_hysteresis(values_path, spec_row, CORNERS)
+        signoff_commit, signoff_date = written_state([values_path], root, "no spec values; run make signoff")
+        bench = {"text": SPEC_TEXT.format(row=spec_row, step=SWEEP_STEP_V * 1e3)}
+        bench_run = ["signoff", f"`make signoff`, row {spec_row}",
+                     f"{signoff_commit} (the last commit before its values were written)", signoff_date]
+    else:
+        bench = None
 
     # ngspice runs
     work = Path(work)
@@ -731,32 +988,54 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
     sweeps = {}
     try:
         for corner in corners.values():
+            if not bench and corner is not typical:
+                continue
             for name, logic_cell in logic_cells.items():
-                sweeps[(name, corner.name)] = run_sweep(logic_cell, ports[name], netlists[name], corner,
-                                                        work / f"sweep_{name}_{corner.name}")
-        pin, output, _, _ = swept_input(logic_cells[cell])
-        transient = run_transient(logic_cells[cell], ports[cell], netlists[cell], typical, work / "transient",
-                                  SLEW_NS, LOADS_PF[0])
-        leakage = {name: run_leakage(logic_cells[name], ports[name], netlists[name], typical,
-                                     work / f"leakage_{name}") for name in logic_cells}
+                chosen = sensitised(logic_cell) if bench and name == cell else [swept_input(logic_cell)]
+                sweeps[(name, corner.name)] = [
+                    run_sweep(logic_cell, ports[name], netlists[name], corner,
+                              work / f"sweep_{name}_{corner.name}" / f"{index}", sweep)
+                    for index, sweep in enumerate(chosen)]
+        leakage, levels = {}, {}
+        for name in logic_cells:
+            leakage[name], levels[name] = run_leakage(logic_cells[name], ports[name], netlists[name], typical,
+                                                      work / f"leakage_{name}")
+        second = second_method(logic_cells[cell], ports[cell], netlists[cell], typical, work / "transient",
+                               SLEW_NS, LOADS_PF[0], leakage[cell])
     except (spice.SpiceError, function.FunctionError) as error:
         raise DatasheetError(str(error)) from None
-    hysteresis, bench_command = run_bench(cell, work, root)
+    if cell in STINV_CELLS:
+        hysteresis, bench_command = run_bench(cell, work, root)
+        bench_run = [BENCH, f"`{' '.join(bench_command)}`", tree_state(root), today]
 
     # cross-checks
+    pin, output = second["pin"], second["output"]
     point = f"{typical.name}, {SLEW_NS:g} ns, {LOADS_PF[0]:g} pF"
-    method = "ngspice transient with .meas"
+    sides = len([item for item in sensitised(logic_cells[cell]) if item[0] == pin])
+    method = "ngspice transient with .meas" + (f", slower of {sides} side states" if sides > 1 else "")
+    edges = "input charge of a transient of each edge over the supply" + (
+        f", larger of {sides} side states" if sides > 1 else "")
     checks = []
     for edge in ("rise", "fall"):
         checks.append(Check(f"{cell} {output} {edge} delay, {point}", "ns",
                             ours[typical.name].point(pin, output, f"cell_{edge}", SLEW_NS, LOADS_PF[0]),
-                            transient[f"delay_{edge}"], method, TIMING_SHARE))
+                            second[f"delay_{edge}"], method, TIMING_SHARE))
         checks.append(Check(f"{cell} {output} {edge} slew, {point}", "ns",
                             ours[typical.name].point(pin, output, f"{edge}_transition", SLEW_NS, LOADS_PF[0]),
-                            transient[f"slew_{edge}"], method, TIMING_SHARE))
+                            second[f"slew_{edge}"], method, TIMING_SHARE))
+    for edge in ("rise", "fall"):
+        checks.append(Check(f"{cell} {pin} to {output} energy, {edge} output, {point}", "fJ",
+                            ours[typical.name].energy(pin, output, edge, SLEW_NS, LOADS_PF[0]) * 1e3,
+                            second[f"energy_{edge}"] * 1e3,
+                            "supply current of that transient, less leakage and the load's CV2",
+                            ENERGY_SHARE))
     checks.append(Check(f"{cell} {pin} capacitance, {typical.name}", "fF",
-                        ours[typical.name].capacitance(pin) * 1e3, transient["capacitance"] * 1e3,
-                        "input charge of both edges of that transient over the supply", CAPACITANCE_SHARE))
+                        ours[typical.name].capacitance(pin) * 1e3, second["capacitance"] * 1e3,
+                        edges, CAPACITANCE_SHARE))
+    states = len(list(logic_cells[cell].states()))
+    checks.append(Check(f"{cell} states whose output follows the function table, {typical.name}", "states",
+                        states, function_matches(logic_cells[cell], levels[cell], typical.vdd),
+                        "ngspice operating point in each state, within 10% of the rail"))
     for name, figures in ((cell, ours[typical.name]), (kit_cell, theirs[typical.name])):
         for when, value in figures.leakage.items():
             if when not in leakage[name]:
@@ -766,9 +1045,11 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
         checks.append(Check(f"{name} leakage, mean, {typical.name}", "pW", figures.leakage_mean,
                             sum(figures.leakage.values()) / len(figures.leakage),
                             "mean of the Liberty states", LEAKAGE_SHARE))
-    for corner in CORNERS:
-        checks.append(Check(f"{cell} hysteresis, {corner}", "mV", hysteresis[corner] * 1e3,
-                            sweeps[(cell, corner)].hysteresis * 1e3, "DC sweeps up and down", floor=HYSTERESIS_V * 1e3))
+    if bench:
+        for corner in CORNERS:
+            swept = least_hysteresis(sweeps[(cell, corner)])
+            checks.append(Check(f"{cell} hysteresis, {corner}", "mV", hysteresis[corner] * 1e3, swept.hysteresis * 1e3,
+                                "DC sweeps up and down", floor=HYSTERESIS_V * 1e3))
     for name, figures, (width, height, _) in ((cell, ours[typical.name], size),
                                               (kit_cell, theirs[typical.name], kit_size)):
         checks.append(Check(f"{name} area", "um2", figures.area, width * height, "LEF width times height",
@@ -778,16 +1059,17 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
     # plot and text
     out = Path(out)
     plot_path = out / f"{cell}_vtc.png"
-    plot([sweeps[(cell, typical.name)], sweeps[(kit_cell, typical.name)]], plot_path)
+    plot([sweeps[(cell, typical.name)][0], sweeps[(kit_cell, typical.name)][0]], plot_path)
     lib_commit, lib_date = file_state([OUR_LIBERTY.format(corner=corner) for corner in CORNERS], root)
     tree = tree_state(root)
     runs = [["lib", "`make lib`, copied into lib/ by `make views-update`", lib_commit, lib_date],
-            ["kit-char", "`make kit-char`", f"{kit_commit} (the last commit before its Liberty was written)", kit_date],
-            [BENCH, f"`{' '.join(bench_command)}`", tree, today],
-            ["datasheet", f"`{command}`", tree, today]]
+            ["kit-char", "`make kit-char`", f"{kit_commit} (the last commit before its Liberty was written)", kit_date]]
+    runs += [bench_run] if bench_run else []
+    runs += [["datasheet", f"`{command}`", tree, today]]
     sheet = {"cell": cell, "kit": kit_cell, "ours": ours, "theirs": theirs, "size": size, "kit_size": kit_size,
-             "hysteresis": hysteresis, "sweeps": sweeps, "timing": timing, "checks": checks, "plot": plot_path,
-             "runs": runs, "command": command}
+             "pins": pins, "logic": logic_cells[cell], "bench": bench, "hysteresis": hysteresis if bench else None,
+             "sweeps": sweeps, "plotted_side": swept_input(logic_cells[cell])[2], "timing": timing, "energy": energy,
+             "checks": checks, "plot": plot_path, "runs": runs, "command": command}
     path = out / f"{cell}.md"
     path.write_text(render(sheet))
     return path

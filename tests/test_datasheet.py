@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ixlib import datasheet
-from ixlib.char import setup
+from ixlib.char import function, setup
 from ixlib.datasheet import DatasheetError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -55,6 +55,19 @@ def test_missing_table_or_arc_fails(figures, tmp_path):
         datasheet.cell_figures(path, "dsinv").point("A", "Y", "cell_rise", 0.01, 0.01)
 
 
+def test_energy_follows_the_power_template(figures):
+    assert figures.energy("A", "Y", "rise", 0.02, 0.01) == pytest.approx(0.71)
+    assert figures.energy("A", "Y", "fall", 0.01, 0.02) == pytest.approx(-0.88)
+    with pytest.raises(DatasheetError, match="no internal_power group"):
+        figures.energy("B", "Y", "rise", 0.01, 0.01)
+
+
+def test_power_template_without_slew_fails(tmp_path):
+    path = variant(tmp_path, "variable_1 : input_transition_time;", "variable_1 : related_pin_transition;")
+    with pytest.raises(DatasheetError, match="has variables"):
+        datasheet.cell_figures(path, "dsinv").energy("A", "Y", "rise", 0.01, 0.01)
+
+
 def test_template_without_slew_and_load_fails(tmp_path):
     path = variant(tmp_path, "variable_1 : input_net_transition;", "variable_1 : related_pin_transition;")
     with pytest.raises(DatasheetError, match="has variables"):
@@ -69,6 +82,36 @@ def test_values_of_another_shape_fail(tmp_path):
 
 
 # LIBERTY FILES
+
+def test_three_input_cell_from_the_liberty():
+    figures = datasheet.cell_figures(LIBERTY, "dsmaj")
+    assert [pin.name for pin in figures.inputs] == ["A", "B", "C"]
+    assert [figures.capacitance(name) for name in "ABC"] == [0.004, 0.005, 0.002]
+    assert len(figures.leakage) == 8 and figures.leakage["A&!B&C"] == 150.0
+    assert sorted(figures.arcs) == sorted(figures.powers) == [("A", "Y"), ("B", "Y"), ("C", "Y")]
+    # Each arc has its own tables: C's cell_rise starts 2 ns above A's.
+    assert figures.point("C", "Y", "cell_rise", 0.01, 0.01) == pytest.approx(3.11)
+    assert figures.point("A", "Y", "cell_rise", 0.01, 0.01) == pytest.approx(1.11)
+    assert figures.energy("B", "Y", "fall", 0.02, 0.03) == pytest.approx(7.23)
+    cell = datasheet.logic(figures)
+    assert [cell.value("Y", state) for state in cell.states()] == [0, 0, 0, 1, 0, 1, 1, 1]
+    assert datasheet.lef_width(LEF, "dsmaj") == (1.92, 3.78, 4)
+
+
+def test_two_power_groups_of_one_arc_fail(tmp_path):
+    text = LIBERTY.read_text()
+    path = tmp_path / "twice.lib"
+    path.write_text(text.replace('related_pin : "B";\n        rise_power', 'related_pin : "A";\n        rise_power'))
+    with pytest.raises(DatasheetError, match="two internal_power groups from A to Y"):
+        datasheet.cell_figures(path, "dsmaj")
+
+
+def test_kit_pins_pair_by_name_or_stand_in():
+    assert datasheet.counterparts(["A"], ["A"], "input", "kitinv") == {"A": "A"}
+    assert datasheet.counterparts(["A", "B", "C"], ["A"], "input", "kitinv") == {"A": "A", "B": "A", "C": "A"}
+    assert datasheet.counterparts(["C"], ["C", "D"], "input", "kitnand") == {"C": "C"}
+    with pytest.raises(DatasheetError, match="kitnand has no input A and more than one other"):
+        datasheet.counterparts(["A", "C"], ["C", "D"], "input", "kitnand")
 
 def test_pins_function_and_leakage_come_from_the_liberty(figures):
     assert [(pin.name, pin.direction) for pin in figures.pins] == [
@@ -209,6 +252,21 @@ def test_checks_catch_a_swapped_edge_and_a_factor_of_two(figures):
     assert datasheet.judge([datasheet.Check("delay", "ns", rise, rise * 1.01, "run", share=0.03)])
 
 
+def test_energy_and_state_checks_catch_a_swap_and_one_state():
+    majority = datasheet.cell_figures(LIBERTY, "dsmaj")
+    rise = majority.energy("A", "Y", "rise", 0.01, 0.01)
+    fall = majority.energy("A", "Y", "fall", 0.01, 0.01)
+    share = datasheet.ENERGY_SHARE
+    with pytest.raises(DatasheetError, match="energy"):
+        datasheet.judge([datasheet.Check("energy", "fJ", rise, fall, "run", share=share)])
+    with pytest.raises(DatasheetError, match="energy"):
+        datasheet.judge([datasheet.Check("energy", "fJ", 2 * rise, rise, "run", share=share)])
+    assert datasheet.Check("energy", "fJ", rise * (1 + share * 0.99), rise, "run", share=share).passed
+    assert not datasheet.Check("energy", "fJ", rise * (1 + share * 1.01), rise, "run", share=share).passed
+    assert datasheet.Check("states", "states", 8, 8, "run").passed
+    assert not datasheet.Check("states", "states", 8, 7, "run").passed
+
+
 # DECKS
 
 def test_decks_follow_the_netlist_port_order_and_the_corner(figures):
@@ -218,11 +276,16 @@ def test_decks_follow_the_netlist_port_order_and_the_corner(figures):
     assert ".temp 25" in sweep and ".lib cornerMOSlv.lib mos_tt" in sweep
     assert "meas dc vup find v(a) when v(y)=0.6 fall=1" in sweep
     assert "meas dc vdn find v(a) when v(y)=0.6 rise=1" in sweep
-    transient = datasheet.transient_deck(cell, ["A", "Y", "VDD", "VSS"], "dsinv.spice", TYPICAL, 0.0966, 0.0234)
-    assert "xdut a y vdd 0 dsinv" in transient
-    assert ".meas tran delay_fall trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1" in transient
-    assert ".meas tran delay_rise trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1" in transient
-    assert ".meas tran slew_rise trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1" in transient
+    rising = datasheet.transient_deck(cell, ["A", "Y", "VDD", "VSS"], "dsinv.spice", TYPICAL, 0.0966, 0.0234)
+    assert "xdut a y vdd 0 dsinv" in rising
+    assert ".meas tran delay trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1" in rising
+    assert ".meas tran slew trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1" in rising
+    assert "vin a 0 pwl(0n 0 0.5n 0 0.661n 1.2 6.533n 1.2)" in rising
+    falling = datasheet.transient_deck(cell, ["A", "Y", "VDD", "VSS"], "dsinv.spice", TYPICAL, 0.0966, 0.0234,
+                                       input_edge="fall")
+    assert ".meas tran delay trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1" in falling
+    assert ".meas tran slew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1" in falling
+    assert ".meas tran supply integ i(vvdd) from=0 to=6.533n" in falling
 
 
 def test_netlist_ports_must_match_the_liberty_pins(figures):
@@ -231,6 +294,145 @@ def test_netlist_ports_must_match_the_liberty_pins(figures):
         datasheet.sweep_deck(cell, ["A", "B", "Y", "VDD", "VSS"], "dsinv.spice", TYPICAL)
     with pytest.raises(DatasheetError, match="pin VSS is missing"):
         datasheet.leakage_deck(cell, ["A", "Y", "VDD"], "dsinv.spice", TYPICAL)
+
+
+@pytest.fixture(scope="module")
+def majority():
+    return datasheet.logic(datasheet.cell_figures(LIBERTY, "dsmaj"))
+
+
+def test_every_input_is_swept_in_each_side_state(majority):
+    found = [(pin, function.condition(side), inverting) for pin, _, side, inverting in datasheet.sensitised(majority)]
+    assert found == [("A", "!B&C", False), ("A", "B&!C", False), ("B", "!A&C", False), ("B", "A&!C", False),
+                     ("C", "!A&B", False), ("C", "A&!B", False)]
+    assert datasheet.swept_input(majority)[0] == "A"
+    deck = datasheet.sweep_deck(majority, ["A", "B", "C", "Y", "VDD", "VSS"], "dsmaj.spice", TYPICAL,
+                                datasheet.sensitised(majority)[3])
+    assert "vin b 0 0" in deck and "va a 0 1.2" in deck and "vc c 0 0" in deck
+    # Y rises with B here, so the rising sweep's level is where Y rises.
+    assert "meas dc vup find v(b) when v(y)=0.6 rise=1" in deck
+
+
+def test_leakage_deck_prints_each_state_and_its_output(majority):
+    deck = datasheet.leakage_deck(majority, ["A", "B", "C", "Y", "VDD", "VSS"], "dsmaj.spice", TYPICAL)
+    assert deck.count(" dsmaj\n") == 8
+    assert "let leak6 = (-1.2*i(vvdd6) - 1.2*i(va6) - 1.2*i(vb6) - 0*i(vc6)) * 1e12" in deck
+    assert "let out6_y = v(y6)" in deck
+
+
+def states_levels(cell):
+    return {function.condition(state): {"Y": 1.2 * cell.value("Y", state)} for state in cell.states()}
+
+
+def test_function_table_against_the_operating_points(majority):
+    levels = states_levels(majority)
+    assert datasheet.function_matches(majority, levels, 1.2) == 8
+    levels["!A&B&C"]["Y"] = 1.2 - 0.119
+    assert datasheet.function_matches(majority, levels, 1.2) == 8
+    levels["!A&B&C"]["Y"] = 1.2 - 0.121
+    assert datasheet.function_matches(majority, levels, 1.2) == 7
+    del levels["A&B&C"]
+    with pytest.raises(DatasheetError, match="no output level in state A&B&C"):
+        datasheet.function_matches(majority, levels, 1.2)
+
+
+# SECOND METHOD
+
+def test_edge_energy_by_hand():
+    # 30 fC from a 1.2 V supply over a 10 ns run, 100 pW before the edge middle at 1 ns and 200 pW after.
+    rising = datasheet.edge_energy(-30e-15, 1.2, 0.01, "rise", 10.0, 1.0, 100.0, 200.0)
+    assert rising == pytest.approx((36e-15 - 0.1e-18 - 1.8e-18 - 0.01e-12 * 1.44) * 1e12)
+    falling = datasheet.edge_energy(-30e-15, 1.2, 0.01, "fall", 10.0, 1.0, 100.0, 200.0)
+    assert falling == pytest.approx((36e-15 - 0.1e-18 - 1.8e-18) * 1e12)
+
+
+def fake_transients(monkeypatch, delays, charges):
+    """run_transient that returns, for the n-th side state of A, the delays[n] and charges[n] of each input edge."""
+    calls = []
+
+    def run(logic_cell, ports, netlist, corner, folder, slew_ns, load_pf, sweep, input_edge):
+        index = [item[2] for item in datasheet.sensitised(logic_cell) if item[0] == "A"].index(sweep[2])
+        calls.append((function.condition(sweep[2]), input_edge))
+        delay = delays[index][input_edge]
+        # The supply charge and the slew follow the delay, so that the pick shows in all three.
+        return {"delay": delay, "slew": delay / 2, "charge": charges[index][input_edge], "supply": -delay * 1e-13}
+
+    monkeypatch.setattr(datasheet, "run_transient", run)
+    return calls
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.2), (0.2, 0.3)])
+def test_second_method_keeps_the_slower_side_state(monkeypatch, majority, first, second):
+    delays = [{"rise": first, "fall": second}, {"rise": second, "fall": first}]
+    charges = [{"rise": -4e-15, "fall": 5e-15}, {"rise": -6e-15, "fall": 3e-15}]
+    calls = fake_transients(monkeypatch, delays, charges)
+    leakage = {function.condition(state): 100.0 for state in majority.states()}
+    found = datasheet.second_method(majority, [], "dsmaj.spice", TYPICAL, "unused", 0.0966, 0.0234, leakage)
+    assert len(calls) == 4 and {side for side, _ in calls} == {"!B&C", "B&!C"}
+    assert (found["pin"], found["output"]) == ("A", "Y")
+    assert found["delay_rise"] == found["delay_fall"] == 0.3
+    assert found["slew_rise"] == found["slew_fall"] == 0.15
+    full, start, stop = datasheet.transient_times(0.0966, 0.0234)
+    expected = datasheet.edge_energy(-0.3e-13, 1.2, 0.0234, "rise", stop, start + full / 2, 100.0, 100.0)
+    assert found["energy_rise"] == pytest.approx(expected)
+    # The larger charge of each input edge, whichever side state gives it
+    assert found["capacitance"] == pytest.approx((6e-15 + 5e-15) / 2 / 1.2 * 1e12)
+
+
+def test_second_method_needs_leakage_of_each_state(monkeypatch, majority):
+    fake_transients(monkeypatch, [{"rise": 0.1, "fall": 0.1}] * 2, [{"rise": 1e-15, "fall": 1e-15}] * 2)
+    leakage = {function.condition(state): 100.0 for state in majority.states()}
+    del leakage["A&B&!C"]
+    with pytest.raises(DatasheetError, match="no leakage in state A&B&!C"):
+        datasheet.second_method(majority, [], "dsmaj.spice", TYPICAL, "unused", 0.0966, 0.0234, leakage)
+
+
+@pytest.mark.parametrize("first, second", [(0.008, 0.012), (0.012, 0.008)])
+def test_least_hysteresis_in_both_orders(first, second):
+    sweeps = [datasheet.Sweep("c", "typ", "A", "Y", None, None, 0.6 + value, 0.6) for value in (first, second)]
+    assert datasheet.least_hysteresis(sweeps).hysteresis == pytest.approx(0.008)
+    with pytest.raises(DatasheetError, match="no sweep"):
+        datasheet.least_hysteresis([])
+
+
+# SPEC VALUES OF A SIGN-OFF RUN
+
+VALUES = ("row,where,value,unit,netlist\n"
+          "stinv_hysteresis,typ_1p20V_25C,0.268216,V,layout\n"
+          "stmaj_hysteresis,typ_1p20V_25C,0.1523,V,layout\n"
+          "stmaj_hysteresis,slow_1p08V_125C,0.1311,V,layout\n")
+
+
+def values_file(tmp_path, text=VALUES):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_spec_row_of_each_corner(tmp_path):
+    found = datasheet.spec_hysteresis(values_file(tmp_path), "stmaj_hysteresis", CORNERS)
+    assert found == {"typ_1p20V_25C": 0.1523, "slow_1p08V_125C": 0.1311}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("stmaj_hysteresis,slow_1p08V_125C", "stmaj_hysteresis,fast_1p32V_m40C", "no stmaj_hysteresis at slow"),
+    ("0.1311,V,layout", "0.1311,V,schematic", "on the 'schematic' netlist"),
+    ("0.1311,V,layout", "0.1311,mV,layout", "in 'mV'"),
+    ("0.1311,V", ",V", "is not a number"),
+    ("0.1311,V", "nan,V", "not a finite number"),
+    ("row,where,value", "row,corner,value", "lacks"),
+])
+def test_garbled_or_missing_spec_value_fails(tmp_path, old, new, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.spec_hysteresis(values_file(tmp_path, VALUES.replace(old, new)), "stmaj_hysteresis", CORNERS)
+
+
+def test_spec_value_given_twice_or_absent_fails(tmp_path):
+    twice = VALUES + "stmaj_hysteresis,typ_1p20V_25C,0.1524,V,layout\n"
+    with pytest.raises(DatasheetError, match="given twice"):
+        datasheet.spec_hysteresis(values_file(tmp_path, twice), "stmaj_hysteresis", CORNERS)
+    with pytest.raises(DatasheetError, match="no spec values; run make signoff"):
+        datasheet.spec_hysteresis(tmp_path / "absent.csv", "stmaj_hysteresis", CORNERS)
 
 
 # RUN RECORDS
@@ -246,25 +448,59 @@ def test_tree_state_notes_tracked_changes(monkeypatch, status, state):
 
 # TEXT
 
-def test_sheet_names_its_command_and_each_run(figures, tmp_path):
+def sheet_of(figures, kit_figures, tmp_path, bench=True):
+    cell, kit_cell = figures.cell, "kitinv"
     curve = np.array([[0.0, 1.2], [0.6, 0.6], [1.2, 0.0]])
-    sweeps = {(cell, corner): datasheet.Sweep(cell, corner, "A", "Y", curve, curve, 0.7, falling)
-              for cell, falling in (("dsinv", 0.5), ("kitinv", 0.7)) for corner in datasheet.CORNERS}
-    timing = [{"corner": corner, "arc": "A to Y", "load": 0.02, "edge": edge, "kind": kind, "ours": 0.2, "theirs": 0.1}
-              for corner in datasheet.CORNERS for edge in ("rise", "fall") for kind in ("delay", "slew")]
-    sheet = {"cell": "dsinv", "kit": "kitinv", "ours": {corner: figures for corner in datasheet.CORNERS},
-             "theirs": {corner: figures for corner in datasheet.CORNERS}, "size": (1.44, 3.78, 3),
-             "kit_size": (1.44, 3.78, 3), "hysteresis": {corner: 0.2 for corner in datasheet.CORNERS},
-             "sweeps": sweeps, "timing": timing, "checks": [], "plot": tmp_path / "dsinv_vtc.png",
-             "runs": [["lib", "`make lib`", "abc1234", "2026-12-19"]], "command": "python -m ixlib.datasheet dsinv"}
-    text = datasheet.render(sheet)
+    sweeps = {(name, corner): [datasheet.Sweep(name, corner, "A", "Y", curve, curve, 0.7, falling)]
+              for name, falling in ((cell, 0.5), (kit_cell, 0.7)) for corner in datasheet.CORNERS}
+    pins = datasheet.counterparts([pin.name for pin in figures.inputs], ["A"], "input", kit_cell)
+    arcs = [f"{related} to {output}" for related, output in figures.arcs]
+    timing = [{"corner": corner, "arc": arc, "load": 0.02, "edge": edge, "kind": kind, "ours": 0.2, "theirs": 0.1}
+              for corner in datasheet.CORNERS for arc in arcs for edge in ("rise", "fall")
+              for kind in ("delay", "slew")]
+    energy = [{"corner": corner, "arc": arc, "load": 0.02, "edge": edge, "ours": 0.004, "theirs": -0.0004}
+              for corner in datasheet.CORNERS for arc in arcs for edge in ("rise", "fall")]
+    logic_cell = datasheet.logic(figures)
+    return {"cell": cell, "kit": kit_cell, "ours": {corner: figures for corner in datasheet.CORNERS},
+            "theirs": {corner: kit_figures for corner in datasheet.CORNERS}, "size": (1.44, 3.78, 3),
+            "kit_size": (1.44, 3.78, 3), "pins": pins, "logic": logic_cell,
+            "bench": {"text": "Bench text (run stinv)."} if bench else None,
+            "hysteresis": {corner: 0.2 for corner in datasheet.CORNERS} if bench else None,
+            "sweeps": sweeps, "plotted_side": datasheet.swept_input(logic_cell)[2], "timing": timing,
+            "energy": energy, "checks": [], "plot": tmp_path / f"{cell}_vtc.png",
+            "runs": [["lib", "`make lib`", "abc1234", "2026-12-19"]],
+            "command": f"python -m ixlib.datasheet {cell}"}
+
+
+def test_sheet_names_its_command_and_each_run(figures, tmp_path):
+    text = datasheet.render(sheet_of(figures, figures, tmp_path))
     assert text.splitlines()[0].startswith("<!-- Written by python -m ixlib.datasheet dsinv")
     assert "| A | input | 3.00 |  |" in text and "| Y | output |  | !A |" in text
+    assert "| A | Y |\n|---|---|\n| 0 | 1 |\n| 1 | 0 |" in text
     assert "| typ_1p20V_25C | 200.0 | 200.0 | 0.0 |" in text
     assert "| typ_1p20V_25C | Leakage, A (pW) | 80.0 | 80.0 |" in text
-    for heading in ("## Pins", "## Size", "## Hysteresis", "## Delay and output slew",
-                    "## Input capacitance and leakage", "## Transfer curve", "## Runs"):
+    assert "| typ_1p20V_25C | A to Y | 0.02 | 4.00 | -0.40 | 4.00 | -0.40 |" in text
+    assert "has the single input" not in text and "A from 0 to the supply and back (run" in text
+    for heading in ("## Function", "## Pins", "## Size", "## Hysteresis", "## Delay and output slew",
+                    "## Internal energy", "## Input capacitance and leakage", "## Transfer curve", "## Runs"):
         assert heading in text
     for section in text.split("\n## ")[1:-1]:
-        if section.startswith(("Pins", "Size", "Hysteresis", "Delay", "Input", "Transfer", "Cross")):
+        if section.startswith(("Function", "Pins", "Size", "Hysteresis", "Delay", "Internal", "Input", "Transfer",
+                               "Cross")):
             assert "(run" in section
+
+
+def test_three_input_sheet_beside_the_kit_inverter(figures, tmp_path):
+    majority = datasheet.cell_figures(LIBERTY, "dsmaj")
+    text = datasheet.render(sheet_of(majority, figures, tmp_path, bench=False))
+    assert "## Hysteresis" not in text
+    assert "kitinv has the single input A, so its columns give that input and the arc A to Y in every row" in text
+    assert ("1.33 times the input capacitance on A, 1.67 times that of kitinv's A on B and 0.67 times that of "
+            "kitinv's A on C") in text
+    assert text.count("\n| 0 | 1 | 1 | 1 |\n") == 1 and "| A | B | C | Y |" in text
+    assert "| typ_1p20V_25C | C capacitance (fF) | 2.00 | 3.00 |" in text
+    assert "| typ_1p20V_25C | Leakage, A&!B&C (pW) | 150.0 |  |" in text
+    assert "| slow_1p08V_125C | C to Y | 0.02 | rise | 0.200 | 0.100 | 0.200 | 0.100 |" in text
+    assert "A from 0 to the supply and back with B at 0 and C at 1 (run datasheet)" in text
+    # The function's bars would split the Markdown cell.
+    assert "| Y | output |  | (A&B)\\|(A&C)\\|(B&C) |" in text

@@ -244,26 +244,40 @@ def test_voter_arc_missing_from_the_liberty_is_not_invented(tmp_path):
 
 # COMMITTED LIBERTY
 
+def committed_cells(corner="typ_1p20V_25C"):
+    library = parse_liberty((ROOT / "lib" / f"ixlib_{corner}.lib").read_text())
+    return [str(group.args[0]) for group in library.get_groups("cell")]
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_reads_back(corner):
     text = (ROOT / "lib" / f"ixlib_{corner}.lib").read_text()
     library = parse_liberty(text)
     assert str(library.args[0]) == f"ixlib_{corner}"
-    cell = cell_group(text, "ixst_inv_1")
-    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
-    for group in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        values = pins["Y"].get_groups("timing")[0].get_groups(group)[0].get_array("values")
-        assert values.shape == (5, 5) and (values > 0).all()
-    assert len(cell.get_groups("leakage_power")) == 2
+    assert committed_cells(corner)[0] == "ixst_inv_1"
+    for name in committed_cells(corner):
+        cell = cell_group(text, name)
+        pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+        inputs = [pin for pin, group in pins.items() if str(group["direction"]).strip('"') == "input"]
+        timings = pins["Y"].get_groups("timing")
+        assert sorted(str(timing["related_pin"]).strip('"') for timing in timings) == sorted(inputs)
+        for timing in timings:
+            for group in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                values = timing.get_groups(group)[0].get_array("values")
+                assert values.shape == (5, 5) and (values > 0).all(), (name, group)
+        assert len(cell.get_groups("leakage_power")) == 2 ** len(inputs)
 
 
-def test_slow_corner_is_slower():
+@pytest.mark.parametrize("name", committed_cells())
+def test_slow_corner_is_slower(name):
     delays = {}
     for corner in CORNERS:
-        cell = cell_group((ROOT / "lib" / f"ixlib_{corner}.lib").read_text(), "ixst_inv_1")
+        cell = cell_group((ROOT / "lib" / f"ixlib_{corner}.lib").read_text(), name)
         pin = [pin for pin in cell.get_groups("pin") if str(pin.args[0]) == "Y"][0]
-        delays[corner] = pin.get_groups("timing")[0].get_groups("cell_rise")[0].get_array("values")
-    assert (delays["slow_1p08V_125C"] > delays["typ_1p20V_25C"]).all()
+        delays[corner] = [timing.get_groups(group)[0].get_array("values") for timing in pin.get_groups("timing")
+                          for group in ("cell_rise", "cell_fall")]
+    for slow, typical in zip(delays["slow_1p08V_125C"], delays["typ_1p20V_25C"]):
+        assert (slow > typical).all()
 
 
 # VERILOG
@@ -311,5 +325,5 @@ def test_body_gets_its_specify_block(tmp_path):
 
 
 def test_committed_verilog_matches_the_typical_liberty():
-    text = verilog.library_text(["ixst_inv_1"], ROOT / "lib" / "ixlib_typ_1p20V_25C.lib")
+    text = verilog.library_text(committed_cells(), ROOT / "lib" / "ixlib_typ_1p20V_25C.lib")
     assert text == (ROOT / "verilog" / "ixlib.v").read_text()

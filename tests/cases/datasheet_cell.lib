@@ -17,6 +17,12 @@ library (datasheet_case) {
     index_1 ("0.01, 0.02, 0.03");
     index_2 ("0.01, 0.02, 0.03");
   }
+  power_lut_template (energy_first) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.03");
+    index_2 ("0.01, 0.02, 0.03");
+  }
   cell (dsinv) {
     area : 5.4432;
     cell_leakage_power : 60;
@@ -80,6 +86,270 @@ library (datasheet_case) {
             "0.411, 0.412, 0.413", \
             "0.421, 0.422, 0.423", \
             "0.431, 0.432, 0.433" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "0.61, 0.62, 0.63", \
+            "0.71, 0.72, 0.73", \
+            "0.81, 0.82, 0.83" \
+          );
+        }
+        fall_power (energy_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "-0.89, -0.88, -0.87", \
+            "-0.79, -0.78, -0.77", \
+            "-0.69, -0.68, -0.67" \
+          );
+        }
+      }
+    }
+  }
+  cell (dsmaj) {
+    area : 7.2576;
+    cell_leakage_power : 135;
+    leakage_power () {
+      value : 100;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 110;
+      when : "!A&!B&C";
+    }
+    leakage_power () {
+      value : 120;
+      when : "!A&B&!C";
+    }
+    leakage_power () {
+      value : 130;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 140;
+      when : "A&!B&!C";
+    }
+    leakage_power () {
+      value : 150;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 160;
+      when : "A&B&!C";
+    }
+    leakage_power () {
+      value : 170;
+      when : "A&B&C";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.004;
+    }
+    pin (B) {
+      direction : "input";
+      capacitance : 0.005;
+    }
+    pin (C) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "(A&B)|(A&C)|(B&C)";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (slew_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "1.11, 1.12, 1.13", \
+            "1.21, 1.22, 1.23", \
+            "1.31, 1.32, 1.33" \
+          );
+        }
+        cell_fall (slew_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "2.11, 2.12, 2.13", \
+            "2.21, 2.22, 2.23", \
+            "2.31, 2.32, 2.33" \
+          );
+        }
+        rise_transition (slew_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "3.11, 3.12, 3.13", \
+            "3.21, 3.22, 3.23", \
+            "3.31, 3.32, 3.33" \
+          );
+        }
+        fall_transition (slew_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "4.11, 4.12, 4.13", \
+            "4.21, 4.22, 4.23", \
+            "4.31, 4.32, 4.33" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        cell_rise (slew_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "2.11, 2.12, 2.13", \
+            "2.21, 2.22, 2.23", \
+            "2.31, 2.32, 2.33" \
+          );
+        }
+        cell_fall (slew_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "3.11, 3.12, 3.13", \
+            "3.21, 3.22, 3.23", \
+            "3.31, 3.32, 3.33" \
+          );
+        }
+        rise_transition (slew_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "4.11, 4.12, 4.13", \
+            "4.21, 4.22, 4.23", \
+            "4.31, 4.32, 4.33" \
+          );
+        }
+        fall_transition (slew_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "5.11, 5.12, 5.13", \
+            "5.21, 5.22, 5.23", \
+            "5.31, 5.32, 5.33" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        cell_rise (slew_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "3.11, 3.12, 3.13", \
+            "3.21, 3.22, 3.23", \
+            "3.31, 3.32, 3.33" \
+          );
+        }
+        cell_fall (slew_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "4.11, 4.12, 4.13", \
+            "4.21, 4.22, 4.23", \
+            "4.31, 4.32, 4.33" \
+          );
+        }
+        rise_transition (slew_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "5.11, 5.12, 5.13", \
+            "5.21, 5.22, 5.23", \
+            "5.31, 5.32, 5.33" \
+          );
+        }
+        fall_transition (slew_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "6.11, 6.12, 6.13", \
+            "6.21, 6.22, 6.23", \
+            "6.31, 6.32, 6.33" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "5.11, 5.12, 5.13", \
+            "5.21, 5.22, 5.23", \
+            "5.31, 5.32, 5.33" \
+          );
+        }
+        fall_power (energy_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "6.11, 6.12, 6.13", \
+            "6.21, 6.22, 6.23", \
+            "6.31, 6.32, 6.33" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "6.11, 6.12, 6.13", \
+            "6.21, 6.22, 6.23", \
+            "6.31, 6.32, 6.33" \
+          );
+        }
+        fall_power (energy_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "7.11, 7.12, 7.13", \
+            "7.21, 7.22, 7.23", \
+            "7.31, 7.32, 7.33" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        rise_power (energy_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "7.11, 7.12, 7.13", \
+            "7.21, 7.22, 7.23", \
+            "7.31, 7.32, 7.33" \
+          );
+        }
+        fall_power (energy_first) {
+          index_1 ("0.01, 0.02, 0.03");
+          index_2 ("0.01, 0.02, 0.03");
+          values ( \
+            "8.11, 8.12, 8.13", \
+            "8.21, 8.22, 8.23", \
+            "8.31, 8.32, 8.33" \
           );
         }
       }

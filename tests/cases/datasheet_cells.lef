@@ -7,6 +7,12 @@ MACRO dsinv
   SITE CoreSite ;
 END dsinv
 
+MACRO dsmaj
+  CLASS CORE ;
+  SIZE 1.92 BY 3.78 ;
+  SITE CoreSite ;
+END dsmaj
+
 MACRO dsodd
   CLASS CORE ;
   SIZE 1.445 BY 3.78 ;
