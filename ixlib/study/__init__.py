@@ -1,0 +1,1 @@
+"""Radiation and energy study of the voters beside the kit (`make study`)."""

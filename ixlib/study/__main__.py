@@ -1,0 +1,77 @@
+"""python -m ixlib.study: critical charge of the voters, then doc/study.md."""
+
+import argparse
+import datetime
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+from ixlib import ROOT, raw, spice
+from ixlib.char import function, setup
+from ixlib.study import nodes, qcrit, report
+
+WATCHED = ["ixlib/study", "ixlib/raw.py", "ixlib/spice.py", "ixlib/char", "cells"]
+
+
+def run_info(command):
+    def git(*args):
+        try:
+            return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, timeout=30).stdout.strip()
+        except (OSError, subprocess.SubprocessError):
+            return ""
+    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    if git("status", "--porcelain", "--", *WATCHED):
+        commit += " with uncommitted changes"
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return {"command": command, "commit": commit, "date": date}
+
+
+def shown(path):
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ixlib.study", description=__doc__)
+    parser.add_argument("cells", nargs="*", metavar="CELL", help=f"default: {' '.join(report.VOTERS)}")
+    parser.add_argument("--extracted", default=str(qcrit.EXTRACTED), help="folder of the CELL.spice netlists")
+    parser.add_argument("--standin", action="store_true",
+                        help="run on the schematic with X devices, written to build/study/standin")
+    parser.add_argument("--jobs", type=int, default=qcrit.WORKERS)
+    parser.add_argument("--report", action="store_true", help="write doc/study.md again from the result files")
+    args = parser.parse_args(argv)
+    command = "python -m ixlib.study" + "".join(f" {word}" for word in (argv if argv is not None else sys.argv[1:]))
+
+    try:
+        if not args.report:
+            for cell in args.cells or report.VOTERS:
+                if args.standin:
+                    netlist, kind = qcrit.standin(cell), "stand-in"
+                else:
+                    netlist, kind = Path(args.extracted) / f"{cell}.spice", "extracted"
+                job = qcrit.prepare(cell, netlist, load_netlist=Path(args.extracted) /
+                                    f"{qcrit.LOAD_CELL}.spice", kind=kind)
+                info = run_info(command)
+                result = qcrit.run_cell(job, args.jobs)
+                result["run"] = info
+                result["netlist"] = shown(job.source)
+                result["load"] = f"{qcrit.LOAD_CELL} ({shown(job.load_source)})"
+                path = qcrit.RESULTS / f"{cell}.json"
+                path.write_text(json.dumps(result, indent=1) + "\n")
+                print(f"study: {cell} least critical charge {qcrit.label(result['least'])} "
+                      f"({result['least']['node']} in {result['least']['state']}), {result['runs']} ngspice runs "
+                      f"in {result['wall_s']:.0f} s, {shown(path)}")
+        doc = report.write(command)
+    except (qcrit.StudyError, report.ReportError, nodes.NodesError, setup.SetupError, function.FunctionError,
+            spice.SpiceError, raw.RawError, OSError) as error:
+        print(f"ixlib.study: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    print(f"study: wrote {shown(doc)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

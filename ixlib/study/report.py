@@ -1,0 +1,250 @@
+"""doc/study.md from the result files of the runs."""
+
+import json
+from pathlib import Path
+
+from ixlib import ROOT
+from ixlib.study import qcrit
+
+DOC = ROOT / "doc" / "study.md"
+VOTERS = ("ixmaj3_1", "ixstmaj3_1")
+MIRROR, SCHMITT = VOTERS
+AIM = 1.5  # the plan's critical-charge ratio of the ST voter over the mirror voter
+OFF_RAIL_SHARE = 0.1
+
+RESULT_KEYS = ("cell", "corner", "netlist", "netlist_kind", "load", "vdd", "runs", "wall_s", "settings",
+               "baselines", "searches", "least", "run")
+SEARCH_KEYS = ("node", "class", "state", "pre_v", "sense", "qcrit_fc", "above_fc", "low_fc", "probes",
+               "separation")
+
+
+class ReportError(ValueError):
+    pass
+
+
+def load(cell, folder=qcrit.RESULTS):
+    path = Path(folder) / f"{cell}.json"
+    if not path.is_file():
+        raise ReportError(f"{path}: no result of {cell}; run `python -m ixlib.study {cell}`")
+    try:
+        result = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: garbled result ({error})") from None
+    if not isinstance(result, dict):
+        raise ReportError(f"{path}: garbled result (not an object)")
+    missing = [key for key in RESULT_KEYS if key not in result]
+    if missing:
+        raise ReportError(f"{path}: result has no {', '.join(missing)}")
+    if result["cell"] != cell:
+        raise ReportError(f"{path}: holds {result['cell']}, not {cell}")
+    if not isinstance(result["searches"], list) or not result["searches"]:
+        raise ReportError(f"{path}: result has no searches")
+    for entry in result["searches"]:
+        if not isinstance(entry, dict) or any(key not in entry for key in SEARCH_KEYS):
+            raise ReportError(f"{path}: garbled search entry {entry!r:.120}")
+    try:
+        picked = qcrit.least(result["searches"])
+    except qcrit.StudyError as error:
+        raise ReportError(f"{path}: {error}") from None
+    if qcrit.order(picked) != qcrit.order(result["least"]):
+        raise ReportError(f"{path}: the stored least ({qcrit.label(result['least'])}) is not the least of the "
+                          f"searches ({qcrit.label(picked)})")
+    return result
+
+
+def short(entry):
+    if entry["qcrit_fc"] is None:
+        return f"> {entry['above_fc']:g}"
+    return f"{entry['qcrit_fc']:.1f}"
+
+
+def ratio_text(mirror, schmitt):
+    low, high = mirror["least"], schmitt["least"]
+    if low["qcrit_fc"] is None:
+        return (f"No strike up to {low['above_fc']:g} fC upsets {MIRROR}, so the runs give no ratio of the two "
+                f"cells.")
+    if high["qcrit_fc"] is None:
+        bound = high["above_fc"] / low["qcrit_fc"]
+        verdict = "meets" if bound >= AIM else "cannot tell whether it meets"
+        return (f"No strike up to {high['above_fc']:g} fC upsets {SCHMITT}, so its least critical charge is more "
+                f"than {bound:.2f} times that of {MIRROR}. The plan aims the ST voter at {AIM:g} times the mirror "
+                f"voter, and the runs show that it {verdict} the aim.")
+    ratio = high["qcrit_fc"] / low["qcrit_fc"]
+    text = (f"The least critical charge of {SCHMITT} is **{ratio:.2f} times** that of {MIRROR} "
+            f"({high['qcrit_fc']:.1f} fC over {low['qcrit_fc']:.1f} fC). ")
+    if ratio >= AIM:
+        return text + f"The plan aims the ST voter at {AIM:g} times the mirror voter, and this meets the aim."
+    return (text + f"The plan aims the ST voter at {AIM:g} times the mirror voter, that is "
+            f"{AIM * low['qcrit_fc']:.1f} fC, so {SCHMITT} falls short of the aim by "
+            f"{AIM * low['qcrit_fc'] - high['qcrit_fc']:.1f} fC.")
+
+
+def stamp(result):
+    run = result["run"]
+    return f"`{run['command']}`, commit {run['commit']}, {run['date']}"
+
+
+def _strikes(results):
+    for result in results:
+        for entry in result["searches"]:
+            for probe in entry["probes"]:
+                if probe.get("charge_fc", 0) > 0:
+                    yield result, entry, probe
+
+
+def qcrit_section(results):
+    mirror, schmitt = results[MIRROR], results[SCHMITT]
+    cells = [mirror, schmitt]
+    state_names = sorted({entry["state"] for result in cells for entry in result["searches"]})
+    corner = mirror["corner"]
+    lines = ["## Critical charge of the voters", ""]
+    lines.append(
+        f"Every strike node of {MIRROR} and {SCHMITT} was struck in each input state with a double-exponential "
+        f"current, and the least charge that upsets the voter output Y was searched for. The table gives that "
+        f"charge in fC at {corner}. States are written ABC, and \"> 200\" means that 200 fC did not upset. The "
+        f"least of each cell is in bold.")
+    lines += ["", "| cell | node | class | " + " | ".join(state_names) + " |",
+              "|---|---|---|" + "---:|" * len(state_names)]
+    for result in cells:
+        least = result["least"]
+        by_node = {}
+        for entry in result["searches"]:
+            by_node.setdefault((entry["node"], entry["class"]), {})[entry["state"]] = entry
+        for (node, kind), row in by_node.items():
+            cells_text = []
+            for state in state_names:
+                entry = row.get(state)
+                if entry is None:
+                    cells_text.append("not run")
+                    continue
+                text = short(entry)
+                if qcrit.order(entry) == qcrit.order(least):
+                    text = f"**{text}**"
+                cells_text.append(text)
+            lines.append(f"| {result['cell']} | {node} | {kind} | " + " | ".join(cells_text) + " |")
+
+    lines += ["", "| cell | least critical charge (fC) | where | netlist | run |", "|---|---:|---|---|---|"]
+    for result in cells:
+        least = result["least"]
+        ties = [entry for entry in result["searches"] if qcrit.order(entry) == qcrit.order(least)]
+        where = ", ".join(f"{entry['node']} in {entry['state']}" for entry in ties)
+        lines.append(f"| {result['cell']} | {short(least)} | {where} | {result['netlist_kind']} | {stamp(result)} |")
+    lines += ["", ratio_text(mirror, schmitt)]
+    if any(result["netlist_kind"] != "extracted" for result in cells):
+        lines += ["", "These figures come from a schematic stand-in, not from the extracted netlists, and are not "
+                      "the study's result."]
+
+    # SET-UP
+    settings = mirror["settings"]
+    if settings != schmitt["settings"]:
+        raise ReportError(f"{MIRROR} and {SCHMITT} ran with different settings")
+    tau_r, tau_f = settings["tau_rise_s"] * 1e12, settings["tau_fall_s"] * 1e12
+    resolution = settings["top_fc"] / 2 ** settings["steps"]
+    lines += ["", "### Set-up", ""]
+    lines += [
+        f"- The strike is a current source on the node, `EXP(0 I0 td {tau_r:g}p td {tau_f:g}p)` in ngspice, so "
+        f"I(t) = I0 (exp(-t/{tau_f:g} ps) - exp(-t/{tau_r:g} ps)) after td and the charge is "
+        f"Q = I0 ({tau_f:g} ps - {tau_r:g} ps).",
+        "- The sense of the source follows the node's simulated value at td in the run with no strike. A node "
+        f"above VDD/2 loses the charge (the source runs from the node to VSS) and a node below gains it. Every "
+        f"strike must move the node by at least {settings['sense_min_v'] * 1e3:g} mV toward the opposite rail "
+        f"within {settings['sense_time_s'] * 1e12:g} ps of td, or the run stops with a sense error.",
+        f"- An upset is Y leaving the rail that the cell's function gives by more than "
+        f"{settings['upset_share']:g} VDD at any time after td. This holds for the voter nodes (Y is the voter "
+        "output) and for Y itself.",
+        f"- Each search probes 0 fC and {settings['top_fc']:g} fC first, then bisects {settings['steps']} times, "
+        f"so the result is the least charge that upset, within {resolution:.3f} fC above the greatest that did "
+        "not. The 0 fC end is the one run with no strike in each state, shared by the nodes of that state, and it "
+        f"must not upset. If {settings['top_fc']:g} fC does not upset, the result is \"> {settings['top_fc']:g}\".",
+        f"- Y drives one {mirror['load'].split()[0]}, from the kit's extracted netlist, whose output is left "
+        f"open. Inputs are ideal sources at the rails and VDD is {mirror['vdd']:g} V.",
+        f"- The transient starts from the DC operating point of the state and the strike starts at td = "
+        f"{settings['strike_at_s'] * 1e12:g} ps. In the run with no strike, no node may drift by more than "
+        f"{settings['settled_v'] * 1e3:g} mV over the whole run, which shows that the cell has settled.",
+        f"- The upset window runs {settings['window_s'] * 1e9:g} ns from td. By its end the strike current has "
+        f"fallen to exp(-{settings['window_s'] / settings['tau_fall_s']:g}) of I0, and a run that did not upset "
+        f"must have Y back within {settings['recovered_share']:g} VDD of its rail, or the run stops as undecided.",
+        f"- The largest step is {settings['step_s'] * 1e12:g} ps, a tenth of the rise time constant, so that the "
+        f"rise of the current and the {settings['sense_time_s'] * 1e12:g} ps sense window hold enough points.",
+        f"- Simulator: `{settings['options']}`, mos_tt, one thread per ngspice run, at most "
+        f"{qcrit.WORKERS} runs at a time.",
+    ]
+
+    # CHECKS
+    lines += ["", "### Checks in the runs", ""]
+    strikes = list(_strikes(cells))
+    weakest = min(strikes, key=lambda item: item[2]["movement_v"])
+    worst_charge = max(strikes, key=lambda item: abs(item[2]["charge_error"]))
+    upsets = [item for item in strikes if item[2]["upset"]]
+    latest = max(upsets, key=lambda item: item[2]["upset_after_s"]) if upsets else None
+    recovered = [item for item in strikes if not item[2]["upset"] and item[2]["recovery_s"] is not None]
+    slowest = max(recovered, key=lambda item: item[2]["recovery_s"]) if recovered else None
+    drift = max(base["drift_v"] for result in cells for base in result["baselines"].values())
+
+    def at(item):
+        result, entry, probe = item
+        return f"{result['cell']} {entry['node']} in {entry['state']} at {probe['charge_fc']:.2f} fC"
+
+    lines.append(f"Over all {len(strikes)} strikes of both cells:")
+    lines.append("")
+    lines.append(f"- The least movement toward the opposite rail in the first {settings['sense_time_s'] * 1e12:g} "
+                 f"ps was {weakest[2]['movement_v'] * 1e3:.2f} mV ({at(weakest)}), against the "
+                 f"{settings['sense_min_v'] * 1e3:g} mV that counts.")
+    separations = [(result, entry) for result in cells for entry in result["searches"]]
+    weakest_correct = min(separations, key=lambda item: item[1]["separation"]["correct_v"])
+    strongest_reversed = max(separations, key=lambda item: item[1]["separation"]["reversed_v"])
+    charge = weakest_correct[1]["separation"]["charge_fc"]
+    lines.append(f"- At {charge:.4f} fC, the least charge a search can reach, every node in every state was also "
+                 f"struck once with the correct sense and once reversed. The correct sources moved the node by "
+                 f"{weakest_correct[1]['separation']['correct_v'] * 1e3:.2f} mV at least "
+                 f"({weakest_correct[0]['cell']} {weakest_correct[1]['node']} in {weakest_correct[1]['state']}). "
+                 f"The reversed ones moved it {strongest_reversed[1]['separation']['reversed_v'] * 1e3:.3f} mV at "
+                 f"most toward that rail ({strongest_reversed[0]['cell']} {strongest_reversed[1]['node']} in "
+                 f"{strongest_reversed[1]['state']}, where a negative figure is a movement away), and every "
+                 "reversed source ended in the sense error.")
+    lines.append(f"- The numpy integral of the source current read back from each run's raw file was within "
+                 f"{abs(worst_charge[2]['charge_error']) * 100:.3f}% of the charge asked for ({at(worst_charge)}); "
+                 f"{settings['charge_tolerance'] * 100:g}% is allowed.")
+    if latest:
+        lines.append(f"- The latest upset began {latest[2]['upset_after_s'] * 1e12:.0f} ps after td ({at(latest)}).")
+    if slowest:
+        lines.append(f"- Of the strikes that did not upset, Y took at most {slowest[2]['recovery_s'] * 1e12:.0f} ps "
+                     f"to come back within {settings['recovered_share']:g} VDD of its rail ({at(slowest)}).")
+    lines.append(f"- The largest drift of any node in the runs with no strike was {drift * 1e3:.2g} mV.")
+
+    odd = []
+    for result in cells:
+        for entry in result["searches"]:
+            value = entry["pre_v"]
+            if min(abs(value), abs(result["vdd"] - value)) > OFF_RAIL_SHARE * result["vdd"]:
+                odd.append((result["cell"], entry["node"], entry["state"], value, entry["sense"]))
+    if odd:
+        lines += ["", f"These nodes are more than {OFF_RAIL_SHARE:g} VDD from either rail before the strike. They "
+                      "float, or sit one threshold from a rail, in that state.", "",
+                  "| cell | node | state | value (V) | sense |", "|---|---|---|---:|---|"]
+        lines += [f"| {cell} | {node} | {state} | {value:.3f} | {sense} |" for cell, node, state, value, sense in odd]
+
+    # RUNS
+    lines += ["", "### Runs", "", "| cell | command | commit | date | ngspice runs | wall time | netlist |",
+              "|---|---|---|---|---:|---:|---|"]
+    for result in cells:
+        run = result["run"]
+        lines.append(f"| {result['cell']} | `{run['command']}` | {run['commit']} | {run['date']} | {result['runs']} | "
+                     f"{result['wall_s']:.0f} s | {result['netlist']} ({result['netlist_kind']}) |")
+    return lines
+
+
+def render(results, command):
+    lines = [f"*Written by `{command}` from build/study/qcrit/CELL.json; rerun it rather than edit this file.*", "",
+             "# Voter study", ""]
+    lines += qcrit_section(results)
+    return "\n".join(lines) + "\n"
+
+
+def write(command, folder=qcrit.RESULTS, doc=DOC):
+    results = {cell: load(cell, folder) for cell in VOTERS}
+    text = render(results, command)
+    doc = Path(doc)
+    doc.parent.mkdir(parents=True, exist_ok=True)
+    doc.write_text(text)
+    return doc
