@@ -255,6 +255,7 @@ def canned(cell, least_value, netlist_kind="extracted"):
                          "separation": {"charge_fc": RESOLUTION, "correct_v": 2e-3 + position * 1e-3,
                                         "reversed_v": -1e-6 * (position + 1)}})
     return {"cell": cell, "corner": "typ_1p20V_25C", "netlist": f"build/extracted/{cell}.spice",
+            "netlist_sha256": "0123456789abcdef",
             "netlist_kind": netlist_kind, "load": "sg13g2_inv_1 (build/extracted/sg13g2_inv_1.spice)", "vdd": 1.2,
             "runs": 10, "wall_s": 5.0, "settings": qcrit.settings(),
             "baselines": {"010": {"state": "010", "upset": False, "drift_v": 1e-9, "values": {}}},

@@ -2,6 +2,7 @@
 
 import argparse
 import datetime
+import hashlib
 import json
 import subprocess
 import sys
@@ -11,17 +12,17 @@ from ixlib import ROOT, raw, spice
 from ixlib.char import function, setup
 from ixlib.study import nodes, qcrit, report
 
-WATCHED = ["ixlib/study", "ixlib/raw.py", "ixlib/spice.py", "ixlib/char", "cells"]
+WATCHED = ["ixlib/study", "ixlib/raw.py", "ixlib/spice.py", "ixlib/char", "ixlib/layout"]
 
 
-def run_info(command):
+def run_info(command, cell):
     def git(*args):
         try:
             return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, timeout=30).stdout.strip()
         except (OSError, subprocess.SubprocessError):
             return ""
     commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    if git("status", "--porcelain", "--", *WATCHED):
+    if git("status", "--porcelain", "--", *WATCHED, f"cells/{cell}"):
         commit += " with uncommitted changes"
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return {"command": command, "commit": commit, "date": date}
@@ -54,10 +55,11 @@ def main(argv=None):
                     netlist, kind = Path(args.extracted) / f"{cell}.spice", "extracted"
                 job = qcrit.prepare(cell, netlist, load_netlist=Path(args.extracted) /
                                     f"{qcrit.LOAD_CELL}.spice", kind=kind)
-                info = run_info(command)
+                info = run_info(command, cell)
                 result = qcrit.run_cell(job, args.jobs)
                 result["run"] = info
                 result["netlist"] = shown(job.source)
+                result["netlist_sha256"] = hashlib.sha256(job.netlist.read_bytes()).hexdigest()
                 result["load"] = f"{qcrit.LOAD_CELL} ({shown(job.load_source)})"
                 path = qcrit.RESULTS / f"{cell}.json"
                 path.write_text(json.dumps(result, indent=1) + "\n")

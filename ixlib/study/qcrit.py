@@ -304,8 +304,9 @@ def strike(job, state, node, charge, pre, counter=None, sense=None, keep=False, 
     rail, deviation, time_points = _output(job, plot, state)
 
     # SENSE
+    # The last point at or before td, because ngspice sets no breakpoint at td and the next one is already struck
     vector = plot[f"v({job.net(node)})"]
-    before = _at(plot, vector, STRIKE_AT)
+    before = float(vector[np.searchsorted(time_points, STRIKE_AT, side="right") - 1])
     if sense_of(before, job.vdd) != expected or abs(before - pre) > AGREE_V:
         raise StudyError(f"{where}: the node is at {before:.4f} V before the strike, not {pre:.4f} V as with no strike")
     toward = -1.0 if expected == "lose" else 1.0

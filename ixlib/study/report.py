@@ -12,7 +12,7 @@ MIRROR, SCHMITT = VOTERS
 AIM = 1.5  # the plan's critical-charge ratio of the ST voter over the mirror voter
 OFF_RAIL_SHARE = 0.1
 
-RESULT_KEYS = ("cell", "corner", "netlist", "netlist_kind", "load", "vdd", "runs", "wall_s", "settings",
+RESULT_KEYS = ("cell", "corner", "netlist", "netlist_sha256", "netlist_kind", "load", "vdd", "runs", "wall_s", "settings",
                "baselines", "searches", "least", "run")
 SEARCH_KEYS = ("node", "class", "state", "pre_v", "sense", "qcrit_fc", "above_fc", "low_fc", "probes",
                "separation")
@@ -225,12 +225,13 @@ def qcrit_section(results):
         lines += [f"| {cell} | {node} | {state} | {value:.3f} | {sense} |" for cell, node, state, value, sense in odd]
 
     # RUNS
-    lines += ["", "### Runs", "", "| cell | command | commit | date | ngspice runs | wall time | netlist |",
-              "|---|---|---|---|---:|---:|---|"]
+    lines += ["", "### Runs", "", "| cell | command | commit | date | ngspice runs | wall time | netlist | "
+              "netlist sha256 |", "|---|---|---|---|---:|---:|---|---|"]
     for result in cells:
         run = result["run"]
         lines.append(f"| {result['cell']} | `{run['command']}` | {run['commit']} | {run['date']} | {result['runs']} | "
-                     f"{result['wall_s']:.0f} s | {result['netlist']} ({result['netlist_kind']}) |")
+                     f"{result['wall_s']:.0f} s | {result['netlist']} ({result['netlist_kind']}) | "
+                     f"{result['netlist_sha256'][:12]} |")
     return lines
 
 
