@@ -209,7 +209,8 @@ def qcrit_section(results):
         lines.append(f"- The latest upset began {latest[2]['upset_after_s'] * 1e12:.0f} ps after td ({at(latest)}).")
     if slowest:
         lines.append(f"- Of the strikes that did not upset, Y took at most {slowest[2]['recovery_s'] * 1e12:.0f} ps "
-                     f"to come back within {settings['recovered_share']:g} VDD of its rail ({at(slowest)}).")
+                     f"to come back within {settings['recovered_share']:g} VDD of its rail ({at(slowest)}), "
+                     f"{slowest[2]['recovery_s'] / settings['window_s']:.2f} of the window.")
     lines.append(f"- The largest drift of any node in the runs with no strike was {drift * 1e3:.2g} mV.")
 
     odd = []
