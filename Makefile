@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 STAGE := scripts/stage
 
-CELLS := ixst_inv_1
+CELLS := ixst_inv_1 ixmaj3_1
 GDS := $(CELLS:%=build/gds/%.gds)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 KIT_CELLS := sg13g2_inv_1
@@ -81,9 +81,18 @@ views-update: lib verilog
 	cp $(LIBS) lib/
 	cp build/verilog/ixlib.v verilog/ixlib.v
 
+# STUDY
+# Critical charge of the voters into doc/study.md, outside CI. ixstmaj3_1 is not drawn
+# (design review U1 and U2), so its schematic stands in for it.
+STUDY_CELLS := ixmaj3_1
+STUDY_STANDIN := ixstmaj3_1
+
+study: kit-char $(STUDY_CELLS:%=build/extracted/%.spice) | $(VENV)/.done
+	$(PY) -m ixlib.study $(STUDY_CELLS)
+	$(PY) -m ixlib.study --standin $(STUDY_STANDIN)
+
 # KIT CELLS
 # Characterised by the same code for the study and the datasheets, never in CI.
-study: kit-char
 
 kit-char: | $(VENV)/.done
 	$(SIGNOFF) extract signoff/ixlib.toml $(KIT_CELLS)
@@ -93,7 +102,7 @@ kit-char: | $(VENV)/.done
 
 # DATASHEETS
 # Each cell beside sg13g2_inv_1, whose Liberty kit-char writes again first.
-DATASHEET_CELLS := ixst_inv_1
+DATASHEET_CELLS := ixst_inv_1 ixmaj3_1
 
 datasheets: kit-char $(DATASHEET_CELLS:%=build/extracted/%.spice) | $(VENV)/.done
 	$(foreach cell,$(DATASHEET_CELLS),$(PY) -m ixlib.datasheet $(cell) &&) true

@@ -119,7 +119,7 @@ These cases were raised by reading the plan, with nothing simulated. Each holds 
      - stmaj_hysteresis sweeps C with A = 1 and B = 0 only, where just the feedback nMOS acts, so a weak or disconnected feedback pMOS passes.
      - medium
      - The bench sweeps each input up and down with the other two at 1,0 and at 0,1 and reports the least of the six. The row description says so.
-     - Not built. ixlib:spec:stmaj_hysteresis, with its picker tested on unequal values in both orders, and plan:fault:ixstmaj3_1_open_feedback.
+     - benches/stmaj.sp runs the six DC sweeps and ixlib/hysteresis.py picks the least, tested with the least first and last, a missing, garbled or twice-printed level and a failed measure (tests/test_stmaj.py), and checked against separate DC sweeps. The row itself stays open because the cell misses it (U1), and the open-feedback fault waits for a drawn ixstmaj3_1 (plan:fault:ixstmaj3_1_open_feedback).
    * - S5
      - Four constraint tables (setup and hold for each D edge) make about 281 runs a flop and corner, not 150. Characterisation then needs about 30 minutes for two corners on 2 cores, and CI about 75 minutes.
      - high
@@ -144,7 +144,7 @@ The changes to the plan after the first cell (routing lessons, TMR cells assembl
      - The critical-charge search probes both ends first and requires the struck node to move within 20 ps, but at the 0 fC end nothing is injected and the node stays put, so every search would stop with a sense error before its first step.
      - high
      - The sense check applies to strikes above 0 fC. The 0 fC end is a run with no strike, which must not upset.
-     - Not built. The critical-charge search comes with ixmaj3_1 and ixstmaj3_1 (plan:part:study), with a search test whose bottom end is 0 fC and the reversed-source test.
+     - ixlib/study/qcrit.py runs the 0 fC end with no strike and checks the sense only above it. tests/test_qcrit.py holds a search from 0 fC that runs to a number, a strike at 0 fC that upsets and stops the search, and a reversed source that ends in the sense error.
    * - T2
      - The ratio sweep reaches I1/I0 = 0.1, which makes the series devices narrower than the model's 0.15 um, and ngspice runs them without a warning. The L sweep at equal W/L gives devices wider than one finger in the row, while the generator has no fingers.
      - medium-high
@@ -154,9 +154,35 @@ The changes to the plan after the first cell (routing lessons, TMR cells assembl
      - In a mirror majority with one feedback pair on the C-branch nodes, four of the six sweeps have one feedback device alone on the switching path. Hysteresis of ixst_inv_1 with one device held off fell to 0.109 V and 0.112 V at slow, so ratios chosen with both devices acting leave the voter's row with almost no margin.
      - high
      - The ratio sweep reports one-device hysteresis at slow, and the ratios are chosen so that one device alone gives at least 0.10 V. The stmaj row's wording says that one device alone acts in four sweeps.
-     - The one-device hysteresis of every ratio point at slow in doc/thesis_rerun.md and the choice in tests/test_thesis.py. spec:stmaj_hysteresis and the open-feedback fault come with ixstmaj3_1 (ixlib:spec:stmaj_hysteresis and plan:fault:ixstmaj3_1_open_feedback).
+     - The one-device hysteresis of every ratio point at slow in doc/thesis_rerun.md and the choice in tests/test_thesis.py. The stmaj row's about text now names the path of each sweep. The premise did not carry over to the voter, where the schematic reads 7.5 mV at slow (U1), so ixlib:spec:stmaj_hysteresis and plan:fault:ixstmaj3_1_open_feedback stay open.
    * - T4
      - At the kit's 7 x 7 grid with every side state, the first four cells and the two kit cells need about 1,370 transients a corner, and CI with the TMR pair comes to about 61 to 67 minutes.
      - medium-high
      - 5 x 5 delay grids in CI, a largest transient step of 10 ps, kit cells characterised in `make study` outside CI.
      - ixlib/char/setup.py holds the 5 x 5 grid and the step. signoff's arcs check passes on the 5 x 5 tables of ixst_inv_1 at both corners. doc/ci_budget.md keeps the measured characterisation time with its run, and `make kit-char` runs the kit cells outside `make test`.
+
+Findings while building the voters
+----------------------------------
+
+Both rows come from runs on the schematic of ixstmaj3_1, before any layout was drawn. They are faults of the structure that the plan gives the cell, so ixstmaj3_1 is not drawn, and its structure goes back to the plan for a review before it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The Schmitt feedback pair on the C-branch nodes gives almost no hysteresis. A feedback device raises the switching level only while the series device between its node and yn is held off by the swept input, as in ixst_inv_1. In the voter that series device is driven by a side input, so nc follows yn and MNF has almost no gate drive at the fold. The least of the six sweeps is 9.0 mV at typ_1p20V_25C and 7.5 mV at slow_1p08V_125C, and no sweep reaches 19 mV, against the row's 0.10 V. A probe on the schematic that gated MNA2 and MPB2 by C as well brought the C sweeps back to the hysteresis of ixst_inv_1, which points at that cause.
+     - high
+     - None inside the plan's 14-device structure. A structure that puts the hysteresis on each input (for example ST inverter stages on A, B and C into a mirror majority) meets the row by construction, at more devices, energy and area, and needs the plan changed and reviewed.
+     - `signoff sim signoff/ixlib.toml stmaj --schematic` at commit 49f238e on 2026-12-20 (benches/stmaj.sp, checked against separate DC sweeps to 1 uV). ixlib:spec:stmaj_hysteresis stays open.
+   * - U2
+     - In two input states the feedback device fights a rail device that is fully on. With A = B = 0 and C = 1, yn is high, so MNF pulls nc up while MNC pulls it down, and with A = B = 1 and C = 0, MPF and MPC fight on pc. The schematic draws 102 uA and 76 uA from VDD in these states at typ_1p20V_25C (54 uA and 43 uA at slow_1p08V_125C), against 0.1 to 0.9 nA in the other states. The outputs stay at their rails, so a check of the output levels alone does not see it.
+     - high
+     - None inside the plan's structure, because any feedback device on an internal node of a branch is on whenever the output is high or low through another branch while that branch's rail device is on. Hysteresis on the inputs avoids this as well.
+     - `python scripts/stmaj_static_current.py` (an operating point in each of the eight states at both corners) at commit d5c50f5 on 2026-12-20. No check in CI holds a cell's leakage, because the specification sets no limit on it.
+
