@@ -289,7 +289,34 @@ def test_report_meets_the_aim_and_bounds_an_above_result():
 def test_report_marks_a_stand_in():
     results = results_of(12.0, 15.0)
     results["ixstmaj3_1"]["netlist_kind"] = "stand-in"
-    assert "come from a schematic stand-in" in report.render(results, "python -m ixlib.study --standin")
+    text = report.render(results, "python -m ixlib.study --standin")
+    assert "The figures of ixstmaj3_1 come from the schematic" in text
+    assert "| ixstmaj3_1 (schematic) | `python -m ixlib.study`" in text
+
+
+def write_results(folder, *results):
+    for result in results:
+        name = qcrit.result_name(result["cell"], result["netlist_kind"])
+        (folder / f"{name}.json").write_text(json.dumps(result))
+
+
+def test_extracted_result_goes_first_and_schematics_compare_like_for_like(tmp_path):
+    mirror_schematic = canned("ixmaj3_1", 11.0, "stand-in")
+    write_results(tmp_path, canned("ixmaj3_1", 12.0), mirror_schematic, canned("ixstmaj3_1", 17.0, "stand-in"))
+    text = report.write("python -m ixlib.study --report", folder=tmp_path, doc=tmp_path / "study.md").read_text()
+    assert "| ixmaj3_1 | 12.0 |" in text and "| ixstmaj3_1 | 17.0 |" in text
+    assert "**1.42 times**" in text and "falls short of the aim" in text
+    assert "On the schematics of both cells the ratio is 1.55 (ixstmaj3_1 17.0 fC over ixmaj3_1 11.0 fC), " \
+           "which meets the aim of 1.5." in text
+    assert "| ixmaj3_1 (schematic) | `python -m ixlib.study`" in text
+
+    (tmp_path / "ixmaj3_1.standin.json").write_text(json.dumps(canned("ixmaj3_1", 11.0)))
+    with pytest.raises(report.ReportError, match=r"holds ixmaj3_1 \(extracted\), not ixmaj3_1 \(stand-in\)"):
+        report.gather(tmp_path)
+    (tmp_path / "ixmaj3_1.standin.json").unlink()
+    (tmp_path / "ixstmaj3_1.standin.json").unlink()
+    with pytest.raises(report.ReportError, match="no result of ixstmaj3_1; run `python -m ixlib.study ixstmaj3_1`"):
+        report.gather(tmp_path)
 
 
 @pytest.mark.parametrize("flip", [False, True])

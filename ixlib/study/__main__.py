@@ -43,6 +43,7 @@ def main(argv=None):
                         help="run on the schematic with X devices, written to build/study/standin")
     parser.add_argument("--jobs", type=int, default=qcrit.WORKERS)
     parser.add_argument("--report", action="store_true", help="write doc/study.md again from the result files")
+    parser.add_argument("--no-report", action="store_true", help="run the cells and leave doc/study.md alone")
     args = parser.parse_args(argv)
     command = "python -m ixlib.study" + "".join(f" {word}" for word in (argv if argv is not None else sys.argv[1:]))
 
@@ -61,11 +62,13 @@ def main(argv=None):
                 result["netlist"] = shown(job.source)
                 result["netlist_sha256"] = hashlib.sha256(job.netlist.read_bytes()).hexdigest()
                 result["load"] = f"{qcrit.LOAD_CELL} ({shown(job.load_source)})"
-                path = qcrit.RESULTS / f"{cell}.json"
+                path = job.folder.parent / f"{job.folder.name}.json"
                 path.write_text(json.dumps(result, indent=1) + "\n")
                 print(f"study: {cell} least critical charge {qcrit.label(result['least'])} "
                       f"({result['least']['node']} in {result['least']['state']}), {result['runs']} ngspice runs "
                       f"in {result['wall_s']:.0f} s, {shown(path)}")
+        if args.no_report:
+            return 0
         doc = report.write(command)
     except (qcrit.StudyError, report.ReportError, nodes.NodesError, setup.SetupError, function.FunctionError,
             spice.SpiceError, raw.RawError, OSError) as error:

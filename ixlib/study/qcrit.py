@@ -71,6 +71,10 @@ def current_of(charge_fc):
     return charge_fc * 1e-15 / (TAU_FALL - TAU_RISE)
 
 
+def result_name(cell, kind):
+    return cell if kind == "extracted" else f"{cell}.standin"
+
+
 # NETLISTS
 
 def standin(cell, folder=STANDIN, root=ROOT):
@@ -167,7 +171,7 @@ def prepare(cell, netlist, load_netlist=EXTRACTED / f"{LOAD_CELL}.spice", folder
         if node.kind not in STUDIED:
             raise StudyError(f"{cell}: node {node.name} is of class {node.kind}, which has no upset rule here")
     # Runs include copies, because another make can rewrite build/extracted while the study runs.
-    folder = Path(folder or RESULTS / cell)
+    folder = Path(folder or RESULTS / result_name(cell, kind))
     copies = folder / "netlists"
     copies.mkdir(parents=True, exist_ok=True)
     netlist_copy = Path(shutil.copyfile(netlist, copies / f"{cell}.spice"))
@@ -407,7 +411,7 @@ def run_cell(job, workers=WORKERS):
         raise StudyError(f"pool size {workers} must be 1 to {WORKERS}")
     started = time.time()
     counter = Counter()
-    result_path = job.folder.parent / f"{job.cell}.json"
+    result_path = job.folder.parent / f"{job.folder.name}.json"
     result_path.unlink(missing_ok=True)
     if (job.folder / "runs").exists():
         shutil.rmtree(job.folder / "runs")

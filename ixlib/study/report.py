@@ -22,10 +22,11 @@ class ReportError(ValueError):
     pass
 
 
-def load(cell, folder=qcrit.RESULTS):
-    path = Path(folder) / f"{cell}.json"
+def load(cell, folder=qcrit.RESULTS, kind="extracted"):
+    path = Path(folder) / f"{qcrit.result_name(cell, kind)}.json"
     if not path.is_file():
-        raise ReportError(f"{path}: no result of {cell}; run `python -m ixlib.study {cell}`")
+        option = "" if kind == "extracted" else " --standin"
+        raise ReportError(f"{path}: no result of {cell}; run `python -m ixlib.study{option} {cell}`")
     try:
         result = json.loads(path.read_text())
     except json.JSONDecodeError as error:
@@ -35,8 +36,8 @@ def load(cell, folder=qcrit.RESULTS):
     missing = [key for key in RESULT_KEYS if key not in result]
     if missing:
         raise ReportError(f"{path}: result has no {', '.join(missing)}")
-    if result["cell"] != cell:
-        raise ReportError(f"{path}: holds {result['cell']}, not {cell}")
+    if result["cell"] != cell or result["netlist_kind"] != kind:
+        raise ReportError(f"{path}: holds {result['cell']} ({result['netlist_kind']}), not {cell} ({kind})")
     if not isinstance(result["searches"], list) or not result["searches"]:
         raise ReportError(f"{path}: result has no searches")
     for entry in result["searches"]:
@@ -56,6 +57,16 @@ def short(entry):
     if entry["qcrit_fc"] is None:
         return f"> {entry['above_fc']:g}"
     return f"{entry['qcrit_fc']:.1f}"
+
+
+def ratio(mirror, schmitt):
+    """The least of the ST voter over that of the mirror voter, and whether it is only a lower bound."""
+    low, high = mirror["least"], schmitt["least"]
+    if low["qcrit_fc"] is None:
+        return None, False
+    if high["qcrit_fc"] is None:
+        return high["above_fc"] / low["qcrit_fc"], True
+    return high["qcrit_fc"] / low["qcrit_fc"], False
 
 
 def ratio_text(mirror, schmitt):
@@ -79,9 +90,28 @@ def ratio_text(mirror, schmitt):
             f"{AIM * low['qcrit_fc'] - high['qcrit_fc']:.1f} fC.")
 
 
+def like_for_like(mirror, schmitt):
+    value, bound = ratio(mirror, schmitt)
+    if value is None:
+        return f"On the schematics of both cells no strike up to {mirror['least']['above_fc']:g} fC upsets {MIRROR}."
+    if value >= AIM:
+        verdict = "meets"
+    elif bound:
+        verdict = "may or may not meet"
+    else:
+        verdict = "falls short of"
+    return (f"On the schematics of both cells the ratio is {'more than ' if bound else ''}{value:.2f} ({SCHMITT} "
+            f"{short(schmitt['least'])} fC over {MIRROR} {short(mirror['least'])} fC), which {verdict} the aim "
+            f"of {AIM:g}.")
+
+
 def stamp(result):
     run = result["run"]
     return f"`{run['command']}`, commit {run['commit']}, {run['date']}"
+
+
+def _name(result):
+    return result["cell"] + ("" if result["netlist_kind"] == "extracted" else " (schematic)")
 
 
 def _strikes(results):
@@ -92,9 +122,12 @@ def _strikes(results):
                     yield result, entry, probe
 
 
-def qcrit_section(results):
+def qcrit_section(results, schematics=None):
+    """results holds each voter's result for the table; schematics may hold stand-in results of both."""
     mirror, schmitt = results[MIRROR], results[SCHMITT]
     cells = [mirror, schmitt]
+    schematics = schematics or {}
+    extra = [schematics[cell] for cell in VOTERS if cell in schematics and schematics[cell] is not results[cell]]
     state_names = sorted({entry["state"] for result in cells for entry in result["searches"]})
     corner = mirror["corner"]
     lines = ["## Critical charge of the voters", ""]
@@ -130,9 +163,12 @@ def qcrit_section(results):
         where = ", ".join(f"{entry['node']} in {entry['state']}" for entry in ties)
         lines.append(f"| {result['cell']} | {short(least)} | {where} | {result['netlist_kind']} | {stamp(result)} |")
     lines += ["", ratio_text(mirror, schmitt)]
-    if any(result["netlist_kind"] != "extracted" for result in cells):
-        lines += ["", "These figures come from a schematic stand-in, not from the extracted netlists, and are not "
-                      "the study's result."]
+    standing_in = [result["cell"] for result in cells if result["netlist_kind"] != "extracted"]
+    if standing_in:
+        lines += ["", f"The figures of {' and '.join(standing_in)} come from the schematic, with each device as an "
+                      "X line and no wiring capacitance, not from an extracted netlist."]
+        if len(standing_in) == 1 and all(cell in schematics for cell in VOTERS):
+            lines += ["", like_for_like(schematics[MIRROR], schematics[SCHMITT])]
 
     # SET-UP
     settings = mirror["settings"]
@@ -172,25 +208,26 @@ def qcrit_section(results):
 
     # CHECKS
     lines += ["", "### Checks in the runs", ""]
-    strikes = list(_strikes(cells))
+    checked = cells + extra
+    strikes = list(_strikes(checked))
     weakest = min(strikes, key=lambda item: item[2]["movement_v"])
     worst_charge = max(strikes, key=lambda item: abs(item[2]["charge_error"]))
     upsets = [item for item in strikes if item[2]["upset"]]
     latest = max(upsets, key=lambda item: item[2]["upset_after_s"]) if upsets else None
     recovered = [item for item in strikes if not item[2]["upset"] and item[2]["recovery_s"] is not None]
     slowest = max(recovered, key=lambda item: item[2]["recovery_s"]) if recovered else None
-    drift = max(base["drift_v"] for result in cells for base in result["baselines"].values())
+    drift = max(base["drift_v"] for result in checked for base in result["baselines"].values())
 
     def at(item):
         result, entry, probe = item
-        return f"{result['cell']} {entry['node']} in {entry['state']} at {probe['charge_fc']:.2f} fC"
+        return f"{_name(result)} {entry['node']} in {entry['state']} at {probe['charge_fc']:.2f} fC"
 
-    lines.append(f"Over all {len(strikes)} strikes of both cells:")
+    lines.append(f"Over all {len(strikes)} strikes of the runs below:")
     lines.append("")
     lines.append(f"- The least movement toward the opposite rail in the first {settings['sense_time_s'] * 1e12:g} "
                  f"ps was {weakest[2]['movement_v'] * 1e3:.2f} mV ({at(weakest)}), against the "
                  f"{settings['sense_min_v'] * 1e3:g} mV that counts.")
-    separations = [(result, entry) for result in cells for entry in result["searches"]]
+    separations = [(result, entry) for result in checked for entry in result["searches"]]
     weakest_correct = min(separations, key=lambda item: item[1]["separation"]["correct_v"])
     strongest_reversed = max(separations, key=lambda item: item[1]["separation"]["reversed_v"])
     charge = weakest_correct[1]["separation"]["charge_fc"]
@@ -214,11 +251,11 @@ def qcrit_section(results):
     lines.append(f"- The largest drift of any node in the runs with no strike was {drift * 1e3:.2g} mV.")
 
     odd = []
-    for result in cells:
+    for result in checked:
         for entry in result["searches"]:
             value = entry["pre_v"]
             if min(abs(value), abs(result["vdd"] - value)) > OFF_RAIL_SHARE * result["vdd"]:
-                odd.append((result["cell"], entry["node"], entry["state"], value, entry["sense"]))
+                odd.append((_name(result), entry["node"], entry["state"], value, entry["sense"]))
     if odd:
         lines += ["", f"These nodes are more than {OFF_RAIL_SHARE:g} VDD from either rail before the strike. They "
                       "float, or sit one threshold from a rail, in that state.", "",
@@ -228,24 +265,38 @@ def qcrit_section(results):
     # RUNS
     lines += ["", "### Runs", "", "| cell | command | commit | date | ngspice runs | wall time | netlist | "
               "netlist sha256 |", "|---|---|---|---|---:|---:|---|---|"]
-    for result in cells:
+    for result in checked:
         run = result["run"]
-        lines.append(f"| {result['cell']} | `{run['command']}` | {run['commit']} | {run['date']} | {result['runs']} | "
+        lines.append(f"| {_name(result)} | `{run['command']}` | {run['commit']} | {run['date']} | {result['runs']} | "
                      f"{result['wall_s']:.0f} s | {result['netlist']} ({result['netlist_kind']}) | "
                      f"{result['netlist_sha256'][:12]} |")
     return lines
 
 
-def render(results, command):
-    lines = [f"*Written by `{command}` from build/study/qcrit/CELL.json; rerun it rather than edit this file.*", "",
-             "# Voter study", ""]
-    lines += qcrit_section(results)
+def render(results, command, schematics=None):
+    lines = [f"*Written by `{command}` from the results in build/study/qcrit; rerun it rather than edit this file.*",
+             "", "# Voter study", ""]
+    lines += qcrit_section(results, schematics)
     return "\n".join(lines) + "\n"
 
 
+def gather(folder=qcrit.RESULTS):
+    """Each voter's extracted result, or its stand-in where it has none, and every stand-in result."""
+    folder = Path(folder)
+    results, schematics = {}, {}
+    for cell in VOTERS:
+        if (folder / f"{qcrit.result_name(cell, 'stand-in')}.json").is_file():
+            schematics[cell] = load(cell, folder, "stand-in")
+        if (folder / f"{qcrit.result_name(cell, 'extracted')}.json").is_file() or cell not in schematics:
+            results[cell] = load(cell, folder)
+        else:
+            results[cell] = schematics[cell]
+    return results, schematics
+
+
 def write(command, folder=qcrit.RESULTS, doc=DOC):
-    results = {cell: load(cell, folder) for cell in VOTERS}
-    text = render(results, command)
+    results, schematics = gather(folder)
+    text = render(results, command, schematics)
     doc = Path(doc)
     doc.parent.mkdir(parents=True, exist_ok=True)
     doc.write_text(text)
