@@ -290,7 +290,8 @@ def test_report_marks_a_stand_in():
     results = results_of(12.0, 15.0)
     results["ixstmaj3_1"]["netlist_kind"] = "stand-in"
     text = report.render(results, "python -m ixlib.study --standin")
-    assert "The figures of ixstmaj3_1 come from the schematic" in text
+    assert "There is no extracted result of ixstmaj3_1, so its figures come from the schematic" in text
+    assert "| ixstmaj3_1 (schematic) | yn | voter | **15.0** |" in text
     assert "| ixstmaj3_1 (schematic) | `python -m ixlib.study`" in text
 
 
@@ -304,7 +305,7 @@ def test_extracted_result_goes_first_and_schematics_compare_like_for_like(tmp_pa
     mirror_schematic = canned("ixmaj3_1", 11.0, "stand-in")
     write_results(tmp_path, canned("ixmaj3_1", 12.0), mirror_schematic, canned("ixstmaj3_1", 17.0, "stand-in"))
     text = report.write("python -m ixlib.study --report", folder=tmp_path, doc=tmp_path / "study.md").read_text()
-    assert "| ixmaj3_1 | 12.0 |" in text and "| ixstmaj3_1 | 17.0 |" in text
+    assert "| ixmaj3_1 | 12.0 |" in text and "| ixstmaj3_1 (schematic) | 17.0 |" in text
     assert "**1.42 times**" in text and "falls short of the aim" in text
     assert "On the schematics of both cells the ratio is 1.55 (ixstmaj3_1 17.0 fC over ixmaj3_1 11.0 fC), " \
            "which meets the aim of 1.5." in text

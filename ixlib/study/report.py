@@ -154,19 +154,19 @@ def qcrit_section(results, schematics=None):
                 if qcrit.order(entry) == qcrit.order(least):
                     text = f"**{text}**"
                 cells_text.append(text)
-            lines.append(f"| {result['cell']} | {node} | {kind} | " + " | ".join(cells_text) + " |")
+            lines.append(f"| {_name(result)} | {node} | {kind} | " + " | ".join(cells_text) + " |")
 
     lines += ["", "| cell | least critical charge (fC) | where | netlist | run |", "|---|---:|---|---|---|"]
     for result in cells:
         least = result["least"]
         ties = [entry for entry in result["searches"] if qcrit.order(entry) == qcrit.order(least)]
         where = ", ".join(f"{entry['node']} in {entry['state']}" for entry in ties)
-        lines.append(f"| {result['cell']} | {short(least)} | {where} | {result['netlist_kind']} | {stamp(result)} |")
+        lines.append(f"| {_name(result)} | {short(least)} | {where} | {result['netlist_kind']} | {stamp(result)} |")
     lines += ["", ratio_text(mirror, schmitt)]
     standing_in = [result["cell"] for result in cells if result["netlist_kind"] != "extracted"]
     if standing_in:
-        lines += ["", f"The figures of {' and '.join(standing_in)} come from the schematic, with each device as an "
-                      "X line and no wiring capacitance, not from an extracted netlist."]
+        lines += ["", f"There is no extracted result of {' or '.join(standing_in)}, so its figures come from the "
+                      "schematic, with each device as an X line and no wiring capacitance."]
         if len(standing_in) == 1 and all(cell in schematics for cell in VOTERS):
             lines += ["", like_for_like(schematics[MIRROR], schematics[SCHMITT])]
 
@@ -234,9 +234,9 @@ def qcrit_section(results, schematics=None):
     lines.append(f"- At {charge:.4f} fC, the least charge a search can reach, every node in every state was also "
                  f"struck once with the correct sense and once reversed. The correct sources moved the node by "
                  f"{weakest_correct[1]['separation']['correct_v'] * 1e3:.2f} mV at least "
-                 f"({weakest_correct[0]['cell']} {weakest_correct[1]['node']} in {weakest_correct[1]['state']}). "
+                 f"({_name(weakest_correct[0])} {weakest_correct[1]['node']} in {weakest_correct[1]['state']}). "
                  f"The reversed ones moved it {strongest_reversed[1]['separation']['reversed_v'] * 1e3:.3f} mV at "
-                 f"most toward that rail ({strongest_reversed[0]['cell']} {strongest_reversed[1]['node']} in "
+                 f"most toward that rail ({_name(strongest_reversed[0])} {strongest_reversed[1]['node']} in "
                  f"{strongest_reversed[1]['state']}, where a negative figure is a movement away), and every "
                  "reversed source ended in the sense error.")
     lines.append(f"- The numpy integral of the source current read back from each run's raw file was within "

@@ -1,0 +1,90 @@
+*Written by `python -m ixlib.study --report` from the results in build/study/qcrit; rerun it rather than edit this file.*
+
+# Voter study
+
+## Critical charge of the voters
+
+Every strike node of ixmaj3_1 and ixstmaj3_1 was struck in each input state with a double-exponential current, and the least charge that upsets the voter output Y was searched for. The table gives that charge in fC at typ_1p20V_25C. States are written ABC, and "> 200" means that 200 fC did not upset. The least of each cell is in bold.
+
+| cell | node | class | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
+|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| ixmaj3_1 | yn | voter | 20.9 | 13.3 | **12.9** | 16.2 | 13.3 | 16.0 | 16.0 | 27.0 |
+| ixmaj3_1 | nab | voter | > 200 | > 200 | **12.9** | > 200 | > 200 | > 200 | > 200 | > 200 |
+| ixmaj3_1 | pab | voter | 83.2 | 39.5 | > 200 | > 200 | 22.3 | 16.0 | > 200 | > 200 |
+| ixmaj3_1 | nc | voter | > 200 | > 200 | **12.9** | > 200 | 13.3 | > 200 | > 200 | > 200 |
+| ixmaj3_1 | pc | voter | 61.5 | 25.2 | 43.8 | 16.4 | 43.2 | 16.2 | > 200 | > 200 |
+| ixmaj3_1 | Y | output | 22.1 | 22.5 | 22.7 | 18.4 | 22.7 | 18.4 | 18.4 | 18.0 |
+| ixstmaj3_1 (schematic) | yn | voter | 21.1 | 12.7 | **11.3** | 15.8 | 11.7 | 15.6 | 15.6 | 30.1 |
+| ixstmaj3_1 (schematic) | nab | voter | > 200 | > 200 | **11.3** | > 200 | > 200 | > 200 | 156.1 | > 200 |
+| ixstmaj3_1 (schematic) | pab | voter | 90.2 | 36.5 | > 200 | > 200 | 20.7 | 15.6 | > 200 | > 200 |
+| ixstmaj3_1 (schematic) | nc | voter | 139.8 | > 200 | 14.1 | > 200 | 15.0 | > 200 | > 200 | > 200 |
+| ixstmaj3_1 (schematic) | pc | voter | 151.6 | 34.6 | 120.9 | 28.3 | 125.4 | 27.3 | > 200 | > 200 |
+| ixstmaj3_1 (schematic) | Y | output | 21.9 | 22.3 | 22.7 | 18.0 | 22.5 | 18.0 | 18.2 | 17.6 |
+
+| cell | least critical charge (fC) | where | netlist | run |
+|---|---:|---|---|---|
+| ixmaj3_1 | 12.9 | yn in 010, nab in 010, nc in 010 | extracted | `python -m ixlib.study --no-report ixmaj3_1`, commit 0cfc976, 2026-12-20 01:32 UTC |
+| ixstmaj3_1 (schematic) | 11.3 | yn in 010, nab in 010 | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1`, commit 0cfc976, 2026-12-20 01:34 UTC |
+
+The least critical charge of ixstmaj3_1 is **0.88 times** that of ixmaj3_1 (11.3 fC over 12.9 fC). The plan aims the ST voter at 1.5 times the mirror voter, that is 19.3 fC, so ixstmaj3_1 falls short of the aim by 8.0 fC.
+
+There is no extracted result of ixstmaj3_1, so its figures come from the schematic, with each device as an X line and no wiring capacitance.
+
+On the schematics of both cells the ratio is 0.92 (ixstmaj3_1 11.3 fC over ixmaj3_1 12.3 fC), which falls short of the aim of 1.5.
+
+### Set-up
+
+- The strike is a current source on the node, `EXP(0 I0 td 10p td 100p)` in ngspice, so I(t) = I0 (exp(-t/100 ps) - exp(-t/10 ps)) after td and the charge is Q = I0 (100 ps - 10 ps).
+- The sense of the source follows the node's simulated value at td in the run with no strike. A node above VDD/2 loses the charge (the source runs from the node to VSS) and a node below gains it. Every strike must move the node by at least 0.2 mV toward the opposite rail within 20 ps of td, or the run stops with a sense error.
+- An upset is Y leaving the rail that the cell's function gives by more than 0.5 VDD at any time after td. This holds for the voter nodes (Y is the voter output) and for Y itself.
+- Each search probes 0 fC and 200 fC first, then bisects 10 times, so the result is the least charge that upset, within 0.195 fC above the greatest that did not. The 0 fC end is the one run with no strike in each state, shared by the nodes of that state, and it must not upset. If 200 fC does not upset, the result is "> 200".
+- Y drives one sg13g2_inv_1, from the kit's extracted netlist, whose output is left open. Inputs are ideal sources at the rails and VDD is 1.2 V.
+- The transient starts from the DC operating point of the state and the strike starts at td = 200 ps. In the run with no strike, no node may drift by more than 0.05 mV over the whole run, which shows that the cell has settled.
+- The upset window runs 2 ns from td. By its end the strike current has fallen to exp(-20) of I0, and a run that did not upset must have Y back within 0.1 VDD of its rail, or the run stops as undecided.
+- The largest step is 1 ps, a tenth of the rise time constant, so that the rise of the current and the 20 ps sense window hold enough points.
+- Simulator: `.option noinit klu method=gear reltol=1e-4 chgtol=1e-16`, mos_tt, one thread per ngspice run, at most 4 runs at a time.
+
+### Checks in the runs
+
+Over all 1044 strikes of the runs below:
+
+- The least movement toward the opposite rail in the first 20 ps was 112.11 mV (ixstmaj3_1 (schematic) yn in 100 at 6.25 fC), against the 0.2 mV that counts.
+- At 0.1953 fC, the least charge a search can reach, every node in every state was also struck once with the correct sense and once reversed. The correct sources moved the node by 1.06 mV at least (ixstmaj3_1 (schematic) nc in 111). The reversed ones moved it -0.007 mV at most toward that rail (ixmaj3_1 yn in 111, where a negative figure is a movement away), and every reversed source ended in the sense error.
+- The numpy integral of the source current read back from each run's raw file was within 0.007% of the charge asked for (ixmaj3_1 (schematic) pc in 010 at 200.00 fC); 1% is allowed.
+- The latest upset began 321 ps after td (ixstmaj3_1 (schematic) nab in 110 at 156.05 fC).
+- Of the strikes that did not upset, Y took at most 491 ps to come back within 0.1 VDD of its rail (ixmaj3_1 pc in 001 at 25.00 fC), 0.25 of the window.
+- The largest drift of any node in the runs with no strike was 3.1e-06 mV.
+
+These nodes are more than 0.1 VDD from either rail before the strike. They float, or sit one threshold from a rail, in that state.
+
+| cell | node | state | value (V) | sense |
+|---|---|---|---:|---|
+| ixmaj3_1 | nab | 010 | 1.030 | lose |
+| ixmaj3_1 | nc | 010 | 1.029 | lose |
+| ixmaj3_1 | pc | 011 | 0.190 | gain |
+| ixmaj3_1 | nc | 100 | 1.029 | lose |
+| ixmaj3_1 | pab | 101 | 0.190 | gain |
+| ixmaj3_1 | pc | 101 | 0.190 | gain |
+| ixstmaj3_1 (schematic) | nc | 000 | 1.000 | lose |
+| ixstmaj3_1 (schematic) | nab | 010 | 1.029 | lose |
+| ixstmaj3_1 (schematic) | nc | 010 | 1.011 | lose |
+| ixstmaj3_1 (schematic) | pc | 011 | 0.200 | gain |
+| ixstmaj3_1 (schematic) | nc | 100 | 1.011 | lose |
+| ixstmaj3_1 (schematic) | pab | 101 | 0.190 | gain |
+| ixstmaj3_1 (schematic) | pc | 101 | 0.200 | gain |
+| ixstmaj3_1 (schematic) | pc | 110 | 1.066 | lose |
+| ixstmaj3_1 (schematic) | pc | 111 | 0.210 | gain |
+| ixmaj3_1 (schematic) | nab | 010 | 1.029 | lose |
+| ixmaj3_1 (schematic) | nc | 010 | 1.028 | lose |
+| ixmaj3_1 (schematic) | pc | 011 | 0.191 | gain |
+| ixmaj3_1 (schematic) | nc | 100 | 1.028 | lose |
+| ixmaj3_1 (schematic) | pab | 101 | 0.190 | gain |
+| ixmaj3_1 (schematic) | pc | 101 | 0.191 | gain |
+
+### Runs
+
+| cell | command | commit | date | ngspice runs | wall time | netlist | netlist sha256 |
+|---|---|---|---|---:|---:|---|---|
+| ixmaj3_1 | `python -m ixlib.study --no-report ixmaj3_1` | 0cfc976 | 2026-12-20 01:32 UTC | 442 | 86 s | build/extracted/ixmaj3_1.spice (extracted) | f7c7e73e3357 |
+| ixstmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1` | 0cfc976 | 2026-12-20 01:34 UTC | 462 | 104 s | build/study/standin/ixstmaj3_1.spice (stand-in) | 5fbcc793708b |
+| ixmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1` | 0cfc976 | 2026-12-20 01:35 UTC | 452 | 84 s | build/study/standin/ixmaj3_1.spice (stand-in) | d3de803ba2b6 |
