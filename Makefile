@@ -83,13 +83,16 @@ views-update: lib verilog
 
 # STUDY
 # Critical charge of the voters into doc/study.md, outside CI. ixstmaj3_1 is not drawn
-# (design review U1 and U2), so its schematic stands in for it.
+# (design review U1 and U2), so its schematic stands in for it, and ixmaj3_1 runs on its
+# schematic as well for a like-for-like ratio.
 STUDY_CELLS := ixmaj3_1
 STUDY_STANDIN := ixstmaj3_1
 
 study: kit-char $(STUDY_CELLS:%=build/extracted/%.spice) | $(VENV)/.done
-	$(PY) -m ixlib.study $(STUDY_CELLS)
-	$(PY) -m ixlib.study --standin $(STUDY_STANDIN)
+	rm -f build/study/qcrit/*.json
+	$(PY) -m ixlib.study --no-report $(STUDY_CELLS)
+	$(PY) -m ixlib.study --no-report --standin $(STUDY_STANDIN) $(STUDY_CELLS)
+	$(PY) -m ixlib.study --report
 
 # KIT CELLS
 # Characterised by the same code for the study and the datasheets, never in CI.

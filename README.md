@@ -2,7 +2,7 @@
 
 ixlib is a small cell library for IHP SG13G2 at 1.2 V. It exists to choose a voter and filter style for triple-redundant registers, lowest energy first, and holds Schmitt-trigger gates, three majority voters, a transient filter, a flip-flop and two TMR flip-flops. The cells sit on the kit's 3.78 um row with the 0.48 um CoreSite and abut sg13g2_stdcell.
 
-Only ixst_inv_1, the six-transistor Schmitt inverter, is drawn and characterised so far. Its datasheet is doc/datasheets/ixst_inv_1.md. Everything still to come stands in signoff/pending.
+Two cells are drawn and characterised so far: ixst_inv_1, the six-transistor Schmitt inverter, and ixmaj3_1, the mirror majority voter. Their datasheets are in doc/datasheets. ixstmaj3_1, the Schmitt voter of the plan, exists as a schematic only, because its structure misses the hysteresis row and draws a static current in two input states (doc/design_review.rst, U1 and U2). Everything still to come stands in signoff/pending.
 
 ## Set-up
 
@@ -39,12 +39,14 @@ A cell or view is signed off only on SIGNOFF PASS, so an exit status of 0 alone 
 | ixlib/liberty.py, ixlib/verilog.py | Liberty writer, and the Verilog writer that adds specify delays |
 | ixlib/thesis | the re-run of the thesis's L and ratio steps (`make thesis`) |
 | ixlib/datasheet.py | datasheet generator (`make datasheets`) |
+| ixlib/study, ixlib/raw.py | critical-charge study and ngspice raw-file reader (`make study`) |
+| cells/CELL/nodes.toml | the nodes a strike may hit, with their class |
 | lef/ixlib.lef | LEF, generated from the GDS and committed |
 | lib/ixlib_CORNER.lib | Liberty at typ_1p20V_25C and slow_1p08V_125C, generated and committed |
 | verilog/ixlib.v | Verilog models with specify delays, generated and committed |
 | benches | spec benches run by signoff |
 | signoff | sign-off configuration, limits and the open list |
-| doc | design review, CI budget, thesis re-run, datasheets |
+| doc | design review, CI budget, thesis re-run, datasheets, study |
 
 The layout flow runs `python -m ixlib.layout CELL`, which writes build/magic/CELL.tcl, draws each device with Magic's `sg13g2::sg13_lv_nmos` and `sg13_lv_pmos` generators, and places and wires them with klayout.db into build/gds/CELL.gds. After a layout change, `make lef-update` copies the rebuilt LEF into lef/ixlib.lef, which sign-off compares with the one that CI rebuilds.
 
@@ -53,5 +55,11 @@ The layout flow runs `python -m ixlib.layout CELL`, which writes build/magic/CEL
 `make char` runs `python -m ixlib.char` on build/extracted/CELL.spice, the netlist that `signoff extract` writes, at both CI corners. Every combinational arc is simulated in every side state that sensitises it, on a 5 x 5 grid of input slew (0.0186 to 2.5074 ns) and load (1 to 300 fF) with a straight input ramp, and each table point keeps the slowest side state. Pin capacitance is the input charge over the swing, internal energy is the supply energy less leakage and, on a rising output, the load's CV2, and leakage is read from an operating point in every input state after each output is checked against the function. Sessions run single-threaded in build/char/CORNER/CELL, from one pool sized by IXLIB_JOBS (default: every core), and the run count and wall time of each cell and corner are printed. `make lib` and `make verilog` write build/lib and build/verilog, and `make views-update` copies them over the committed files after a design change, as `make lef-update` does for the LEF.
 
 Kit cells go through the same code outside CI: `make kit-char` (also run by `make study` and `make datasheets`) characterises sg13g2_inv_1 into build/study.
+
+## Benches and the study
+
+The spec benches in benches/ run inside `signoff run`. stinv.sp measures the hysteresis of ixst_inv_1 and stmaj.sp the six sweeps of ixstmaj3_1, whose least ixlib/hysteresis.py picks. maj.sp runs the same sweeps on ixmaj3_1 for comparison, and because no row uses it, only `signoff sim signoff/ixlib.toml maj` prints it.
+
+`make study` runs outside CI. It searches the critical charge of every node of the voters in every input state (ixlib/study, with our own raw-file reader ixlib/raw.py) and writes doc/study.md, where each figure names its run.
 
 The Makefile exports PDK=ihp-sg13g2, because the machine points PDK at another kit and the kit's .spiceinit and magicrc read it.
