@@ -23,8 +23,8 @@ Every strike node of ixmaj3_1 and ixstmaj3_1 was struck in each input state with
 
 | cell | least critical charge (fC) | where | netlist | run |
 |---|---:|---|---|---|
-| ixmaj3_1 | 12.9 | yn in 010, nab in 010, nc in 010 | extracted | `python -m ixlib.study --no-report ixmaj3_1`, commit 0cfc976, 2026-12-20 01:32 UTC |
-| ixstmaj3_1 (schematic) | 11.3 | yn in 010, nab in 010 | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1`, commit 0cfc976, 2026-12-20 01:34 UTC |
+| ixmaj3_1 | 12.9 | yn in 010, nab in 010, nc in 010 | extracted | `python -m ixlib.study --no-report ixmaj3_1`, commit 671edcf, 2026-12-20 01:38 UTC |
+| ixstmaj3_1 (schematic) | 11.3 | yn in 010, nab in 010 | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1`, commit 671edcf, 2026-12-20 01:40 UTC |
 
 The least critical charge of ixstmaj3_1 is **0.88 times** that of ixmaj3_1 (11.3 fC over 12.9 fC). The plan aims the ST voter at 1.5 times the mirror voter, that is 19.3 fC, so ixstmaj3_1 falls short of the aim by 8.0 fC.
 
@@ -85,6 +85,6 @@ These nodes are more than 0.1 VDD from either rail before the strike. They float
 
 | cell | command | commit | date | ngspice runs | wall time | netlist | netlist sha256 |
 |---|---|---|---|---:|---:|---|---|
-| ixmaj3_1 | `python -m ixlib.study --no-report ixmaj3_1` | 0cfc976 | 2026-12-20 01:32 UTC | 442 | 86 s | build/extracted/ixmaj3_1.spice (extracted) | f7c7e73e3357 |
-| ixstmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1` | 0cfc976 | 2026-12-20 01:34 UTC | 462 | 104 s | build/study/standin/ixstmaj3_1.spice (stand-in) | 5fbcc793708b |
-| ixmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1` | 0cfc976 | 2026-12-20 01:35 UTC | 452 | 84 s | build/study/standin/ixmaj3_1.spice (stand-in) | d3de803ba2b6 |
+| ixmaj3_1 | `python -m ixlib.study --no-report ixmaj3_1` | 671edcf | 2026-12-20 01:38 UTC | 442 | 77 s | build/extracted/ixmaj3_1.spice (extracted) | f7c7e73e3357 |
+| ixstmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1` | 671edcf | 2026-12-20 01:40 UTC | 462 | 99 s | build/study/standin/ixstmaj3_1.spice (stand-in) | 5fbcc793708b |
+| ixmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1` | 671edcf | 2026-12-20 01:41 UTC | 452 | 80 s | build/study/standin/ixmaj3_1.spice (stand-in) | d3de803ba2b6 |
