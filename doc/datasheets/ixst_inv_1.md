@@ -5,6 +5,15 @@ ixst_inv_1 is a cell of ixlib with the function Y = !A. It is 7 CoreSite sites (
 
 Each table names the runs it comes from, which are listed under Runs at the end.
 
+## Function
+
+The table follows the Liberty function of each output (run lib).
+
+| A | Y |
+|---|---|
+| 0 | 1 |
+| 1 | 0 |
+
 ## Pins
 
 Capacitance is the Liberty pin capacitance at typ_1p20V_25C (run lib).
@@ -50,6 +59,17 @@ Delay runs from 50% of the input to 50% of the output, and slew is the output's 
 | slow_1p08V_125C | A to Y | 0.0648 | rise | 2.014 | 0.339 | 2.348 | 0.412 |
 | slow_1p08V_125C | A to Y | 0.0648 | fall | 1.209 | 0.296 | 1.417 | 0.329 |
 
+## Internal energy
+
+Internal energy is the supply energy of one output edge less leakage and, on a rising output, the load's CV2. Every figure is the Liberty internal_power value at an input slew of 0.0966 ns (runs lib and kit-char).
+
+| Corner | Arc | Load (pF) | Rising output ixst_inv_1 (fJ) | Rising output sg13g2_inv_1 (fJ) | Falling output ixst_inv_1 (fJ) | Falling output sg13g2_inv_1 (fJ) |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | A to Y | 0.0234 | 25.56 | 3.89 | 14.14 | -0.38 |
+| typ_1p20V_25C | A to Y | 0.0648 | 52.45 | 4.03 | 33.00 | -0.26 |
+| slow_1p08V_125C | A to Y | 0.0234 | 20.08 | 3.16 | 10.45 | -0.17 |
+| slow_1p08V_125C | A to Y | 0.0648 | 42.30 | 3.25 | 25.25 | -0.09 |
+
 ## Input capacitance and leakage
 
 Leakage is given for each input state and as the mean over the states, which is the Liberty cell_leakage_power (runs lib and kit-char).
@@ -77,11 +97,14 @@ Each kind of figure above was compared at one point with a second method (run da
 
 | Figure | Datasheet | Second method | Method | Limit |
 |---|---|---|---|---|
-| ixst_inv_1 Y rise delay, typ_1p20V_25C, 0.0966 ns, 0.0234 pF | 0.517 ns | 0.5188 ns | ngspice transient with .meas | 0.0156 ns |
+| ixst_inv_1 Y rise delay, typ_1p20V_25C, 0.0966 ns, 0.0234 pF | 0.517 ns | 0.517 ns | ngspice transient with .meas | 0.0155 ns |
 | ixst_inv_1 Y rise slew, typ_1p20V_25C, 0.0966 ns, 0.0234 pF | 0.5473 ns | 0.5472 ns | ngspice transient with .meas | 0.0164 ns |
 | ixst_inv_1 Y fall delay, typ_1p20V_25C, 0.0966 ns, 0.0234 pF | 0.3194 ns | 0.3194 ns | ngspice transient with .meas | 0.00958 ns |
 | ixst_inv_1 Y fall slew, typ_1p20V_25C, 0.0966 ns, 0.0234 pF | 0.318 ns | 0.3178 ns | ngspice transient with .meas | 0.00953 ns |
-| ixst_inv_1 A capacitance, typ_1p20V_25C | 4.765 fF | 4.743 fF | input charge of both edges of that transient over the supply | 0.142 fF |
+| ixst_inv_1 A to Y energy, rise output, typ_1p20V_25C, 0.0966 ns, 0.0234 pF | 25.56 fJ | 25.61 fJ | supply current of that transient, less leakage and the load's CV2 | 1.28 fJ |
+| ixst_inv_1 A to Y energy, fall output, typ_1p20V_25C, 0.0966 ns, 0.0234 pF | 14.14 fJ | 14.17 fJ | supply current of that transient, less leakage and the load's CV2 | 0.709 fJ |
+| ixst_inv_1 A capacitance, typ_1p20V_25C | 4.765 fF | 4.782 fF | input charge of a transient of each edge over the supply | 0.143 fF |
+| ixst_inv_1 states whose output follows the function table, typ_1p20V_25C | 2 states | 2 states | ngspice operating point in each state, within 10% of the rail | 0 states |
 | ixst_inv_1 leakage, !A, typ_1p20V_25C | 70.88 pW | 70.88 pW | ngspice operating point, power of every source | 1.42 pW |
 | ixst_inv_1 leakage, A, typ_1p20V_25C | 82.83 pW | 82.83 pW | ngspice operating point, power of every source | 1.66 pW |
 | ixst_inv_1 leakage, mean, typ_1p20V_25C | 76.86 pW | 76.86 pW | mean of the Liberty states | 1.54 pW |
@@ -97,7 +120,7 @@ Each kind of figure above was compared at one point with a second method (run da
 
 | Run | Command | Commit | Date |
 |---|---|---|---|
-| lib | `make lib`, copied into lib/ by `make views-update` | 5022bd6 | 2026-12-20 |
-| kit-char | `make kit-char` | 85343bf (the last commit before its Liberty was written) | 2026-12-20 |
-| stinv | `signoff sim signoff/ixlib.toml stinv --corner typ_1p20V_25C,slow_1p08V_125C -j 1 --out build/datasheet/ixst_inv_1/stinv` | 85343bf | 2026-12-20 |
-| datasheet | `python -m ixlib.datasheet ixst_inv_1` | 85343bf | 2026-12-20 |
+| lib | `make lib`, copied into lib/ by `make views-update` | 9a38073 | 2026-12-20 |
+| kit-char | `make kit-char` | e6b6e65 (the last commit before its Liberty was written) | 2026-12-20 |
+| stinv | `signoff sim signoff/ixlib.toml stinv --corner typ_1p20V_25C,slow_1p08V_125C -j 1 --out build/datasheet/ixst_inv_1/stinv` | e6b6e65 + uncommitted changes | 2026-12-20 |
+| datasheet | `python -m ixlib.datasheet ixst_inv_1` | e6b6e65 + uncommitted changes | 2026-12-20 |
