@@ -696,8 +696,10 @@ def _git(*words, root=ROOT):
 
 
 def tree_state(root=ROOT):
+    # The sheets themselves are outputs, so a sheet just written for another cell leaves the tree clean.
     commit = _git("rev-parse", "--short", "HEAD", root=root).strip()
-    changed = [line for line in _git("status", "--porcelain", root=root).splitlines() if not line.startswith("??")]
+    changed = [line for line in _git("status", "--porcelain", root=root).splitlines()
+               if not line.startswith("??") and not line[3:].startswith("doc/datasheets/")]
     return commit + (" + uncommitted changes" if changed else "")
 
 

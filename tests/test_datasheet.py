@@ -439,6 +439,9 @@ def test_spec_value_given_twice_or_absent_fails(tmp_path):
 
 @pytest.mark.parametrize("status, state", [("?? build/new.txt\n", "abc1234"),
                                            (" M ixlib/datasheet.py\n?? build/new.txt\n",
+                                            "abc1234 + uncommitted changes"),
+                                           (" M doc/datasheets/ixst_inv_1.md\n", "abc1234"),
+                                           (" M doc/datasheets/ixst_inv_1.md\n M lib/ixlib_typ_1p20V_25C.lib\n",
                                             "abc1234 + uncommitted changes")])
 def test_tree_state_notes_tracked_changes(monkeypatch, status, state):
     answers = {"rev-parse": "abc1234\n", "status": status}
