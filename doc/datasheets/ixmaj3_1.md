@@ -164,5 +164,5 @@ Each kind of figure above was compared at one point with a second method (run da
 | Run | Command | Commit | Date |
 |---|---|---|---|
 | lib | `make lib`, copied into lib/ by `make views-update` | 9a38073 | 2026-12-20 |
-| kit-char | `make kit-char` | 54f5aca (the last commit before its Liberty was written) | 2026-12-20 |
-| datasheet | `python -m ixlib.datasheet ixmaj3_1` | 54f5aca + uncommitted changes | 2026-12-20 |
+| kit-char | `make kit-char` | a0ec415 (the last commit before its Liberty was written) | 2026-12-20 |
+| datasheet | `python -m ixlib.datasheet ixmaj3_1` | a0ec415 | 2026-12-20 |

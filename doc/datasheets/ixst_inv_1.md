@@ -121,6 +121,6 @@ Each kind of figure above was compared at one point with a second method (run da
 | Run | Command | Commit | Date |
 |---|---|---|---|
 | lib | `make lib`, copied into lib/ by `make views-update` | 9a38073 | 2026-12-20 |
-| kit-char | `make kit-char` | 54f5aca (the last commit before its Liberty was written) | 2026-12-20 |
-| stinv | `signoff sim signoff/ixlib.toml stinv --corner typ_1p20V_25C,slow_1p08V_125C -j 1 --out build/datasheet/ixst_inv_1/stinv` | 54f5aca | 2026-12-20 |
-| datasheet | `python -m ixlib.datasheet ixst_inv_1` | 54f5aca | 2026-12-20 |
+| kit-char | `make kit-char` | a0ec415 (the last commit before its Liberty was written) | 2026-12-20 |
+| stinv | `signoff sim signoff/ixlib.toml stinv --corner typ_1p20V_25C,slow_1p08V_125C -j 1 --out build/datasheet/ixst_inv_1/stinv` | a0ec415 | 2026-12-20 |
+| datasheet | `python -m ixlib.datasheet ixst_inv_1` | a0ec415 | 2026-12-20 |
