@@ -179,7 +179,7 @@ Both rows come from runs on the schematic of ixstmaj3_1, before any layout was d
      - The Schmitt feedback pair on the C-branch nodes gives almost no hysteresis. A feedback device raises the switching level only while the series device between its node and yn is held off by the swept input, as in ixst_inv_1. In the voter that series device is driven by a side input, so nc follows yn and MNF has almost no gate drive at the fold. The least of the six sweeps is 9.0 mV at typ_1p20V_25C and 7.5 mV at slow_1p08V_125C, and no sweep reaches 19 mV, against the row's 0.10 V. A probe on the schematic that gated MNA2 and MPB2 by C as well brought the C sweeps back to the hysteresis of ixst_inv_1, which points at that cause.
      - high
      - None inside the plan's 14-device structure. A structure that puts the hysteresis on each input (for example ST inverter stages on A, B and C into a mirror majority) meets the row by construction, at more devices, energy and area, and needs the plan changed and reviewed.
-     - `signoff sim signoff/ixlib.toml stmaj --schematic` at commit 49f238e on 2026-12-20 (benches/stmaj.sp, checked against separate DC sweeps to 1 uV). ixlib:spec:stmaj_hysteresis stays open.
+     - `signoff sim signoff/ixlib.toml stmaj --schematic` on 2026-12-20, on the schematic of commit b988a08 with the bench as committed in 49f238e (benches/stmaj.sp, checked against separate DC sweeps to 1 uV). ixlib:spec:stmaj_hysteresis stays open.
    * - U2
      - In two input states the feedback device fights a rail device that is fully on. With A = B = 0 and C = 1, yn is high, so MNF pulls nc up while MNC pulls it down, and with A = B = 1 and C = 0, MPF and MPC fight on pc. The schematic draws 102 uA and 76 uA from VDD in these states at typ_1p20V_25C (54 uA and 43 uA at slow_1p08V_125C), against 0.1 to 0.9 nA in the other states. The outputs stay at their rails, so a check of the output levels alone does not see it.
      - high

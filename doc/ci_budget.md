@@ -20,6 +20,32 @@ The times below come from one run of `bash .ci/run` on a clean clone of commit 9
 
 Inside the signoff run, the checks run side by side. The longest were abutment (18 s), arcs (16 s, both corners), logic (15 s), drc (15 s) and spec (8 s, the stinv bench at both corners). Installation grew from 7 s to 30 s with numpy, matplotlib and liberty-parser.
 
+## Measured with ixst_inv_1 and ixmaj3_1
+
+One run of `bash .ci/run` on a clean clone of commit c75c0c4, with an empty HOME and `taskset -c 0,1`, built ixst_inv_1 and ixmaj3_1. ixstmaj3_1 is not drawn (design review U1 and U2) and is not in the run.
+
+| stage | plan's budget | measured |
+|---|---|---|
+| installation | 1 min | 29 s |
+| layout and LEF, two cells | 4 min for ten cells | 2 s |
+| extraction | 1 min | 2 s |
+| characterisation, two corners | 17 min | 53 s |
+| Liberty and Verilog | in characterisation | 1 s |
+| pytest | 4 min | 52 s (465 tests) |
+| signoff run, with the stinv bench | 25 min | 20 s |
+| total | 60 min | 159 s |
+
+The characteriser printed these figures, two ngspice sessions at a time:
+
+| cell | corner | transients and operating points | wall time |
+|---|---|---|---|
+| ixst_inv_1 | typ_1p20V_25C | 57 | 17.7 s |
+| ixst_inv_1 | slow_1p08V_125C | 67 | 22.4 s |
+| ixmaj3_1 | typ_1p20V_25C | 308 | 35.0 s |
+| ixmaj3_1 | slow_1p08V_125C | 308 | 26.4 s |
+
+The wall times of the cells overlap, because all sessions share one pool. ixmaj3_1 takes 300 transients a corner (three arcs, two side states, two edges, 25 points) and 8 operating points, and no point needed a second, longer window. The two cells took 53 s of wall time on two cores, about 0.17 s of processor time a transient, below the 0.26 s that the extrapolation below assumes for cells of this size.
+
 ## Characterisation of ixst_inv_1
 
 `python -m ixlib.char` printed these figures in the same run, with two ngspice sessions at a time:
