@@ -44,7 +44,7 @@ The characteriser printed these figures, two ngspice sessions at a time:
 | ixmaj3_1 | typ_1p20V_25C | 308 | 35.0 s |
 | ixmaj3_1 | slow_1p08V_125C | 308 | 26.4 s |
 
-The wall times of the cells overlap, because all sessions share one pool. ixmaj3_1 takes 300 transients a corner (three arcs, two side states, two edges, 25 points) and 8 operating points, and no point needed a second, longer window. The two cells took 53 s of wall time on two cores, about 0.17 s of processor time a transient, below the 0.26 s that the extrapolation below assumes for cells of this size.
+The wall times of the cells overlap, because all sessions share one pool. ixmaj3_1 takes 300 transients a corner (three arcs, two side states, two edges, 25 points) and 8 operating points, and no point needed a second, longer window. The two cells took 53 s of wall time on two cores for 740 runs, at most 0.14 s of processor time a run with both cores busy throughout, below the 0.26 s that the extrapolation below assumes for cells of this size.
 
 ## Characterisation of ixst_inv_1
 
