@@ -166,7 +166,8 @@ def qcrit_section(results, schematics=None):
     standing_in = [result["cell"] for result in cells if result["netlist_kind"] != "extracted"]
     if standing_in:
         lines += ["", f"There is no extracted result of {' or '.join(standing_in)}, so its figures come from the "
-                      "schematic, with each device as an X line and no wiring capacitance."]
+                      "schematic, with each device as an X line and no wiring capacitance. A voter without an "
+                      "extracted netlist is not drawn, and the design review gives the reason."]
         if len(standing_in) == 1 and all(cell in schematics for cell in VOTERS):
             lines += ["", like_for_like(schematics[MIRROR], schematics[SCHMITT])]
 

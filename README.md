@@ -2,7 +2,7 @@
 
 ixlib is a small cell library for IHP SG13G2 at 1.2 V. It exists to choose a voter and filter style for triple-redundant registers, lowest energy first, and holds Schmitt-trigger gates, three majority voters, a transient filter, a flip-flop and two TMR flip-flops. The cells sit on the kit's 3.78 um row with the 0.48 um CoreSite and abut sg13g2_stdcell.
 
-Two cells are drawn and characterised so far: ixst_inv_1, the six-transistor Schmitt inverter, and ixmaj3_1, the mirror majority voter. Their datasheets are in doc/datasheets. ixstmaj3_1, the Schmitt voter of the plan, exists as a schematic only, because its structure misses the hysteresis row and draws a static current in two input states (doc/design_review.rst, U1 and U2). Everything still to come stands in signoff/pending.
+Two cells are drawn and characterised so far: ixst_inv_1, the six-transistor Schmitt inverter, and ixmaj3_1, the mirror majority voter. Their datasheets are in doc/datasheets. ixstmaj3_1, the Schmitt voter of the plan, exists as a schematic only, because its structure misses the hysteresis row and draws a static current in two input states (the design review, rows U1 and U2). Everything still to come stands in signoff/pending.
 
 ## Set-up
 

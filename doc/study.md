@@ -28,7 +28,7 @@ Every strike node of ixmaj3_1 and ixstmaj3_1 was struck in each input state with
 
 The least critical charge of ixstmaj3_1 is **0.88 times** that of ixmaj3_1 (11.3 fC over 12.9 fC). The plan aims the ST voter at 1.5 times the mirror voter, that is 19.3 fC, so ixstmaj3_1 falls short of the aim by 8.0 fC.
 
-There is no extracted result of ixstmaj3_1, so its figures come from the schematic, with each device as an X line and no wiring capacitance.
+There is no extracted result of ixstmaj3_1, so its figures come from the schematic, with each device as an X line and no wiring capacitance. A voter without an extracted netlist is not drawn, and the design review gives the reason.
 
 On the schematics of both cells the ratio is 0.92 (ixstmaj3_1 11.3 fC over ixmaj3_1 12.3 fC), which falls short of the aim of 1.5.
 
