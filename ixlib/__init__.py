@@ -1,5 +1,6 @@
 """ixlib: SG13G2 Schmitt-trigger and TMR cell library."""
 
+import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,3 +12,18 @@ def write_output(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     print(f"wrote {path}")
+
+
+class GitError(RuntimeError):
+    pass
+
+
+def git(*words, root=ROOT):
+    """stdout of a git command in the project; a git that cannot answer raises, so no run goes unstamped."""
+    try:
+        process = subprocess.run(["git", *words], cwd=root, text=True, capture_output=True)
+    except OSError as error:
+        raise GitError(f"git {' '.join(words)}: {error}") from None
+    if process.returncode != 0:
+        raise GitError(f"git {' '.join(words)}: {process.stderr.strip() or 'failed'}")
+    return process.stdout

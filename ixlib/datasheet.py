@@ -12,6 +12,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import ixlib
 from ixlib import ROOT, kit, liberty, spice
 from ixlib.char import function, setup
 
@@ -689,10 +690,10 @@ def plot(sweeps, path):
 # RUN RECORDS
 
 def _git(*words, root=ROOT):
-    process = subprocess.run(["git", *words], cwd=root, text=True, capture_output=True)
-    if process.returncode != 0:
-        raise DatasheetError(f"git {' '.join(words)}: {process.stderr.strip() or 'failed'}")
-    return process.stdout
+    try:
+        return ixlib.git(*words, root=root)
+    except ixlib.GitError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def tree_state(root=ROOT):

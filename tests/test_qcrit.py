@@ -360,3 +360,15 @@ def test_report_from_result_files_and_their_failures(tmp_path):
 def test_command_line_fails_on_a_missing_netlist(tmp_path, capsys):
     assert study_main(["ixmaj3_1", "--extracted", str(tmp_path)]) == 1
     assert "ixmaj3_1.spice: extracted netlist not found" in capsys.readouterr().err
+
+
+def test_run_that_git_cannot_stamp_fails(monkeypatch):
+    from ixlib import GitError
+    from ixlib.study import __main__ as entry
+
+    def broken(*words, root=None):
+        raise GitError("git rev-parse --short HEAD: not a git repository")
+
+    monkeypatch.setattr(entry, "git", broken)
+    with pytest.raises(qcrit.StudyError, match="cannot be stamped"):
+        entry.run_info("python -m ixlib.study", "ixmaj3_1")

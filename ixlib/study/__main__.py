@@ -4,11 +4,10 @@ import argparse
 import datetime
 import hashlib
 import json
-import subprocess
 import sys
 from pathlib import Path
 
-from ixlib import ROOT, raw, spice
+from ixlib import ROOT, GitError, git, raw, spice
 from ixlib.char import function, setup
 from ixlib.study import nodes, qcrit, report
 
@@ -16,13 +15,12 @@ WATCHED = ["ixlib/study", "ixlib/raw.py", "ixlib/spice.py", "ixlib/char", "ixlib
 
 
 def run_info(command, cell):
-    def git(*args):
-        try:
-            return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, timeout=30).stdout.strip()
-        except (OSError, subprocess.SubprocessError):
-            return ""
-    commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    if git("status", "--porcelain", "--", *WATCHED, f"cells/{cell}"):
+    try:
+        commit = git("rev-parse", "--short", "HEAD").strip()
+        changed = git("status", "--porcelain", "--", *WATCHED, f"cells/{cell}").strip()
+    except GitError as error:
+        raise qcrit.StudyError(f"{cell}: the run cannot be stamped: {error}") from None
+    if changed:
         commit += " with uncommitted changes"
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return {"command": command, "commit": commit, "date": date}
