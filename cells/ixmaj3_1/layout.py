@@ -1,3 +1,5 @@
+import math
+
 from ixlib.layout import LayoutError
 from ixlib.layout import template as row
 from ixlib.layout.assemble import Rect
@@ -36,8 +38,8 @@ def strip(cell, names, x, **edge):
 
 
 def on_track(x0, x1):
-    first = int(x0 // row.SITE) + 1
-    return any(x0 + TRACK_MARGIN <= k * row.SITE <= x1 - TRACK_MARGIN for k in range(first - 1, first + 2))
+    first = math.ceil((x0 + TRACK_MARGIN) / row.SITE - 1e-9)
+    return first * row.SITE <= x1 - TRACK_MARGIN + 1e-9
 
 
 def layout(cell, origin, inverter_shift):
@@ -67,9 +69,8 @@ def layout(cell, origin, inverter_shift):
                           f"{pc_track[1] + SPACE - n_top:g} um; narrow the mirror devices")
 
     # OUTPUT INVERTER
-    nc5, pc5 = n[-1].right, p[-1].right
-    jog = (max(nc5.x1, p[-1].gate.xc + PAD_HALF + SPACE), 0.0)
-    jog = (jog[0], jog[0] + WIRE)
+    jog_x = max(n[-1].right.x1, p[-1].gate.xc + PAD_HALF + SPACE)
+    jog = (jog_x, jog_x + WIRE)
     no, po = cell.device("NO"), cell.device("PO")
     no.place(0.0, bottom=row.NMOS_FLOOR)
     inverter_x = max(jog[1] + SPACE - no.left.x0, n[-1].activ.x1 + row.ACTIV_SPACE - no.activ.x0)
@@ -189,7 +190,7 @@ def draw(cell):
     c_x = n[0].gate.xc
     a0, a1 = plan["a"]
     cell.gate_contact(c_x, gate_y)
-    cell.pin("C", *spans["C"][:1], band0, spans["C"][1], a1)
+    cell.pin("C", spans["C"][0], band0, spans["C"][1], a1)
 
     # B: GatPoly bridge over the yn column, contact and pin in the band
     b2, b3 = n[2], n[3]
