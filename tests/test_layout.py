@@ -241,6 +241,35 @@ def test_magic_draws_one_device_as_the_table_asks(tmp_path):
         assemble.Device(CELL, device, "top", outputs["P1"])
 
 
+def test_device_without_gate_contact(tmp_path):
+    device = next(device for device in sizing.cell_devices(CSV, CELL) if device.instance == "N1")
+    assert "topc 0 botc 0" in " ".join(f"{key} {value}" for key, value in magic.device_options(device, "none").items())
+    outputs = magic.write_tcl(CELL, [(device, "none")], tmp_path / "cell.tcl", tmp_path / "devices")
+    magic.run(CELL, tmp_path / "cell.tcl", outputs)
+
+    bare = assemble.Device(CELL, device, "none", outputs["N1"])
+    assert bare.pad is None and bare.pad_poly is None and bare.pad_reach == 0.0
+    assert bare.poly.y0 < bare.activ.y0 and bare.poly.y1 > bare.activ.y1
+
+    # A device drawn with a contact is refused where the plan asked for none, and the reverse.
+    with pytest.raises(LayoutError, match="expected one gate contact, found 0"):
+        assemble.Device(CELL, device, "top", outputs["N1"])
+    outputs = magic.write_tcl(CELL, [(device, "top")], tmp_path / "cell.tcl", tmp_path / "devices")
+    magic.run(CELL, tmp_path / "cell.tcl", outputs)
+    with pytest.raises(LayoutError, match="expected no gate contact, found 1"):
+        assemble.Device(CELL, device, "none", outputs["N1"])
+
+
+def test_gate_contact_drawn_by_the_plan():
+    canvas = assemble.Cell(CELL, {}, PLAN)
+    metal = canvas.gate_contact(1.0, 1.5)
+    assert (metal.width, metal.height) == pytest.approx((row.CONT_SIZE + 2 * row.METAL1_CONT_END, row.CONT_SIZE))
+    poly = canvas.layers[row.GATPOLY].bbox()
+    reach = row.CONT_SIZE + 2 * row.CONT_POLY_ENCLOSURE
+    assert (poly.width() * assemble.DBU, poly.height() * assemble.DBU) == pytest.approx((reach, reach))
+    assert canvas.layers[row.CONT].count() == 1
+
+
 def test_device_gds_that_cannot_be_read_names_the_file(tmp_path):
     path = tmp_path / "N0.gds"
     path.write_text("not a stream file")

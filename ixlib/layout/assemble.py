@@ -129,7 +129,7 @@ class Device:
         pad_cont = cont.outside(activ)
         wanted = 0 if self.gate_side == "none" else 1
         if pad_cont.count() != wanted:
-            raise LayoutError(f"{where}: expected {wanted or 'no'} gate contact, found {pad_cont.count()}")
+            raise LayoutError(f"{where}: expected {'one' if wanted else 'no'} gate contact, found {pad_cont.count()}")
         self._gate = gate
         self._activ = Rect.of(activ.bbox().to_dtype(DBU))
         self._poly = Rect.of(poly.bbox().to_dtype(DBU))
