@@ -3,25 +3,21 @@
 import itertools
 import sys
 
-from ixlib import ROOT, spice
-
-CORNERS = (("typ_1p20V_25C", "mos_tt", 1.2, 25), ("slow_1p08V_125C", "mos_ss", 1.08, 125))
-
-
-def schematic():
-    # CDL devices are M lines, and the kit's models are subcircuits.
-    text = (ROOT / "cells" / "ixstmaj3_1" / "ixstmaj3_1.cdl").read_text()
-    return text.replace("\nM", "\nXM").replace("*.PININFO", "*")
+from ixlib import spice
+from ixlib.char import setup
+from ixlib.study import qcrit
 
 
 def main():
-    for corner, section, vdd, temp in CORNERS:
+    netlist = qcrit.standin("ixstmaj3_1")
+    for corner in setup.corners().values():
+        vdd = corner.vdd
         for a, b, c in itertools.product((0, 1), repeat=3):
             deck = "\n".join([
                 f"ixstmaj3_1 static current, A={a} B={b} C={c}",
-                f".lib cornerMOSlv.lib {section}",
-                f".temp {temp}",
-                schematic(),
+                f".lib cornerMOSlv.lib {corner.section}",
+                f".temp {corner.temp:g}",
+                f".include {netlist}",
                 f"vdd vdd 0 {vdd}",
                 f"va a 0 {a * vdd}",
                 f"vb b 0 {b * vdd}",
@@ -34,8 +30,8 @@ def main():
                 ".endc",
                 ".end",
             ])
-            values = spice.run(deck, expect=["supply", "v(y)"], cell="ixstmaj3_1", corner=corner)
-            print(f"{corner} A={a} B={b} C={c}: {values['supply'] * 1e6:10.4f} uA, Y {values['v(y)']:.3f} V")
+            values = spice.run(deck, expect=["supply", "v(y)"], cell="ixstmaj3_1", corner=corner.name)
+            print(f"{corner.name} A={a} B={b} C={c}: {values['supply'] * 1e6:10.4f} uA, Y {values['v(y)']:.3f} V")
     return 0
 
 
