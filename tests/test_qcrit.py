@@ -113,8 +113,33 @@ def test_storage_node_keeps_its_phase(tmp_path):
     assert nodes.load("ixdff_1", path).nodes == (nodes.Node("m1", "storage", "clock low"),)
 
 
+def test_flop_node_list():
+    targets = nodes.load("ixdff_1")
+    assert targets.output == "Q"
+    phases = {node.name: node.phase for node in targets.nodes if node.kind == "storage"}
+    assert phases == {"m": "clock high", "mb": "clock high", "s": "clock low", "sb": "clock low"}
+
+
+@pytest.mark.parametrize("q, expected", [(0, {"m": 1, "mb": 0, "s": 0, "sb": 1, "Q": 0}),
+                                         (1, {"m": 0, "mb": 1, "s": 1, "sb": 0, "Q": 1})])
+def test_node_levels_follow_q(q, expected):
+    targets = nodes.load("ixdff_1")
+    assert {node.name: node.level({"Q": q}) for node in targets.nodes} == expected
+
+
+def test_node_level_needs_its_pins():
+    node = nodes.Node("m", "storage", "clock high", "!Q & D")
+    with pytest.raises(nodes.NodesError, match="needs D"):
+        node.level({"Q": 1})
+    with pytest.raises(nodes.NodesError, match="has no value"):
+        nodes.Node("yn", "voter").level({"A": 1})
+
+
 @pytest.mark.parametrize("text, message", [
     ('output = "Y"\n[nodes]\nyn = { class = "latch" }\n', "class 'latch'"),
+    ('output = "Q"\n[nodes]\nm = { class = "storage", phase = "clock rise" }\n', "phase 'clock rise'"),
+    ('output = "Q"\n[nodes]\nm = { class = "storage", phase = "clock high", value = "!(Q" }\n', "ends too early"),
+    ('output = "Q"\n[nodes]\nm = { class = "storage", phase = "clock high", value = 1 }\n', "not a function"),
     ('output = "Y"\n[nodes]\nm1 = { class = "storage" }\n', "names no clock phase"),
     ('output = "Y"\n[nodes]\nyn = { class = "voter", phase = "high" }\n', "has a phase"),
     ('output = "Y"\n[nodes]\nyn = { class = "voter", weight = 2 }\n', "unknown key weight"),

@@ -5,9 +5,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ixlib import ROOT
+from ixlib.char import function
 
 CLASSES = ("storage", "voter", "filter", "output")
-KEYS = {"class", "phase"}
+KEYS = {"class", "phase", "value"}
+PHASES = ("clock high", "clock low")
 
 
 class NodesError(ValueError):
@@ -19,6 +21,17 @@ class Node:
     name: str
     kind: str
     phase: str | None = None  # clock phase in which a storage node holds its value
+    value: str | None = None  # level as a function of the cell's pins, where the list gives one
+
+    def level(self, pins):
+        """0 or 1 that the node must hold with the pins at these values."""
+        if self.value is None:
+            raise NodesError(f"node {self.name} has no value")
+        tree = function.parse(self.value, f"node {self.name}")
+        missing = sorted(set(function.names(tree)) - set(pins))
+        if missing:
+            raise NodesError(f"node {self.name}: value {self.value!r} needs {', '.join(missing)}")
+        return int(bool(function.evaluate(tree, pins)))
 
 
 @dataclass(frozen=True)
@@ -66,7 +79,17 @@ def load(cell, path=None):
         phase = entry.get("phase")
         if kind == "storage" and not (isinstance(phase, str) and phase):
             raise NodesError(f"{path}: storage node {name} names no clock phase")
+        if kind == "storage" and phase not in PHASES:
+            raise NodesError(f"{path}: storage node {name} has phase {phase!r}, not one of {', '.join(PHASES)}")
         if kind != "storage" and phase is not None:
             raise NodesError(f"{path}: node {name} of class {kind} has a phase")
-        nodes.append(Node(name, kind, phase))
+        value = entry.get("value")
+        if value is not None:
+            if not isinstance(value, str):
+                raise NodesError(f"{path}: node {name} has a value that is not a function")
+            try:
+                function.parse(value, f"{path}: node {name}")
+            except function.FunctionError as error:
+                raise NodesError(str(error)) from None
+        nodes.append(Node(name, kind, phase, value))
     return Targets(cell, output, tuple(nodes))
