@@ -1,10 +1,13 @@
 import math
 import os
+import queue
 import re
 import shutil
 import signal
 import subprocess
 import tempfile
+import threading
+import time
 from pathlib import Path
 
 from ixlib import ROOT, kit
@@ -25,26 +28,13 @@ class SpiceError(RuntimeError):
     pass
 
 
-def run(deck, *, name=None, expect=(), may_fail=(), cell=None, corner=None, files=None,
-        folder=None, timeout=TIMEOUT, program="ngspice"):
-    """Run a deck (text, or the Path of a file) with `ngspice -b` and return {name: value}.
-
-    Every line 'name = number' that ngspice prints (meas, print, echo) is returned,
-    with the name in lower case. A measure in may_fail that failed comes back as None.
-    Anything that keeps the run from being trusted raises SpiceError.
-    """
-    if isinstance(deck, Path):
-        name = name or deck.name
-        deck = deck.read_text()
-    name = name or "deck"
+def _label(name, cell, corner):
     where = ", ".join(str(part) for part in (cell, corner) if part)
-    label = f"{name} ({where})" if where else name
-    expect = [figure.lower() for figure in expect]
-    may_fail = [figure.lower() for figure in may_fail]
+    return f"{name} ({where})" if where else name
 
-    def fail(reason):
-        raise SpiceError(f"{label}: {reason}")
 
+def _prepare(deck, name, files, folder, program, fail):
+    """Run folder with the kit's .spiceinit and the deck, and the environment and executable to run it."""
     # THREADS AND KIT
     for count in THREADS.findall(deck):
         if not count.isdigit() or int(count) > 1:
@@ -77,6 +67,27 @@ def run(deck, *, name=None, expect=(), may_fail=(), cell=None, corner=None, file
     executable = shutil.which(program, path=env.get("PATH", ""))
     if executable is None:
         fail(f"ngspice not found ({program})")
+    return folder, env, executable, deck_path
+
+
+def run(deck, *, name=None, expect=(), may_fail=(), cell=None, corner=None, files=None,
+        folder=None, timeout=TIMEOUT, program="ngspice"):
+    """Run a deck (text, or the Path of a file) with `ngspice -b` and return {name: value}.
+
+    Every line 'name = number' that ngspice prints (meas, print, echo) is returned,
+    with the name in lower case. A measure in may_fail that failed comes back as None.
+    Anything that keeps the run from being trusted raises SpiceError.
+    """
+    if isinstance(deck, Path):
+        name = name or deck.name
+        deck = deck.read_text()
+    name = name or "deck"
+    label = _label(name, cell, corner)
+
+    def fail(reason):
+        raise SpiceError(f"{label}: {reason}")
+
+    folder, env, executable, deck_path = _prepare(deck, name, files, folder, program, fail)
 
     # SIMULATION
     process = subprocess.Popen([executable, "-b", deck_path.name], cwd=folder, env=env, text=True, errors="replace",
@@ -95,6 +106,115 @@ def run(deck, *, name=None, expect=(), may_fail=(), cell=None, corner=None, file
         first = next((line.strip() for line in lines if ERROR.search(line)), "no error printed")
         fail(f"ngspice exited with {process.returncode} ({first}); see {folder / 'run.log'}")
 
+    return read_log(lines, expect=expect, may_fail=may_fail, label=label, log=folder / "run.log")
+
+
+# INTERACTIVE SESSIONS
+
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+
+class Session:
+    """One ngspice process in pipe mode that loads a deck once and then takes commands.
+
+    A search decides each step from the last, so its runs share one process rather than
+    paying the model load for every probe. Each command() is judged as run() judges a
+    whole deck, and everything ngspice prints goes to run.log in the run folder.
+    """
+
+    def __init__(self, deck, *, name="session.sp", cell=None, corner=None, files=None, folder=None,
+                 timeout=TIMEOUT, program="ngspice"):
+        self.label = _label(name, cell, corner)
+        self.timeout = timeout
+        self.count = 0
+        folder, env, executable, deck_path = _prepare(deck, name, files, folder, program, self.fail)
+        self.folder = folder
+        self.log = open(folder / "run.log", "w")
+        # stderr joins stdout, so that an error lands before the marker of the command that caused it
+        self.process = subprocess.Popen([executable, "-p"], cwd=folder, env=env, text=True, errors="replace",
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        bufsize=1, start_new_session=True)
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+        self.command(f"source {deck_path.name}")
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def fail(self, reason):
+        raise SpiceError(f"{self.label}: {reason}")
+
+    def _stop(self):
+        if self.process.poll() is None:
+            os.killpg(self.process.pid, signal.SIGKILL)
+        self.process.wait()
+
+    def command(self, text, expect=(), may_fail=()):
+        """Run the lines of text and return {name: value} of what they print."""
+        self.count += 1
+        marker = f"@@ixlib-{self.count}@@"
+        if self.process.poll() is not None:
+            self.fail(f"ngspice has ended (exit {self.process.returncode}); see {self.folder / 'run.log'}")
+        try:
+            self.process.stdin.write(f"{text}\necho {marker}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            self._stop()
+            self.fail(f"ngspice does not take commands ({error}); see {self.folder / 'run.log'}")
+        deadline = time.monotonic() + self.timeout
+        lines = []
+        while True:
+            try:
+                line = self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
+            except queue.Empty:
+                self._stop()
+                self.log.flush()
+                self.fail(f"timed out after {self.timeout:g} s; see {self.folder}")
+            if line is None:
+                self._stop()
+                self.log.flush()
+                self.fail(f"ngspice ended before '{text.splitlines()[0]}' was done; see {self.folder / 'run.log'}")
+            self.log.write(line)
+            line = line.rstrip("\n")
+            if line.strip() == marker:
+                break
+            if PROMPT.match(line):
+                continue
+            lines.append(line)
+        self.log.flush()
+        return read_log(lines, expect=expect, may_fail=may_fail, label=self.label, log=self.folder / "run.log")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=10)
+            except (OSError, subprocess.TimeoutExpired):
+                pass
+        self._stop()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+        return False
+
+
+def read_log(lines, *, expect=(), may_fail=(), label="deck", log=None):
+    """{name: value} of every 'name = number' line that ngspice printed, with the checks of run()."""
+    expect = [figure.lower() for figure in expect]
+    may_fail = [figure.lower() for figure in may_fail]
+    see = f"; see {log}" if log else ""
+
+    def fail(reason):
+        raise SpiceError(f"{label}: {reason}")
+
     # FAILED MEASURES AND ERRORS
     failed = set()
     for line in lines:
@@ -102,10 +222,10 @@ def run(deck, *, name=None, expect=(), may_fail=(), cell=None, corner=None, file
         if match:
             failed.add(next(group for group in match.groups() if group).lower())
     if failed - set(may_fail):
-        fail(f"measure {', '.join(sorted(failed - set(may_fail)))} failed; see {folder / 'run.log'}")
+        fail(f"measure {', '.join(sorted(failed - set(may_fail)))} failed{see}")
     for line in lines:
         if ERROR.search(line) and not FAILED.match(line):
-            fail(f"ngspice: {line.strip()}; see {folder / 'run.log'}")
+            fail(f"ngspice: {line.strip()}{see}")
 
     # FIGURES
     values = {}
@@ -125,7 +245,7 @@ def run(deck, *, name=None, expect=(), may_fail=(), cell=None, corner=None, file
             values[figure] = None
     missing = [figure for figure in dict.fromkeys(expect + may_fail) if figure not in values]
     if missing:
-        fail(f"no value for {', '.join(missing)}; see {folder / 'run.log'}")
+        fail(f"no value for {', '.join(missing)}{see}")
     return values
 
 
