@@ -131,14 +131,53 @@ def text(tree, outer=True):
 
 # CELLS
 
+STATE = "IQ"  # stored bit of a flop, as in Liberty's ff group
+STATE_INVERTED = "IQN"
+
+
+@dataclass(frozen=True)
+class Flop:
+    """A rising-edge flip-flop's state: IQ takes next_state at each rise of clock."""
+    clock: str
+    next_state: object  # expression tree over the inputs
+    clear: object = None  # IQ is held at 0 while this is true
+    preset: object = None  # IQ is held at 1 while this is true
+
+    @property
+    def data(self):
+        """The one input that next_state copies."""
+        if not isinstance(self.next_state, str):
+            raise FunctionError(f"next_state {text(self.next_state)} is not one pin; only such flops are characterised")
+        return self.next_state
+
+
 @dataclass
 class Cell:
     name: str
     inputs: list
-    outputs: dict  # output pin: expression tree over the inputs
+    outputs: dict  # output pin: expression tree over the inputs, and over IQ and IQN for a flop
+    flop: Flop | None = None
 
     def value(self, output, state):
+        if STATE in state:
+            state = {**state, STATE_INVERTED: 1 - state[STATE]}
         return evaluate(self.outputs[output], state)
+
+    def held(self):
+        """Levels of the inputs other than clock and data that keep clear and preset inactive."""
+        flop = self.flop
+        moving = [flop.clock, flop.data]
+        others = [name for name in self.inputs if name not in moving]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            fixed = dict(zip(others, bits))
+            quiet = True
+            for moved in itertools.product((0, 1), repeat=len(moving)):
+                state = {**fixed, **dict(zip(moving, moved))}
+                if any(tree is not None and evaluate(tree, state) for tree in (flop.clear, flop.preset)):
+                    quiet = False
+            if quiet:
+                return fixed
+        raise FunctionError(f"{self.name}: no level of {', '.join(others)} keeps clear and preset inactive")
 
     def states(self):
         """Every input vector, as {pin: 0 or 1}, in counting order with the first input as the high bit."""
@@ -172,11 +211,13 @@ def condition(state):
 
 
 # VERILOG BODIES
-# Our cells' functional bodies use gate primitives and continuous assignments only.
+# Our cells' functional bodies use gate primitives and continuous assignments, and a flop
+# one block `always @(posedge CLK) Q <= D;`.
 
 PRIMITIVES = {"not": "!", "buf": "", "and": "&", "or": "|", "xor": "^", "nand": "!&", "nor": "!|", "xnor": "!^"}
 MODULE = re.compile(r"\bmodule\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)\bendmodule\b", re.S)
 STATEMENT = re.compile(r"[^;]*;")
+ALWAYS = re.compile(r"\balways\s*@\s*\(\s*(\w+)\s+(\w+)\s*\)\s*(begin\b(.*?)\bend\b|[^;]*;)", re.S)
 
 
 def _verilog_expression(text, where):
@@ -210,17 +251,44 @@ def from_verilog(path, cell):
     where = f"{path}: {cell}"
     body = re.sub(r"\bspecify\b.*?\bendspecify\b", " ", body, flags=re.S)
 
+    # FLOP
+    flop = None
+    registers = {}
+    blocks = list(ALWAYS.finditer(body))
+    if len(blocks) > 1:
+        raise FunctionError(f"{where}: {len(blocks)} always blocks; a cell holds one flop at most")
+    for block in blocks:
+        edge, clock = block[1], block[2]
+        if edge != "posedge":
+            raise FunctionError(f"{where}: 'always @({edge} {clock})' is not read; only rising-edge flops are")
+        statements = block[4] if block[4] is not None else block[3]
+        for statement in STATEMENT.findall(statements):
+            words = statement.strip().rstrip(";").strip()
+            target, arrow, expression = words.partition("<=")
+            if not arrow or not re.fullmatch(r"\s*\w+\s*", target):
+                raise FunctionError(f"{where}: cannot read '{words}' in the always block")
+            registers[target.strip()] = _verilog_expression(expression, where)
+        if len(registers) != 1:
+            raise FunctionError(f"{where}: the always block sets {len(registers)} registers; a flop holds one bit")
+        body = body[:block.start()] + body[block.end():]
+        flop = Flop(clock, next(iter(registers.values())))
+
     inputs, outputs, definitions = [], [], {}
     for statement in STATEMENT.findall(body):
         words = statement.strip().rstrip(";").strip()
         if not words:
             continue
         keyword, _, rest = words.partition(" ")
-        if keyword in ("input", "output", "wire"):
+        if keyword == "output" and re.match(r"reg\b", rest.strip()):
+            rest = rest.strip()[3:]
+        if keyword in ("input", "output", "wire", "reg"):
             declared = [name.strip() for name in rest.split(",") if name.strip()]
             if not all(re.fullmatch(r"\w+", name) for name in declared):
                 raise FunctionError(f"{where}: cannot read '{words}'")
-            {"input": inputs, "output": outputs, "wire": []}[keyword].extend(declared)
+            if keyword == "reg" and set(declared) - set(registers):
+                raise FunctionError(f"{where}: reg {', '.join(sorted(set(declared) - set(registers)))} "
+                                    f"is set by no always block")
+            {"input": inputs, "output": outputs, "wire": [], "reg": []}[keyword].extend(declared)
         elif keyword == "assign":
             target, equals, expression = rest.partition("=")
             if not equals or not re.fullmatch(r"\s*\w+\s*", target):
@@ -249,16 +317,29 @@ def from_verilog(path, cell):
 
     if not inputs or not outputs:
         raise FunctionError(f"{where}: needs at least one input and one output")
+    for register in registers:
+        if register in definitions:
+            raise FunctionError(f"{where}: {register} is set by the always block and driven again")
+        definitions[register] = STATE
+    if flop is not None:
+        for name in {flop.clock} | names(flop.next_state):
+            if name not in inputs:
+                raise FunctionError(f"{where}: the flop reads {name}, which is no input")
+        if flop.clock in names(flop.next_state):
+            raise FunctionError(f"{where}: the flop's clock {flop.clock} is also its data")
     functions = {}
     for output in outputs:
         if output not in definitions:
             raise FunctionError(f"{where}: output {output} is never driven")
         tree = _substitute(definitions[output], definitions, where)
-        stray = names(tree) - set(inputs)
+        stray = names(tree) - set(inputs) - ({STATE} if flop else set())
         if stray:
             raise FunctionError(f"{where}: {output} depends on {', '.join(sorted(stray))}, which is no input")
+        if flop and names(tree) & set(inputs):
+            raise FunctionError(f"{where}: {output} mixes inputs with the stored bit; only a flop's outputs "
+                                f"IQ and !IQ are characterised")
         functions[output] = tree
-    return Cell(cell, inputs, functions)
+    return Cell(cell, inputs, functions, flop)
 
 
 # LIBERTY
@@ -268,6 +349,33 @@ def from_liberty(path, cell):
 
     path = Path(path)
     group = liberty.find_cell(liberty.parse(path, FunctionError), cell, path, FunctionError)
+    flop = None
+    for kind in ("latch", "statetable", "ff_bank", "latch_bank"):
+        if group.get_groups(kind):
+            raise FunctionError(f"{path}: {cell} has a {kind} group; only ff cells are characterised")
+    ffs = group.get_groups("ff")
+    variables = {}
+    if len(ffs) > 1:
+        raise FunctionError(f"{path}: {cell} has {len(ffs)} ff groups")
+    if ffs:
+        where = f"{path}: {cell} ff"
+        declared = [str(name).strip('"') for name in ffs[0].args]
+        if len(declared) != 2:
+            raise FunctionError(f"{where}: needs two state names, not {len(declared)}")
+        variables = dict(zip(declared, (STATE, STATE_INVERTED)))
+        fields = {}
+        for key in ("clocked_on", "next_state", "clear", "preset"):
+            value = ffs[0][key]
+            fields[key] = None if value is None else parse(str(value).strip('"'), f"{where} {key}")
+        if fields["clocked_on"] is None or fields["next_state"] is None:
+            raise FunctionError(f"{where}: needs clocked_on and next_state")
+        if not isinstance(fields["clocked_on"], str):
+            raise FunctionError(f"{where}: clocked_on {text(fields['clocked_on'])} is not one pin; "
+                                f"only rising-edge flops are characterised")
+        if ffs[0]["clear_preset_var1"] is not None or ffs[0]["clocked_on_also"] is not None:
+            raise FunctionError(f"{where}: clear_preset_var1 and clocked_on_also are not characterised")
+        flop = Flop(fields["clocked_on"], fields["next_state"], fields["clear"], fields["preset"])
+
     inputs, outputs = [], {}
     for pin in group.get_groups("pin"):
         name = str(pin.args[0]).strip('"')
@@ -278,11 +386,22 @@ def from_liberty(path, cell):
             function = pin["function"]
             if function is None:
                 raise FunctionError(f"{path}: {cell} output {name} has no function")
-            outputs[name] = parse(str(function).strip('"'), f"{path}: {cell}/{name}")
+            outputs[name] = _rename(parse(str(function).strip('"'), f"{path}: {cell}/{name}"), variables)
     if not inputs or not outputs:
         raise FunctionError(f"{path}: {cell} needs at least one input and one output")
     for output, tree in outputs.items():
-        stray = names(tree) - set(inputs)
+        stray = names(tree) - set(inputs) - set(variables.values())
         if stray:
             raise FunctionError(f"{path}: {cell}/{output} depends on {', '.join(sorted(stray))}, which is no input")
-    return Cell(cell, inputs, outputs)
+    if flop is not None:
+        for tree in (flop.next_state, flop.clear, flop.preset, flop.clock):
+            if tree is not None and names(tree) - set(inputs):
+                raise FunctionError(f"{path}: {cell} ff reads {', '.join(sorted(names(tree) - set(inputs)))}, "
+                                    f"which is no input")
+    return Cell(cell, inputs, outputs, flop)
+
+
+def _rename(tree, variables):
+    if isinstance(tree, str):
+        return variables.get(tree, tree)
+    return (tree[0],) + tuple(_rename(branch, variables) for branch in tree[1:])
