@@ -3,11 +3,12 @@ import json
 import os
 import sys
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ixlib import ROOT, kit
-from ixlib.char import combinational, function, setup
+from ixlib.char import combinational, function, sequential, setup
 
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 
@@ -19,8 +20,46 @@ def cell_function(cell, corner, root=ROOT):
     return function.from_verilog(Path(root) / "cells" / cell / f"{cell}.v", cell)
 
 
+@dataclass
+class Work:
+    """The sessions of one cell at one corner: combinational jobs and their leakage, or a flop's plan.
+
+    Each task returns the tasks that may start once it is done.
+    """
+    cell: function.Cell
+    corner: setup.Corner
+    netlist: Path
+    ports: list
+    folder: Path
+    jobs: list = field(default_factory=list)
+    flop: sequential.Plan = None
+    leakage: list = None
+
+    @property
+    def key(self):
+        return (self.cell.name, self.corner.name)
+
+    def first_tasks(self):
+        if self.flop is not None:
+            return self.flop.first()
+        return [lambda job=job: self.run_job(job) for job in self.jobs] + [self.run_leakage]
+
+    def run_job(self, job):
+        combinational.run_job(job)
+        return []
+
+    def run_leakage(self):
+        self.leakage = combinational.leakage(self.cell, self.corner, self.netlist, self.ports, self.folder / "leakage")
+        return []
+
+    def result(self):
+        if self.flop is not None:
+            return self.flop.assemble()
+        return combinational.assemble(self.cell, self.corner, self.jobs, self.leakage)
+
+
 def plan(cells, corner_names, out, extracted, config):
-    """Every session of every cell and corner, and where each result goes."""
+    """Every cell and corner, with its sessions and where its result goes."""
     work = []
     for corner_name in corner_names:
         corner = setup.corner(corner_name, config)
@@ -29,8 +68,12 @@ def plan(cells, corner_names, out, extracted, config):
             ports = setup.netlist_ports(netlist, name)
             cell = cell_function(name, corner_name)
             folder = Path(out) / corner_name / name
-            jobs = combinational.jobs_for(cell, corner, netlist, ports, folder)
-            work.append((cell, corner, netlist, ports, folder, jobs))
+            item = Work(cell, corner, netlist, ports, folder)
+            if cell.flop is not None:
+                item.flop = sequential.plan_for(cell, corner, netlist, ports, folder)
+            else:
+                item.jobs = combinational.jobs_for(cell, corner, netlist, ports, folder)
+            work.append(item)
     return work
 
 
@@ -51,52 +94,59 @@ def main(argv=None):
         return 1
 
     # A failed run must leave no result behind, not even an old one
-    for cell, corner, netlist, ports, folder, jobs in work:
-        (folder / "result.json").unlink(missing_ok=True)
+    for item in work:
+        (item.folder / "result.json").unlink(missing_ok=True)
 
-    # One pool for every session, so that all cores stay busy across cells and corners
+    # One pool for every session, so that all cores stay busy across cells and corners. A
+    # finished session may hand back sessions that needed its result.
     times = {}
+    sessions = {}
 
-    def timed(key, task, *task_args):
+    def timed(key, task):
         start = time.monotonic()
-        result = task(*task_args)
+        follow = task()
         span = times.setdefault(key, [start, start])
         span[0] = min(span[0], start)
         span[1] = max(span[1], time.monotonic())
-        return result
+        sessions[key] = sessions.get(key, 0) + 1
+        return follow
 
-    status = 0
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {}
-        for cell, corner, netlist, ports, folder, jobs in work:
-            key = (cell.name, corner.name)
-            for job in jobs:
-                futures[pool.submit(timed, key, combinational.run_job, job)] = key
-            futures[pool.submit(timed, key, combinational.leakage, cell, corner, netlist, ports,
-                                folder / "leakage")] = key
-        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
-        failed = [future for future in done if future.exception() is not None]
-        for future in pending:
-            future.cancel()
-        for future in failed:
-            print(f"ixlib.char: {future.exception()}", file=sys.stderr)
-            status = 1
+        running = {}
+        for item in work:
+            for task in item.first_tasks():
+                running[pool.submit(timed, item.key, task)] = item.key
+        failed = []
+        while running and not failed:
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                key = running.pop(future)
+                if future.exception() is not None:
+                    failed.append(future.exception())
+                    continue
+                for task in future.result() or []:
+                    running[pool.submit(timed, key, task)] = key
         if failed:
-            return status
+            for future in running:
+                future.cancel()
+            for error in failed:
+                print(f"ixlib.char: {error}", file=sys.stderr)
+            return 1
 
-    for cell, corner, netlist, ports, folder, jobs in work:
-        key = (cell.name, corner.name)
-        leakage = next(future.result() for future, owner in futures.items()
-                       if owner == key and isinstance(future.result(), list))
-        result = combinational.assemble(cell, corner, jobs, leakage)
-        span = times[key]
+    for item in work:
+        try:
+            result = item.result()
+        except combinational.CharError as error:
+            print(f"ixlib.char: {error}", file=sys.stderr)
+            return 1
+        span = times[item.key]
         result["seconds"] = round(span[1] - span[0], 1)
-        result["netlist"] = str(Path(netlist).resolve().relative_to(ROOT)) if Path(netlist).resolve().is_relative_to(ROOT) \
-            else str(netlist)
-        (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
-        print(f"{cell.name} {corner.name}: {result['runs']} runs in {result['seconds']:g} s wall "
-              f"({len(jobs) + 1} sessions)")
-    return status
+        netlist = Path(item.netlist).resolve()
+        result["netlist"] = str(netlist.relative_to(ROOT)) if netlist.is_relative_to(ROOT) else str(item.netlist)
+        (item.folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+        print(f"{item.cell.name} {item.corner.name}: {result['runs']} runs in {result['seconds']:g} s wall "
+              f"({sessions[item.key]} sessions)")
+    return 0
 
 
 if __name__ == "__main__":
