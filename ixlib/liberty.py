@@ -90,7 +90,36 @@ def read_result(path):
                 if not _table_ok(values, shape):
                     raise LibertyError(f"{path}: {arc.get('pin')}->{arc.get('output')} {edge} {table} "
                                        f"is not a {shape[0]} x {shape[1]} table of numbers")
+    if "flop" in result:
+        _check_flop(result, path)
     return result
+
+
+def _check_flop(result, path):
+    for key in ("constraint_slews_ns", "constraints", "min_pulse_width", "passive_energy"):
+        if key not in result:
+            raise LibertyError(f"{path}: a flop's result has no '{key}'")
+    flop = result["flop"]
+    if not isinstance(flop, dict) or not flop.get("clocked_on") or not flop.get("next_state"):
+        raise LibertyError(f"{path}: the flop names no clocked_on or next_state")
+    size = len(result["constraint_slews_ns"])
+    types = [entry.get("type") for entry in result["constraints"]]
+    if sorted(types) != ["hold_rising", "setup_rising"]:
+        raise LibertyError(f"{path}: constraints are {', '.join(map(str, types))}, not setup_rising and hold_rising")
+    for entry in result["constraints"]:
+        for edge in ("rise", "fall"):
+            if not _table_ok(entry.get(edge), (size, size)):
+                raise LibertyError(f"{path}: {entry['type']} {edge} is not a {size} x {size} table of numbers")
+    for edge in ("high", "low"):
+        if not _table_ok([result["min_pulse_width"].get(edge)], (1, size)):
+            raise LibertyError(f"{path}: {edge} pulse width is not a list of {size} numbers")
+    slews = len(result["slews_ns"])
+    for pin, groups in result["passive_energy"].items():
+        for group in groups:
+            for edge in ("rise_pj", "fall_pj"):
+                if not _table_ok([group.get(edge)], (1, slews)):
+                    raise LibertyError(f"{path}: {pin} energy {edge[:4]} when {group.get('when')} "
+                                       f"is not a list of {slews} numbers")
 
 
 def _table_ok(values, shape):
@@ -129,14 +158,15 @@ def _list(values):
 def _table(name, template, slews, loads, values, indent):
     pad = " " * indent
     rows = ", \\\n".join(f'{pad}    "{_list(row)}"' for row in values)
+    index_2 = f'{pad}  index_2 ("{_list(loads)}");\n' if loads is not None else ""
     return (f"{pad}{name} ({template}) {{\n"
             f'{pad}  index_1 ("{_list(slews)}");\n'
-            f'{pad}  index_2 ("{_list(loads)}");\n'
+            f"{index_2}"
             f"{pad}  values ( \\\n{rows} \\\n{pad}  );\n"
             f"{pad}}}\n")
 
 
-def header(library, corner, vdd, temp, slews, loads):
+def header(library, corner, vdd, temp, slews, loads, constraint_slews=None):
     size = f"{len(slews)}x{len(loads)}"
     return f"""/* Written by {COMMAND}, from ngspice runs of python -m ixlib.char on extracted netlists */
 library ({library}) {{
@@ -187,6 +217,25 @@ library ({library}) {{
     index_1 ("{_list(slews)}");
     index_2 ("{_list(loads)}");
   }}
+""" + (_flop_templates(slews, constraint_slews) if constraint_slews else "")
+
+
+def _flop_templates(slews, constraint_slews):
+    count = len(constraint_slews)
+    return f"""  lu_table_template (constraint_{count}x{count}) {{
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("{_list(constraint_slews)}");
+    index_2 ("{_list(constraint_slews)}");
+  }}
+  lu_table_template (width_{count}) {{
+    variable_1 : constrained_pin_transition;
+    index_1 ("{_list(constraint_slews)}");
+  }}
+  power_lut_template (passive_{len(slews)}) {{
+    variable_1 : input_transition_time;
+    index_1 ("{_list(slews)}");
+  }}
 """
 
 
@@ -209,19 +258,30 @@ def cell_text(result, area):
               "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
     text = "\n".join(lines) + "\n"
 
+    flop = result.get("flop")
+    if flop:
+        text += "    ff (IQ,IQN) {\n"
+        for key in ("clocked_on", "next_state", "clear", "preset"):
+            if flop.get(key):
+                text += f'      {key} : "{flop[key]}";\n'
+        text += "    }\n"
+
     for pin in result["inputs"]:
         capacitance = result["capacitance_pf"].get(pin)
         if not capacitance or set(capacitance) != {"rise", "fall"}:
             raise LibertyError(f"{result['cell']}: no rise and fall capacitance for {pin}")
         text += (f"    pin ({pin}) {{\n"
                  f'      direction : "input";\n'
+                 + ("      clock : true;\n" if flop and pin == flop["clocked_on"] else "") +
                  f"      related_power_pin : VDD;\n"
                  f"      related_ground_pin : VSS;\n"
                  f"      max_transition : {slews[-1]:g};\n"
                  f"      capacitance : {(capacitance['rise'] + capacitance['fall']) / 2:.6g};\n"
                  f"      rise_capacitance : {capacitance['rise']:.6g};\n"
-                 f"      fall_capacitance : {capacitance['fall']:.6g};\n"
-                 f"    }}\n")
+                 f"      fall_capacitance : {capacitance['fall']:.6g};\n")
+        if flop:
+            text += _flop_pin_text(result, pin)
+        text += "    }\n"
 
     for output, function in result["outputs"].items():
         text += (f"    pin ({output}) {{\n"
@@ -237,7 +297,7 @@ def cell_text(result, area):
             text += (f"      timing () {{\n"
                      f'        related_pin : "{arc["pin"]}";\n'
                      f"        timing_sense : {arc['sense']};\n"
-                     f"        timing_type : combinational;\n")
+                     f"        timing_type : {arc.get('type', 'combinational')};\n")
             text += _table("cell_rise", f"delay_{size}", slews, loads, arc["rise"]["delay_ns"], 8)
             text += _table("rise_transition", f"delay_{size}", slews, loads, arc["rise"]["slew_ns"], 8)
             text += _table("cell_fall", f"delay_{size}", slews, loads, arc["fall"]["delay_ns"], 8)
@@ -253,6 +313,41 @@ def cell_text(result, area):
     return text + "  }\n"
 
 
+def _flop_pin_text(result, pin):
+    """Constraints, pulse widths and the energy of edges that move no output, on a flop's input pin."""
+    flop = result["flop"]
+    slews, constraint_slews = result["slews_ns"], result["constraint_slews_ns"]
+    count = len(constraint_slews)
+    text = ""
+    for entry in result["constraints"]:
+        if entry["pin"] != pin:
+            continue
+        text += (f"      timing () {{\n"
+                 f'        related_pin : "{entry["related"]}";\n'
+                 f"        timing_type : {entry['type']};\n")
+        for edge in ("rise", "fall"):
+            text += _table(f"{edge}_constraint", f"constraint_{count}x{count}", constraint_slews, constraint_slews,
+                           entry[edge], 8)
+        text += "      }\n"
+    width = result["min_pulse_width"]
+    if width["pin"] == pin:
+        text += (f"      timing () {{\n"
+                 f'        related_pin : "{pin}";\n'
+                 f"        timing_type : min_pulse_width;\n")
+        for name, edge in (("rise_constraint", "high"), ("fall_constraint", "low")):
+            text += _table(name, f"width_{count}", constraint_slews, None, [width[edge]], 8)
+        text += "      }\n"
+    for group in result["passive_energy"].get(pin, []):
+        text += (f"      internal_power () {{\n"
+                 f'        when : "{group["when"]}";\n')
+        text += _table("rise_power", f"passive_{len(slews)}", slews, None, [group["rise_pj"]], 8)
+        text += _table("fall_power", f"passive_{len(slews)}", slews, None, [group["fall_pj"]], 8)
+        text += "      }\n"
+    if pin == flop["clocked_on"] and width["pin"] != pin:
+        raise LibertyError(f"{result['cell']}: the pulse widths are on {width['pin']}, not on the clock {pin}")
+    return text
+
+
 def library_text(library, results, sizes):
     if not results:
         raise LibertyError(f"{library}: no cells")
@@ -262,7 +357,11 @@ def library_text(library, results, sizes):
             if result[key] != first[key]:
                 raise LibertyError(f"{library}: {result['cell']} has {key} {result[key]}, "
                                    f"{first['cell']} has {first[key]}")
-    text = header(library, first["corner"], first["vdd"], first["temp"], first["slews_ns"], first["loads_pf"])
+    grids = {tuple(result["constraint_slews_ns"]) for result in results if "flop" in result}
+    if len(grids) > 1:
+        raise LibertyError(f"{library}: the flops' constraint slews differ ({', '.join(map(str, sorted(grids)))})")
+    text = header(library, first["corner"], first["vdd"], first["temp"], first["slews_ns"], first["loads_pf"],
+                  next(iter(grids)) if grids else None)
     for result in results:
         if result["cell"] not in sizes:
             raise LibertyError(f"{result['cell']}: no MACRO in the LEF files, so no area")

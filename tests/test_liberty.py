@@ -5,6 +5,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from ixlib import ROOT, liberty, verilog
+from ixlib.char import function
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 
@@ -242,6 +243,166 @@ def test_voter_arc_missing_from_the_liberty_is_not_invented(tmp_path):
     assert [arc[0] for arc in verilog.delays(path, "ixmaj3_1")] == ["A", "B"]
 
 
+# FLOPS
+
+def flop_result(corner="typ_1p20V_25C", clear=None):
+    data = result("ixdff_1", corner)
+    arc = data["arcs"][0]
+    arc.update(pin="CLK", output="Q", sense="non_unate", type="rising_edge")
+    setup_table = [[0.07 + 0.1 * i - 0.01 * j for j in range(3)] for i in range(3)]
+    hold_table = [[-0.04 - 0.1 * i + 0.05 * j for j in range(3)] for i in range(3)]
+    data.update(
+        inputs=["CLK", "D"] + (["RESET_B"] if clear else []), outputs={"Q": "IQ"},
+        flop={"clocked_on": "CLK", "next_state": "D", "clear": clear, "preset": None, "held": {}},
+        constraint_slews_ns=[0.0186, 0.0966, 2.5074], constraint_load_pf=0.001,
+        constraints=[{"pin": "D", "related": "CLK", "type": "setup_rising", "rise": setup_table,
+                      "fall": [[value - 0.02 for value in row] for row in setup_table]},
+                     {"pin": "D", "related": "CLK", "type": "hold_rising", "rise": hold_table,
+                      "fall": [[value + 0.03 for value in row] for row in hold_table]}],
+        min_pulse_width={"pin": "CLK", "high": [0.10, 0.13, 0.60], "low": [0.12, 0.14, 0.50]},
+        passive_energy={"CLK": [{"when": "!D&!Q", "rise_pj": [0.009, 0.0093], "fall_pj": [0.013, 0.0131]}],
+                        "D": [{"when": "!CLK", "rise_pj": [0.013, 0.0134], "fall_pj": [0.012, 0.0127]},
+                              {"when": "CLK", "rise_pj": [0.0025, 0.0026], "fall_pj": [0.005, 0.0051]}]},
+        capacitance_pf={"CLK": {"rise": 0.0015, "fall": 0.0016}, "D": {"rise": 0.0014, "fall": 0.0013},
+                        **({"RESET_B": {"rise": 0.005, "fall": 0.0055}} if clear else {})},
+        leakage=[{"when": "!CLK&!D&!Q", "value_pw": 200.0}, {"when": "!CLK&D&Q", "value_pw": 180.0}])
+    return data
+
+
+def flop_lef(folder):
+    path = folder / "dff.lef"
+    path.write_text("MACRO ixdff_1\n  CLASS CORE ;\n  SIZE 8.640 BY 3.780 ;\nEND ixdff_1\n")
+    return path
+
+
+def flop_library(tmp_path, data=None):
+    text = liberty.library_text("ixlib_typ_1p20V_25C", [data or flop_result()], liberty.lef_sizes([flop_lef(tmp_path)]))
+    path = tmp_path / "dff.lib"
+    path.write_text(text)
+    return path
+
+
+def timing_of(pin, kind):
+    found = [timing for timing in pin.get_groups("timing") if str(timing["timing_type"]).strip('"') == kind]
+    assert len(found) == 1, kind
+    return found[0]
+
+
+def test_flop_reads_back(tmp_path):
+    text = flop_library(tmp_path).read_text()
+    cell = cell_group(text, "ixdff_1")
+    flop = cell.get_groups("ff")[0]
+    assert [str(name) for name in flop.args] == ["IQ", "IQN"]
+    assert str(flop["clocked_on"]).strip('"') == "CLK" and str(flop["next_state"]).strip('"') == "D"
+    assert flop["clear"] is None
+    states = {str(group["when"]).strip('"'): float(group["value"]) for group in cell.get_groups("leakage_power")}
+    assert states == {"!CLK&!D&!Q": 200.0, "!CLK&D&Q": 180.0}
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert str(pins["Q"]["function"]).strip('"') == "IQ"
+    assert str(pins["CLK"]["clock"]) == "true" and pins["D"]["clock"] is None
+    assert float(pins["CLK"]["rise_capacitance"]) == pytest.approx(0.0015)
+
+    arc = timing_of(pins["Q"], "rising_edge")
+    assert str(arc["related_pin"]).strip('"') == "CLK" and str(arc["timing_sense"]) == "non_unate"
+    assert arc.get_groups("cell_fall")[0].get_array("values")[1][1] == pytest.approx(0.8)
+    power = pins["Q"].get_groups("internal_power")[0]
+    assert str(power["related_pin"]).strip('"') == "CLK"
+
+    setup_group = timing_of(pins["D"], "setup_rising")
+    assert str(setup_group["related_pin"]).strip('"') == "CLK"
+    table = setup_group.get_groups("rise_constraint")[0]
+    assert list(table.get_array("index_1").ravel()) == [0.0186, 0.0966, 2.5074]
+    assert table.get_array("values")[2][1] == pytest.approx(0.26)
+    assert setup_group.get_groups("fall_constraint")[0].get_array("values")[2][1] == pytest.approx(0.24)
+    hold_group = timing_of(pins["D"], "hold_rising")
+    assert hold_group.get_groups("rise_constraint")[0].get_array("values")[0][0] == pytest.approx(-0.04)
+    assert hold_group.get_groups("fall_constraint")[0].get_array("values")[0][0] == pytest.approx(-0.01)
+
+    width = timing_of(pins["CLK"], "min_pulse_width")
+    assert list(width.get_groups("rise_constraint")[0].get_array("values").ravel()) == [0.10, 0.13, 0.60]
+    assert list(width.get_groups("fall_constraint")[0].get_array("values").ravel()) == [0.12, 0.14, 0.50]
+    passive = {str(group["when"]).strip('"'): group for group in pins["D"].get_groups("internal_power")}
+    assert set(passive) == {"!CLK", "CLK"}
+    assert list(passive["CLK"].get_groups("fall_power")[0].get_array("values").ravel()) == [0.005, 0.0051]
+    for template in ("lu_table_template (constraint_3x3)", "lu_table_template (width_3)",
+                     "power_lut_template (passive_2)"):
+        assert template in text
+
+
+def test_combinational_library_has_no_flop_templates(tmp_path):
+    text = liberty.library_text("x", [result()], liberty.lef_sizes([lef(tmp_path)]))
+    assert "constraint_" not in text and "passive_" not in text
+
+
+def test_kit_flop_keeps_its_clear(tmp_path):
+    text = flop_library(tmp_path, flop_result(clear="!RESET_B")).read_text()
+    cell = cell_group(text, "ixdff_1")
+    assert str(cell.get_groups("ff")[0]["clear"]).strip('"') == "!RESET_B"
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert float(pins["RESET_B"]["fall_capacitance"]) == pytest.approx(0.0055)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda data: data.pop("constraints"), "no 'constraints'"),
+    (lambda data: data["constraints"].pop(1), "not setup_rising and hold_rising"),
+    (lambda data: data["constraints"][0]["rise"].pop(), "setup_rising rise is not a 3 x 3 table"),
+    (lambda data: data["constraints"][1]["fall"][0].__setitem__(1, "x"), "hold_rising fall is not a 3 x 3 table"),
+    (lambda data: data["min_pulse_width"]["low"].pop(), "low pulse width is not a list of 3 numbers"),
+    (lambda data: data["passive_energy"]["D"][1]["rise_pj"].pop(), "D energy rise when CLK"),
+    (lambda data: data["flop"].pop("next_state"), "names no clocked_on or next_state"),
+])
+def test_garbled_flop_result_names_the_file(tmp_path, damage, message):
+    data = flop_result()
+    damage(data)
+    path = write_result(tmp_path, data)
+    with pytest.raises(liberty.LibertyError, match=f"{path}: .*{message}"):
+        liberty.read_result(path)
+
+
+def test_flop_specify_and_timing_checks_from_the_stated_point(tmp_path):
+    path = flop_library(tmp_path)
+    assert verilog.delays(path, "ixdff_1") == [("posedge CLK", "(Q : D)", pytest.approx(0.21), pytest.approx(0.8))]
+    # 0.0966 ns is the middle index of the constraint tables
+    assert verilog.checks(path, "ixdff_1") == [
+        "$setuphold(posedge CLK, posedge D, 0.160, -0.090);",
+        "$setuphold(posedge CLK, negedge D, 0.140, -0.060);",
+        "$width(posedge CLK, 0.130);",
+        "$width(negedge CLK, 0.140);",
+    ]
+
+
+def test_flop_module_reads_back_as_the_flop(tmp_path):
+    path = flop_library(tmp_path)
+    source = ROOT / "cells" / "ixdff_1" / "ixdff_1.v"
+    text = verilog.module_text(source, "ixdff_1", verilog.delays(path, "ixdff_1"), verilog.checks(path, "ixdff_1"))
+    assert "(posedge CLK => (Q : D)) = (0.210, 0.800);" in text
+    assert text.index("$width(negedge CLK, 0.140);") < text.index("endspecify") < text.index("endmodule")
+    written = tmp_path / "ixdff_1.v"
+    written.write_text(text)
+    cell = function.from_verilog(written, "ixdff_1")
+    assert cell.flop == function.Flop("CLK", "D") and cell.outputs == {"Q": "IQ"}
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("timing_type : hold_rising;", "timing_type : hold_falling;"), "D rise has setup only"),
+    (lambda text: text[:text.index("hold_rising;")] + text[text.index("hold_rising;"):].replace(
+        "rise_constraint", "rise_ignored", 1), "D hold_rising: 0 rise_constraint tables"),
+])
+def test_flop_without_its_hold_fails(tmp_path, damage, message):
+    path = flop_library(tmp_path)
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.checks(path, "ixdff_1")
+
+
+def test_flop_constraint_off_the_specify_slew_fails(tmp_path):
+    data = flop_result()
+    data["constraint_slews_ns"] = [0.0186, 0.3294, 2.5074]
+    path = flop_library(tmp_path, data)
+    with pytest.raises(verilog.VerilogError, match="CLK min_pulse_width rise_constraint: the table has no slew of 0.0966"):
+        verilog.checks(path, "ixdff_1")
+
+
 # COMMITTED LIBERTY
 
 def committed_cells(corner="typ_1p20V_25C"):
@@ -259,13 +420,17 @@ def test_committed_liberty_reads_back(corner):
         cell = cell_group(text, name)
         pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
         inputs = [pin for pin, group in pins.items() if str(group["direction"]).strip('"') == "input"]
-        timings = pins["Y"].get_groups("timing")
-        assert sorted(str(timing["related_pin"]).strip('"') for timing in timings) == sorted(inputs)
-        for timing in timings:
-            for group in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                values = timing.get_groups(group)[0].get_array("values")
-                assert values.shape == (5, 5) and (values > 0).all(), (name, group)
-        assert len(cell.get_groups("leakage_power")) == 2 ** len(inputs)
+        outputs = [pin for pin, group in pins.items() if str(group["direction"]).strip('"') == "output"]
+        flop = cell.get_groups("ff")
+        for output in outputs:
+            timings = pins[output].get_groups("timing")
+            related = sorted(str(timing["related_pin"]).strip('"') for timing in timings)
+            assert related == ([str(flop[0]["clocked_on"]).strip('"')] if flop else sorted(inputs))
+            for timing in timings:
+                for group in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    values = timing.get_groups(group)[0].get_array("values")
+                    assert values.shape == (5, 5) and (values > 0).all(), (name, group)
+        assert len(cell.get_groups("leakage_power")) == (2 if flop else 2 ** len(inputs))
 
 
 @pytest.mark.parametrize("name", committed_cells())
@@ -273,9 +438,9 @@ def test_slow_corner_is_slower(name):
     delays = {}
     for corner in CORNERS:
         cell = cell_group((ROOT / "lib" / f"ixlib_{corner}.lib").read_text(), name)
-        pin = [pin for pin in cell.get_groups("pin") if str(pin.args[0]) == "Y"][0]
-        delays[corner] = [timing.get_groups(group)[0].get_array("values") for timing in pin.get_groups("timing")
-                          for group in ("cell_rise", "cell_fall")]
+        pins = [pin for pin in cell.get_groups("pin") if str(pin["direction"]).strip('"') == "output"]
+        delays[corner] = [timing.get_groups(group)[0].get_array("values") for pin in pins
+                          for timing in pin.get_groups("timing") for group in ("cell_rise", "cell_fall")]
     for slow, typical in zip(delays["slow_1p08V_125C"], delays["typ_1p20V_25C"]):
         assert (slow > typical).all()
 
