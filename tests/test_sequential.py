@@ -619,3 +619,53 @@ def test_session_time_out_and_end_stop_it(tmp_path):
 def test_session_with_a_broken_deck_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="broken.sp"):
         spice.Session("* broken\nr1 a\n.end\n", name="broken.sp", folder=tmp_path / "s")
+
+
+# SCHEDULING
+
+class StagedPlan:
+    """A flop plan whose first session hands on two more, the second of which fails where told."""
+
+    def __init__(self, failing):
+        self.failing = failing
+        self.done = []
+
+    def first(self):
+        return [self.start]
+
+    def start(self):
+        self.done.append("start")
+        return [lambda: self.step("sweep"), lambda: self.step("search")]
+
+    def step(self, name):
+        if name == self.failing:
+            raise combinational.CharError(f"ixdff_1 {name} at typ_1p20V_25C: made to fail")
+        self.done.append(name)
+        return []
+
+    def assemble(self):
+        return {"cell": "ixdff_1", "runs": len(self.done)}
+
+
+@pytest.mark.parametrize("failing", [None, "search"])
+def test_sessions_handed_on_run_and_a_failure_leaves_no_result(tmp_path, monkeypatch, capsys, failing):
+    from ixlib.char import __main__ as entry
+
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    shutil.copy(qcrit.standin("ixdff_1", folder=tmp_path), extracted / "ixdff_1.spice")
+    plans = []
+    monkeypatch.setattr(entry.sequential, "plan_for", lambda *args: plans.append(StagedPlan(failing)) or plans[-1])
+    stale = tmp_path / "char" / "typ_1p20V_25C" / "ixdff_1" / "result.json"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
+    status = entry.main(["ixdff_1", "--corner", "typ_1p20V_25C", "--out", str(tmp_path / "char"),
+                         "--extracted", str(extracted), "--jobs", "2"])
+    printed = capsys.readouterr()
+    if failing:
+        assert status == 1 and "ixdff_1 search at typ_1p20V_25C: made to fail" in printed.err
+        assert not stale.exists()
+    else:
+        assert status == 0 and sorted(plans[0].done) == ["search", "start", "sweep"]
+        assert json.loads(stale.read_text())["runs"] == 3
+        assert "ixdff_1 typ_1p20V_25C: 3 runs in" in printed.out and "(3 sessions)" in printed.out

@@ -42,9 +42,9 @@ STATE_EDGES_NS = (0.2, 1.0, 1.8, 2.6)  # clock rise, clock fall, clock rise agai
 STATE_STOP_NS = 3.4
 STATE_EDGE_NS = 0.05
 STATE_STEP_NS = 0.1
-# The states only have to reach their rails, and the operating point after them settles
-# every node, so this run takes ngspice's default truncation tolerance: 4 s against 18 s
-# for the eight copies of sg13g2_dfrbp_1.
+# The states only have to reach their rails, where every checked node is held to within
+# 10%, so this run takes ngspice's default truncation tolerance: 4 s against 18 s for the
+# eight copies of sg13g2_dfrbp_1.
 STATE_OPTIONS = ".option trtol=7"
 LEVEL_SHARE = 0.1  # every checked node within this share of VDD of its rail
 
@@ -77,7 +77,7 @@ class Flop:
     netlist: Path
     ports: list
     folder: Path
-    nodes: tuple = ()  # (name, level as a function of Q) from nodes.toml
+    nodes: tuple = ()  # Node entries of nodes.toml, each with its level as a function of Q
     held: dict = field(default_factory=dict)
     ic: dict = field(default_factory=dict)  # state name: {net: volts}
     power: dict = field(default_factory=dict)  # state name: leakage in W
@@ -127,7 +127,7 @@ def nets(flop):
 
 
 def checked_nodes(cell_name, root=ROOT):
-    """(name, Node) of every node of nodes.toml; a kit cell has none and is judged at its outputs."""
+    """Every node of nodes.toml; a kit cell has none and is judged at its outputs."""
     path = node_list.path_of(cell_name, root)
     if not path.is_file():
         if cell_name.startswith("sg13g2_"):
@@ -152,8 +152,8 @@ def _instance(flop, suffix=""):
     for pin in list(flop.cell.inputs) + list(flop.cell.outputs) + ["VDD", "VSS"]:
         if pin not in flop.ports:
             raise CharError(f"{flop.cell.name}: pin {pin} is missing from the extracted netlist")
-    nets_ = [("vss" if port == "VSS" else f"{port.lower()}{suffix}") for port in flop.ports]
-    return f"xdut{suffix} {' '.join(nets_)} {flop.cell.name}"
+    terminals = [("vss" if port == "VSS" else f"{port.lower()}{suffix}") for port in flop.ports]
+    return f"xdut{suffix} {' '.join(terminals)} {flop.cell.name}"
 
 
 FOREVER_NS = 1e6
