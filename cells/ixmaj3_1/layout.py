@@ -1,8 +1,6 @@
-import math
-
 from ixlib.layout import LayoutError
 from ixlib.layout import template as row
-from ixlib.layout.assemble import Rect
+from ixlib.layout.parts import Channel, column, on_track, rail, strip
 
 WIDTH = 10 * row.SITE
 
@@ -29,19 +27,6 @@ PAD_HALF = row.CONT_SIZE / 2 + row.METAL1_CONT_END  # half width of a gate conta
 TRACK_MARGIN = 0.02                                 # a pin covers its track by at least this
 
 
-def strip(cell, names, x, **edge):
-    devices = [cell.device(name) for name in names]
-    devices[0].place(x, **edge)
-    for before, after in zip(devices, devices[1:]):
-        after.place(before.gate.xc + before.shared_pitch(after), **edge)
-    return devices
-
-
-def on_track(x0, x1):
-    first = math.ceil((x0 + TRACK_MARGIN) / row.SITE - 1e-9)
-    return first * row.SITE <= x1 - TRACK_MARGIN + 1e-9
-
-
 def layout(cell, origin, inverter_shift):
     """Place every device with the C gate at x = origin and return the wiring plan."""
     n = strip(cell, NMOS, origin, bottom=row.NMOS_FLOOR)
@@ -58,15 +43,11 @@ def layout(cell, origin, inverter_shift):
             raise LayoutError(f"{where}: {a.name} and {b.name} do not share a gate column")
 
     # TRACKS
-    n_top = max(device.left.y1 for device in n)
-    p_bottom = min(device.left.y0 for device in p)
-    nc_track = (n_top + SPACE, n_top + SPACE + WIRE)
-    band = (nc_track[1] + SPACE, nc_track[1] + SPACE + row.PIN_LENGTH)
-    a_track = (band[1] + SPACE, band[1] + SPACE + WIRE)
-    pc_track = (a_track[1] + SPACE, a_track[1] + SPACE + WIRE)
-    if pc_track[1] + SPACE > p_bottom + 1e-9:
-        raise LayoutError(f"{where}: the middle channel has {p_bottom - n_top:g} um, the tracks need "
-                          f"{pc_track[1] + SPACE - n_top:g} um; narrow the mirror devices")
+    channel = Channel(max(device.left.y1 for device in n), min(device.left.y0 for device in p))
+    try:
+        nc_track, band, a_track, pc_track = channel.stack(WIRE, row.PIN_LENGTH, WIRE, WIRE)
+    except LayoutError as error:
+        raise LayoutError(f"{where}: {error}; narrow the mirror devices") from None
 
     # OUTPUT INVERTER
     jog_x = max(n[-1].right.x1, p[-1].gate.xc + PAD_HALF + SPACE)
@@ -107,12 +88,12 @@ def choose(cell):
         if cell_left(plan) < -1e-9:
             continue
         spans = pins(plan)
-        if not all(on_track(*spans[net]) for net in ("A", "B", "C")):
+        if not all(on_track(*spans[net], TRACK_MARGIN) for net in ("A", "B", "C")):
             continue
         for shift_step in range(steps):
             shift = row.snap(shift_step * row.GRID)
             plan = layout(cell, origin, shift)
-            if on_track(*pins(plan)["Y"]):
+            if on_track(*pins(plan)["Y"], TRACK_MARGIN):
                 return plan
     raise LayoutError(f"{cell.plan_path}: no placement puts pins A, B, C and Y on tracks")
 
@@ -132,43 +113,41 @@ def draw(cell):
 
     # gate columns
     for bottom, top in list(zip(n, p)) + [(no, po)]:
-        half = bottom.l / 2
-        cell.poly(bottom.gate.xc - half, bottom.poly.y1, bottom.gate.xc + half, top.poly.y0)
+        column(cell, bottom, top)
 
     # VSS and VDD
-    vss, vdd = n[0].right, p[0].right
-    cell.metal(vss.x0, 0, vss.x1, vss.y1)
-    cell.metal(vdd.x0, vdd.y0, vdd.x1, row.HEIGHT)
-    cell.metal(no.left.x0, 0, no.left.x1, no.left.y1)
-    cell.metal(po.left.x0, po.left.y0, po.left.x1, row.HEIGHT)
+    rail(cell, n[0].right, "VSS")
+    rail(cell, p[0].right, "VDD")
+    rail(cell, no.left, "VSS")
+    rail(cell, po.left, "VDD")
 
     # nab and pab have no wire, so their contact Metal1 is grown to the least area
-    for column, sense in ((n[1].right, -1), (p[1].right, 1)):
-        height = row.snap(row.METAL1_AREA / column.width + row.GRID)
-        if column.height < height:
+    for contact, sense in ((n[1].right, -1), (p[1].right, 1)):
+        height = row.snap(row.METAL1_AREA / contact.width + row.GRID)
+        if contact.height < height:
             if sense < 0:
-                cell.metal(column.x0, column.y1 - height, column.x1, column.y1)
+                cell.metal(contact.x0, contact.y1 - height, contact.x1, contact.y1)
             else:
-                cell.metal(column.x0, column.y0, column.x1, column.y0 + height)
+                cell.metal(contact.x0, contact.y0, contact.x1, contact.y0 + height)
 
     # nc and pc on the outer tracks of the middle channel
     nc0, nc1 = plan["nc"]
-    for column in (n[0].left, n[3].right):
-        cell.metal(column.x0, column.y0, column.x1, nc1)
+    for contact in (n[0].left, n[3].right):
+        cell.metal(contact.x0, contact.y0, contact.x1, nc1)
     cell.metal(n[0].left.x0, nc0, n[3].right.x1, nc1)
     pc0, pc1 = plan["pc"]
-    for column in (p[0].left, p[3].right):
-        cell.metal(column.x0, pc0, column.x1, column.y1)
+    for contact in (p[0].left, p[3].right):
+        cell.metal(contact.x0, pc0, contact.x1, contact.y1)
     cell.metal(p[0].left.x0, pc0, p[3].right.x1, pc1)
 
     # yn under the nMOS row, over the pMOS row, and up the jog
     low0, low1 = row.LOW_CHANNEL
     high0, high1 = row.HIGH_CHANNEL
     jog0, jog1 = plan["jog"]
-    for column in (n[2].right, n[4].right):
-        cell.metal(column.x0, low0, column.x1, column.y1)
-    for column in (p[2].right, p[4].right):
-        cell.metal(column.x0, column.y0, column.x1, high1)
+    for contact in (n[2].right, n[4].right):
+        cell.metal(contact.x0, low0, contact.x1, contact.y1)
+    for contact in (p[2].right, p[4].right):
+        cell.metal(contact.x0, contact.y0, contact.x1, high1)
     cell.metal(n[2].right.x0, low0, jog1, low1)
     cell.metal(p[2].right.x0, high0, jog1, high1)
     cell.metal(jog0, low0, jog1, high1)

@@ -1,6 +1,7 @@
 from ixlib.layout import LayoutError
 from ixlib.layout import template as row
 from ixlib.layout.assemble import Rect
+from ixlib.layout.parts import strip, track_within
 
 WIDTH = 7 * row.SITE
 
@@ -47,11 +48,9 @@ def place(cell, origin):
     nmos_top = min(row.NMOS_CEILING, pad_line)
 
     # rows
-    n0.place(origin, top=nmos_top)
-    n1.place(origin + n0.shared_pitch(n1), top=nmos_top)
+    strip(cell, ["N0", "N1"], origin, top=nmos_top)
     y_left = n1.pad.x1 + SPACE
-    p1.place(y_left + WIRE + SPACE + pad_half(p1), bottom=row.PMOS_FLOOR)
-    p0.place(p1.gate.xc + p1.shared_pitch(p0), bottom=row.PMOS_FLOOR)
+    strip(cell, ["P1", "P0"], y_left + WIRE + SPACE + pad_half(p1), bottom=row.PMOS_FLOOR)
     p2.place(origin, top=row.PMOS_CEILING)
     n2_x = max(n1.activ.x1 + row.ACTIV_SPACE + half_left(n2), y_left + WIRE + SPACE + n2.gate.xc - n2.left.x0)
     n2.place(n2_x, bottom=row.NMOS_FLOOR)
@@ -183,8 +182,8 @@ def draw(cell):
     for rect in bridge(cell):
         cell.poly(rect.x0, rect.y0, rect.x1, rect.y1)
 
-    a_track = round((n0.pad.x0 + n1.pad.x1) / 2 / row.SITE) * row.SITE
-    if a_track - WIRE / 2 < n0.pad.x0 - 1e-9 or a_track + WIRE / 2 > n1.pad.x1 + 1e-9:
+    a_track = track_within(n0.pad.x0, n1.pad.x1)
+    if a_track is None:
         raise LayoutError(f"{cell.plan_path}: no track for pin A between x {n0.pad.x0:g} and {n1.pad.x1:g}")
     a_top = p2.pad.y0 - SPACE
     cell.pin("A", a_track - WIRE / 2, n0.pad.y0, a_track + WIRE / 2, a_top)

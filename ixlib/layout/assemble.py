@@ -73,6 +73,7 @@ class Device:
         self.path = Path(path)
         self.dx = None
         self.dy = None
+        self.bare_sides = set()
         self.regions = self._read()
         self._measure()
 
@@ -144,6 +145,7 @@ class Device:
             self._pad = self._pad_poly = None
 
         sides = {}
+        self._side_shapes = {}
         for side, keep in (("left", lambda r: r.xc < gate.xc), ("right", lambda r: r.xc > gate.xc)):
             contacts = db.Region([
                 contact for contact in cont.inside(activ).each() if keep(Rect.of(contact.bbox().to_dtype(DBU)))
@@ -151,6 +153,7 @@ class Device:
             if contacts.is_empty():
                 raise LayoutError(f"{where}: no {side} diffusion contact")
             sides[side] = Rect.of(metal.interacting(contacts).bbox().to_dtype(DBU))
+            self._side_shapes[side] = (contacts, metal.interacting(contacts))
         self._left = sides["left"]
         self._right = sides["right"]
 
@@ -168,6 +171,13 @@ class Device:
     @property
     def placed(self):
         return self.dx is not None
+
+    def bare(self, side):
+        """Leave one side's diffusion without contacts or Metal1, as a node inside a series stack."""
+        if side not in ("left", "right"):
+            raise LayoutError(f"{self.cell}: {self.name}: diffusion side '{side}' is not left or right")
+        self.bare_sides.add(side)
+        return self
 
     def _at(self, rect):
         if not self.placed:
@@ -216,19 +226,6 @@ class Device:
         """Gate centre to diffusion contact centre."""
         return row.snap(self._right.xc - self._gate.xc)
 
-    def shared_pitch(self, other):
-        """Gate pitch of this device and the next one on a shared diffusion contact.
-
-        Where the widths differ, the wider Activ ends beside the narrower gate's
-        end cap, so the pitch grows until that corner clears GatPoly to Activ.
-        """
-        pitch = self.contact_offset + other.contact_offset
-        if abs(self.w - other.w) > 1e-9:
-            wide, narrow = (self, other) if self.w > other.w else (other, self)
-            reach = wide._activ.x1 - wide._gate.xc + narrow.l / 2 + row.POLY_ACTIV_SPACE
-            pitch = max(pitch, reach)
-        return row.snap(pitch)
-
     @property
     def pad_reach(self):
         """Activ edge to the far edge of the gate contact's Metal1."""
@@ -240,7 +237,12 @@ class Device:
 
     def shapes(self):
         trans = db.Trans(units(self.dx), units(self.dy))
-        return {key: region.transformed(trans) for key, region in self.regions.items()}
+        regions = dict(self.regions)
+        for side in sorted(self.bare_sides):
+            contacts, metal = self._side_shapes[side]
+            regions[row.CONT] = regions[row.CONT] - contacts
+            regions[row.METAL1] = regions[row.METAL1] - metal
+        return {key: region.transformed(trans) for key, region in regions.items()}
 
 
 # CELL
@@ -281,6 +283,11 @@ class Cell:
         """A GatPoly contact centred on (x, y) with the Metal1 that Magic draws on its own."""
         half = row.CONT_SIZE / 2
         reach = half + row.CONT_POLY_ENCLOSURE
+        contact = Rect(x - half, y - half, x + half, y + half)
+        for device in self.devices.values():
+            if device.placed and device.activ.gap(contact) < row.CONT_POLY_ACTIV_SPACE - 1e-9:
+                raise LayoutError(f"{self.plan_path}: gate contact at ({x:g}, {y:g}) is {device.activ.gap(contact):g} um "
+                                  f"from the Activ of {device.name}, below {row.CONT_POLY_ACTIV_SPACE} um")
         self._add(row.GATPOLY, Rect(x - reach, y - reach, x + reach, y + reach))
         self._add(row.CONT, Rect(x - half, y - half, x + half, y + half))
         return self._add(row.METAL1, Rect(x - half - row.METAL1_CONT_END, y - half, x + half + row.METAL1_CONT_END, y + half))
@@ -391,6 +398,51 @@ def check_bands(cell, devices, plan_path):
             )
 
 
+SIDES = ("left", "right")
+
+
+def corridors(metal, pin, side, width):
+    """Free bands (y0, y1) for a horizontal Metal1 wire from the cell's side to the pin.
+
+    The wire is one Metal1 width high, lies within the pin's height, and stays a Metal1
+    space clear of every Metal1 shape that is not joined to the pin.
+    """
+    if side not in SIDES:
+        raise LayoutError(f"corridor side '{side}' is not left or right")
+    if not 0 <= pin.x0 <= pin.x1 <= width:
+        raise LayoutError(f"pin {pin} lies outside the cell's width {width:g} um")
+    metal = metal.merged()
+    own = db.Region(box(pin.x0, pin.y0, pin.x1, pin.y1))
+    others = metal.not_interacting(own)
+    clear = units(row.METAL1_SPACE) - 1
+    free = []
+    steps = int(round((pin.height - row.METAL1_WIDTH) / row.GRID))
+    for step in range(steps + 1):
+        y = row.snap(pin.y0 + step * row.GRID)
+        x0, x1 = (0.0, pin.x0) if side == "left" else (pin.x1, width)
+        wire = db.Region(box(x0, y, x1, y + row.METAL1_WIDTH)).sized(clear, clear, 0)
+        if not others.interacting(wire).is_empty():
+            continue
+        if free and abs(free[-1][1] - (y + row.METAL1_WIDTH - row.GRID)) < 1e-9:
+            free[-1] = (free[-1][0], row.snap(y + row.METAL1_WIDTH))
+        else:
+            free.append((y, row.snap(y + row.METAL1_WIDTH)))
+    return free
+
+
+def check_corridors(cell, wanted, layers, pins, width, plan_path):
+    """Each pin named in wanted can be reached from its side by a wire that crosses no other net."""
+    metal = layers.get(row.METAL1, db.Region())
+    for net, side in wanted.items():
+        if side not in SIDES:
+            raise LayoutError(f"{plan_path}: corridor of {net} goes to '{side}', not left or right")
+        rects = [rect for name, rect in pins if name == net]
+        if not rects:
+            raise LayoutError(f"{plan_path}: corridor names {net}, which has no pin")
+        if not any(corridors(metal, rect, side, width) for rect in rects):
+            raise LayoutError(f"{plan_path}: pin {net} of {cell} has no free Metal1 corridor to the {side} side")
+
+
 # ROW FURNITURE
 
 def add_row(layers, width):
@@ -478,6 +530,11 @@ def assemble(cell, plan, devices, plan_path, ports):
         if net not in signals:
             raise LayoutError(f"{plan_path}: pin {net} is not a signal port of {cell}")
         check_pin(cell, net, rect, canvas.width, plan_path)
+
+    wanted = getattr(plan, "CORRIDORS", {})
+    if not isinstance(wanted, dict):
+        raise LayoutError(f"{plan_path}: CORRIDORS is not a dict")
+    check_corridors(cell, wanted, layers, canvas.pins, canvas.width, plan_path)
 
     pins = [(net, rect) for net, rect in canvas.pins]
     pins.append(("VSS", Rect(0, -row.RAIL_HALF, canvas.width, row.RAIL_HALF)))
