@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 STAGE := scripts/stage
 
-CELLS := ixst_inv_1 ixmaj3_1
+CELLS := ixst_inv_1 ixmaj3_1 ixdff_1
 GDS := $(CELLS:%=build/gds/%.gds)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 KIT_CELLS := sg13g2_inv_1
