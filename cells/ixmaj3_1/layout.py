@@ -1,6 +1,6 @@
 from ixlib.layout import LayoutError
 from ixlib.layout import template as row
-from ixlib.layout.parts import Channel, column, on_track, rail, strip
+from ixlib.layout.parts import Channel, column, least_height, on_track, rail, strip
 
 WIDTH = 10 * row.SITE
 
@@ -123,7 +123,7 @@ def draw(cell):
 
     # nab and pab have no wire, so their contact Metal1 is grown to the least area
     for contact, sense in ((n[1].right, -1), (p[1].right, 1)):
-        height = row.snap(row.METAL1_AREA / contact.width + row.GRID)
+        height = least_height(contact.width)
         if contact.height < height:
             if sense < 0:
                 cell.metal(contact.x0, contact.y1 - height, contact.x1, contact.y1)

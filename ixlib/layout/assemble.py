@@ -273,6 +273,12 @@ class Cell:
             raise LayoutError(f"{self.plan_path}: Metal1 {rect} is narrower than {row.METAL1_WIDTH} um")
         return self._add(row.METAL1, rect)
 
+    def activ(self, x0, y0, x1, y1):
+        rect = Rect(x0, y0, x1, y1)
+        if rect.width < row.ACTIV_WIDTH - 1e-9 or rect.height < row.ACTIV_WIDTH - 1e-9:
+            raise LayoutError(f"{self.plan_path}: Activ {rect} is narrower than {row.ACTIV_WIDTH} um")
+        return self._add(row.ACTIV, rect)
+
     def poly(self, x0, y0, x1, y1):
         rect = Rect(x0, y0, x1, y1)
         if rect.width < row.POLY_WIDTH - 1e-9 or rect.height < row.POLY_WIDTH - 1e-9:

@@ -60,12 +60,33 @@ def strip(cell, names, x, *, bottom=None, top=None, pitch=None):
             raise LayoutError(f"{cell.plan_path}: pitch {wanted:g} um from {before.name} to {after.name} is below "
                               f"their least {least:g} um")
         after.place(before.gate.xc + wanted, **edge(after))
+        fill(cell, before, after)
     return devices
+
+
+def fill(cell, left, right):
+    """Activ across a shared diffusion whose two sides sit at different heights.
+
+    Two Activs that overlap only at a corner pinch to less than the least Activ width,
+    so the diffusion between the gates is drawn as one piece over both heights.
+    """
+    a, b = left.activ, right.activ
+    nested = (a.y0 <= b.y0 + 1e-9 and b.y1 <= a.y1 + 1e-9) or (b.y0 <= a.y0 + 1e-9 and a.y1 <= b.y1 + 1e-9)
+    if nested:
+        return None
+    x0 = left.gate.x1 + row.POLY_ACTIV_SPACE
+    x1 = right.gate.x0 - row.POLY_ACTIV_SPACE
+    return cell.activ(x0, min(a.y0, b.y0), x1, max(a.y1, b.y1))
 
 
 def slot(left, right):
     """x of the middle of the diffusion shared by two neighbours in a strip."""
     return row.snap((left.gate.xc + right.gate.xc) / 2)
+
+
+def least_height(width):
+    """Least Metal1 height on the grid that gives a piece of the width the least area."""
+    return row.snap(max(row.METAL1_AREA / width + row.GRID, WIRE))
 
 
 # RAILS
