@@ -1,10 +1,10 @@
 from ixlib.layout import LayoutError
 from ixlib.layout import template as row
 from ixlib.layout.parts import (
-    Channel, bar, clear_of_bar, column, gate_contact, jog, least_height, on_track, rail, riser, slot, strip, wall,
+    Channel, bar, beside, clear_of_bar, column, gate_contact, jog, least_height, on_track, rail, riser, slot, strip, wall,
 )
 
-WIDTH = 21 * row.SITE
+WIDTH = 20 * row.SITE
 
 # Every gate contact is drawn by the plan, on straight columns, jogs or bars.
 GATES = {name: "none" for name in (
@@ -37,13 +37,14 @@ PAD_HALF = row.CONT_SIZE / 2 + row.METAL1_CONT_END  # half width of a gate conta
 PAD_POLY = row.CONT_SIZE / 2 + row.CONT_POLY_ENCLOSURE
 TRACK_MARGIN = 0.02                                 # a pin covers its track by at least this
 WALL_PITCH = row.snap(2 * (PAD_HALF + SPACE + WIRE / 2))  # room for a wall between two gate contacts
+SIDE_MARGIN = row.METAL1_RAIL_SPACE - row.EDGE_MARGIN     # a long wire clears a neighbour's wide Metal1 (M1.e)
 
 
 def levels(cell):
     """Metal1 tracks of the middle channel, and the heights of the crossed pairs."""
-    nt1, pt1 = cell.device("NT1"), cell.device("PT1")
+    nc2, pc2 = cell.device("NC2"), cell.device("PC2")
     try:
-        tracks = Channel(nt1.left.y1, pt1.left.y0).stack(*[WIRE] * 5)
+        tracks = Channel(nc2.left.y1, pc2.left.y0).stack(*[WIRE] * 5)
     except LayoutError as error:
         raise LayoutError(f"{cell.plan_path}: {error}; the plan needs five tracks") from None
 
@@ -73,9 +74,11 @@ def place(cell, x0):
     nc2, pc2 = strip(cell, ["NC2"], x_c2, bottom=row.NMOS_FLOOR)[0], strip(cell, ["PC2"], x_c2, top=row.PMOS_CEILING)[0]
 
     # riser of the clkp bar, then the main strips: its pads clear C2's Activ and its
-    # Metal1 clears the D inverter's rail contacts
-    x_riser = row.snap(nc2.activ.x1 + row.POLY_ACTIV_SPACE + PAD_POLY)
-    x_d = row.snap(x_riser + PAD_HALF + SPACE + nd.gate.xc - nd.left.x0)
+    # upright contacts clear the D inverter's rail contacts
+    y = levels(cell)["centre"]
+    rise = min(y[0] - PAD_POLY - nc2.activ.y1, pc2.activ.y0 - y[5] - PAD_POLY)
+    x_riser = row.snap(nc2.activ.x1 + PAD_POLY + beside(row.POLY_ACTIV_SPACE, max(rise, 0.0)))
+    x_d = row.snap(x_riser + WIRE / 2 + SPACE + nd.gate.xc - nd.left.x0)
     n = strip(cell, NMOS, x_d, bottom=n_top, pitch=pitch_n)
     p = strip(cell, PMOS, x_d, top=p_top, pitch=pitch_p)
     for a, b in zip(n, p):
@@ -95,13 +98,13 @@ def place(cell, x0):
     return {"riser": x_riser, "sb_wall": sb_wall, "q_wall": q_wall}
 
 
-def q_pin(cell, q_wall):
-    """x span of pin Q: the Q wall, grown right to the next routing track."""
+def q_pin(cell, q_wall, floor):
+    """Pin Q: the Q wall where it covers a routing track, else a block from the wall to the track on its left."""
     x0, x1 = q_wall - WIRE / 2, q_wall + WIRE / 2
     if on_track(x0, x1, TRACK_MARGIN):
-        return x0, x1
-    track = (int((x1 - TRACK_MARGIN) / row.SITE) + 1) * row.SITE
-    return x0, row.snap(track + TRACK_MARGIN)
+        return x0, floor, x1, None
+    track = int((x0 + TRACK_MARGIN) / row.SITE) * row.SITE
+    return row.snap(track - TRACK_MARGIN), floor, x1, row.snap(floor + row.PIN_LENGTH)
 
 
 def choose(cell):
@@ -114,8 +117,7 @@ def choose(cell):
         c1, d = cell.device("NC1").gate.xc, cell.device("ND").gate.xc
         if not (on_track(c1 - PAD_HALF, c1 + PAD_HALF, TRACK_MARGIN) and on_track(d - PAD_HALF, d + PAD_HALF, TRACK_MARGIN)):
             continue
-        right = max(q_pin(cell, spots["q_wall"])[1] + row.EDGE_MARGIN,
-                    cell.device("PQ").activ.x1 + row.ACTIV_SPACE / 2)
+        right = max(spots["q_wall"] + WIRE / 2 + SIDE_MARGIN, cell.device("PQ").activ.x1 + row.ACTIV_SPACE / 2)
         if right <= cell.width + 1e-9:
             return spots
     raise LayoutError(f"{cell.plan_path}: no origin puts pins CLK and D on tracks within {cell.width:g} um")
@@ -183,12 +185,12 @@ def draw(cell):
 
     # clkp: both drains to the riser of the clkp bar over TG1
     x_r = spots["riser"]
-    riser(cell, x_r, "high", y[0])
-    cell.gate_contact(x_r, y[5])
+    low = riser(cell, x_r, "high", y[0], upright=True)
+    top = cell.gate_contact(x_r, y[5], upright=True)
     cell.metal(nc2.right.x0, nc2.right.y0, nc2.right.x1, t[0][1])
-    cell.metal(nc2.right.x0, t[0][0], x_r, t[0][1])
+    cell.metal(nc2.right.x1, low.y0, x_r, low.y1)
     cell.metal(pc2.right.x0, t[5][0], pc2.right.x1, pc2.right.y1)
-    cell.metal(pc2.right.x0, t[5][0], x_r, t[5][1])
+    cell.metal(pc2.right.x1, top.y0, x_r, top.y1)
 
     # INPUTS
     clk = cell.gate_contact(nc1.gate.xc, y[1])
@@ -234,8 +236,14 @@ def draw(cell):
     cell.metal(sb - WIRE / 2, t[2][0], nq.gate.xc, t[2][1])
 
     # OUTPUT
+    # Where the wall misses a track, a block over the output inverter's column reaches
+    # one, above the sb contact on that column.
     q = spots["q_wall"]
-    q0, q1 = q_pin(cell, q)
-    cell.metal(nq.right.x0, nq.right.y0, q0, nq.right.y1)
-    cell.metal(pq.right.x0, pq.right.y0, q0, pq.right.y1)
-    cell.pin("Q", q0, nq.right.y0, q1, pq.right.y1)
+    wall(cell, q, nq.right.y0, pq.right.y1)
+    cell.metal(nq.right.x0, nq.right.y0, q, nq.right.y1)
+    cell.metal(pq.right.x0, pq.right.y0, q, pq.right.y1)
+    x0, y0, x1, y1 = q_pin(cell, q, t[3][0])
+    if y1 is None:
+        cell.pin("Q", x0, nq.right.y0, x1, pq.right.y1)
+    else:
+        cell.pin("Q", x0, y0, x1, y1)

@@ -285,8 +285,11 @@ class Cell:
             raise LayoutError(f"{self.plan_path}: GatPoly {rect} is narrower than {row.POLY_WIDTH} um")
         return self._add(row.GATPOLY, rect)
 
-    def gate_contact(self, x, y):
-        """A GatPoly contact centred on (x, y) with the Metal1 that Magic draws on its own."""
+    def gate_contact(self, x, y, upright=False):
+        """A GatPoly contact centred on (x, y) with the Metal1 that Magic draws on its own.
+
+        Upright, the Metal1 runs past the contact above and below it instead of to its sides.
+        """
         half = row.CONT_SIZE / 2
         reach = half + row.CONT_POLY_ENCLOSURE
         contact = Rect(x - half, y - half, x + half, y + half)
@@ -296,7 +299,10 @@ class Cell:
                                   f"from the Activ of {device.name}, below {row.CONT_POLY_ACTIV_SPACE} um")
         self._add(row.GATPOLY, Rect(x - reach, y - reach, x + reach, y + reach))
         self._add(row.CONT, Rect(x - half, y - half, x + half, y + half))
-        return self._add(row.METAL1, Rect(x - half - row.METAL1_CONT_END, y - half, x + half + row.METAL1_CONT_END, y + half))
+        end = row.METAL1_CONT_END
+        if upright:
+            return self._add(row.METAL1, Rect(x - half, y - half - end, x + half, y + half + end))
+        return self._add(row.METAL1, Rect(x - half - end, y - half, x + half + end, y + half))
 
     def pin(self, net, x0, y0, x1, y1):
         rect = self.metal(x0, y0, x1, y1)

@@ -84,6 +84,11 @@ def slot(left, right):
     return row.snap((left.gate.xc + right.gate.xc) / 2)
 
 
+def beside(space, rise):
+    """Least sideways offset that keeps two shapes a (Euclidean) space apart when one is rise above the other."""
+    return row.snap(math.ceil(math.sqrt(max(space * space - rise * rise, 0.0)) / row.GRID - 1e-6) * row.GRID)
+
+
 def least_height(width):
     """Least Metal1 height on the grid that gives a piece of the width the least area."""
     return row.snap(max(row.METAL1_AREA / width + row.GRID, WIRE))
@@ -193,7 +198,7 @@ def bar(cell, side, names, x0=None, x1=None):
     return cell.poly(left, y0, right, y1)
 
 
-def riser(cell, x, side, y):
+def riser(cell, x, side, y, upright=False):
     """GatPoly from a bar up (low) or down (high) to a contact at y, in a gap between diffusions."""
     y0, y1 = bar_span(side)
     reach = row.CONT_SIZE / 2 + row.CONT_POLY_ENCLOSURE
@@ -203,7 +208,7 @@ def riser(cell, x, side, y):
         if device.placed and device.activ.gap(rect) < row.POLY_ACTIV_SPACE - 1e-9:
             raise LayoutError(f"{cell.plan_path}: riser at x {x:g} passes {device.activ.gap(rect):g} um from the "
                               f"Activ of {device.name}, below {row.POLY_ACTIV_SPACE} um")
-    return cell.gate_contact(x, y)
+    return cell.gate_contact(x, y, upright)
 
 
 # MIDDLE CHANNEL
