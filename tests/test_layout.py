@@ -11,6 +11,7 @@ from ixlib import sizing
 from ixlib.layout import LayoutError
 from ixlib.layout import assemble
 from ixlib.layout import magic
+from ixlib.layout import parts
 from ixlib.layout import template as row
 from ixlib.layout.__main__ import build
 
@@ -336,3 +337,418 @@ def test_magic_and_rcfile_present():
     # The device tests above need Magic; a machine without it must fail here, not skip.
     assert shutil.which("magic") is not None, "magic is not on PATH"
     assert magic.rcfile().is_file(), f"{magic.rcfile()} is missing"
+
+
+# PARTS SHARED BY PLANS
+# Devices for these tests are drawn as Magic draws them, without Magic: one Activ, a
+# gate of GatPoly with 0.18 um end caps, and a contact column on each side.
+
+def synthetic_device(tmp_path, name, model="sg13_lv_nmos", w=0.30, l=0.13):
+    layout = db.Layout()
+    layout.dbu = assemble.DBU
+    top = layout.create_cell(name)
+
+    def put(layer, x0, y0, x1, y1):
+        top.shapes(layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
+
+    half = w / 2
+    put(row.ACTIV, -0.405, -half, 0.405, half)
+    put(row.GATPOLY, -l / 2, -half - 0.18, l / 2, half + 0.18)
+    for side in (-1, 1):
+        x = side * 0.255
+        put(row.CONT, x - 0.08, -0.08, x + 0.08, 0.08)
+        put(row.METAL1, x - 0.13, -half + 0.07, x + 0.13, half - 0.07)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    size = sizing.Device("ixpart_1", name, model, w, l, 1)
+    return assemble.Device("ixpart_1", size, "none", path)
+
+
+def canvas(tmp_path, *specs, width=9.6):
+    devices = {}
+    for spec in specs:
+        name, model, w = spec if len(spec) == 3 else (*spec, 0.30)
+        devices[name] = synthetic_device(tmp_path, name, model, w)
+    cell = assemble.Cell("ixpart_1", devices, tmp_path / "layout.py")
+    cell.width = width
+    return cell
+
+
+def rects(cell, layer):
+    region = cell.layers.get(layer, db.Region())
+    return [assemble.Rect.of(polygon.bbox().to_dtype(assemble.DBU)) for polygon in region.each()]
+
+
+def test_strip_shares_contacts_at_the_least_pitch(tmp_path):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("NB", "sg13_lv_nmos"))
+    a, b = parts.strip(cell, ["NA", "NB"], 1.0, bottom=row.NMOS_FLOOR)
+    assert b.gate.xc - a.gate.xc == pytest.approx(0.51)
+    assert parts.slot(a, b) == pytest.approx(1.255)
+    assert not rects(cell, row.ACTIV)
+
+
+@pytest.mark.parametrize("order", [("NA", "NB"), ("NB", "NA")])
+def test_strip_pitch_grows_for_a_raised_neighbour_in_either_order(tmp_path, order):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("NB", "sg13_lv_nmos"))
+    left, right = parts.strip(cell, list(order), 1.0, bottom={"NA": row.NMOS_FLOOR, "NB": 0.71})
+    assert right.gate.xc - left.gate.xc == pytest.approx(0.405 + 0.065 + row.POLY_ACTIV_SPACE)
+
+    # the two heights meet at a corner, so one Activ is drawn across both
+    fill, = rects(cell, row.ACTIV)
+    assert (fill.x0, fill.x1) == pytest.approx((left.gate.x1 + 0.07, right.gate.x0 - 0.07))
+    assert (fill.y0, fill.y1) == pytest.approx((row.NMOS_FLOOR, 1.01))
+
+
+@pytest.mark.parametrize("widths", [(0.80, 0.30), (0.30, 0.80)])
+def test_strip_of_two_widths_on_one_edge_needs_no_fill(tmp_path, widths):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos", widths[0]), ("NB", "sg13_lv_nmos", widths[1]))
+    left, right = parts.strip(cell, ["NA", "NB"], 1.0, top=1.2)
+    assert right.gate.xc - left.gate.xc == pytest.approx(0.54)
+    assert not rects(cell, row.ACTIV)
+
+
+def test_strip_takes_a_wider_pitch_and_refuses_one_just_below_the_least(tmp_path):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("NB", "sg13_lv_nmos"))
+    a, b = parts.strip(cell, ["NA", "NB"], 1.0, bottom=row.NMOS_FLOOR, pitch={("NA", "NB"): 0.51})
+    assert b.gate.xc - a.gate.xc == pytest.approx(0.51)
+    a, b = parts.strip(cell, ["NA", "NB"], 1.0, bottom=row.NMOS_FLOOR, pitch={("NA", "NB"): 0.78})
+    assert b.gate.xc - a.gate.xc == pytest.approx(0.78)
+    with pytest.raises(LayoutError, match="pitch 0.505 um from NA to NB is below their least 0.51 um"):
+        parts.strip(cell, ["NA", "NB"], 1.0, bottom=row.NMOS_FLOOR, pitch={("NA", "NB"): 0.505})
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"bottom": 0.48, "top": 1.2}, "exactly one of bottom and top"),
+    ({}, "exactly one of bottom and top"),
+    ({"bottom": {"NA": 0.48}}, "strip bottom gives no edge for NB"),
+    ({"bottom": 0.48, "pitch": {("NB", "NA"): 0.6}}, r"pitch names \('NB', 'NA'\), which are not neighbours"),
+])
+def test_strip_with_garbled_options_fails(tmp_path, options, message):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("NB", "sg13_lv_nmos"))
+    with pytest.raises(LayoutError, match=message):
+        parts.strip(cell, ["NA", "NB"], 1.0, **options)
+
+
+def test_rail_straps_reach_the_rails_and_an_unknown_supply_fails(tmp_path):
+    cell = canvas(tmp_path)
+    contact = assemble.Rect(1.0, 0.55, 1.26, 0.71)
+    vss = parts.rail(cell, contact, "VSS")
+    assert (vss.y0, vss.y1) == pytest.approx((0.0, 0.71))
+    vdd = parts.rail(cell, assemble.Rect(1.0, 2.92, 1.26, 3.23), "VDD")
+    assert (vdd.y0, vdd.y1) == pytest.approx((2.92, row.HEIGHT))
+    with pytest.raises(LayoutError, match="rail 'VCC' is not VSS or VDD"):
+        parts.rail(cell, contact, "VCC")
+
+
+def test_column_joins_the_gates_of_one_column(tmp_path):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("PA", "sg13_lv_pmos", 0.45))
+    n, p = cell.device("NA").place(1.0, bottom=0.48), cell.device("PA").place(1.0, top=3.30)
+    poly = parts.column(cell, n, p)
+    assert (poly.x0, poly.y0, poly.x1, poly.y1) == pytest.approx((0.935, n.poly.y1, 1.065, p.poly.y0))
+
+
+@pytest.mark.parametrize("offset, message", [
+    (0.005, "gates at x 1 and 1.005 do not share a column"),
+    (-0.005, "gates at x 1 and 0.995 do not share a column"),
+])
+def test_column_of_gates_just_apart_fails(tmp_path, offset, message):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("PA", "sg13_lv_pmos", 0.45))
+    n, p = cell.device("NA").place(1.0, bottom=0.48), cell.device("PA").place(1.0 + offset, top=3.30)
+    with pytest.raises(LayoutError, match=message):
+        parts.column(cell, n, p)
+
+
+def test_column_needs_an_nmos_under_a_pmos(tmp_path):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("NB", "sg13_lv_nmos"))
+    n, other = cell.device("NA").place(1.0, bottom=0.48), cell.device("NB").place(1.0, top=3.30)
+    with pytest.raises(LayoutError, match="a column runs from an nMOS up to a pMOS"):
+        parts.column(cell, n, other)
+
+
+def test_jog_crosses_between_neighbouring_columns(tmp_path):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("PB", "sg13_lv_pmos", 0.45))
+    n, p = cell.device("NA").place(1.51, bottom=0.48), cell.device("PB").place(1.0, top=3.30)
+    low, cross, high = parts.jog(cell, n, p, 1.64)
+    assert (low.y0, low.y1) == pytest.approx((n.poly.y1, 1.77))
+    assert (cross.x0, cross.x1, cross.y0, cross.y1) == pytest.approx((0.935, 1.575, 1.64, 1.77))
+    assert (high.y0, high.y1) == pytest.approx((1.64, p.poly.y0))
+
+
+@pytest.mark.parametrize("y, message", [(0.955, "crossing at y 0.955 is outside"), (2.545, "crossing at y 2.545 is outside")])
+def test_jog_just_past_either_gate_fails(tmp_path, y, message):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("PB", "sg13_lv_pmos", 0.45))
+    n, p = cell.device("NA").place(1.51, bottom=0.48), cell.device("PB").place(1.0, top=3.30)
+    assert n.poly.y1 == pytest.approx(0.96) and p.poly.y0 == pytest.approx(2.67)
+    parts.jog(cell, n, p, 0.96)
+    parts.jog(cell, n, p, 2.54)
+    with pytest.raises(LayoutError, match=message):
+        parts.jog(cell, n, p, y)
+
+
+def test_gate_contact_keeps_its_distance_from_activ(tmp_path):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("PA", "sg13_lv_pmos", 0.45))
+    n = cell.device("NA").place(1.0, bottom=0.48)
+    cell.device("PA").place(1.0, top=3.30)
+    lowest = 0.78 + row.CONT_POLY_ACTIV_SPACE + row.CONT_SIZE / 2
+    metal = parts.gate_contact(cell, n, lowest)
+    assert metal.yc == pytest.approx(lowest)
+    poly = [rect for rect in rects(cell, row.GATPOLY) if rect.width == pytest.approx(0.13)]
+    assert poly[0].y0 == pytest.approx(n.poly.y1)
+    with pytest.raises(LayoutError, match=r"is 0.135 um from the Activ of NA, below 0.14 um"):
+        parts.gate_contact(cell, n, lowest - 0.005)
+
+
+def test_upright_gate_contact_turns_its_metal(tmp_path):
+    cell = canvas(tmp_path)
+    flat = cell.gate_contact(1.0, 1.5)
+    upright = cell.gate_contact(2.0, 1.5, upright=True)
+    assert (flat.width, flat.height) == pytest.approx((0.26, 0.16))
+    assert (upright.width, upright.height) == pytest.approx((0.16, 0.26))
+
+
+def test_bars_sit_between_the_taps_and_the_rows():
+    assert parts.bar_span("low") == pytest.approx((row.TAP_HALF + row.POLY_ACTIV_SPACE, 0.35))
+    assert parts.bar_span("high") == pytest.approx((3.43, row.HEIGHT - row.TAP_HALF - row.POLY_ACTIV_SPACE))
+    with pytest.raises(LayoutError, match="bar side 'middle' is not low or high"):
+        parts.bar_span("middle")
+
+
+def test_clear_of_bar_gives_the_raised_and_lowered_edges(tmp_path):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("PA", "sg13_lv_pmos", 0.45))
+    assert parts.clear_of_bar(cell.device("NA"), "low") == pytest.approx(0.35 + 0.18 + 0.18)
+    assert parts.clear_of_bar(cell.device("PA"), "high") == pytest.approx(3.43 - 0.18 - 0.18)
+
+
+def bar_case(tmp_path, other_bottom):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("NB", "sg13_lv_nmos"), ("NC", "sg13_lv_nmos"))
+    parts.strip(cell, ["NA", "NB", "NC"], 1.0, bottom={"NA": 0.48, "NB": other_bottom, "NC": 0.48})
+    return cell
+
+
+def test_bar_passes_a_gate_lifted_a_poly_space_clear(tmp_path):
+    cell = bar_case(tmp_path, 0.71)
+    bar = parts.bar(cell, "low", ["NA", "NC"])
+    assert (bar.y0, bar.y1) == pytest.approx((0.22, 0.35))
+    assert (bar.x0, bar.x1) == pytest.approx((cell.device("NA").gate.x0, cell.device("NC").gate.x1))
+
+
+def test_bar_under_a_gate_just_short_of_a_poly_space_fails(tmp_path):
+    cell = bar_case(tmp_path, 0.705)
+    with pytest.raises(LayoutError, match=r"NB GatPoly is 0.175 um from the low bar of NA, NC"):
+        parts.bar(cell, "low", ["NA", "NC"])
+
+
+def test_bar_refuses_gates_that_cannot_reach_it(tmp_path):
+    cell = bar_case(tmp_path, 0.71)
+    with pytest.raises(LayoutError, match="NB GatPoly ends short of the low bar"):
+        parts.bar(cell, "low", ["NA", "NB"])
+    with pytest.raises(LayoutError, match="NA cannot reach a high bar"):
+        parts.bar(cell, "high", ["NA"])
+
+
+def test_riser_keeps_a_poly_space_from_activ(tmp_path):
+    cell = canvas(tmp_path, ("PA", "sg13_lv_pmos", 0.45))
+    p = cell.device("PA").place(1.0, top=3.30)
+    x = p.activ.x1 + row.POLY_ACTIV_SPACE + row.POLY_WIDTH / 2
+    metal = parts.riser(cell, x, "high", 1.2)
+    assert metal.yc == pytest.approx(1.2)
+    with pytest.raises(LayoutError, match=r"riser at x .* passes 0.065 um from the Activ of PA, below 0.07 um"):
+        parts.riser(cell, x - 0.005, "high", 1.2)
+
+
+def test_channel_stacks_tracks_a_metal1_space_apart():
+    assert parts.Channel(0.71, 2.92).stack(0.16, 0.33) == [pytest.approx((0.89, 1.05)), pytest.approx((1.23, 1.56))]
+    assert len(parts.Channel(0.71, 2.92).tracks()) == 5
+    assert len(parts.Channel(0.71, 2.93).tracks()) == 6
+
+
+def test_channel_just_too_low_for_its_tracks_fails():
+    parts.Channel(0.71, 2.25).stack(*[0.16] * 4)
+    with pytest.raises(LayoutError, match=r"the middle channel has 1.535 um, the tracks need 1.54 um"):
+        parts.Channel(0.71, 2.245).stack(*[0.16] * 4)
+
+
+def test_channel_refuses_garbled_tracks():
+    with pytest.raises(LayoutError, match="narrower than Metal1"):
+        parts.Channel(0.71, 2.92).stack(0.155)
+    with pytest.raises(LayoutError, match="ceiling 0.5 is below its floor 0.71"):
+        parts.Channel(0.71, 0.5)
+
+
+def test_on_track_with_a_margin_just_in_and_just_out():
+    assert parts.on_track(0.46, 0.62, 0.02)
+    assert not parts.on_track(0.465, 0.62, 0.02)
+    assert not parts.on_track(0.34, 0.495, 0.02)
+    assert parts.on_track(0.48, 0.48)
+
+
+@pytest.mark.parametrize("span, track", [((0.30, 1.10), 0.48), ((0.40, 1.20), 0.96), ((0.40, 0.56), 0.48)])
+def test_track_within_takes_the_track_nearest_the_middle(span, track):
+    assert parts.track_within(*span) == pytest.approx(track)
+
+
+def test_track_within_a_span_just_too_narrow_finds_none():
+    assert parts.track_within(0.40, 0.555) is None
+    assert parts.track_within(0.405, 0.56) is None
+
+
+def test_beside_rounds_the_sideways_offset_up_to_the_grid():
+    assert parts.beside(0.07, 0.0) == pytest.approx(0.07)
+    assert parts.beside(0.07, 0.03) == pytest.approx(0.065)
+    assert parts.beside(0.07, 0.07) == pytest.approx(0.0)
+    assert parts.beside(0.07, 0.2) == pytest.approx(0.0)
+
+
+def test_least_height_meets_the_least_metal1_area():
+    height = parts.least_height(0.26)
+    assert height == pytest.approx(0.35)
+    assert 0.26 * height >= row.METAL1_AREA
+    assert 0.26 * (height - row.GRID) < row.METAL1_AREA
+
+
+def test_wall_is_one_wire_wide(tmp_path):
+    rect = parts.wall(canvas(tmp_path), 2.0, 0.5, 3.0)
+    assert (rect.x0, rect.x1, rect.y0, rect.y1) == pytest.approx((1.92, 2.08, 0.5, 3.0))
+
+
+def test_bare_side_loses_its_contacts_and_metal(tmp_path):
+    device = synthetic_device(tmp_path, "NA").place(1.0, bottom=0.48)
+    before = device.shapes()
+    device.bare("right")
+    after = device.shapes()
+    assert before[row.CONT].count() == 2 and after[row.CONT].count() == 1
+    assert after[row.METAL1].bbox().right < before[row.METAL1].bbox().right
+    assert (after[row.ACTIV] ^ before[row.ACTIV]).is_empty()
+    with pytest.raises(LayoutError, match="diffusion side 'middle' is not left or right"):
+        device.bare("middle")
+
+
+def test_activ_narrower_than_the_least_width_fails(tmp_path):
+    cell = canvas(tmp_path)
+    cell.activ(1.0, 1.0, 1.15, 1.5)
+    with pytest.raises(LayoutError, match="narrower than 0.15"):
+        cell.activ(1.0, 1.0, 1.145, 1.5)
+
+
+# CORRIDORS
+
+def wires(*boxes):
+    return db.Region([assemble.box(*coords) for coords in boxes])
+
+
+PIN_D = assemble.Rect(2.0, 1.5, 2.26, 1.85)
+
+
+def test_corridor_is_free_beside_a_wire_one_space_away():
+    metal = wires((2.0, 1.5, 2.26, 1.85), (1.0, 1.0, 1.2, 1.32))
+    assert assemble.corridors(metal, PIN_D, "left", 9.6) == [pytest.approx((1.5, 1.85))]
+
+
+def test_corridor_narrows_by_a_wire_just_inside_a_space():
+    metal = wires((2.0, 1.5, 2.26, 1.85), (1.0, 1.0, 1.2, 1.325))
+    assert assemble.corridors(metal, PIN_D, "left", 9.6) == [pytest.approx((1.505, 1.85))]
+
+
+def test_corridor_blocked_across_the_pin_is_empty():
+    metal = wires((2.0, 1.5, 2.26, 1.85), (1.0, 1.0, 1.2, 2.5))
+    assert assemble.corridors(metal, PIN_D, "left", 9.6) == []
+    assert assemble.corridors(metal, PIN_D, "right", 9.6) == [pytest.approx((1.5, 1.85))]
+
+
+def test_corridor_ignores_metal_of_the_pin_itself():
+    metal = wires((2.0, 1.5, 2.26, 1.85), (1.0, 1.6, 2.0, 1.76))
+    assert assemble.corridors(metal, PIN_D, "left", 9.6) == [pytest.approx((1.5, 1.85))]
+
+
+@pytest.mark.parametrize("side, pin, message", [
+    ("up", PIN_D, "corridor side 'up' is not left or right"),
+    ("left", assemble.Rect(9.5, 1.5, 9.7, 1.85), "lies outside the cell's width 9.6 um"),
+])
+def test_corridor_with_garbled_input_fails(side, pin, message):
+    with pytest.raises(LayoutError, match=message):
+        assemble.corridors(wires((2.0, 1.5, 2.26, 1.85)), pin, side, 9.6)
+
+
+@pytest.mark.parametrize("wanted, message", [
+    ({"D": "up"}, "corridor of D goes to 'up', not left or right"),
+    ({"E": "left"}, "corridor names E, which has no pin"),
+    ({"D": "left"}, "pin D of ixpart_1 has no free Metal1 corridor to the left side"),
+])
+def test_corridor_check_fails_on_a_bad_plan_or_a_blocked_pin(wanted, message):
+    layers = {row.METAL1: wires((2.0, 1.5, 2.26, 1.85), (1.0, 1.0, 1.2, 2.5))}
+    with pytest.raises(LayoutError, match=message):
+        assemble.check_corridors("ixpart_1", wanted, layers, [("D", PIN_D)], 9.6, PLAN)
+
+
+# IXDFF_1
+
+DFF = "ixdff_1"
+
+
+def dff_project(tmp_path, plan=None):
+    cell_dir = tmp_path / "cells" / DFF
+    cell_dir.mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / DFF / f"{DFF}.cdl", cell_dir)
+    source = (ROOT / "cells" / DFF / "layout.py").read_text()
+    (cell_dir / "layout.py").write_text(plan(source) if plan else source)
+    (tmp_path / "sizing").mkdir()
+    shutil.copy(CSV, tmp_path / "sizing" / "ixlib.csv")
+    return tmp_path
+
+
+def gds_pins(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*row.METAL1)))
+    shapes = list(db.Region(top.begin_shapes_rec(layout.layer(*row.METAL1_PIN))).each())
+    pins = {}
+    for text in top.shapes(layout.layer(*row.METAL1_LABEL)).each():
+        if text.is_text():
+            for shape in shapes:
+                if shape.bbox().contains(text.text.trans.disp):
+                    pins[text.text.string] = assemble.Rect.of(shape.bbox().to_dtype(assemble.DBU))
+    return metal, pins, row.snap(db.Region(top.begin_shapes_rec(layout.layer(*row.BOUNDARY))).bbox().width() * layout.dbu)
+
+
+@pytest.fixture(scope="module")
+def dff_gds(tmp_path_factory):
+    root = dff_project(tmp_path_factory.mktemp("dff"))
+    gds, width = build(DFF, root=root, build_dir=root / "build")
+    return gds
+
+
+@pytest.mark.parametrize("net, side", [("CLK", "left"), ("D", "left"), ("Q", "right")])
+def test_dff_pin_has_a_free_corridor_to_its_side(dff_gds, net, side):
+    metal, pins, width = gds_pins(dff_gds)
+    assert width == pytest.approx(20 * row.SITE)
+    free = assemble.corridors(metal, pins[net], side, width)
+    assert free, f"{net} has no corridor"
+    assert all(pins[net].y0 - 1e-9 <= y0 and y1 <= pins[net].y1 + 1e-9 for y0, y1 in free)
+
+
+@pytest.mark.parametrize("net, side", [("CLK", "left"), ("D", "left"), ("Q", "right")])
+def test_dff_corridor_closes_under_a_blocking_wire(dff_gds, net, side):
+    metal, pins, width = gds_pins(dff_gds)
+    pin = pins[net]
+    x0, x1 = (0.0, pin.x0 - 0.2) if side == "left" else (pin.x1 + 0.2, width)
+    block = db.Region(assemble.box(x0, pin.y0 - 0.2, x1, pin.y1 + 0.2))
+    assert assemble.corridors(metal + block, pin, side, width) == []
+
+
+def test_dff_plan_with_a_wire_across_the_d_corridor_is_refused(tmp_path):
+    def block(source):
+        marker = "    # WALLS\n"
+        assert marker in source
+        return source.replace(marker, "    cell.metal(1.15, 1.85, 1.31, 2.15)\n" + marker)
+
+    root = dff_project(tmp_path, block)
+    with pytest.raises(LayoutError, match="pin D of ixdff_1 has no free Metal1 corridor to the left side"):
+        build(DFF, root=root, build_dir=root / "build")
+
+
+def test_dff_corridors_must_be_a_dict(tmp_path):
+    root = dff_project(tmp_path, lambda source: source.replace(
+        'CORRIDORS = {"CLK": "left", "D": "left", "Q": "right"}', 'CORRIDORS = ["CLK", "D", "Q"]'))
+    with pytest.raises(LayoutError, match="CORRIDORS is not a dict"):
+        build(DFF, root=root, build_dir=root / "build")

@@ -15,21 +15,22 @@ GATES = {name: "none" for name in (
 # A TMR cell joins three of these on horizontal Metal1 in the middle channel.
 CORRIDORS = {"CLK": "left", "D": "left", "Q": "right"}
 
-# Columns, left to right (diffusion nets between the gates):
-#   nMOS  VSS |CLK| clkn  .  VSS |clkn| clkp  riser  VSS |D| db |clkn| m |clkp| nf |mb| VSS |m| mb |clkp| s |clkn| ng |sb| VSS |s| sb  .  VSS |sb| Q
-#   pMOS  VDD |CLK| clkn  .  VDD |clkn| clkp  riser  VDD |D| db |clkp| m |clkn| pf |mb| VDD |m| mb |clkn| s |clkp| pg |sb| VDD |s| sb  .  VDD |sb| Q
-# The clocks cross the master and slave latches on GatPoly bars under the nMOS row and
-# over the pMOS row: clkn under C2 and TG1's nMOS, clkp over TG1's pMOS, clkp under the
-# feedback and TG2 nMOS, clkn over their pMOS. Gates under a bar that are not on it are
-# raised or lowered off it. In each crossed pair (TG1 with the master feedback, TG2 with
-# the slave feedback) one clock crosses in a GatPoly jog and the other in Metal1. The
-# Metal1 link splits the pair's middle diffusion (m, s) into an nMOS part that leaves
-# under it and a pMOS part that leaves over it, and a wall in the next, wider slot joins
-# them. db, mb, sb and Q are joined by walls too, so no wire crosses a latch.
+# Gates left to right, with the diffusion nets between them (| a gap):
+#   nMOS  VSS CLK clkn | VSS clkn clkp | riser | VSS D db clkn m clkp nf mb VSS m mb clkp s clkn ng sb VSS s sb | VSS sb Q
+#   pMOS  VDD CLK clkn | VDD clkn clkp | riser | VDD D db clkp m clkn pf mb VDD m mb clkn s clkp pg sb VDD s sb | VDD sb Q
+# No Metal1 wire crosses a latch. The clocks reach TG1 and TG2 on GatPoly bars under
+# the nMOS row and over the pMOS row, and a gate under a bar that it must not join is
+# raised or lowered off it. In each crossed pair (TG1 with the master feedback, TG2
+# with the slave feedback) one clock crosses in a GatPoly jog and the other in a Metal1
+# link. The link parts the pair's middle diffusion (m or s), so its nMOS side leaves
+# under the link, its pMOS side over it, and a wall in the next slot joins the two.
+# db, mb, sb and Q are joined by walls as well.
 NMOS = ("ND", "NT1", "NF2", "NF1", "NM", "NT2", "NG2", "NG1", "NS")
 PMOS = ("PD", "PT1", "PF2", "PF1", "PM", "PT2", "PG2", "PG1", "PS")
 RAISED = ("ND", "NF1", "NM")
 LOWERED = ("PD", "PF1", "PM")
+SPLIT = ("NT1", "NF2", "NT2", "NG2")                 # columns of the crossed pairs
+WALLED = (("ND", "NT1"), ("NF2", "NF1"), ("NM", "NT2"), ("NG2", "NG1"))
 
 SPACE = row.METAL1_SPACE
 WIRE = row.METAL1_WIDTH
@@ -62,11 +63,11 @@ def levels(cell):
 
 
 def place(cell, x0):
-    n_top = {name: clear_of_bar(cell.device(name), "low") if name in RAISED else row.NMOS_FLOOR for name in NMOS}
+    n_bottom = {name: clear_of_bar(cell.device(name), "low") if name in RAISED else row.NMOS_FLOOR for name in NMOS}
     p_top = {name: clear_of_bar(cell.device(name), "high") if name in LOWERED else row.PMOS_CEILING for name in PMOS}
     nd = cell.device("ND")
-    pitch_n = {pair: WALL_PITCH for pair in (("ND", "NT1"), ("NF2", "NF1"), ("NM", "NT2"), ("NG2", "NG1"))}
-    pitch_p = {("P" + a[1:], "P" + b[1:]): WALL_PITCH for a, b in pitch_n}
+    pitch_n = {pair: WALL_PITCH for pair in WALLED}
+    pitch_p = {("P" + a[1:], "P" + b[1:]): WALL_PITCH for a, b in WALLED}
 
     # clock inverters, each on its own diffusion
     nc1, pc1 = strip(cell, ["NC1"], x0, bottom=row.NMOS_FLOOR)[0], strip(cell, ["PC1"], x0, top=row.PMOS_CEILING)[0]
@@ -79,7 +80,7 @@ def place(cell, x0):
     rise = min(y[0] - PAD_POLY - nc2.activ.y1, pc2.activ.y0 - y[5] - PAD_POLY)
     x_riser = row.snap(nc2.activ.x1 + PAD_POLY + beside(row.POLY_ACTIV_SPACE, max(rise, 0.0)))
     x_d = row.snap(x_riser + WIRE / 2 + SPACE + nd.gate.xc - nd.left.x0)
-    n = strip(cell, NMOS, x_d, bottom=n_top, pitch=pitch_n)
+    n = strip(cell, NMOS, x_d, bottom=n_bottom, pitch=pitch_n)
     p = strip(cell, PMOS, x_d, top=p_top, pitch=pitch_p)
     for a, b in zip(n, p):
         if abs(a.gate.xc - b.gate.xc) > 1e-9:
@@ -98,13 +99,13 @@ def place(cell, x0):
     return {"riser": x_riser, "sb_wall": sb_wall, "q_wall": q_wall}
 
 
-def q_pin(cell, q_wall, floor):
-    """Pin Q: the Q wall where it covers a routing track, else a block from the wall to the track on its left."""
+def q_pin(q_wall, wall_span, block_floor):
+    """Pin Q: the Q wall where it covers a routing track, else a block from the wall left to one."""
     x0, x1 = q_wall - WIRE / 2, q_wall + WIRE / 2
     if on_track(x0, x1, TRACK_MARGIN):
-        return x0, floor, x1, None
+        return x0, wall_span[0], x1, wall_span[1]
     track = int((x0 + TRACK_MARGIN) / row.SITE) * row.SITE
-    return row.snap(track - TRACK_MARGIN), floor, x1, row.snap(floor + row.PIN_LENGTH)
+    return row.snap(track - TRACK_MARGIN), block_floor, x1, row.snap(block_floor + row.PIN_LENGTH)
 
 
 def choose(cell):
@@ -123,10 +124,6 @@ def choose(cell):
     raise LayoutError(f"{cell.plan_path}: no origin puts pins CLK and D on tracks within {cell.width:g} um")
 
 
-def device_columns(cell):
-    return [(cell.device(a), cell.device(b)) for a, b in zip(("NC1", "NC2") + NMOS + ("NQ",), ("PC1", "PC2") + PMOS + ("PQ",))]
-
-
 def draw(cell):
     spots = choose(cell)
     lv = levels(cell)
@@ -137,9 +134,9 @@ def draw(cell):
     d = {name: cell.device(name) for name in GATES}
 
     # STRAIGHT COLUMNS
-    for lower, upper in device_columns(cell):
-        if lower.name not in ("NT1", "NF2", "NT2", "NG2"):
-            column(cell, lower, upper)
+    for lower, upper in zip(("NC1", "NC2") + NMOS + ("NQ",), ("PC1", "PC2") + PMOS + ("PQ",)):
+        if lower not in SPLIT:
+            column(cell, d[lower], d[upper])
 
     # CLOCK BARS
     bar(cell, "low", ["NC2", "NT1"])
@@ -200,25 +197,23 @@ def draw(cell):
     cell.pin("D", din.x0, din.y0, din.x1, din.y0 + max(row.PIN_LENGTH, least_height(din.width)))
 
     # WALLS
-    def walled(left, right, low, top):
-        x = slot(d[left], d[right])
-        return wall(cell, x, low, top)
-
-    walled("ND", "NT1", min(nd.right.y0, d["NT1"].left.y0), max(d["PD"].right.y1, d["PT1"].left.y1))
-    walled("NM", "NT2", min(d["NM"].right.y0, d["NT2"].left.y0), max(d["PM"].right.y1, d["PT2"].left.y1))
+    # db and mb on their shared diffusions
+    for left, right in (("D", "T1"), ("M", "T2")):
+        n_left, n_right, p_left, p_right = (d[row_ + name] for row_ in "NP" for name in (left, right))
+        low = min(n_left.right.y0, n_right.left.y0)
+        wall(cell, slot(n_left, n_right), low, max(p_left.right.y1, p_right.left.y1))
 
     # m and s: nMOS part under the link, pMOS part over it, wall in the next slot
-    for n_dev, p_dev, a, b, gate, level in (("NT1", "PT1", "NF2", "NF1", "NM", 2), ("NT2", "PT2", "NG2", "NG1", "NS", 2)):
-        x = slot(d[a], d[b])
-        n_side, p_side = d[n_dev].right, d[p_dev].right
+    for n_side, p_side, left, right, target in (("NT1", "PT1", "NF2", "NF1", "NM"), ("NT2", "PT2", "NG2", "NG1", "NS")):
+        x = slot(d[left], d[right])
+        n_side, p_side = d[n_side].right, d[p_side].right
         cell.metal(n_side.x0, n_side.y0, n_side.x1, t[0][1])
         cell.metal(n_side.x0, t[0][0], x + WIRE / 2, t[0][1])
         cell.metal(p_side.x0, stub0, p_side.x1, p_side.y1)
         cell.metal(p_side.x0, stub0, x + WIRE / 2, stub1)
         wall(cell, x, t[0][0], stub1)
-        target = d[gate]
-        cell.gate_contact(target.gate.xc, y[level])
-        cell.metal(x - WIRE / 2, t[level][0], target.gate.xc, t[level][1])
+        cell.gate_contact(d[target].gate.xc, y[2])
+        cell.metal(x - WIRE / 2, t[2][0], d[target].gate.xc, t[2][1])
 
     # mb to the master feedback gate, sb to the slave feedback gate and the output inverter
     mb_wall = slot(d["NM"], d["NT2"])
@@ -242,8 +237,4 @@ def draw(cell):
     wall(cell, q, nq.right.y0, pq.right.y1)
     cell.metal(nq.right.x0, nq.right.y0, q, nq.right.y1)
     cell.metal(pq.right.x0, pq.right.y0, q, pq.right.y1)
-    x0, y0, x1, y1 = q_pin(cell, q, t[3][0])
-    if y1 is None:
-        cell.pin("Q", x0, nq.right.y0, x1, pq.right.y1)
-    else:
-        cell.pin("Q", x0, y0, x1, y1)
+    cell.pin("Q", *q_pin(q, (nq.right.y0, pq.right.y1), t[3][0]))
