@@ -465,6 +465,14 @@ def test_column_needs_an_nmos_under_a_pmos(tmp_path):
         parts.column(cell, n, other)
 
 
+def test_column_of_two_gate_lengths_fails(tmp_path):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"))
+    cell.devices["PA"] = synthetic_device(tmp_path, "PA", "sg13_lv_pmos", 0.45, 0.15)
+    n, p = cell.device("NA").place(1.0, bottom=0.48), cell.device("PA").place(1.0, top=3.30)
+    with pytest.raises(LayoutError, match="gate lengths 0.13 and 0.15 um differ"):
+        parts.column(cell, n, p)
+
+
 def test_jog_crosses_between_neighbouring_columns(tmp_path):
     cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("PB", "sg13_lv_pmos", 0.45))
     n, p = cell.device("NA").place(1.51, bottom=0.48), cell.device("PB").place(1.0, top=3.30)
@@ -483,6 +491,13 @@ def test_jog_just_past_either_gate_fails(tmp_path, y, message):
     parts.jog(cell, n, p, 2.54)
     with pytest.raises(LayoutError, match=message):
         parts.jog(cell, n, p, y)
+
+
+def test_jog_needs_an_nmos_under_a_pmos(tmp_path):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("PB", "sg13_lv_pmos", 0.45))
+    n, p = cell.device("NA").place(1.51, bottom=0.48), cell.device("PB").place(1.0, top=3.30)
+    with pytest.raises(LayoutError, match="a jog runs from an nMOS up to a pMOS"):
+        parts.jog(cell, p, n, 1.64)
 
 
 def test_gate_contact_keeps_its_distance_from_activ(tmp_path):
