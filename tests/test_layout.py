@@ -85,8 +85,8 @@ def shape_at(layer, x0, x1, y0=1.0, y1=1.5):
 
 @pytest.mark.parametrize("layer, margin", [(row.METAL1, 0.09), (row.ACTIV, 0.105), (row.GATPOLY, 0.09)])
 def test_inner_shapes_at_half_spacing_pass(layer, margin):
-    assemble.check_inside(CELL, 3.36, shape_at(layer, margin, 1.0), PLAN)
-    assemble.check_inside(CELL, 3.36, shape_at(layer, 2.0, 3.36 - margin), PLAN)
+    assemble.check_inside(CELL, 3.36, shape_at(layer, margin, margin + 0.2), PLAN)
+    assemble.check_inside(CELL, 3.36, shape_at(layer, 3.16 - margin, 3.36 - margin), PLAN)
 
 
 @pytest.mark.parametrize("layer, margin", [(row.METAL1, 0.09), (row.ACTIV, 0.105), (row.GATPOLY, 0.09)])
@@ -101,6 +101,20 @@ def test_wire_leaving_a_rail_keeps_half_spacing():
     assemble.check_inside(CELL, 3.36, shape_at(row.METAL1, 0.09, 0.25, 0.0, 1.0), PLAN)
     with pytest.raises(LayoutError, match="Metal1 of ixst_inv_1 reaches x 0.085"):
         assemble.check_inside(CELL, 3.36, shape_at(row.METAL1, 0.085, 0.245, 0.0, 1.0), PLAN)
+
+
+@pytest.mark.parametrize("width", [0.305, 0.40])
+def test_wide_metal_keeps_the_wide_spacing_margin(width):
+    assemble.check_inside(CELL, 3.36, shape_at(row.METAL1, 0.11, 0.11 + width), PLAN)
+    assemble.check_inside(CELL, 3.36, shape_at(row.METAL1, 3.25 - width, 3.25), PLAN)
+    with pytest.raises(LayoutError, match="wide Metal1 of ixst_inv_1 reaches x 0.105"):
+        assemble.check_inside(CELL, 3.36, shape_at(row.METAL1, 0.105, 0.105 + width), PLAN)
+    with pytest.raises(LayoutError, match="wide Metal1"):
+        assemble.check_inside(CELL, 3.36, shape_at(row.METAL1, 3.255 - width, 3.255), PLAN)
+
+
+def test_metal_of_exactly_the_wide_width_keeps_the_narrow_margin():
+    assemble.check_inside(CELL, 3.36, shape_at(row.METAL1, 0.09, 0.39), PLAN)
 
 
 def gate_at(model, y0, y1):

@@ -110,8 +110,11 @@ def check(cell, columns):
 
 
 def extent(cell, columns):
-    left = min([device.activ.x0 - row.ACTIV_SPACE / 2 for device in devices(cell)] + [columns["vss"][0] - row.EDGE_MARGIN])
-    right = max([device.activ.x1 + row.ACTIV_SPACE / 2 for device in devices(cell)] + [columns["vdd"][1] + row.EDGE_MARGIN])
+    # The supply columns merge with contact Metal1 into pieces wider than 0.3 um, which need the
+    # wide-metal margin from the sides.
+    margin = row.METAL1_RAIL_SPACE / 2
+    left = min([device.activ.x0 - row.ACTIV_SPACE / 2 for device in devices(cell)] + [columns["vss"][0] - margin])
+    right = max([device.activ.x1 + row.ACTIV_SPACE / 2 for device in devices(cell)] + [columns["vdd"][1] + margin])
     return left, right
 
 

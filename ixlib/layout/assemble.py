@@ -387,6 +387,10 @@ def check_inside(cell, width, layers, plan_path):
         "GatPoly": layers.get(row.GATPOLY, db.Region()),
     }
     margins = {"Metal1": row.EDGE_MARGIN, "Activ": row.ACTIV_SPACE / 2, "GatPoly": row.POLY_SPACE / 2}
+    # M1.e asks more room beside wide Metal1, and a neighbour's wire may lie half a space from its side
+    half_wide = units(row.METAL1_WIDE / 2)
+    pieces["wide Metal1"] = pieces["Metal1"].sized(-half_wide).sized(half_wide)
+    margins["wide Metal1"] = row.METAL1_RAIL_SPACE / 2
     for name, region in pieces.items():
         if region.is_empty():
             continue

@@ -33,6 +33,7 @@ METAL1_CONT_END = 0.05         # M1.c1, on the two ends of a gate contact
 METAL1_WIDTH = 0.16
 METAL1_SPACE = 0.18
 METAL1_RAIL_SPACE = 0.22       # M1.e, the rails are wider than 0.3 um
+METAL1_WIDE = 0.30             # M1.e applies beside Metal1 wider than this
 METAL1_AREA = 0.09
 ACTIV_SPACE = 0.21
 ACTIV_WIDTH = 0.15
