@@ -47,6 +47,20 @@ library (ixlib_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.0966, 2.5074");
+    index_2 ("0.0186, 0.0966, 2.5074");
+  }
+  lu_table_template (width_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.0966, 2.5074");
+  }
+  power_lut_template (passive_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+  }
   cell (ixst_inv_1) {
     area : 12.7008;
     cell_leakage_power : 483.766;
@@ -71,16 +85,16 @@ library (ixlib_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00458631;
-      rise_capacitance : 0.00459097;
-      fall_capacitance : 0.00458165;
+      capacitance : 0.00453246;
+      rise_capacitance : 0.00453714;
+      fall_capacitance : 0.00452779;
     }
     pin (Y) {
       direction : "output";
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.06929;
+      max_capacitance : 0.06935;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -89,44 +103,44 @@ library (ixlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.132288, 0.77899, 1.97314, 5.297, 8.75966", \
-            "0.164113, 0.81861, 2.01378, 5.33801, 8.80073", \
-            "0.290442, 0.952886, 2.15042, 5.47583, 8.93883", \
-            "0.735115, 1.50588, 2.71081, 6.04069, 9.50497", \
-            "1.22091, 2.23426, 3.4547, 6.79214, 10.2586" \
+            "0.126745, 0.773472, 1.96764, 5.2915, 8.75417", \
+            "0.159332, 0.813227, 2.00833, 5.33253, 8.79525", \
+            "0.285749, 0.947744, 2.14515, 5.47042, 8.93339", \
+            "0.72614, 1.5012, 2.70582, 6.03543, 9.49963", \
+            "1.20883, 2.22963, 3.44995, 6.78706, 10.2534" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.101382, 0.888553, 2.34797, 6.4098, 10.641", \
-            "0.102177, 0.889162, 2.34837, 6.41002, 10.6411", \
-            "0.110838, 0.8895, 2.34866, 6.41021, 10.6413", \
-            "0.195812, 0.889799, 2.34892, 6.41041, 10.6415", \
-            "0.257182, 0.934486, 2.34905, 6.41052, 10.6415" \
+            "0.0995307, 0.886663, 2.34608, 6.40791, 10.6391", \
+            "0.100399, 0.887268, 2.34648, 6.40812, 10.6392", \
+            "0.110432, 0.887603, 2.34677, 6.40831, 10.6394", \
+            "0.195969, 0.887891, 2.34704, 6.40852, 10.6396", \
+            "0.256414, 0.933638, 2.34716, 6.40863, 10.6396" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0842794, 0.463956, 1.16693, 3.12423, 5.16338", \
-            "0.122297, 0.505824, 1.20915, 3.16655, 5.20571", \
-            "0.244074, 0.64142, 1.34611, 3.30407, 5.34336", \
-            "0.631232, 1.18341, 1.89918, 3.86202, 5.90248", \
-            "1.07194, 1.86671, 2.62538, 4.60118, 6.64485" \
+            "0.0811336, 0.460881, 1.16386, 3.12116, 5.16031", \
+            "0.119361, 0.502769, 1.20608, 3.16349, 5.20265", \
+            "0.240226, 0.638394, 1.34306, 3.30102, 5.3403", \
+            "0.623855, 1.18039, 1.89617, 3.85898, 5.89943", \
+            "1.06207, 1.86315, 2.62238, 4.59816, 6.64182" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0619563, 0.536134, 1.41669, 3.86798, 6.42154", \
-            "0.0624794, 0.536671, 1.41708, 3.8682, 6.4217", \
-            "0.0814754, 0.536947, 1.41733, 3.86838, 6.42184", \
-            "0.146367, 0.552769, 1.41753, 3.86855, 6.42198", \
-            "0.186176, 0.661358, 1.42545, 3.86862, 6.42205" \
+            "0.0608217, 0.534974, 1.41555, 3.86684, 6.4204", \
+            "0.0613348, 0.535533, 1.41594, 3.86706, 6.42055", \
+            "0.0818717, 0.535808, 1.41619, 3.86724, 6.42069", \
+            "0.146511, 0.552174, 1.41638, 3.86741, 6.42084", \
+            "0.185529, 0.661519, 1.42456, 3.86748, 6.42091" \
           );
         }
       }
@@ -136,22 +150,22 @@ library (ixlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00794295, 0.0198288, 0.0419895, 0.102651, 0.164896", \
-            "0.00767246, 0.0200752, 0.0422965, 0.102996, 0.165258", \
-            "0.00964087, 0.0229914, 0.0453641, 0.106157, 0.168456", \
-            "0.0180352, 0.0360971, 0.0593068, 0.120574, 0.183046", \
-            "0.0272745, 0.0520896, 0.0773949, 0.139674, 0.202469" \
+            "0.00758128, 0.0195033, 0.0416668, 0.102333, 0.164581", \
+            "0.00736631, 0.019756, 0.0419756, 0.102678, 0.164944", \
+            "0.00931192, 0.02268, 0.0450515, 0.105842, 0.168143", \
+            "0.0175886, 0.0357962, 0.0590022, 0.120264, 0.182736", \
+            "0.026764, 0.0517733, 0.0770956, 0.139369, 0.202163" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00207786, 0.0100178, 0.0247884, 0.0659287, 0.108799", \
-            "0.00216626, 0.0104485, 0.0252511, 0.0664122, 0.109292", \
-            "0.0040859, 0.013813, 0.0287648, 0.069986, 0.112881", \
-            "0.0113433, 0.0270332, 0.0435631, 0.0854376, 0.128485", \
-            "0.0197127, 0.0413898, 0.0617226, 0.105484, 0.148984" \
+            "0.00192178, 0.0098916, 0.0246648, 0.0658061, 0.108677", \
+            "0.00202662, 0.0103225, 0.0251273, 0.0662893, 0.109169", \
+            "0.00390588, 0.0136837, 0.0286398, 0.0698628, 0.112758", \
+            "0.0110657, 0.0268873, 0.0434329, 0.0853126, 0.128361", \
+            "0.0193809, 0.0412202, 0.0615842, 0.105356, 0.148858" \
           );
         }
       }
@@ -452,6 +466,250 @@ library (ixlib_slow_1p08V_125C) {
             "0.00723177, 0.00736549, 0.00743198, 0.00748661, 0.00751188", \
             "0.00731364, 0.00737243, 0.00744944, 0.00751768, 0.00754729", \
             "0.00760713, 0.00758099, 0.00764832, 0.00772191, 0.00775461" \
+          );
+        }
+      }
+    }
+  }
+  cell (ixdff_1) {
+    area : 36.2880;
+    cell_leakage_power : 994.962;
+    leakage_power () {
+      value : 1082.06;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 907.862;
+      when : "!CLK&D&Q";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.00146808;
+      rise_capacitance : 0.00146803;
+      fall_capacitance : 0.00146813;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.0186, 0.0966, 2.5074");
+          values ( \
+            "0.187031, 0.214844, 1.14988" \
+          );
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.0186, 0.0966, 2.5074");
+          values ( \
+            "0.248047, 0.248047, 0.947682" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.00599585, 0.00591302, 0.00583619, 0.00608896, 0.0066426" \
+          );
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.00667687, 0.0065932, 0.00652046, 0.0067563, 0.00728642" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.00508993, 0.00500661, 0.00492888, 0.0051778, 0.00572933" \
+          );
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.00758955, 0.00750437, 0.00743213, 0.00766882, 0.00820109" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.00150023;
+      rise_capacitance : 0.00150004;
+      fall_capacitance : 0.00150042;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.0966, 2.5074");
+          index_2 ("0.0186, 0.0966, 2.5074");
+          values ( \
+            "0.138672, 0.105297, -0.130091", \
+            "0.172047, 0.138672, -0.0967156", \
+            "0.766372, 0.766372, 0.374059" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.0966, 2.5074");
+          index_2 ("0.0186, 0.0966, 2.5074");
+          values ( \
+            "0.105172, 0.0662344, -0.483003", \
+            "0.144109, 0.0996094, -0.449628", \
+            "0.705059, 0.727309, 0.0996094" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.0966, 2.5074");
+          index_2 ("0.0186, 0.0966, 2.5074");
+          values ( \
+            "-0.051375, -0.0235625, 0.290287", \
+            "-0.08475, -0.0625, 0.25135", \
+            "-0.516, -0.454813, -0.219425" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.0966, 2.5074");
+          index_2 ("0.0186, 0.0966, 2.5074");
+          values ( \
+            "0.0273438, 0.0607188, 0.609956", \
+            "-0.00603125, 0.0273438, 0.576581", \
+            "-0.358819, -0.286506, 0.184269" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.00510224, 0.00503084, 0.00498383, 0.00525112, 0.00581923" \
+          );
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.0063419, 0.00626741, 0.00622369, 0.00647835, 0.00702365" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.000538677, 0.000448813, 0.000467876, 0.00084981, 0.00148427" \
+          );
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.00236365, 0.00227948, 0.00230622, 0.00267609, 0.00329188" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.2184;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.319078, 0.507177, 0.838735, 1.76051, 2.72061", \
+            "0.355508, 0.543614, 0.875166, 1.79694, 2.75704", \
+            "0.462284, 0.650394, 0.981947, 1.90372, 2.86383", \
+            "0.736525, 0.924683, 1.25628, 2.17807, 3.13818", \
+            "0.960151, 1.14859, 1.48023, 2.40206, 3.3622" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.040947, 0.284965, 0.756301, 2.06938, 3.43721", \
+            "0.0409689, 0.284988, 0.756301, 2.06937, 3.43721", \
+            "0.0410016, 0.284989, 0.756301, 2.06938, 3.43721", \
+            "0.0413237, 0.285008, 0.756303, 2.06938, 3.43721", \
+            "0.0420795, 0.285082, 0.756313, 2.06939, 3.43722" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.403381, 0.575448, 0.869685, 1.68729, 2.53881", \
+            "0.43952, 0.611586, 0.905824, 1.72342, 2.57495", \
+            "0.546351, 0.718416, 1.01266, 1.83026, 2.68178", \
+            "0.823896, 0.995982, 1.29022, 2.10782, 2.95935", \
+            "1.0499, 1.22199, 1.51622, 2.33382, 3.18536" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0398368, 0.24417, 0.641462, 1.75046, 2.90572", \
+            "0.0398362, 0.244167, 0.641471, 1.75046, 2.90572", \
+            "0.0398649, 0.244169, 0.641466, 1.75046, 2.90572", \
+            "0.0398617, 0.24417, 0.641477, 1.75046, 2.90571", \
+            "0.0399098, 0.244176, 0.641472, 1.75046, 2.90572" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0112518, 0.0114544, 0.0114928, 0.011496, 0.0114416", \
+            "0.0111642, 0.0113671, 0.0114054, 0.0114094, 0.011356", \
+            "0.0110454, 0.0112472, 0.0112856, 0.0112921, 0.0112421", \
+            "0.0112409, 0.0114358, 0.0114773, 0.0114944, 0.0114611", \
+            "0.0118076, 0.0119962, 0.0120419, 0.012069, 0.0120562" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0131434, 0.0133343, 0.0133724, 0.0134026, 0.0134181", \
+            "0.0130529, 0.0132434, 0.0132814, 0.0133115, 0.0133269", \
+            "0.0130065, 0.0131969, 0.0132345, 0.0132643, 0.0132797", \
+            "0.0134304, 0.0136192, 0.0136555, 0.0136839, 0.0136988", \
+            "0.0141193, 0.0143061, 0.0143411, 0.0143679, 0.0143819" \
           );
         }
       }

@@ -47,15 +47,29 @@ library (ixlib_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.0966, 2.5074");
+    index_2 ("0.0186, 0.0966, 2.5074");
+  }
+  lu_table_template (width_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.0966, 2.5074");
+  }
+  power_lut_template (passive_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+  }
   cell (ixst_inv_1) {
     area : 12.7008;
-    cell_leakage_power : 76.8575;
+    cell_leakage_power : 76.8574;
     leakage_power () {
       value : 70.8819;
       when : "!A";
     }
     leakage_power () {
-      value : 82.8331;
+      value : 82.833;
       when : "A";
     }
     pg_pin (VDD) {
@@ -71,9 +85,9 @@ library (ixlib_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00476545;
-      rise_capacitance : 0.00476661;
-      fall_capacitance : 0.0047643;
+      capacitance : 0.00471149;
+      rise_capacitance : 0.00471235;
+      fall_capacitance : 0.00471062;
     }
     pin (Y) {
       direction : "output";
@@ -89,44 +103,44 @@ library (ixlib_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0818634, 0.476741, 1.20253, 3.22245, 5.32665", \
-            "0.116906, 0.516979, 1.24392, 3.26429, 5.36861", \
-            "0.238264, 0.649666, 1.37885, 3.40052, 5.50517", \
-            "0.617354, 1.18545, 1.92364, 3.95044, 6.05664", \
-            "1.01463, 1.85758, 2.64174, 4.68016, 6.78944" \
+            "0.078739, 0.473446, 1.19923, 3.21914, 5.32334", \
+            "0.114206, 0.513822, 1.24067, 3.26103, 5.36532", \
+            "0.234732, 0.646744, 1.37574, 3.39731, 5.50192", \
+            "0.611332, 1.18276, 1.92082, 3.9474, 6.05351", \
+            "1.00648, 1.85443, 2.63904, 4.67727, 6.78643" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0621978, 0.546943, 1.44559, 3.94695, 6.55259", \
-            "0.0626488, 0.547293, 1.44584, 3.94707, 6.55267", \
-            "0.0849964, 0.547494, 1.446, 3.94719, 6.55276", \
-            "0.143313, 0.563552, 1.44615, 3.94731, 6.55286", \
-            "0.18656, 0.675613, 1.45287, 3.94737, 6.55291" \
+            "0.0610727, 0.545776, 1.44444, 3.94579, 6.55142", \
+            "0.0615289, 0.546099, 1.44467, 3.94591, 6.5515", \
+            "0.0853248, 0.546319, 1.44484, 3.94603, 6.55159", \
+            "0.142642, 0.56284, 1.44499, 3.94615, 6.55169", \
+            "0.185219, 0.675468, 1.45189, 3.94621, 6.55175" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0528821, 0.277596, 0.6926, 1.8481, 3.05192", \
-            "0.0910032, 0.319419, 0.734796, 1.89044, 3.09429", \
-            "0.193503, 0.449982, 0.867309, 2.02376, 3.22779", \
-            "0.517508, 0.952077, 1.39312, 2.5579, 3.76397", \
-            "0.875884, 1.51186, 2.07459, 3.26146, 4.47334" \
+            "0.0510981, 0.275796, 0.6908, 1.8463, 3.05012", \
+            "0.0892827, 0.317635, 0.733006, 1.88865, 3.09249", \
+            "0.190582, 0.44822, 0.865527, 2.02197, 3.226", \
+            "0.512622, 0.950094, 1.39137, 2.55613, 3.76219", \
+            "0.869267, 1.50929, 2.0728, 3.25971, 4.47157" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0366877, 0.317649, 0.839125, 2.2912, 3.80389", \
-            "0.0384121, 0.317982, 0.839355, 2.29134, 3.80398", \
-            "0.0632721, 0.318133, 0.839496, 2.29145, 3.80406", \
-            "0.100282, 0.377381, 0.841917, 2.29154, 3.80415", \
-            "0.124196, 0.500388, 0.916817, 2.29158, 3.80418" \
+            "0.0360313, 0.31699, 0.838448, 2.29053, 3.80321", \
+            "0.0381213, 0.317301, 0.838682, 2.29066, 3.8033", \
+            "0.0633401, 0.317457, 0.838817, 2.29077, 3.80338", \
+            "0.0996817, 0.377276, 0.841318, 2.29086, 3.80347", \
+            "0.123251, 0.500344, 0.916582, 2.2909, 3.8035" \
           );
         }
       }
@@ -136,22 +150,22 @@ library (ixlib_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0095647, 0.024404, 0.0511555, 0.121442, 0.204599", \
-            "0.00993801, 0.02556, 0.0524548, 0.122864, 0.205964", \
-            "0.0144619, 0.0320626, 0.0593343, 0.130081, 0.213044", \
-            "0.0305631, 0.0579337, 0.087635, 0.160083, 0.242694", \
-            "0.0462506, 0.0868453, 0.123037, 0.199117, 0.281725" \
+            "0.00916554, 0.0240149, 0.0507716, 0.121074, 0.204213", \
+            "0.00959013, 0.0251836, 0.0520756, 0.1225, 0.20558", \
+            "0.0140475, 0.0317047, 0.0589659, 0.12972, 0.212665", \
+            "0.0300438, 0.0575802, 0.0872873, 0.159733, 0.242322", \
+            "0.0456524, 0.0864595, 0.122691, 0.198776, 0.281364" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00229391, 0.0125065, 0.031294, 0.0836049, 0.138099", \
-            "0.00308631, 0.0141406, 0.0330008, 0.0853456, 0.13985", \
-            "0.00686117, 0.0213714, 0.0407255, 0.0932666, 0.147818", \
-            "0.0209374, 0.0457535, 0.0702121, 0.125103, 0.180213", \
-            "0.0355476, 0.0706268, 0.103792, 0.165201, 0.221982" \
+            "0.00211785, 0.0123527, 0.0311427, 0.0834547, 0.137949", \
+            "0.00291481, 0.013987, 0.0328503, 0.0851963, 0.139701", \
+            "0.00662269, 0.021213, 0.0405727, 0.0931158, 0.147667", \
+            "0.020614, 0.0455678, 0.0700516, 0.12495, 0.180062", \
+            "0.0351497, 0.0704135, 0.103617, 0.165044, 0.221828" \
           );
         }
       }
@@ -452,6 +466,250 @@ library (ixlib_typ_1p20V_25C) {
             "0.00910843, 0.00925395, 0.00933656, 0.00939963, 0.00942647", \
             "0.00959899, 0.00958738, 0.00966713, 0.0097466, 0.00977981", \
             "0.0108448, 0.0106791, 0.01072, 0.0107958, 0.0108321" \
+          );
+        }
+      }
+    }
+  }
+  cell (ixdff_1) {
+    area : 36.2880;
+    cell_leakage_power : 183.106;
+    leakage_power () {
+      value : 191.524;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 174.687;
+      when : "!CLK&D&Q";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.00151682;
+      rise_capacitance : 0.00151658;
+      fall_capacitance : 0.00151706;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.0186, 0.0966, 2.5074");
+          values ( \
+            "0.114227, 0.154297, 0.749558" \
+          );
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.0186, 0.0966, 2.5074");
+          values ( \
+            "0.150507, 0.169922, 0.67018" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.0073932, 0.00725931, 0.0072895, 0.00825879, 0.00993941" \
+          );
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.00831022, 0.00818398, 0.00822279, 0.00920409, 0.0108828" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.0062728, 0.00613859, 0.0061665, 0.00713229, 0.00881143" \
+          );
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.00943627, 0.00930853, 0.00934795, 0.0103335, 0.012015" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.00154886;
+      rise_capacitance : 0.00154876;
+      fall_capacitance : 0.00154897;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.0966, 2.5074");
+          index_2 ("0.0186, 0.0966, 2.5074");
+          values ( \
+            "0.0784219, 0.0561719, -0.100753", \
+            "0.111797, 0.0839844, -0.0729406", \
+            "0.509672, 0.476297, 0.240909" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.0966, 2.5074");
+          index_2 ("0.0186, 0.0966, 2.5074");
+          values ( \
+            "0.0641562, 0.0252187, -0.288631", \
+            "0.0975313, 0.0585938, -0.255256", \
+            "0.478719, 0.450906, 0.0585938" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.0966, 2.5074");
+          index_2 ("0.0186, 0.0966, 2.5074");
+          values ( \
+            "-0.0298906, -0.00764062, 0.227747", \
+            "-0.0632656, -0.0410156, 0.194372", \
+            "-0.332028, -0.276403, -0.119478" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.0966, 2.5074");
+          index_2 ("0.0186, 0.0966, 2.5074");
+          values ( \
+            "0.0136719, 0.0470469, 0.439359", \
+            "-0.0141406, 0.0136719, 0.405984", \
+            "-0.249528, -0.221716, 0.0921344" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.00616775, 0.00607597, 0.00613681, 0.00714885, 0.00887054" \
+          );
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.00778097, 0.00768569, 0.00776238, 0.00879559, 0.0105227" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.000521871, 0.000444567, 0.000621266, 0.00181175, 0.00363315" \
+          );
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.0028443, 0.00278704, 0.0029783, 0.00417357, 0.00598768" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.194602, 0.314438, 0.525519, 1.11243, 1.72374", \
+            "0.229555, 0.349379, 0.56047, 1.14739, 1.75869", \
+            "0.3157, 0.435544, 0.646624, 1.23355, 1.84485", \
+            "0.496161, 0.616118, 0.827272, 1.41422, 2.02552", \
+            "0.633582, 0.75385, 0.965023, 1.55199, 2.1633" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.025691, 0.183355, 0.486914, 1.33321, 2.21478", \
+            "0.0257131, 0.183377, 0.486914, 1.33321, 2.21478", \
+            "0.0257515, 0.183322, 0.486914, 1.33321, 2.21478", \
+            "0.0262326, 0.183425, 0.486922, 1.33321, 2.21478", \
+            "0.0270305, 0.183401, 0.48693, 1.33321, 2.21478" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.244829, 0.347918, 0.521567, 1.00399, 1.50642", \
+            "0.279526, 0.382613, 0.556267, 1.03869, 1.54112", \
+            "0.366317, 0.469401, 0.643046, 1.12547, 1.62791", \
+            "0.548578, 0.651667, 0.825331, 1.30775, 1.81018", \
+            "0.686181, 0.789271, 0.962924, 1.44536, 1.94778" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0244767, 0.145555, 0.381178, 1.04014, 1.72663", \
+            "0.0244774, 0.145538, 0.381175, 1.04014, 1.72663", \
+            "0.0244879, 0.145597, 0.381167, 1.04015, 1.72664", \
+            "0.0245003, 0.145502, 0.381168, 1.04015, 1.72663", \
+            "0.024513, 0.145574, 0.381155, 1.04015, 1.72663" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0138951, 0.0141496, 0.0141989, 0.0142291, 0.0142426", \
+            "0.0137401, 0.0139933, 0.0140429, 0.0140733, 0.0140865", \
+            "0.0137058, 0.0139568, 0.0140075, 0.0140384, 0.014052", \
+            "0.0146726, 0.0149128, 0.0149715, 0.0150064, 0.0150215", \
+            "0.0164608, 0.016691, 0.0167556, 0.0167956, 0.0168117" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0162426, 0.0164808, 0.0165251, 0.0165556, 0.0165703", \
+            "0.0161009, 0.0163389, 0.016383, 0.0164134, 0.0164281", \
+            "0.0162334, 0.0164711, 0.0165151, 0.0165452, 0.0165599", \
+            "0.017456, 0.0176925, 0.0177352, 0.0177642, 0.0177783", \
+            "0.0193308, 0.0195655, 0.0196072, 0.019635, 0.0196485" \
           );
         }
       }

@@ -9,7 +9,7 @@ module ixst_inv_1 (A, Y);
     not (Y, A);
 
     specify
-        (A => Y) = (0.517, 0.319);
+        (A => Y) = (0.514, 0.318);
     endspecify
 endmodule
 
@@ -25,5 +25,23 @@ module ixmaj3_1 (A, B, C, Y);
         (A => Y) = (0.286, 0.319);
         (B => Y) = (0.283, 0.309);
         (C => Y) = (0.286, 0.314);
+    endspecify
+endmodule
+
+
+// ixdff_1: rising-edge D flip-flop without reset
+module ixdff_1 (CLK, D, Q);
+    input CLK, D;
+    output reg Q;
+
+    always @(posedge CLK)
+        Q <= D;
+
+    specify
+        (posedge CLK => (Q : D)) = (0.349, 0.383);
+        $setuphold(posedge CLK, posedge D, 0.084, -0.041);
+        $setuphold(posedge CLK, negedge D, 0.059, 0.014);
+        $width(posedge CLK, 0.154);
+        $width(negedge CLK, 0.170);
     endspecify
 endmodule
