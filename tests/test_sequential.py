@@ -486,10 +486,11 @@ def test_passive_edge_that_moves_q_fails(tmp_path):
 
 
 # A SECOND SIMULATION
-# The saved-state search against a plain deck that sets the state with a clock edge of
-# its own: at the table's setup and hold the flop captures with at most 10% push-out,
-# and at two thirds of the setup (or the hold moved the other way by that much) it does
-# not. The rise and fall tables of ixdff_1 differ by more than that, so a swap shows.
+# The saved-state searches against plain decks that set the state with clock edges of
+# their own: at the table's setup, hold or pulse width the flop captures with at most 10%
+# push-out, and 30% short of it (at least 10 ps) it does not. The rise and fall tables of
+# ixdff_1 differ by more than that, so a swap shows. Its high and low pulse widths differ
+# by about 6 ps, which these runs do not resolve.
 
 PLAIN = """* second simulation of ixdff_1
 .lib cornerMOSlv.lib mos_tt
@@ -503,39 +504,59 @@ vclk clk 0 pwl({clock})
 vd d 0 pwl({data})
 cq q 0 {load}p
 .control
-tran 10p 8n 0 10p
-meas tran clock_to_q trig v(clk) val=0.6 rise=1 targ v(q) val=0.6 {q_edge}=1 from=5n
+tran 10p 9n 0 10p
+meas tran clock_to_q trig v(clk) val=0.6 rise=1 targ v(q) val=0.6 {q_edge}=1 from={after}n
 let q_end = v(q)[length(v(q)) - 1]
 print q_end
 .endc
 .end
 """
+SLEW = 0.0966
+RAMP = SLEW / 0.6
+MIDDLE = 6.0  # the judged clock rise
 
 
-def plain_run(folder, name, kind, data_edge, value, slew=0.0966):
-    """A first clock edge stores the opposite value, then D and the second edge lie value apart.
-    (Q at the end, clock-to-Q ns or None)."""
-    ramp = slew / 0.6
-    clock = 6.0
-    new = 1 if (kind == "setup") == (data_edge == "rise") else 0  # the value the second edge captures
-    old = 1 - new
-    if kind == "setup":
-        data = [(0, old), (clock - value - ramp / 2, old), (clock - value + ramp / 2, new)]
-    else:
-        data = [(0, old), (3.5, old), (3.6, new), (clock + value - ramp / 2, new), (clock + value + ramp / 2, old)]
-    edges = [(0, 0), (1, 0), (1.05, 1), (3, 1), (3.05, 0), (clock - ramp / 2, 0), (clock + ramp / 2, 1)]
+def plain_deck(folder, name, clock, data, new):
+    """(captured, clock-to-Q ns or None) of the clock rise after 5 ns, with points in ns and shares of VDD."""
     deck = PLAIN.format(netlist=folder / "n.spice", options=setup.OPTIONS, load=sequential.CONSTRAINT_LOAD_PF,
-                        clock=" ".join(f"{time:.6g}n {level * 1.2:g}" for time, level in edges),
+                        clock=" ".join(f"{time:.6g}n {level * 1.2:g}" for time, level in clock),
                         data=" ".join(f"{time:.6g}n {level * 1.2:g}" for time, level in data),
-                        q_edge="rise" if new else "fall")
+                        q_edge="rise" if new else "fall", after=5)
     values = spice.run(deck, name=f"{name}.sp", folder=folder / name, expect=["q_end"], may_fail=["clock_to_q"])
     captured = abs(values["q_end"] - 1.2 * new) <= 0.12
     return captured, values["clock_to_q"] * 1e9 if captured else None
 
 
+def plain_constraint(folder, name, kind, data_edge, value):
+    """A clock pulse at 1 ns stores the opposite value; D and the rise at 6 ns then lie value apart."""
+    new = 1 if (kind == "setup") == (data_edge == "rise") else 0
+    old = 1 - new
+    if kind == "setup":
+        data = [(0, old), (MIDDLE - value - RAMP / 2, old), (MIDDLE - value + RAMP / 2, new)]
+    else:
+        data = [(0, old), (3.5, old), (3.6, new), (MIDDLE + value - RAMP / 2, new), (MIDDLE + value + RAMP / 2, old)]
+    clock = [(0, 0), (1, 0), (1.05, 1), (3, 1), (3.05, 0), (MIDDLE - RAMP / 2, 0), (MIDDLE + RAMP / 2, 1)]
+    return plain_deck(folder, name, clock, data, new)
+
+
+def plain_width(folder, name, edge, new, width):
+    """A high pulse from 6 ns, or a low pulse that ends at 6 ns, after D has moved to the new value."""
+    old = 1 - new
+    clock = [(0, 0), (1, 0), (1.05, 1), (3, 1), (3.05, 0)]
+    if edge == "high":
+        data = [(0, old), (3.5, old), (3.6, new)]
+        clock += sequential.pulse(MIDDLE - RAMP / 2, RAMP, width, 0, 1)
+    else:
+        # the clock rises at 4 ns with D still old, and D moves while it is high
+        data = [(0, old), (4.5, old), (4.6, new)]
+        clock += [(4, 0), (4.05, 1)] + sequential.pulse(MIDDLE - width - RAMP / 2, RAMP, width, 1, 0)
+    return plain_deck(folder, name, clock, data, new)
+
+
 @pytest.fixture(scope="module")
 def dff_typical(tmp_path_factory):
-    """Saved states, clock-to-Q at the centre slew and the four centre searches of the ixdff_1 schematic."""
+    """Saved states, clock-to-Q at the centre slew, and the centre searches of the ixdff_1 schematic:
+    all four constraint tables and the two pulse widths for Q rising."""
     folder = tmp_path_factory.mktemp("dff")
     shutil.copy(qcrit.standin("ixdff_1", folder=folder), folder / "n.spice")
     plan = sequential.plan_for(dff(), TYP, folder / "n.spice", ["CLK", "D", "Q", "VDD", "VSS"], folder / "run")
@@ -547,27 +568,45 @@ def dff_typical(tmp_path_factory):
         sweep.slews, sweep.loads = (sequential.CONSTRAINT_SLEWS_NS[1],), (sequential.CONSTRAINT_LOAD_PF,)
         sequential.run_sweep(sweep)
         for centre in sequential.first_searches(item, sweep.start.stored):
-            if centre.kind != "width":
+            if centre.kind != "width" or centre.stored == 0:
                 centre.reference = sweep.results[(0, 0)][:2]
                 found.append(sequential.run_search(centre))
     return folder, item, found
 
 
+def short_of(value):
+    return value - max(0.3 * abs(value), 0.01)
+
+
 @pytest.mark.parametrize("kind, data_edge", [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")])
 def test_searched_constraints_hold_in_a_plain_deck(dff_typical, kind, data_edge):
     folder, item, found = dff_typical
-    tables = {(entry.kind, entry.data_edge): entry for entry in found}
+    tables = {(entry.kind, entry.data_edge): entry for entry in found if entry.kind != "width"}
     mine = tables[(kind, data_edge)]
     other = tables[(kind, "fall" if data_edge == "rise" else "rise")]
     limit = (1 + sequential.PUSH_OUT) * mine.reference[0]
-    captured, delay = plain_run(folder, f"{kind}_{data_edge}_at", kind, data_edge, mine.value)
+    captured, delay = plain_constraint(folder, f"{kind}_{data_edge}_at", kind, data_edge, mine.value)
     assert captured and delay <= limit + 0.001
-    short = mine.value - max(0.3 * abs(mine.value), 0.01)
-    captured, delay = plain_run(folder, f"{kind}_{data_edge}_short", kind, data_edge, short)
+    captured, delay = plain_constraint(folder, f"{kind}_{data_edge}_short", kind, data_edge, short_of(mine.value))
     assert not captured or delay > limit
     # a swapped table would put the other edge's value here
     if other.value < mine.value - 0.01:
-        captured, delay = plain_run(folder, f"{kind}_{data_edge}_swapped", kind, data_edge, other.value)
+        captured, delay = plain_constraint(folder, f"{kind}_{data_edge}_swapped", kind, data_edge, other.value)
+        assert not captured or delay > limit
+
+
+@pytest.mark.parametrize("edge", ["high", "low"])
+def test_searched_pulse_widths_hold_in_a_plain_deck(dff_typical, edge):
+    folder, item, found = dff_typical
+    widths = {entry.edge: entry for entry in found if entry.kind == "width"}
+    mine, other = widths[edge], widths["low" if edge == "high" else "high"]
+    limit = (1 + sequential.PUSH_OUT) * mine.reference[0]
+    captured, delay = plain_width(folder, f"width_{edge}_at", edge, 1, mine.value)
+    assert captured and delay <= limit + 0.001
+    captured, delay = plain_width(folder, f"width_{edge}_short", edge, 1, short_of(mine.value))
+    assert not captured or delay > limit
+    if other.value < mine.value - 0.01:
+        captured, delay = plain_width(folder, f"width_{edge}_swapped", edge, 1, other.value)
         assert not captured or delay > limit
 
 
