@@ -142,7 +142,7 @@ def module_text(source_path, cell, arcs, timing_checks=()):
 
 def library_text(cells, liberty_path, root=ROOT):
     parts = [f"// Written by {COMMAND} from cells/CELL/CELL.v and {Path(liberty_path).name}; "
-             f"delays at input slew {SLEW_NS:g} ns, load {LOAD_PF:g} pF",
+             f"delays at input slew {SLEW_NS:g} ns, load {LOAD_PF:g} pF; timing checks at slew {SLEW_NS:g} ns",
              "`timescale 1ns / 1ps"]
     for cell in cells:
         parts.append(module_text(Path(root) / "cells" / cell / f"{cell}.v", cell, delays(liberty_path, cell),

@@ -1,4 +1,4 @@
-// Written by python -m ixlib.verilog from cells/CELL/CELL.v and ixlib_typ_1p20V_25C.lib; delays at input slew 0.0966 ns, load 0.0234 pF
+// Written by python -m ixlib.verilog from cells/CELL/CELL.v and ixlib_typ_1p20V_25C.lib; delays at input slew 0.0966 ns, load 0.0234 pF; timing checks at slew 0.0966 ns
 `timescale 1ns / 1ps
 
 // ixst_inv_1: Schmitt inverter
