@@ -708,3 +708,19 @@ def test_sessions_handed_on_run_and_a_failure_leaves_no_result(tmp_path, monkeyp
         assert status == 0 and sorted(plans[0].done) == ["search", "start", "sweep"]
         assert json.loads(stale.read_text())["runs"] == 3
         assert "ixdff_1 typ_1p20V_25C: 3 runs in" in printed.out and "(3 sessions)" in printed.out
+
+
+def test_reference_is_the_clock_to_q_of_the_searched_q_edge(tmp_path):
+    item = flop(tmp_path)
+    plan = sequential.Plan(item)
+    plan.sweeps = sequential.clock_sweeps(item)
+    row, column = setup.SLEWS_NS.index(0.0966), setup.LOADS_PF.index(sequential.CONSTRAINT_LOAD_PF)
+    for sweep in plan.sweeps:
+        sweep.results[(row, column)] = (0.2 if sweep.output_edge == "rise" else 0.25, 0.04, 0, 0, 0)
+    # setup for D rise leaves Q = 0 and makes it rise; hold for D rise leaves Q = 1 and makes it fall
+    rising = sequential.Search(item, "setup", "rise", 0, (1, 1), (-1, 1), 10, tmp_path)
+    falling = sequential.Search(item, "hold", "rise", 1, (0, 1), (-1, 1), 6, tmp_path)
+    assert plan.reference(rising) == (0.2, 0.04) and plan.reference(falling) == (0.25, 0.04)
+    off_grid = sequential.Search(item, "width", "high", 0, (2,), (0, 2), 6, tmp_path)
+    with pytest.raises(combinational.CharError, match="high pulse width .* no clock-to-Q to judge push-out against"):
+        plan.reference(off_grid)

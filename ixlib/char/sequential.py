@@ -780,66 +780,55 @@ def neighbour(search, point):
 # points, then the sweeps, then each table's centre search, then its neighbours.
 
 class Plan:
+    RUNS_BEFORE_SWEEPS = 2  # the clocked transient and the operating point
+
     def __init__(self, flop):
         self.flop = flop
         self.sweeps = []
         self.searches = []
         self.held_capacitance = {}
-        self.runs = 0
 
     def first(self):
         return [self.set_states]
 
     def set_states(self):
         self.flop.ic = set_states(self.flop)
-        self.runs += 1
         return [self.settle]
 
     def settle(self):
         self.flop.power = settle(self.flop, self.flop.ic)
-        self.runs += 1
         self.sweeps = clock_sweeps(self.flop) + passive_sweeps(self.flop)
         tasks = [lambda sweep=sweep: self.sweep(sweep) for sweep in self.sweeps]
         return tasks + [lambda pin=pin: self.held(pin) for pin in self.flop.held]
 
     def held(self, pin):
         self.held_capacitance[pin] = held_capacitance(self.flop, pin)
-        self.runs += 1
         return []
 
     def sweep(self, sweep):
         run_sweep(sweep)
         if sweep.output != self.flop.observed:
             return []
-        stored = sweep.start.stored
-        found = []
-        column = setup.LOADS_PF.index(CONSTRAINT_LOAD_PF)
-        for search in first_searches(self.flop, stored):
-            row = setup.SLEWS_NS.index(search.clock_slew)
-            search.reference = tuple(sweep.results[(row, column)][:2])
-            found.append(search)
-        return [lambda search=search: self.search(search) for search in found]
+        return [lambda search=search: self.search(search) for search in first_searches(self.flop, sweep.start.stored)]
 
     def search(self, search):
-        if search.reference is None:
-            raise CharError(f"{search.label}: no clock-to-Q to judge push-out against")
-        if search.point != (CENTRE,) * len(search.point):
-            search.reference = self.reference(search)
+        search.reference = self.reference(search)
         self.searches.append(search)
         run_search(search)
-        return [lambda child=child: self.search(child) for child in map(lambda point: neighbour(search, point),
-                                                                          children(search))]
+        return [lambda child=neighbour(search, point): self.search(child) for point in children(search)]
 
     def reference(self, search):
         """Clock-to-Q and Q slew at the search's clock slew and the constraint load."""
         edge = search.q_edge
-        sweep = next(sweep for sweep in self.sweeps
-                     if sweep.output == self.flop.observed and sweep.output_edge == edge)
-        row = setup.SLEWS_NS.index(search.clock_slew)
-        return tuple(sweep.results[(row, setup.LOADS_PF.index(CONSTRAINT_LOAD_PF))][:2])
+        found = [sweep for sweep in self.sweeps if sweep.output == self.flop.observed and sweep.output_edge == edge]
+        point = (setup.SLEWS_NS.index(search.clock_slew), setup.LOADS_PF.index(CONSTRAINT_LOAD_PF))
+        if len(found) != 1 or point not in found[0].results:
+            raise CharError(f"{search.label}: no clock-to-Q to judge push-out against")
+        return tuple(found[0].results[point][:2])
 
     def assemble(self):
-        return assemble(self.flop, self.sweeps, self.searches, self.runs, self.held_capacitance)
+        runs = self.RUNS_BEFORE_SWEEPS + len(self.held_capacitance)
+        return assemble(self.flop, self.sweeps, self.searches, runs, self.held_capacitance)
 
 
 # RESULT
