@@ -67,7 +67,7 @@ def main(argv=None):
                       f"in {result['wall_s']:.0f} s, {shown(path)}")
         if args.no_report:
             return 0
-        doc = report.write(command)
+        doc = report.write(command, flops=report.flop_section())
     except (qcrit.StudyError, report.ReportError, nodes.NodesError, setup.SetupError, function.FunctionError,
             spice.SpiceError, raw.RawError, OSError) as error:
         print(f"ixlib.study: {type(error).__name__}: {error}", file=sys.stderr)

@@ -4,6 +4,7 @@ import json
 from pathlib import Path
 
 from ixlib import ROOT
+from ixlib.study import energy as flip_flops
 from ixlib.study import qcrit
 
 DOC = ROOT / "doc" / "study.md"
@@ -274,10 +275,13 @@ def qcrit_section(results, schematics=None):
     return lines
 
 
-def render(results, command, schematics=None):
-    lines = [f"*Written by `{command}` from the results in build/study/qcrit; rerun it rather than edit this file.*",
+def render(results, command, schematics=None, flops=None):
+    sources = "build/study/qcrit and build/study/energy" if flops else "build/study/qcrit"
+    lines = [f"*Written by `{command}` from the results in {sources}; rerun it rather than edit this file.*",
              "", "# Voter study", ""]
     lines += qcrit_section(results, schematics)
+    if flops:
+        lines += ["", *flops]
     return "\n".join(lines) + "\n"
 
 
@@ -295,9 +299,17 @@ def gather(folder=qcrit.RESULTS):
     return results, schematics
 
 
-def write(command, folder=qcrit.RESULTS, doc=DOC):
+def flop_section(folder=flip_flops.RESULTS):
+    """Lines of the flip-flop section; a figure that cannot be read stops the report."""
+    try:
+        return flip_flops.render(folder)
+    except flip_flops.EnergyStudyError as error:
+        raise ReportError(f"{flip_flops.OURS} beside {flip_flops.THEIRS}: {error}") from None
+
+
+def write(command, folder=qcrit.RESULTS, doc=DOC, flops=None):
     results, schematics = gather(folder)
-    text = render(results, command, schematics)
+    text = render(results, command, schematics, flops)
     doc = Path(doc)
     doc.parent.mkdir(parents=True, exist_ok=True)
     doc.write_text(text)
