@@ -82,16 +82,22 @@ views-update: lib verilog
 	cp build/verilog/ixlib.v verilog/ixlib.v
 
 # STUDY
-# Critical charge of the voters into doc/study.md, outside CI. ixstmaj3_1 is not drawn
-# (design review U1 and U2), so its schematic stands in for it, and ixmaj3_1 runs on its
-# schematic as well for a like-for-like ratio.
+# Critical charge of the voters and the flip-flop figures into doc/study.md, outside CI.
+# ixstmaj3_1 is not drawn (design review U1 and U2), so its schematic stands in for it, and
+# ixmaj3_1 runs on its schematic as well for a like-for-like ratio.
+# ixdff_1 runs beside the kit's sg13g2_dfrbp_1 through the energy bench and the leakage runs, and
+# the report reads both cells' Liberty, so kit-char must have characterised the kit flop.
 STUDY_CELLS := ixmaj3_1
 STUDY_STANDIN := ixstmaj3_1
+STUDY_FLOP := ixdff_1
+KIT_FLOP := sg13g2_dfrbp_1
 
-study: kit-char $(STUDY_CELLS:%=build/extracted/%.spice) | $(VENV)/.done
-	rm -f build/study/qcrit/*.json
+study: kit-char $(STUDY_CELLS:%=build/extracted/%.spice) build/extracted/$(STUDY_FLOP).spice | $(VENV)/.done
+	rm -f build/study/qcrit/*.json build/study/energy/result.json
 	$(PY) -m ixlib.study --no-report $(STUDY_CELLS)
 	$(PY) -m ixlib.study --no-report --standin $(STUDY_STANDIN) $(STUDY_CELLS)
+	$(SIGNOFF) extract signoff/ixlib.toml $(KIT_FLOP)
+	$(PY) -m ixlib.study.energy
 	$(PY) -m ixlib.study --report
 
 # KIT CELLS
