@@ -83,15 +83,17 @@ xload_kit_toggle y_kit_toggle q_kit_toggle vdd 0 sg13g2_inv_1
 * same product with the trapezoid rule, checks that Q takes D at every rising clock edge, and
 * prints the energy per cycle, the mismatch of each pair of integrals and, as mismatch_pct, the
 * largest of the four mismatches.
-* On the schematics at typ_1p20V_25C, each cycle took 10.44 fJ (D steady) and 25.90 fJ (D
-* toggling) in ixdff_1, and 19.74 and 50.51 fJ in sg13g2_dfrbp_1. The largest mismatch was 0.14%
-* there and 0.04% at slow_1p08V_125C. Run: signoff sim signoff/ixlib.toml energy --schematic at
-* commit 4ab4a87 on 2026-12-20, with ixdff_1 added to the library's cells for the run only.
+* Extracted, each cycle took 15.71 fJ (D steady) and 33.64 fJ (D toggling) in ixdff_1, and
+* 22.15 and 56.12 fJ in sg13g2_dfrbp_1, at typ_1p20V_25C. At slow_1p08V_125C the figures were
+* 12.65, 27.17, 17.74 and 45.06 fJ. The largest mismatch was 0.12% at typ and 0.02% at slow.
+* Run: signoff run signoff/ixlib.toml --only spec at commit 57e31ad on 2026-12-20.
 * Hand figure for ixdff_1 with D steady: only clkn and clkp switch on the device's supply, into
 * 2.25 um and 1.50 um of gate. The kit's sg13g2_inv_1 has 2.87 fF on 1.86 um of gate in its
-* typical Liberty, 1.54 fF/um, so the two nodes hold 5.8 fF and C*VDD^2 is 8.3 fJ a cycle. The
-* simulated 10.44 fJ adds the through current of the clock inverters, and the schematic has no
-* drain or wiring capacitance.
+* typical Liberty, 1.54 fF/um, so the gates hold 5.8 fF. The extracted netlist puts 5.6 fF of
+* wiring on the two nodes, counting the clkn-clkp coupling twice because they move apart. C*VDD^2
+* of 11.4 fF is 16.5 fJ a cycle against the 15.71 fJ simulated. On the schematic, without wiring
+* and drain capacitance, the hand figure is 8.3 fJ and the simulation read 10.44 fJ (signoff sim
+* signoff/ixlib.toml energy --schematic at commit 4ab4a87).
 bpower_ix_steady power_ix_steady 0 v='-v(vdd_ix_steady)*i(vix_steady)'
 bpower_ix_toggle power_ix_toggle 0 v='-v(vdd_ix_toggle)*i(vix_toggle)'
 bpower_kit_steady power_kit_steady 0 v='-v(vdd_kit_steady)*i(vkit_steady)'
