@@ -279,16 +279,17 @@ def test_report_stops_without_the_flop_figures(tmp_path):
 def test_leakage_deck_sets_each_state_on_its_own_supply():
     corner = setup.corner("typ_1p20V_25C")
     deck, probes = study.leakage_deck("sg13g2_dfrbp_1", Path("kit.spice"), corner)
-    assert "x0 q0 qn0 clk low vdd0 vdd0 0 sg13g2_dfrbp_1" in deck
-    assert "x1 q1 qn1 clk high vdd1 vdd1 0 sg13g2_dfrbp_1" in deck
+    assert "x0 q0 qn0 clk d0 vdd0 vdd0 0 sg13g2_dfrbp_1" in deck and "vd0 d0 0 0\n" in deck
+    assert "x1 q1 qn1 clk d1 vdd1 vdd1 0 sg13g2_dfrbp_1" in deck and "vd1 d1 0 1.2\n" in deck
     assert {probe[1:] for probe in probes.values()} == {("Q", 0), ("Q_N", 1), ("Q", 1), ("Q_N", 0)}
     deck, probes = study.leakage_deck("ixdff_1", Path("ixdff_1.spice"), corner)
-    assert "x1 clk high q1 vdd1 0 ixdff_1" in deck and "find v(x1.mb) at=0.001" in deck
+    assert "x1 clk d1 q1 vdd1 0 ixdff_1" in deck and "find v(x1.mb) at=0.001" in deck
     assert {(stored, node): level for stored, node, level in probes.values()}[(1, "sb")] == 0
 
 
-def canned_leakage(probes, early=(-166e-12, -147e-12), end=(-166.1e-12, -147.1e-12), shift=None):
-    values = {"early0": early[0], "early1": early[1], "leak0": end[0], "leak1": end[1]}
+def canned_leakage(probes, early=(-166e-12, -147e-12), end=(-166.1e-12, -147.1e-12), data=-2e-12, shift=None):
+    values = {"early_supply0": early[0], "early_supply1": early[1], "supply0": end[0], "supply1": end[1],
+              "early_data0": 5e-15, "data0": 5e-15, "early_data1": data, "data1": data}
     for name, (stored, node, level) in probes.items():
         values[name] = 1.2 * level + (shift[2] if shift and node == shift[0] and stored == shift[1] else 0)
     return values
@@ -298,7 +299,9 @@ def test_judge_leakage_checks_settling_nodes_and_sense():
     corner = setup.corner("typ_1p20V_25C")
     _, probes = study.leakage_deck("ixdff_1", Path("ixdff_1.spice"), corner)
     found = study.judge_leakage("ixdff_1", canned_leakage(probes), probes, 1.2)
-    assert found[0]["pw"] == pytest.approx(199.32) and found[1]["nodes"]["sb"] == 0
+    # the D source counts only where it is high
+    assert found[0]["pw"] == pytest.approx(199.32) and found[1]["pw"] == pytest.approx(178.92)
+    assert found[1]["nodes"]["sb"] == 0
     with pytest.raises(EnergyStudyError, match="has not settled"):
         study.judge_leakage("ixdff_1", canned_leakage(probes, early=(-170e-12, -147e-12)), probes, 1.2)
     with pytest.raises(EnergyStudyError, match="node s is at 0.840 V"):

@@ -214,18 +214,19 @@ def checked_nodes(cell, stored):
 def leakage_deck(cell, netlist, corner):
     lines = [f"* ixlib.study leakage {cell}", f".lib cornerMOSlv.lib {corner.section}", f".temp {corner.temp:g}",
              f'.include "{Path(netlist).resolve()}"', LEAKAGE_OPTIONS,
-             f"vclk clk 0 pulse(0 {corner.vdd:g} 1n 50p 50p 2n 1)", "vlow low 0 0", f"vhigh high 0 {corner.vdd:g}"]
+             f"vclk clk 0 pulse(0 {corner.vdd:g} 1n 50p 50p 2n 1)"]
     probes = {}
     for stored in (0, 1):
         state = stored_state(cell, stored)
-        nets = {"CLK": "clk", "D": "high" if state["D"] else "low", "Q": f"q{stored}", "Q_N": f"qn{stored}",
-                "VDD": f"vdd{stored}", "VSS": "0"}
+        nets = {"CLK": "clk", "D": f"d{stored}", "Q": f"q{stored}", "Q_N": f"qn{stored}", "VDD": f"vdd{stored}",
+                "VSS": "0"}
         for pin in TIED_HIGH.get(cell, []):
             nets[pin] = f"vdd{stored}"
-        lines += [f"vsupply{stored} vdd{stored} 0 {corner.vdd:g}",
-                  f"x{stored} {' '.join(nets[port] for port in PORTS[cell])} {cell}",
-                  f".meas tran leak{stored} find i(vsupply{stored}) at={LEAKAGE_END:g}",
-                  f".meas tran early{stored} find i(vsupply{stored}) at={LEAKAGE_EARLY:g}"]
+        lines += [f"vsupply{stored} vdd{stored} 0 {corner.vdd:g}", f"vd{stored} d{stored} 0 {corner.vdd * state['D']:g}",
+                  f"x{stored} {' '.join(nets[port] for port in PORTS[cell])} {cell}"]
+        for source, name in ((f"vsupply{stored}", "supply"), (f"vd{stored}", "data")):
+            lines += [f".meas tran {name}{stored} find i({source}) at={LEAKAGE_END:g}",
+                      f".meas tran early_{name}{stored} find i({source}) at={LEAKAGE_EARLY:g}"]
         for index, (node, level) in enumerate(checked_nodes(cell, stored).items()):
             net = nets[node] if node in nets else f"x{stored}.{node}"
             name = f"node{stored}_{index}"
@@ -236,11 +237,15 @@ def leakage_deck(cell, netlist, corner):
 
 
 def judge_leakage(cell, values, probes, vdd):
-    """{stored: {pw, early_pw, nodes}} from the run's measures; a state not held or not settled raises."""
+    """{stored: {pw, early_pw, nodes}} from the run's measures; a state not held or not settled raises.
+
+    Leakage is the power that the supply and the D source deliver, as the characteriser counts it.
+    """
     found = {}
     for stored in (0, 1):
-        power = -values[f"leak{stored}"] * vdd * 1e12
-        early = -values[f"early{stored}"] * vdd * 1e12
+        data_v = vdd * stored_state(cell, stored)["D"]
+        power = -(vdd * values[f"supply{stored}"] + data_v * values[f"data{stored}"]) * 1e12
+        early = -(vdd * values[f"early_supply{stored}"] + data_v * values[f"early_data{stored}"]) * 1e12
         if not power > 0:
             raise EnergyStudyError(f"{cell} Q={stored}: the supply delivers {power:g} pW")
         if abs(early / power - 1) > SETTLED_SHARE:
@@ -260,7 +265,8 @@ def run_leakage(cell, netlist, folder, corner):
     deck, probes = leakage_deck(cell, netlist, corner)
     if folder.exists():
         shutil.rmtree(folder)
-    expect = ["leak0", "leak1", "early0", "early1", *probes]
+    expect = [f"{kind}{name}{stored}" for kind in ("", "early_") for name in ("supply", "data") for stored in (0, 1)]
+    expect += list(probes)
     values = spice.run(deck, name=f"leakage {cell}", cell=cell, corner=corner.name, folder=folder, expect=expect)
     return judge_leakage(cell, values, probes, corner.vdd)
 
