@@ -81,21 +81,29 @@ def run_stamp(command):
     return {"command": command, "commit": commit, "date": date}
 
 
-def file_stamp(path, root=ROOT):
-    """Which command wrote a file (its first line), and the commit or date it comes from."""
+def _under(path, folder):
+    try:
+        return Path(path).resolve().relative_to(Path(folder).resolve())
+    except ValueError:
+        return None
+
+
+def file_stamp(path, root=ROOT, kit_root=None):
+    """Which command wrote a file (from its first line), and the commit or date it comes from."""
     path = Path(path)
     if not path.is_file():
         raise EnergyStudyError(f"{path}: not found")
+    stamp = {"path": shown(path)}
     first = path.read_text(errors="replace").split("\n", 1)[0]
-    writer = re.sub(r"^\s*(?:/\*|#|\*)\s*|\s*\*/\s*$", "", first).strip()
-    stamp = {"path": shown(path), "writer": writer}
+    writer = re.search(r"\b(?:Written|Generated) by (.+?)\s*(?:[;,]|\*/|$)", first)
+    if writer:
+        stamp["writer"] = writer[1]
+    inside = _under(path, root)
+    if inside is None and _under(path, kit_root or kit.root() / kit.KIT) is not None:
+        stamp["kit"] = True  # the kit's own files, whose dates say nothing
+        return stamp
     try:
-        inside = path.resolve().relative_to(Path(root).resolve())
-    except ValueError:
-        inside = None
-    try:
-        tracked = inside is not None and git("ls-files", "--", str(inside), root=root).strip()
-        if tracked:
+        if inside is not None and git("ls-files", "--", str(inside), root=root).strip():
             stamp["commit"] = git("log", "-1", "--format=%h", "--", str(inside), root=root).strip()
             stamp["date"] = git("log", "-1", "--format=%cd", "--date=format:%Y-%m-%d", "--", str(inside),
                                 root=root).strip()
@@ -433,16 +441,18 @@ def gather(result, our_liberty=OUR_LIBERTY, their_liberty=THEIR_LIBERTY, our_lef
                                       "leakage_pw": leakage_pw}
     return {"libraries": libraries, "leakage_checks": checks, "energies": energies, "period_s": period,
             "area": {OURS: (our_area, our_width, our_height), THEIRS: (their_area, their_width, their_height)},
-            "lvs_area": lvs_area, "shipped_area": shipped_area, "lef_stamps": {OURS: file_stamp(our_lef),
-                                                                                THEIRS: file_stamp(kit_lef)},
-            "report_stamp": file_stamp(report), "shipped_stamp": file_stamp(shipped)}
+            "lvs_area": lvs_area, "shipped_area": shipped_area,
+            "lef_stamps": {OURS: file_stamp(our_lef), THEIRS: file_stamp(kit_lef, kit_root=kit_root)},
+            "report_stamp": file_stamp(report), "shipped_stamp": file_stamp(shipped, kit_root=kit_root)}
 
 
 def _stamp(stamp):
     if "command" in stamp:
         return f"`{stamp['command']}`, commit {stamp['commit']}, {stamp['date']}"
+    writer = f" (written by `{stamp['writer']}`)" if stamp.get("writer") else ""
+    if stamp.get("kit"):
+        return f"{stamp['path']}{writer}, as the kit installs it"
     where = f"commit {stamp['commit']}" if "commit" in stamp else "not committed"
-    writer = f", {stamp['writer']}" if stamp.get("writer") else ""
     return f"{stamp['path']}{writer}, {where}, {stamp['date']}"
 
 
@@ -479,9 +489,9 @@ def section(result, figures):
         ours, theirs = libraries[OURS]["leakage"][stored]["pw"], libraries[THEIRS]["leakage"][stored]["pw"]
         lines.append(f"| Q = {stored}, CLK low, D = {stored} | {ours:.1f} | {theirs:.1f} | "
                      f"{ratio(ours, theirs, f'leakage Q={stored}'):.2f} |")
-    whens = "; ".join(f"{cell}: {', '.join(repr(libraries[cell]['leakage'][stored]['when']) for stored in (0, 1))}"
+    whens = "; ".join(f"{cell} " + " and ".join(f"`{libraries[cell]['leakage'][stored]['when']}`" for stored in (0, 1))
                       for cell in (OURS, THEIRS))
-    lines += ["", f"Liberty states ({whens}). Runs: {OURS} from {_stamp(libraries[OURS]['stamp'])}; {THEIRS} from "
+    lines += ["", f"Liberty states: {whens}. Runs: {OURS} from {_stamp(libraries[OURS]['stamp'])}; {THEIRS} from "
                   f"{_stamp(libraries[THEIRS]['stamp'])}."]
 
     # CLOCK-TO-Q
@@ -512,10 +522,10 @@ def section(result, figures):
               f"{bench[worst_case]['cycles']} rising edges.",
               f"- The study's own leakage runs (state set by one clock edge, then CLK low for "
               f"{LEAKAGE_END * 1e3:g} ms, every listed node within {RAIL_SHARE:g} VDD of its level) agreed with the "
-              f"Liberty leakage within {abs(leak_share):.2%} (largest for {leak_case[0]} with Q = {leak_case[1]}); "
+              f"Liberty leakage within {abs(leak_share):.3%} (largest for {leak_case[0]} with Q = {leak_case[1]}); "
               f"{LEAKAGE_SHARE:.0%} is allowed.",
-              f"- The LEF size of {OURS} equals the LVS area figure {figures['lvs_area']:.4f} um2 of "
-              f"{_stamp(figures['report_stamp'])}. The kit's LEF size of {THEIRS} equals the area "
+              f"- The LEF size of {OURS} equals the LVS area figure ({figures['lvs_area']:.4f} um2) of the last "
+              f"sign-off run ({_stamp(figures['report_stamp'])}). The kit's LEF size of {THEIRS} equals the area "
               f"{figures['shipped_area']:.4f} um2 in the kit's own Liberty ({_stamp(figures['shipped_stamp'])}), "
               f"because signoff runs LVS on our cells only."]
     return lines
