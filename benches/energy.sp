@@ -33,6 +33,10 @@ vtoggle toggle 0 pulse(0 {vdd} {0.75*period} {edge} {edge} {period-edge} {2*peri
 * between 5, 10 and 20 ps steps. The filter loses a few 1e-18 J an edge in the resistor, the
 * device sees at most 0.2 mV less than VDD, and the capacitor is back at VDD within 2.5 ns of
 * every edge, so it adds nothing to the energy of whole cycles.
+* The same deck without the filter (1 uohm and 1 aF) in 1 ps steps read 0.16% (ixdff_1, D steady),
+* 0.12% (toggling), 0.34% and 0.07% (sg13g2_dfrbp_1) more or less than with it in 20 ps steps, at
+* typ_1p20V_25C on the netlists of signoff extract. Runs: ngspice -b on copies of this deck with
+* .temp 25, reltol=1e-4 and the filter and step changed, at commit 2923174 on 2026-12-20.
 vix_steady vdd_ix_steady 0 {vdd}
 rix_steady vdd_ix_steady vdut_ix_steady {rfilter}
 cix_steady vdut_ix_steady 0 {cfilter}
