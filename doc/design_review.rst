@@ -44,7 +44,7 @@ First review
      - A setup bisection on a flop probes a point where the flop does not capture, the measure fails, and a "failed measure stops the run" rule leaves the flops with no Liberty.
      - high
      - Inside a search a missed capture is an outcome judged by a measure that always returns. Both ends are probed first, and an unbracketed search stops with cell, corner and step named. Bench measures that may fail are listed in may_fail.
-     - ixlib/spice.py returns an allowed-to-fail measure as None and raises on any other failed measure (tests/test_spice.py). The canned-log search cases and the ixdff_1 setup run at slow_1p08V_125C come with plan:part:characteriser.
+     - ixlib/spice.py returns an allowed-to-fail measure as None and raises on any other failed measure (tests/test_spice.py). The searches of ixlib/char/sequential.py judge capture from Q at the end of the window, and tests/test_sequential.py holds the canned cases: test_failed_capture_at_a_midpoint_lets_the_search_go_on, test_ends_that_do_not_bracket_stop_the_search, test_garbled_line_inside_a_search_stops_it and test_garbled_line_outside_a_search_stops_the_run. ixdff_1 and sg13g2_dfrbp_1 were characterised at both CI corners, where every search must bracket its answer, so its short end is a probe that fails, and signoff's arcs check passed ixdff_1's setup and hold at both corners.
    * - R7
      - A reversed injection source still integrates to the right charge, never upsets the node, and tmr_masks_upset reads 1 even with the voter removed.
      - high
@@ -64,12 +64,12 @@ First review
      - A plain operating point leaves a cross-coupled pair at mid-rail drawing 27 uA, so leakage would be read from an arbitrary state.
      - medium
      - The state is set by a clocked transient, and every listed node must be within 10% of its rail and match the `when` state before the current is read.
-     - Not built. plan:part:characteriser, with a case that refuses a storage node at VDD/2 and ixdff_1 leakage in both states at slow.
+     - The characteriser sets both stored states of ixdff_1 with one clocked transient, checks every node of cells/ixdff_1/nodes.toml against its level before and after the operating point, and reads leakage only then. tests/test_sequential.py: test_storage_node_at_half_supply_is_refused, test_node_level_just_inside_ten_percent_passes and test_own_flop_without_a_node_list_fails. ixdff_1 at slow_1p08V_125C reads 1082 pW with Q=0 and 908 pW with Q=1 (lib/ixlib_slow_1p08V_125C.lib), and signoff's arcs check agrees within its 1.35 bound.
    * - R11
      - Characterisation as first planned needs about 7,700 transients, and ixtmrdff_st_1 at slow alone would take 84 minutes on 2 cores.
      - high
      - 3 x 3 constraint grids, one-edge runs from a saved state, seeded searches and tables split across sessions, with run counts and wall times printed.
-     - doc/ci_budget.md keeps the measured times. The timing of ixtmrdff_st_1 at slow comes with plan:part:characteriser. See also S5 below.
+     - doc/ci_budget.md keeps the measured times, with ixdff_1 at slow_1p08V_125C measured (508 runs). The timing of the TMR cells comes with them, under plan:part:ci_budget. See also S5 below.
    * - R12
      - Running the whole study inside signoff needs at least 40 minutes on 2 cores before signoff's own checks.
      - high
