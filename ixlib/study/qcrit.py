@@ -261,15 +261,15 @@ def _output(job, plot, state):
     return rail, deviation, time_points
 
 
-def _upset(job, deviation, time_points):
-    after = time_points >= STRIKE_AT
+def _upset(job, deviation, time_points, start=STRIKE_AT):
+    after = time_points >= start
     limit = UPSET_SHARE * job.vdd
     upset = bool(np.any(deviation[after] > limit))
     first = None
     if upset:
-        first = float(time_points[after][np.argmax(deviation[after] > limit)] - STRIKE_AT)
+        first = float(time_points[after][np.argmax(deviation[after] > limit)] - start)
     away = np.nonzero(after & (deviation > RECOVERED_SHARE * job.vdd))[0]
-    recovery = float(time_points[away[-1]] - STRIKE_AT) if len(away) else None
+    recovery = float(time_points[away[-1]] - start) if len(away) else None
     return upset, first, recovery, float(deviation[after].max())
 
 
@@ -298,23 +298,18 @@ def sense_of(value, vdd):
     return "lose" if value > vdd / 2 else "gain"
 
 
-def strike(job, state, node, charge, pre, counter=None, sense=None, keep=False, tag=""):
-    """One strike, judged. sense is taken from the value before the strike unless given (tests reverse it)."""
-    expected = sense_of(pre, job.vdd)
-    sense = sense or expected
-    where = f"{job.cell} node {node} state {state_name(state)} at {charge:.4f} fC"
-    folder = job.folder / "runs" / state_name(state) / f"{node}_{charge:09.4f}{tag}"
-    plot = simulate(job, state, (node, sense, charge), folder, counter)
-    rail, deviation, time_points = _output(job, plot, state)
+def injection(plot, net, start, pre, expected, sense, charge, vdd, where):
+    """Sense and charge checks of one strike: the node's movement toward the opposite rail and the charge error."""
+    time_points = plot["time"]
 
     # SENSE
     # The last point at or before td, because ngspice sets no breakpoint at td and the next one is already struck
-    vector = plot[f"v({job.net(node)})"]
-    before = float(vector[np.searchsorted(time_points, STRIKE_AT, side="right") - 1])
-    if sense_of(before, job.vdd) != expected or abs(before - pre) > AGREE_V:
+    vector = plot[f"v({net})"]
+    before = float(vector[np.searchsorted(time_points, start, side="right") - 1])
+    if sense_of(before, vdd) != expected or abs(before - pre) > AGREE_V:
         raise StudyError(f"{where}: the node is at {before:.4f} V before the strike, not {pre:.4f} V as with no strike")
     toward = -1.0 if expected == "lose" else 1.0
-    early = (time_points >= STRIKE_AT) & (time_points <= STRIKE_AT + SENSE_TIME)
+    early = (time_points >= start) & (time_points <= start + SENSE_TIME)
     movement = float((toward * (vector[early] - before)).max())
     if not movement >= SENSE_MIN_V:
         raise SenseError(f"{where}: the node moved {movement * 1e3:.3f} mV toward the opposite rail in the first "
@@ -326,6 +321,19 @@ def strike(job, state, node, charge, pre, counter=None, sense=None, keep=False, 
     error = injected / charge - 1
     if not abs(error) <= CHARGE_TOLERANCE:
         raise StudyError(f"{where}: the source current integrates to {injected:.4f} fC")
+    return movement, error
+
+
+def strike(job, state, node, charge, pre, counter=None, sense=None, keep=False, tag=""):
+    """One strike, judged. sense is taken from the value before the strike unless given (tests reverse it)."""
+    expected = sense_of(pre, job.vdd)
+    sense = sense or expected
+    where = f"{job.cell} node {node} state {state_name(state)} at {charge:.4f} fC"
+    folder = job.folder / "runs" / state_name(state) / f"{node}_{charge:09.4f}{tag}"
+    plot = simulate(job, state, (node, sense, charge), folder, counter)
+    rail, deviation, time_points = _output(job, plot, state)
+
+    movement, error = injection(plot, job.net(node), STRIKE_AT, pre, expected, sense, charge, job.vdd, where)
 
     # UPSET
     upset, first, recovery, peak = _upset(job, deviation, time_points)
