@@ -82,11 +82,11 @@ views-update: lib verilog
 	cp build/verilog/ixlib.v verilog/ixlib.v
 
 # STUDY
-# Critical charge of the voters into doc/study.md, outside CI. ixstmaj3_1 is not drawn
-# (design review U1 and U2), so its schematic stands in for it, and ixmaj3_1 runs on its
-# schematic as well for a like-for-like ratio.
+# Critical charge of the voters and the flop into doc/study.md, outside CI. ixstmaj3_1 is not
+# drawn (design review U1 and U2), so its schematic stands in for it, and ixmaj3_1 runs on its
+# schematic as well for a like-for-like ratio. ixdff_1 runs on its schematic until it is drawn.
 STUDY_CELLS := ixmaj3_1
-STUDY_STANDIN := ixstmaj3_1
+STUDY_STANDIN := ixstmaj3_1 ixdff_1
 
 study: kit-char $(STUDY_CELLS:%=build/extracted/%.spice) | $(VENV)/.done
 	rm -f build/study/qcrit/*.json
