@@ -1,15 +1,16 @@
-"""python -m ixlib.study: critical charge of the voters, then doc/study.md."""
+"""python -m ixlib.study: critical charge of the voters and the flop, then doc/study.md."""
 
 import argparse
 import datetime
 import hashlib
 import json
+import os
 import sys
 from pathlib import Path
 
 from ixlib import ROOT, GitError, git, raw, spice
 from ixlib.char import function, setup
-from ixlib.study import nodes, qcrit, report
+from ixlib.study import flop, nodes, qcrit, report
 
 WATCHED = ["ixlib/study", "ixlib/raw.py", "ixlib/spice.py", "ixlib/char", "ixlib/layout"]
 
@@ -39,7 +40,7 @@ def main(argv=None):
     parser.add_argument("--extracted", default=str(qcrit.EXTRACTED), help="folder of the CELL.spice netlists")
     parser.add_argument("--standin", action="store_true",
                         help="run on the schematic with X devices, written to build/study/standin")
-    parser.add_argument("--jobs", type=int, default=qcrit.WORKERS)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("IXLIB_JOBS", qcrit.WORKERS)))
     parser.add_argument("--report", action="store_true", help="write doc/study.md again from the result files")
     parser.add_argument("--no-report", action="store_true", help="run the cells and leave doc/study.md alone")
     args = parser.parse_args(argv)
@@ -52,10 +53,11 @@ def main(argv=None):
                     netlist, kind = qcrit.standin(cell), "stand-in"
                 else:
                     netlist, kind = Path(args.extracted) / f"{cell}.spice", "extracted"
-                job = qcrit.prepare(cell, netlist, load_netlist=Path(args.extracted) /
-                                    f"{qcrit.LOAD_CELL}.spice", kind=kind)
+                runner = flop if flop.is_flop(cell) else qcrit
+                job = runner.prepare(cell, netlist, load_netlist=Path(args.extracted) /
+                                     f"{qcrit.LOAD_CELL}.spice", kind=kind)
                 info = run_info(command, cell)
-                result = qcrit.run_cell(job, args.jobs)
+                result = runner.run_cell(job, args.jobs)
                 result["run"] = info
                 result["netlist"] = shown(job.source)
                 result["netlist_sha256"] = hashlib.sha256(job.netlist.read_bytes()).hexdigest()

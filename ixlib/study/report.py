@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from ixlib import ROOT
-from ixlib.study import qcrit
+from ixlib.study import flop, qcrit
 
 DOC = ROOT / "doc" / "study.md"
 VOTERS = ("ixmaj3_1", "ixstmaj3_1")
@@ -274,10 +274,152 @@ def qcrit_section(results, schematics=None):
     return lines
 
 
-def render(results, command, schematics=None):
+# FLOPS
+
+FLOPS = ("ixdff_1",)
+FLOP_KEYS = ("least_by_node", "reversed")
+FLOP_SEARCH_KEYS = ("held", "phase")
+FLOP_STATES = tuple((held, phase) for phase in flop.PHASES for held in flop.HELD)
+
+
+def load_flop(cell, folder=qcrit.RESULTS, kind="extracted"):
+    result = load(cell, folder, kind)
+    path = Path(folder) / f"{qcrit.result_name(cell, kind)}.json"
+    missing = [key for key in FLOP_KEYS if key not in result]
+    if missing:
+        raise ReportError(f"{path}: flop result has no {', '.join(missing)}")
+    for entry in result["searches"]:
+        if any(key not in entry for key in FLOP_SEARCH_KEYS) or entry["phase"] not in flop.PHASES:
+            raise ReportError(f"{path}: garbled flop search entry {entry!r:.120}")
+    reversed_run = result["reversed"]
+    if not isinstance(reversed_run, dict) or reversed_run.get("outcome") != "sense error":
+        raise ReportError(f"{path}: the reversed source did not end in the sense error ({reversed_run!r:.120})")
+    return result
+
+
+def gather_flops(folder=qcrit.RESULTS):
+    """Every flop result there is, extracted before stand-in."""
+    found = []
+    for cell in FLOPS:
+        for kind in ("extracted", "stand-in"):
+            if (Path(folder) / f"{qcrit.result_name(cell, kind)}.json").is_file():
+                found.append(load_flop(cell, folder, kind))
+    return found
+
+
+def flop_section(results):
+    first = results[0]
+    states = [flop.state_name(held, phase) for held, phase in FLOP_STATES]
+    lines = ["## Critical charge of the flop", ""]
+    lines.append(
+        f"Each storage node of {first['cell']} was struck in the clock phase in which it stores, with CLK held at "
+        f"that level through the strike, and the output Q was struck in both phases. D was held equal to Q, and "
+        f"both held values were run. The table gives the least charge in fC that upsets, at {first['corner']}. "
+        f"\"not struck\" marks a storage node outside its phase, and the least of each netlist is in bold.")
+    lines += ["", "| cell | node | class | " + " | ".join(states) + " | least of the node |",
+              "|---|---|---|" + "---:|" * (len(states) + 1)]
+    for result in results:
+        least = result["least"]
+        by_node = {}
+        for entry in result["searches"]:
+            by_node.setdefault((entry["node"], entry["class"]), {})[entry["state"]] = entry
+        for (node, kind), row in by_node.items():
+            texts = []
+            for state in states + [None]:
+                entry = row.get(state) if state else qcrit.least(row.values())
+                if entry is None:
+                    texts.append("not struck")
+                    continue
+                text = short(entry)
+                texts.append(f"**{text}**" if qcrit.order(entry) == qcrit.order(least) else text)
+            lines.append(f"| {_name(result)} | {node} | {kind} | " + " | ".join(texts) + " |")
+
+    lines += ["", "| cell | least critical charge (fC) | where | netlist | run |", "|---|---:|---|---|---|"]
+    for result in results:
+        least = result["least"]
+        ties = [entry for entry in result["searches"] if qcrit.order(entry) == qcrit.order(least)]
+        where = ", ".join(f"{entry['node']} with {entry['state']}" for entry in ties)
+        lines.append(f"| {_name(result)} | {short(least)} | {where} | {result['netlist_kind']} | {stamp(result)} |")
+
+    lines += ["", "### Reversed source", ""]
+    for result in results:
+        reversed_run = result["reversed"]
+        entry = next(item for item in result["searches"]
+                     if item["node"] == reversed_run["node"] and item["state"] == reversed_run["state"])
+        lines.append(
+            f"- {_name(result)}: the search of {entry['node']} with {entry['state']} was run again with the source "
+            f"reversed ({reversed_run['sense']} instead of {entry['sense']}). With the correct source it gives "
+            f"{short(entry)} fC. With the reversed one the node moved {reversed_run['movement_v'] * 1e3:.2f} mV "
+            f"toward the opposite rail in the first {first['settings']['sense_time_s'] * 1e12:g} ps of the "
+            f"{first['settings']['top_fc']:g} fC strike, and the search stopped on the sense error.")
+
+    settings = first["settings"]
+    lines += ["", "### Set-up of the flop runs", ""]
+    lines += [
+        "- The strike, its sense, the sense check, the charge check and the search are those of the voters.",
+        f"- The state is set by a clocked transient from the DC operating point, because a DC solve can leave a latch "
+        f"at mid-rail. CLK starts low, rises at {settings['clock_rise_at_s'] * 1e9:g} ns and falls "
+        f"{settings['clock_half_period_s'] * 1e9:g} ns later, so that both latches have been transparent once. For "
+        f"a clock-high strike it rises once more. Edges take {settings['clock_edge_s'] * 1e12:g} ps, and the strike "
+        f"starts at td = {settings['strike_at_s'] * 1e9:g} ns.",
+        f"- At the last point before td, in every run, every listed node must be within "
+        f"{settings['level_share']:g} VDD of its rail and at the level that nodes.toml gives it for the held value, "
+        f"or the run stops. In the run with no strike no node may drift by more than "
+        f"{settings['settled_v'] * 1e3:g} mV from td to the end.",
+        f"- A storage node upsets when its latch holds the flipped value at the end of the run, "
+        f"{settings['window_s'] * 1e9:g} ns after td. The struck node and the other node of its latch must both end "
+        f"within {settings['level_share']:g} VDD of a rail and agree, and Q must end flipped exactly when the latch "
+        "did, or the run stops as undecided. The latch is judged, because a glitch on Q that dies away is no upset "
+        "of a storage node, and Q is checked with it because a flipped latch that Q does not follow would be a "
+        "fault of the run.",
+        f"- The output Q upsets when it leaves its rail by more than {settings['upset_share']:g} VDD after td, as "
+        "the output of a voter does.",
+        f"- Q drives one {first['load'].split()[0]}, as Y of the voters does. D and CLK are ideal sources.",
+    ]
+
+    lines += ["", "### Checks in the flop runs", ""]
+    strikes = list(_strikes(results))
+    weakest = min(strikes, key=lambda item: item[2]["movement_v"])
+    worst_charge = max(strikes, key=lambda item: abs(item[2]["charge_error"]))
+    entries = [(result, entry) for result in results for entry in result["searches"]]
+    weakest_correct = min(entries, key=lambda item: item[1]["separation"]["correct_v"])
+    strongest_reversed = max(entries, key=lambda item: item[1]["separation"]["reversed_v"])
+    drift = max(base["drift_v"] for result in results for base in result["baselines"].values())
+
+    def at(item):
+        result, entry, probe = item
+        return f"{_name(result)} {entry['node']} with {entry['state']} at {probe['charge_fc']:.2f} fC"
+
+    lines += [
+        f"- Over all {len(strikes)} strikes the least movement toward the opposite rail in the first "
+        f"{settings['sense_time_s'] * 1e12:g} ps was {weakest[2]['movement_v'] * 1e3:.2f} mV ({at(weakest)}).",
+        f"- At {weakest_correct[1]['separation']['charge_fc']:.4f} fC every node in every state was struck once with "
+        f"each sense. The correct sources moved the node by {weakest_correct[1]['separation']['correct_v'] * 1e3:.2f} "
+        f"mV at least ({_name(weakest_correct[0])} {weakest_correct[1]['node']} with {weakest_correct[1]['state']}), "
+        f"and the reversed ones {strongest_reversed[1]['separation']['reversed_v'] * 1e3:.3f} mV at most "
+        f"({_name(strongest_reversed[0])} {strongest_reversed[1]['node']} with {strongest_reversed[1]['state']}). "
+        "Every reversed source ended in the sense error.",
+        f"- The numpy integral of the source current was within {abs(worst_charge[2]['charge_error']) * 100:.3f}% of "
+        f"the charge asked for ({at(worst_charge)}).",
+        f"- The largest drift of any node after td in the runs with no strike was {drift * 1e3:.3f} mV.",
+    ]
+
+    lines += ["", "### Flop runs", "", "| cell | command | commit | date | ngspice runs | wall time | netlist | "
+              "netlist sha256 |", "|---|---|---|---|---:|---:|---|---|"]
+    for result in results:
+        run = result["run"]
+        lines.append(f"| {_name(result)} | `{run['command']}` | {run['commit']} | {run['date']} | {result['runs']} | "
+                     f"{result['wall_s']:.0f} s | {result['netlist']} ({result['netlist_kind']}) | "
+                     f"{result['netlist_sha256'][:12]} |")
+    return lines
+
+
+def render(results, command, schematics=None, flops=()):
     lines = [f"*Written by `{command}` from the results in build/study/qcrit; rerun it rather than edit this file.*",
              "", "# Voter study", ""]
     lines += qcrit_section(results, schematics)
+    if flops:
+        lines += [""] + flop_section(flops)
     return "\n".join(lines) + "\n"
 
 
@@ -297,7 +439,7 @@ def gather(folder=qcrit.RESULTS):
 
 def write(command, folder=qcrit.RESULTS, doc=DOC):
     results, schematics = gather(folder)
-    text = render(results, command, schematics)
+    text = render(results, command, schematics, gather_flops(folder))
     doc = Path(doc)
     doc.parent.mkdir(parents=True, exist_ok=True)
     doc.write_text(text)
