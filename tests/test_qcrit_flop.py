@@ -348,7 +348,7 @@ def test_flop_section_in_either_order(flip):
     assert "| ixdff_1 | m | storage | 18.0 | 17.0 | not struck | not struck | 17.0 |" in text
     assert "| ixdff_1 | Q | output | > 200 | not struck | not struck | 25.0 | 25.0 |" in text
     assert "| ixdff_1 | 16.5 | s with Q=0, clock low | extracted |" in text
-    assert "With the correct source it gives 16.5 fC. With the reversed one the node moved -4.10 mV" in text
+    assert "With the correct source it gives 16.5 fC. With the reversed one the node moved -4.10 mV toward" in text
     assert "least movement toward the opposite rail in the first 20 ps was 300.00 mV (ixdff_1 m with Q=1, " \
            "clock high at 200.00 fC)" in text
     assert "within 0.012% of the charge asked for (ixdff_1 Q with Q=0, clock high at 200.00 fC)" in text

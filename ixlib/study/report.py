@@ -351,7 +351,8 @@ def flop_section(results):
             f"reversed ({reversed_run['sense']} instead of {entry['sense']}). With the correct source it gives "
             f"{short(entry)} fC. With the reversed one the node moved {reversed_run['movement_v'] * 1e3:.2f} mV "
             f"toward the opposite rail in the first {first['settings']['sense_time_s'] * 1e12:g} ps of the "
-            f"{first['settings']['top_fc']:g} fC strike, and the search stopped on the sense error.")
+            f"{first['settings']['top_fc']:g} fC strike (a negative figure is a movement away), and the search "
+            "stopped on the sense error.")
 
     settings = first["settings"]
     lines += ["", "### Set-up of the flop runs", ""]
@@ -397,8 +398,8 @@ def flop_section(results):
         f"each sense. The correct sources moved the node by {weakest_correct[1]['separation']['correct_v'] * 1e3:.2f} "
         f"mV at least ({_name(weakest_correct[0])} {weakest_correct[1]['node']} with {weakest_correct[1]['state']}), "
         f"and the reversed ones {strongest_reversed[1]['separation']['reversed_v'] * 1e3:.3f} mV at most "
-        f"({_name(strongest_reversed[0])} {strongest_reversed[1]['node']} with {strongest_reversed[1]['state']}). "
-        "Every reversed source ended in the sense error.",
+        f"({_name(strongest_reversed[0])} {strongest_reversed[1]['node']} with {strongest_reversed[1]['state']}, "
+        "where a negative figure is a movement away). Every reversed source ended in the sense error.",
         f"- The numpy integral of the source current was within {abs(worst_charge[2]['charge_error']) * 100:.3f}% of "
         f"the charge asked for ({at(worst_charge)}).",
         f"- The largest drift of any node after td in the runs with no strike was {drift * 1e3:.3f} mV.",
