@@ -353,7 +353,7 @@ def test_flop_section_in_either_order(flip):
            "clock high at 200.00 fC)" in text
     assert "within 0.012% of the charge asked for (ixdff_1 Q with Q=0, clock high at 200.00 fC)" in text
     assert "moved the node by 3.00 mV at least (ixdff_1 m with Q=1, clock high)" in text
-    assert "-0.010 mV at most (ixdff_1 m with Q=1, clock high)" in text
+    assert "-0.010 mV at most (ixdff_1 m with Q=1, clock high, where a negative" in text
 
 
 def test_flop_section_shows_schematic_beside_extracted(tmp_path):
