@@ -23,8 +23,8 @@ Every strike node of ixmaj3_1 and ixstmaj3_1 was struck in each input state with
 
 | cell | least critical charge (fC) | where | netlist | run |
 |---|---:|---|---|---|
-| ixmaj3_1 | 12.9 | yn in 010, nab in 010, nc in 010 | extracted | `python -m ixlib.study --no-report ixmaj3_1`, commit 671edcf, 2026-12-20 01:38 UTC |
-| ixstmaj3_1 (schematic) | 11.3 | yn in 010, nab in 010 | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1`, commit 671edcf, 2026-12-20 01:40 UTC |
+| ixmaj3_1 | 12.9 | yn in 010, nab in 010, nc in 010 | extracted | `python -m ixlib.study --no-report ixmaj3_1`, commit 886ab33, 2026-12-20 02:44 UTC |
+| ixstmaj3_1 (schematic) | 11.3 | yn in 010, nab in 010 | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixdff_1 ixmaj3_1`, commit 886ab33, 2026-12-20 02:48 UTC |
 
 The least critical charge of ixstmaj3_1 is **0.88 times** that of ixmaj3_1 (11.3 fC over 12.9 fC). The plan aims the ST voter at 1.5 times the mirror voter, that is 19.3 fC, so ixstmaj3_1 falls short of the aim by 8.0 fC.
 
@@ -85,6 +85,48 @@ These nodes are more than 0.1 VDD from either rail before the strike. They float
 
 | cell | command | commit | date | ngspice runs | wall time | netlist | netlist sha256 |
 |---|---|---|---|---:|---:|---|---|
-| ixmaj3_1 | `python -m ixlib.study --no-report ixmaj3_1` | 671edcf | 2026-12-20 01:38 UTC | 442 | 77 s | build/extracted/ixmaj3_1.spice (extracted) | f7c7e73e3357 |
-| ixstmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1` | 671edcf | 2026-12-20 01:40 UTC | 462 | 99 s | build/study/standin/ixstmaj3_1.spice (stand-in) | 5fbcc793708b |
-| ixmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1` | 671edcf | 2026-12-20 01:41 UTC | 452 | 80 s | build/study/standin/ixmaj3_1.spice (stand-in) | d3de803ba2b6 |
+| ixmaj3_1 | `python -m ixlib.study --no-report ixmaj3_1` | 886ab33 | 2026-12-20 02:44 UTC | 442 | 252 s | build/extracted/ixmaj3_1.spice (extracted) | f7c7e73e3357 |
+| ixstmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixdff_1 ixmaj3_1` | 886ab33 | 2026-12-20 02:48 UTC | 462 | 273 s | build/study/standin/ixstmaj3_1.spice (stand-in) | 5fbcc793708b |
+| ixmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixdff_1 ixmaj3_1` | 886ab33 | 2026-12-20 02:59 UTC | 452 | 252 s | build/study/standin/ixmaj3_1.spice (stand-in) | d3de803ba2b6 |
+
+## Critical charge of the flop
+
+Each storage node of ixdff_1 was struck in the clock phase in which it stores, with CLK held at that level through the strike, and the output Q was struck in both phases. D was held equal to Q, and both held values were run. The table gives the least charge in fC that upsets, at typ_1p20V_25C. "not struck" marks a storage node outside its phase, and the least of each netlist is in bold.
+
+| cell | node | class | Q=0, clock high | Q=1, clock high | Q=0, clock low | Q=1, clock low | least of the node |
+|---|---|---|---:|---:|---:|---:|---:|
+| ixdff_1 (schematic) | m | storage | 10.0 | 12.1 | not struck | not struck | 10.0 |
+| ixdff_1 (schematic) | mb | storage | 23.0 | 19.5 | not struck | not struck | 19.5 |
+| ixdff_1 (schematic) | Q | output | 22.1 | 17.8 | 22.1 | 17.8 | 17.8 |
+| ixdff_1 (schematic) | s | storage | not struck | not struck | 11.9 | **9.6** | **9.6** |
+| ixdff_1 (schematic) | sb | storage | not struck | not struck | 18.2 | 21.7 | 18.2 |
+
+| cell | least critical charge (fC) | where | netlist | run |
+|---|---:|---|---|---|
+| ixdff_1 (schematic) | 9.6 | s with Q=1, clock low | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixdff_1 ixmaj3_1`, commit 886ab33, 2026-12-20 02:52 UTC |
+
+### Reversed source
+
+- ixdff_1 (schematic): the search of s with Q=1, clock low was run again with the source reversed (gain instead of lose). With the correct source it gives 9.6 fC. With the reversed one the node moved -3.11 mV toward the opposite rail in the first 20 ps of the 200 fC strike (a negative figure is a movement away), and the search stopped on the sense error.
+
+### Set-up of the flop runs
+
+- The strike, its sense, the sense check, the charge check and the search are those of the voters.
+- The state is set by a clocked transient from the DC operating point, because a DC solve can leave a latch at mid-rail. CLK starts low, rises at 0.5 ns and falls 0.5 ns later, so that both latches have been transparent once. For a clock-high strike it rises once more. Edges take 50 ps, and the strike starts at td = 4.5 ns.
+- At the last point before td, in every run, every listed node must be within 0.1 VDD of its rail and at the level that nodes.toml gives it for the held value, or the run stops. In the run with no strike no node may drift by more than 0.05 mV from td to the end.
+- A storage node upsets when its latch holds the flipped value at the end of the run, 2 ns after td. The struck node and the other node of its latch must both end within 0.1 VDD of a rail and agree, and Q must end flipped exactly when the latch did, or the run stops as undecided. The latch is judged, because a glitch on Q that dies away is no upset of a storage node, and Q is checked with it because a flipped latch that Q does not follow would be a fault of the run.
+- The output Q upsets when it leaves its rail by more than 0.5 VDD after td, as the output of a voter does.
+- Q drives one sg13g2_inv_1, as Y of the voters does. D and CLK are ideal sources.
+
+### Checks in the flop runs
+
+- Over all 132 strikes the least movement toward the opposite rail in the first 20 ps was 147.57 mV (ixdff_1 (schematic) m with Q=1, clock high at 6.25 fC).
+- At 0.1953 fC every node in every state was struck once with each sense. The correct sources moved the node by 2.29 mV at least (ixdff_1 (schematic) Q with Q=0, clock high), and the reversed ones -0.006 mV at most (ixdff_1 (schematic) Q with Q=0, clock high, where a negative figure is a movement away). Every reversed source ended in the sense error.
+- The numpy integral of the source current was within 0.004% of the charge asked for (ixdff_1 (schematic) s with Q=1, clock low at 50.00 fC).
+- The largest drift of any node after td in the runs with no strike was 0.017 mV.
+
+### Flop runs
+
+| cell | command | commit | date | ngspice runs | wall time | netlist | netlist sha256 |
+|---|---|---|---|---:|---:|---|---|
+| ixdff_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixdff_1 ixmaj3_1` | 886ab33 | 2026-12-20 02:52 UTC | 161 | 397 s | build/study/standin/ixdff_1.spice (stand-in) | 2d465182deaa |
