@@ -84,9 +84,9 @@ views-update: lib verilog
 # STUDY
 # Critical charge of the voters and the flop into doc/study.md, outside CI. ixstmaj3_1 is not
 # drawn (design review U1 and U2), so its schematic stands in for it, and ixmaj3_1 runs on its
-# schematic as well for a like-for-like ratio. ixdff_1 runs on its schematic until it is drawn.
-STUDY_CELLS := ixmaj3_1
-STUDY_STANDIN := ixstmaj3_1 ixdff_1
+# schematic as well for a like-for-like ratio, as does ixdff_1 beside its extracted netlist.
+STUDY_CELLS := ixmaj3_1 ixdff_1
+STUDY_STANDIN := ixstmaj3_1
 
 study: kit-char $(STUDY_CELLS:%=build/extracted/%.spice) | $(VENV)/.done
 	rm -f build/study/qcrit/*.json
