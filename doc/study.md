@@ -23,8 +23,8 @@ Every strike node of ixmaj3_1 and ixstmaj3_1 was struck in each input state with
 
 | cell | least critical charge (fC) | where | netlist | run |
 |---|---:|---|---|---|
-| ixmaj3_1 | 12.9 | yn in 010, nab in 010, nc in 010 | extracted | `python -m ixlib.study --no-report ixmaj3_1`, commit 886ab33, 2026-12-20 02:44 UTC |
-| ixstmaj3_1 (schematic) | 11.3 | yn in 010, nab in 010 | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixdff_1 ixmaj3_1`, commit 886ab33, 2026-12-20 02:48 UTC |
+| ixmaj3_1 | 12.9 | yn in 010, nab in 010, nc in 010 | extracted | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1`, commit 790d77b, 2026-12-20 03:12 UTC |
+| ixstmaj3_1 (schematic) | 11.3 | yn in 010, nab in 010 | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1`, commit 790d77b, 2026-12-20 03:23 UTC |
 
 The least critical charge of ixstmaj3_1 is **0.88 times** that of ixmaj3_1 (11.3 fC over 12.9 fC). The plan aims the ST voter at 1.5 times the mirror voter, that is 19.3 fC, so ixstmaj3_1 falls short of the aim by 8.0 fC.
 
@@ -85,9 +85,9 @@ These nodes are more than 0.1 VDD from either rail before the strike. They float
 
 | cell | command | commit | date | ngspice runs | wall time | netlist | netlist sha256 |
 |---|---|---|---|---:|---:|---|---|
-| ixmaj3_1 | `python -m ixlib.study --no-report ixmaj3_1` | 886ab33 | 2026-12-20 02:44 UTC | 442 | 252 s | build/extracted/ixmaj3_1.spice (extracted) | f7c7e73e3357 |
-| ixstmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixdff_1 ixmaj3_1` | 886ab33 | 2026-12-20 02:48 UTC | 462 | 273 s | build/study/standin/ixstmaj3_1.spice (stand-in) | 5fbcc793708b |
-| ixmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixdff_1 ixmaj3_1` | 886ab33 | 2026-12-20 02:59 UTC | 452 | 252 s | build/study/standin/ixmaj3_1.spice (stand-in) | d3de803ba2b6 |
+| ixmaj3_1 | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1` | 790d77b | 2026-12-20 03:12 UTC | 442 | 259 s | build/extracted/ixmaj3_1.spice (extracted) | f7c7e73e3357 |
+| ixstmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1` | 790d77b | 2026-12-20 03:23 UTC | 462 | 322 s | build/study/standin/ixstmaj3_1.spice (stand-in) | 5fbcc793708b |
+| ixmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1` | 790d77b | 2026-12-20 03:28 UTC | 452 | 286 s | build/study/standin/ixmaj3_1.spice (stand-in) | d3de803ba2b6 |
 
 ## Critical charge of the flop
 
@@ -95,6 +95,11 @@ Each storage node of ixdff_1 was struck in the clock phase in which it stores, w
 
 | cell | node | class | Q=0, clock high | Q=1, clock high | Q=0, clock low | Q=1, clock low | least of the node |
 |---|---|---|---:|---:|---:|---:|---:|
+| ixdff_1 | m | storage | 10.9 | 13.1 | not struck | not struck | 10.9 |
+| ixdff_1 | mb | storage | 24.8 | 20.9 | not struck | not struck | 20.9 |
+| ixdff_1 | Q | output | 22.3 | 18.2 | 22.3 | 18.2 | 18.2 |
+| ixdff_1 | s | storage | not struck | not struck | 12.9 | **10.5** | **10.5** |
+| ixdff_1 | sb | storage | not struck | not struck | 19.3 | 23.0 | 19.3 |
 | ixdff_1 (schematic) | m | storage | 10.0 | 12.1 | not struck | not struck | 10.0 |
 | ixdff_1 (schematic) | mb | storage | 23.0 | 19.5 | not struck | not struck | 19.5 |
 | ixdff_1 (schematic) | Q | output | 22.1 | 17.8 | 22.1 | 17.8 | 17.8 |
@@ -103,10 +108,12 @@ Each storage node of ixdff_1 was struck in the clock phase in which it stores, w
 
 | cell | least critical charge (fC) | where | netlist | run |
 |---|---:|---|---|---|
-| ixdff_1 (schematic) | 9.6 | s with Q=1, clock low | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixdff_1 ixmaj3_1`, commit 886ab33, 2026-12-20 02:52 UTC |
+| ixdff_1 | 10.5 | s with Q=1, clock low | extracted | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1`, commit 790d77b, 2026-12-20 03:16 UTC |
+| ixdff_1 (schematic) | 9.6 | s with Q=1, clock low | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1`, commit 790d77b, 2026-12-20 03:33 UTC |
 
 ### Reversed source
 
+- ixdff_1: the search of s with Q=1, clock low was run again with the source reversed (gain instead of lose). With the correct source it gives 10.5 fC. With the reversed one the node moved -5.94 mV toward the opposite rail in the first 20 ps of the 200 fC strike (a negative figure is a movement away), and the search stopped on the sense error.
 - ixdff_1 (schematic): the search of s with Q=1, clock low was run again with the source reversed (gain instead of lose). With the correct source it gives 9.6 fC. With the reversed one the node moved -3.11 mV toward the opposite rail in the first 20 ps of the 200 fC strike (a negative figure is a movement away), and the search stopped on the sense error.
 
 ### Set-up of the flop runs
@@ -120,13 +127,14 @@ Each storage node of ixdff_1 was struck in the clock phase in which it stores, w
 
 ### Checks in the flop runs
 
-- Over all 132 strikes the least movement toward the opposite rail in the first 20 ps was 147.57 mV (ixdff_1 (schematic) m with Q=1, clock high at 6.25 fC).
-- At 0.1953 fC every node in every state was struck once with each sense. The correct sources moved the node by 2.29 mV at least (ixdff_1 (schematic) Q with Q=0, clock high), and the reversed ones -0.006 mV at most (ixdff_1 (schematic) Q with Q=0, clock high, where a negative figure is a movement away). Every reversed source ended in the sense error.
+- Over all 264 strikes the least movement toward the opposite rail in the first 20 ps was 147.57 mV (ixdff_1 (schematic) m with Q=1, clock high at 6.25 fC).
+- At 0.1953 fC every node in every state was struck once with each sense. The correct sources moved the node by 2.26 mV at least (ixdff_1 mb with Q=0, clock high), and the reversed ones -0.006 mV at most (ixdff_1 (schematic) Q with Q=0, clock high, where a negative figure is a movement away). Every reversed source ended in the sense error.
 - The numpy integral of the source current was within 0.004% of the charge asked for (ixdff_1 (schematic) s with Q=1, clock low at 50.00 fC).
-- The largest drift of any node after td in the runs with no strike was 0.017 mV.
+- The largest drift of any node after td in the runs with no strike was 0.018 mV.
 
 ### Flop runs
 
 | cell | command | commit | date | ngspice runs | wall time | netlist | netlist sha256 |
 |---|---|---|---|---:|---:|---|---|
-| ixdff_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixdff_1 ixmaj3_1` | 886ab33 | 2026-12-20 02:52 UTC | 161 | 397 s | build/study/standin/ixdff_1.spice (stand-in) | 2d465182deaa |
+| ixdff_1 | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1` | 790d77b | 2026-12-20 03:16 UTC | 161 | 410 s | build/extracted/ixdff_1.spice (extracted) | 756cf9d4e948 |
+| ixdff_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1` | 790d77b | 2026-12-20 03:33 UTC | 161 | 366 s | build/study/standin/ixdff_1.spice (stand-in) | 2d465182deaa |
