@@ -295,7 +295,7 @@ def test_result_file_missing_or_garbled_fails(tmp_path):
 
 def test_report_stops_without_the_flop_figures(tmp_path):
     with pytest.raises(report.ReportError, match="ixdff_1 beside sg13g2_dfrbp_1: .*no energy result"):
-        report.flop_section(tmp_path)
+        report.comparison_section(tmp_path)
 
 
 # LEAKAGE RUN
