@@ -1,4 +1,4 @@
-*Written by `python -m ixlib.study --report` from the results in build/study/qcrit; rerun it rather than edit this file.*
+*Written by `python -m ixlib.study --report` from the results in build/study/qcrit and build/study/energy; rerun it rather than edit this file.*
 
 # Voter study
 
@@ -138,3 +138,51 @@ Each storage node of ixdff_1 was struck in the clock phase in which it stores, w
 |---|---|---|---|---:|---:|---|---|
 | ixdff_1 | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1` | 790d77b | 2026-12-20 03:16 UTC | 161 | 410 s | build/extracted/ixdff_1.spice (extracted) | 756cf9d4e948 |
 | ixdff_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1` | 790d77b | 2026-12-20 03:33 UTC | 161 | 366 s | build/study/standin/ixdff_1.spice (stand-in) | 2d465182deaa |
+
+## ixdff_1 beside sg13g2_dfrbp_1
+
+ixdff_1 and the kit's sg13g2_dfrbp_1 were extracted by `signoff extract` and run through the energy bench and the study's leakage runs at typ_1p20V_25C. Clock-to-Q and leakage are read from the Liberty files that the characteriser wrote for both cells from the same netlists. Every ratio is ixdff_1 over sg13g2_dfrbp_1.
+
+### Energy per clock cycle
+
+| clock, D | ixdff_1 (fJ) | sg13g2_dfrbp_1 (fJ) | ratio |
+|---|---:|---:|---:|
+| 100 MHz, D steady | 15.71 | 22.15 | 0.71 |
+| 100 MHz, D toggling | 33.64 | 56.12 | 0.60 |
+| 32.768 kHz, D steady | 21.56 | 36.25 | 0.59 |
+| 32.768 kHz, D toggling | 39.22 | 71.83 | 0.55 |
+
+Run: `python -m ixlib.study.energy`, commit 908f7ed, 2026-12-20 03:56 UTC. Each device has its own supply, CLK and D come through two sg13g2_inv_1 each, and Q drives one sg13g2_inv_1. The energy is taken over 16 cycles after two clock edges that set the state, and divided by 16. With D steady, D is low, so Q stays 0. The 32.768 kHz rows take the bench's energy less its leakage over the 10 ns period, and add the Liberty leakage over the 30.5 us period: the Q = 0 state with D steady and the mean of both states with D toggling.
+
+### Leakage
+
+| stored state | ixdff_1 (pW) | sg13g2_dfrbp_1 (pW) | ratio |
+|---|---:|---:|---:|
+| Q = 0, CLK low, D = 0 | 191.5 | 462.2 | 0.41 |
+| Q = 1, CLK low, D = 1 | 174.7 | 567.9 | 0.31 |
+
+Liberty states: ixdff_1 `!CLK&!D&!Q` and `!CLK&D&Q`; sg13g2_dfrbp_1 `!CLK&!D&RESET_B&!Q&Q_N` and `!CLK&D&RESET_B&Q&!Q_N`. Runs: ixdff_1 from lib/ixlib_typ_1p20V_25C.lib (written by `python -m ixlib.liberty`), commit 74b8ae0, 2026-12-20; sg13g2_dfrbp_1 from build/study/lib/kit_typ_1p20V_25C.lib (written by `python -m ixlib.liberty`), not committed, 2026-12-20 03:51 UTC.
+
+### Clock-to-Q
+
+| Q edge | ixdff_1 (ps) | sg13g2_dfrbp_1 (ps) | ratio |
+|---|---:|---:|---:|
+| rising | 646.6 | 439.5 | 1.47 |
+| falling | 643.0 | 404.3 | 1.59 |
+
+Liberty tables at a CLK slew of 0.3294 ns and a load of 64.8 fF, the central point of the 5 x 5 grid, from the same Liberty files as the leakage. signoff's arcs check simulates ixdff_1's tables again.
+
+### Area
+
+| | ixdff_1 | sg13g2_dfrbp_1 | ratio |
+|---|---:|---:|---:|
+| LEF size (um) | 9.6 x 3.78 | 13.92 x 3.78 | |
+| area (um2) | 36.29 | 52.62 | 0.69 |
+
+Runs: lef/ixlib.lef (written by `python -m ixlib.layout.lef`), commit 976832e, 2026-12-20; /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, as the kit installs it.
+
+### Checks
+
+- The trapezoid integral of the raw supply current agreed with ngspice's integral within 0.121% in every case (largest in kit_steady), against the 1% that the energy_check row allows. In every case Q took D at each of the 16 rising edges.
+- The study's own leakage runs (state set by one clock edge, then CLK low for 1 ms, every listed node within 0.1 VDD of its level) agreed with the Liberty leakage within 0.000% (largest for ixdff_1 with Q = 1); 1% is allowed.
+- The LEF size of ixdff_1 equals the LVS area figure (36.2880 um2) of the last sign-off run (build/signoff/ixlib/report.json, not committed, 2026-12-20 03:13 UTC). The kit's LEF size of sg13g2_dfrbp_1 equals the area 52.6176 um2 in the kit's own Liberty (/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, as the kit installs it), because signoff runs LVS on our cells only.
