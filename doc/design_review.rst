@@ -49,7 +49,7 @@ First review
      - A reversed injection source still integrates to the right charge, never upsets the node, and tmr_masks_upset reads 1 even with the voter removed.
      - high
      - The sense is set from the node's value before the strike, the struck node must move toward the opposite rail within 20 ps, a plain ixdff_1 storage node must upset inside the range, and tmr_control must read 0.
-     - Not built. plan:part:study (both source orientations on one ixdff_1 node) and ixlib:spec:tmr_control.
+     - The flop half is built. Every storage node of ixdff_1 upsets inside 0 to 200 fC (least 10.5 fC at s with Q=1 and CLK low, extracted, doc/study.md). The search of that node was run again with the source reversed and stopped on the sense error, and tests/test_qcrit_flop.py holds the behaviour (test_cell_searches_storage_in_its_phase_and_reverses_the_least, test_reversed_search_that_passes_the_sense_check_stops, test_clocked_state_and_both_senses_on_the_schematic). tmr_control waits for the TMR cells, under ixlib:spec:tmr_control.
    * - R8
      - In ixtmrdff_st_1 the filter blocks every voter glitch up to 200 fC, while the output inverter upsets Q at about 35 fC and belongs to no node class, so the cell's lowest Qcrit reads as unbounded.
      - high
