@@ -1078,17 +1078,33 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
     return path
 
 
+def require_clean(root=ROOT):
+    """Stop unless the tree is at a commit, so that every sheet names the commit it was written from."""
+    state = tree_state(root)
+    if state.endswith("uncommitted changes"):
+        raise DatasheetError(f"the tree has changes since {state.split()[0]}; commit them first so the datasheet "
+                             f"can name its commit")
+
+
 def main(argv=None):
+    from ixlib import flopsheet
+
     parser = argparse.ArgumentParser(prog=COMMAND, description="Write a cell's datasheet beside a kit cell.")
     parser.add_argument("cell")
-    parser.add_argument("--kit", default=KIT_CELL, help="kit cell to compare with")
+    parser.add_argument("--kit", default=None,
+                        help=f"kit cell to compare with (default {KIT_CELL}, or {flopsheet.KIT_FLOP} for a flop)")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheets"))
     parser.add_argument("--work", default=None, help="folder of the runs (default build/datasheet/CELL)")
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
     work = args.work or ROOT / "build" / "datasheet" / args.cell
+    command = " ".join([COMMAND] + argv)
     try:
-        path = build(args.cell, args.kit, args.out, work, " ".join([COMMAND] + argv))
+        require_clean()
+        if flopsheet.is_flop(ROOT / OUR_LIBERTY.format(corner=CORNERS[0]), args.cell):
+            path = flopsheet.build(args.cell, args.kit or flopsheet.KIT_FLOP, args.out, work, command)
+        else:
+            path = build(args.cell, args.kit or KIT_CELL, args.out, work, command)
     except (DatasheetError, setup.SetupError, function.FunctionError) as error:
         print(f"ixlib.datasheet: {error}", file=sys.stderr)
         return 1
