@@ -11,7 +11,7 @@ STAGE := scripts/stage
 CELLS := ixst_inv_1 ixmaj3_1
 GDS := $(CELLS:%=build/gds/%.gds)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-KIT_CELLS := sg13g2_inv_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%/result.json))
@@ -104,8 +104,8 @@ kit-char: | $(VENV)/.done
 		--lef $(KIT_LEF) --results build/study/char -o build/study/lib/kit_$(corner).lib &&) true
 
 # DATASHEETS
-# Each cell beside sg13g2_inv_1, whose Liberty kit-char writes again first.
-DATASHEET_CELLS := ixst_inv_1 ixmaj3_1
+# Each cell beside sg13g2_inv_1, or a flop beside sg13g2_dfrbp_1, whose Liberty kit-char writes again first.
+DATASHEET_CELLS := ixst_inv_1 ixmaj3_1 ixdff_1
 
 datasheets: kit-char $(DATASHEET_CELLS:%=build/extracted/%.spice) | $(VENV)/.done
 	$(foreach cell,$(DATASHEET_CELLS),$(PY) -m ixlib.datasheet $(cell) &&) true
