@@ -1105,7 +1105,8 @@ def main(argv=None):
             path = flopsheet.build(args.cell, args.kit or flopsheet.KIT_FLOP, args.out, work, command)
         else:
             path = build(args.cell, args.kit or KIT_CELL, args.out, work, command)
-    except (DatasheetError, setup.SetupError, function.FunctionError) as error:
+    # Under python -m this module runs as __main__, so the DatasheetError that flopsheet raises is another class.
+    except (DatasheetError, flopsheet.DatasheetError, setup.SetupError, function.FunctionError) as error:
         print(f"ixlib.datasheet: {error}", file=sys.stderr)
         return 1
     print(f"wrote {path}")

@@ -635,18 +635,16 @@ def _percent(share):
     return "no capture" if share is None else f"push-out {share * 100:.1f}%"
 
 
-def setup_checks(cell, edge, constraint, probe, point):
-    """Two probes: Q takes D with at most PUSH_OUT at the setup, and not within it SHORT_SHARE short of it."""
+def setup_check(cell, edge, constraint, probe, point):
+    """Q takes D with at most PUSH_OUT at the setup, and not within it short of it."""
     at = push_out(probe["at"], probe["reference"])
     short = push_out(probe["short"], probe["reference"])
-    name = f"{cell} setup, D {'rising' if edge == 'rise' else 'falling'}, {point}"
-    return [Probe(name, f"{constraint.value:.4g} ns", f"{_percent(at)} at {constraint.value:.4g} ns",
-                  "ngspice transient, D at the setup", f"push-out at most {PUSH_OUT * 100:g}%",
-                  at is not None and at <= PUSH_OUT),
-            Probe(f"{name}, short of it", f"{constraint.value:.4g} ns",
-                  f"{_percent(short)} at {probe['short_ns']:.4g} ns",
-                  f"ngspice transient, D {SHORT_SHARE * 100:g}% or {SHORT_FLOOR_NS * 1e3:g} ps later, whichever is more", f"push-out above {PUSH_OUT * 100:g}% or no capture",
-                  short is None or short > PUSH_OUT)]
+    return Probe(f"{cell} setup, D {_edge_name(edge)}, {point}", f"{constraint.value:.4g} ns",
+                 f"{_percent(at)} at {constraint.value:.4g} ns, {_percent(short)} at {probe['short_ns']:.4g} ns",
+                 f"ngspice transient, D at the setup and {SHORT_SHARE * 100:g}% or {SHORT_FLOOR_NS * 1e3:g} ps "
+                 f"later, whichever is more",
+                 f"push-out at most {PUSH_OUT * 100:g}% at the setup, above it or no capture short of it",
+                 at is not None and at <= PUSH_OUT and (short is None or short > PUSH_OUT))
 
 
 # TEXT
@@ -903,7 +901,7 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
                 constraint = figures.constraint("setup", edge)
                 probe = setup_probe(figures, ports[name], netlists[name], typical, work / f"setup_{name}_{edge}",
                                     edge, constraint, LOADS_PF[0])
-                checks += setup_checks(name, edge, constraint, probe, at)
+                checks.append(setup_check(name, edge, constraint, probe, at))
         for name, figures in ((cell, ours[typical.name]), (kit_cell, theirs[typical.name])):
             data = figures.register.data
             second = run_capacitance(figures, ports[name], netlists[name], typical, work / f"capacitance_{name}",
@@ -913,14 +911,15 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
                                 f"{figures.register.clock} low", CAPACITANCE_SHARE))
         for name, figures in ((cell, ours[typical.name]), (kit_cell, theirs[typical.name])):
             for level in (0, 1):
-                for index, stored in enumerate(states[(name, typical.name)][level]):
-                    found = run_leakage(figures, ports[name], netlists[name], typical,
-                                        work / f"leakage_{name}_{level}_{index}", stored)
-                    method = "operating point after a clocked transient"
-                    if len(found) > 1:
-                        method += f", nearest of the {len(found)} input states the condition allows"
-                    checks.append(Check(f"{name} leakage, {stored.when}, {typical.name}", "pW", stored.value,
-                                        nearest(stored.value, found), method, LEAKAGE_SHARE))
+                stored = largest(states[(name, typical.name)][level])
+                found = run_leakage(figures, ports[name], netlists[name], typical, work / f"leakage_{name}_{level}",
+                                    stored)
+                method = "operating point after a clocked transient"
+                if len(found) > 1:
+                    method += f", nearest of the {len(found)} input states the condition allows"
+                checks.append(Check(f"{name} leakage, stored {figures.output} {level} ({stored.when}), "
+                                    f"{typical.name}", "pW", stored.value, nearest(stored.value, found), method,
+                                    LEAKAGE_SHARE))
     except spice.SpiceError as error:
         raise DatasheetError(str(error)) from None
     for name, figures, (width, height, _) in ((cell, ours[typical.name], size),

@@ -338,19 +338,19 @@ def probe_result(at_delay, short_delay):
 
 
 @pytest.mark.parametrize("at_delay, short_delay, passed", [
-    (0.4 * 1.099, None, [True, True]),
-    (0.4 * 1.101, None, [False, True]),
-    (None, None, [False, True]),
-    (0.4, 0.4 * 1.101, [True, True]),
-    (0.4, 0.4 * 1.099, [True, False]),
+    (0.4 * 1.099, None, True),
+    (0.4 * 1.101, None, False),
+    (None, None, False),
+    (0.4, 0.4 * 1.101, True),
+    (0.4, 0.4 * 1.099, False),
 ])
-def test_setup_checks_just_inside_and_past_the_push_out(at_delay, short_delay, passed):
-    checks = flopsheet.setup_checks("dsdff", "rise", flopsheet.Constraint(0.1, 0.0966, 0.3294),
-                                    probe_result(at_delay, short_delay), "typ")
-    assert [check.passed for check in checks] == passed
-    if not all(passed):
-        with pytest.raises(DatasheetError, match="dsdff setup, D rising"):
-            flopsheet.judge(checks)
+def test_setup_check_just_inside_and_past_the_push_out(at_delay, short_delay, passed):
+    check = flopsheet.setup_check("dsdff", "rise", flopsheet.Constraint(0.1, 0.0966, 0.3294),
+                                  probe_result(at_delay, short_delay), "typ")
+    assert check.passed == passed
+    if not passed:
+        with pytest.raises(DatasheetError, match="dsdff setup, D rising, typ: 0.1 ns in the datasheet, (push-out|no capture)"):
+            flopsheet.judge([check])
 
 
 def test_nets_that_leave_their_rail_are_named():
@@ -384,8 +384,8 @@ def sheet_of(flop, kit_flop):
     for name, figures in ((flop.cell, flop), (kit_flop.cell, kit_flop)):
         for corner in datasheet.CORNERS:
             states[(name, corner)] = flopsheet.stored_states(figures, "Q")[0]
-    checks = flopsheet.setup_checks("dsdff", "rise", flop.constraint("setup", "rise"), probe_result(0.41, None),
-                                    "typ")
+    checks = [flopsheet.setup_check("dsdff", "rise", flop.constraint("setup", "rise"), probe_result(0.41, None),
+                                    "typ")]
     checks.append(datasheet.Check("dsdff area", "um2", 25.4016, 25.4016, "LEF width times height", floor=0.001))
     return {"cell": flop.cell, "kit": kit_flop.cell, "ours": {corner: flop for corner in datasheet.CORNERS},
             "theirs": {corner: kit_flop for corner in datasheet.CORNERS}, "size": (5.28, 3.78, 11),
@@ -413,8 +413,7 @@ def test_sheet_of_a_flop_beside_the_kit_flop(flop, kit_flop):
     assert "| typ_1p20V_25C | Pulse width, CLK low | 0.320 | 0.520 |" in text
     assert "| typ_1p20V_25C | 1 | 420.0 | 640.0 (largest of 2) |" in text
     assert "The state of dsdffr with RESET_B low is left out." in text
-    assert "| dsdff setup, D rising, typ | 0.122 ns | push-out 2.5% at 0.122 ns |" in text
-    assert "| dsdff setup, D rising, typ, short of it | 0.122 ns | no capture at 0.07 ns |" in text
+    assert "| dsdff setup, D rising, typ | 0.122 ns | push-out 2.5% at 0.122 ns, no capture at 0.07 ns |" in text
     for section in text.split("\n## ")[1:-1]:
         assert "(run" in section, section.splitlines()[0]
 
