@@ -436,3 +436,15 @@ def test_combinational_cell_is_no_flop():
     assert not flopsheet.is_flop(CASES / "datasheet_cell.lib", "dsinv")
     with pytest.raises(DatasheetError, match="0 cells named dsnone"):
         flopsheet.is_flop(LIBERTY, "dsnone")
+
+
+def test_command_reports_an_error_of_the_flop_sheet(tmp_path):
+    # Run as python -m, where this module's DatasheetError and flopsheet's are two classes.
+    import subprocess
+    import sys
+
+    process = subprocess.run([sys.executable, "-m", "ixlib.datasheet", "dsnone", "--out", str(tmp_path),
+                              "--work", str(tmp_path / "work")], capture_output=True, text=True,
+                             cwd=Path(datasheet.__file__).resolve().parent.parent)
+    assert process.returncode == 1
+    assert process.stderr.startswith("ixlib.datasheet: ") and "Traceback" not in process.stderr
