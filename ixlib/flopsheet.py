@@ -683,7 +683,8 @@ def render(sheet):
                 f"{kit_cell} columns are not the figures of the kit's shipped Liberty. At {typical} the clock-to-Q "
                 f"delay of {cell} into {load:g} pF (the larger of rise and fall) is {delay[0] / delay[1]:.2f} times "
                 f"that of {kit_cell}, and its area is {ours[typical].area / theirs[typical].area:.2f} times.")
-    text += [summary, "", "Each table names the runs it comes from, which are listed under Runs at the end.", ""]
+    text += [summary, "", "Internal energy is not given on this page. Each table names the runs it comes from, "
+             "which are listed under Runs at the end.", ""]
 
     # function
     text += ["## Function", "",
@@ -763,9 +764,10 @@ def render(sheet):
 
     # leakage
     states = sheet["states"]
-    leakage_text = (f"Leakage is the Liberty leakage_power of each stored state (runs lib and kit-char). Where a "
-                    f"Liberty cell gives several input states with the same stored value, the table gives the "
-                    f"largest.")
+    leakage_text = "Leakage is the Liberty leakage_power of each stored state (runs lib and kit-char)."
+    if any(len(found) > 1 for found in states_by_level(states)):
+        leakage_text += (" Where a Liberty cell gives several input states with the same stored value, the table "
+                         "gives the largest.")
     excluded = sheet["excluded"]
     if excluded:
         asserted = _listed([f"{pin} {_level_name(level)}" for _, pin, level in kit_flop.controls])
@@ -785,7 +787,8 @@ def render(sheet):
              f"at {typical} (run datasheet), and the datasheet is written only when all of them agree within the "
              f"limit. Clock-to-Q runs take {flop.data} settled {SETTLED_LEAD_NS:g} ns before the edge. Each leakage "
              f"state is set by a clock edge, then solved as an operating point steered to the levels the "
-             f"transient left, and every output and every net at a rail must stay there.", ""]
+             f"transient left, and every output and every net at a rail must stay there. Hold and pulse width have "
+             f"no probe here, and signoff's arcs check simulates those of {cell} again.", ""]
     rows = []
     for check in sheet["checks"]:
         if isinstance(check, Probe):
@@ -798,6 +801,10 @@ def render(sheet):
     # runs
     text += ["## Runs", "", _table(["Run", "Command", "Commit", "Date"], sheet["runs"]), ""]
     return "\n".join(text)
+
+
+def states_by_level(states):
+    return [found for by_level in states.values() for found in by_level.values()]
 
 
 def _level_name(level):

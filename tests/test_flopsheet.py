@@ -413,9 +413,18 @@ def test_sheet_of_a_flop_beside_the_kit_flop(flop, kit_flop):
     assert "| typ_1p20V_25C | Pulse width, CLK low | 0.320 | 0.520 |" in text
     assert "| typ_1p20V_25C | 1 | 420.0 | 640.0 (largest of 2) |" in text
     assert "The state of dsdffr with RESET_B low is left out." in text
+    assert "the table gives the largest" in text
     assert "| dsdff setup, D rising, typ | 0.122 ns | push-out 2.5% at 0.122 ns, no capture at 0.07 ns |" in text
     for section in text.split("\n## ")[1:-1]:
         assert "(run" in section, section.splitlines()[0]
+
+
+def test_sheet_names_the_largest_state_only_where_there_is_a_choice(flop):
+    sheet = sheet_of(flop, flop)
+    sheet["excluded"] = []
+    text = flopsheet.render(sheet)
+    assert "the table gives the largest" not in text and "largest of" not in text
+    assert "| typ_1p20V_25C | 1 | 420.0 | 420.0 |" in text
 
 
 # RUN RECORDS
