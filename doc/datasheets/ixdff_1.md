@@ -3,7 +3,7 @@
 
 ixdff_1 is a flip-flop of ixlib that takes D at the rising edge of CLK. It has no reset. It is 20 CoreSite sites (9.6 um) wide on the 3.78 um row. We compare it with sg13g2_dfrbp_1 of the kit, whose RESET_B is held high in every run. Both flops are characterised by our own code from their extracted netlists, so the sg13g2_dfrbp_1 columns are not the figures of the kit's shipped Liberty. At typ_1p20V_25C the clock-to-Q delay of ixdff_1 into 0.0234 pF (the larger of rise and fall) is 1.48 times that of sg13g2_dfrbp_1, and its area is 0.69 times.
 
-Each table names the runs it comes from, which are listed under Runs at the end.
+Internal energy is not given on this page. Each table names the runs it comes from, which are listed under Runs at the end.
 
 ## Function
 
@@ -75,7 +75,7 @@ Each figure is the Liberty constraint at the centre of its grid, which is a D sl
 
 ## Leakage
 
-Leakage is the Liberty leakage_power of each stored state (runs lib and kit-char). Where a Liberty cell gives several input states with the same stored value, the table gives the largest.
+Leakage is the Liberty leakage_power of each stored state (runs lib and kit-char).
 
 | Corner | Stored Q | ixdff_1 (pW) | sg13g2_dfrbp_1 (pW) |
 |---|---|---|---|
@@ -86,7 +86,7 @@ Leakage is the Liberty leakage_power of each stored state (runs lib and kit-char
 
 ## Cross-checks
 
-Each kind of figure above was compared at one point with a second method on the extracted netlists at typ_1p20V_25C (run datasheet), and the datasheet is written only when all of them agree within the limit. Clock-to-Q runs take D settled 1.5 ns before the edge. Each leakage state is set by a clock edge, then solved as an operating point steered to the levels the transient left, and every output and every net at a rail must stay there.
+Each kind of figure above was compared at one point with a second method on the extracted netlists at typ_1p20V_25C (run datasheet), and the datasheet is written only when all of them agree within the limit. Clock-to-Q runs take D settled 1.5 ns before the edge. Each leakage state is set by a clock edge, then solved as an operating point steered to the levels the transient left, and every output and every net at a rail must stay there. Hold and pulse width have no probe here, and signoff's arcs check simulates those of ixdff_1 again.
 
 | Figure | Datasheet | Second method | Method | Limit |
 |---|---|---|---|---|
@@ -117,4 +117,4 @@ Each kind of figure above was compared at one point with a second method on the 
 |---|---|---|---|
 | lib | `make lib`, copied into lib/ by `make views-update` | 74b8ae0 | 2026-12-20 |
 | kit-char | `make kit-char` | 520f1bf (the last commit before its Liberty was written) | 2026-12-20 |
-| datasheet | `python -m ixlib.datasheet ixdff_1` | 520f1bf | 2026-12-20 |
+| datasheet | `python -m ixlib.datasheet ixdff_1` | a65280e | 2026-12-20 |
