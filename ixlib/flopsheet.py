@@ -537,11 +537,10 @@ def leakage_deck(figures, ports, netlist, corner, vector, start):
 
 
 def probe_nets(netlist, cell, ports):
-    """Every net of the cell to steer, named as the deck sees it: outputs by their top net, the rest inside xdut."""
+    """Internal nets of the cell, without its ports."""
     from ixlib.study.qcrit import nets as cell_nets
 
-    inner = sorted(cell_nets(netlist, cell) - {port.lower() for port in ports} - {"0", "gnd"})
-    return inner
+    return sorted(cell_nets(netlist, cell) - {port.lower() for port in ports} - {"0", "gnd"})
 
 
 def held_at_rail(start, end, vdd):
