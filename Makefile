@@ -108,8 +108,8 @@ kit-char: | $(VENV)/.done
 		--lef $(KIT_LEF) --results build/study/char -o build/study/lib/kit_$(corner).lib &&) true
 
 # DATASHEETS
-# Each cell beside sg13g2_inv_1, whose Liberty kit-char writes again first.
-DATASHEET_CELLS := ixst_inv_1 ixmaj3_1
+# Each cell beside sg13g2_inv_1, or a flop beside sg13g2_dfrbp_1, whose Liberty kit-char writes again first.
+DATASHEET_CELLS := ixst_inv_1 ixmaj3_1 ixdff_1
 
 datasheets: kit-char $(DATASHEET_CELLS:%=build/extracted/%.spice) | $(VENV)/.done
 	$(foreach cell,$(DATASHEET_CELLS),$(PY) -m ixlib.datasheet $(cell) &&) true
