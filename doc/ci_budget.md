@@ -46,6 +46,47 @@ The characteriser printed these figures, two ngspice sessions at a time:
 
 The wall times of the cells overlap, because all sessions share one pool. ixmaj3_1 takes 300 transients a corner (three arcs, two side states, two edges, 25 points) and 8 operating points, and no point needed a second, longer window. The two cells took 53 s of wall time on two cores for 740 runs, at most 0.14 s of processor time a run with both cores busy throughout, below the 0.26 s that the extrapolation below assumes for cells of this size.
 
+## Measured with ixdff_1
+
+One run of `bash .ci/run` on a clean clone of commit 4bf3d80, with an empty HOME and `taskset -c 0,1`, built ixst_inv_1, ixmaj3_1 and ixdff_1 and ended with SIGNOFF OPEN. Other jobs ran on the machine's other cores during this run, so the wall times may read a little high.
+
+| stage | plan's budget | measured |
+|---|---|---|
+| installation | 1 min | 55 s |
+| layout and LEF, three cells | 4 min for ten cells | 7 s |
+| extraction | 1 min | 3 s |
+| characterisation, two corners | 17 min | 310 s |
+| Liberty and Verilog | in characterisation | 4 s |
+| pytest | 4 min | 185 s |
+| signoff run, with the stinv and energy benches and two faults | 25 min | 188 s |
+| total | 60 min | 752 s |
+
+Inside the signoff run the longest checks were arcs (159 s, both corners), spec (142 s, the stinv and energy benches at both corners), logic (142 s) and drc (142 s), which run side by side, and faults (27 s for the two ixdff_1 faults).
+
+ixdff_1 alone at slow_1p08V_125C, run as `python -m ixlib.char ixdff_1 --corner slow_1p08V_125C --jobs 2` under `taskset` on two otherwise idle cores at commit 4906fb3, took 508 runs in 88.3 s of wall time and 162 s of processor time, or 0.32 s a run:
+
+| part | runs |
+|---|---:|
+| clocked transient that saves the eight states | 2 |
+| clock-to-Q, 5 x 5 grid, Q rising and falling | 50 |
+| pin capacitance and energy of CLK and D | 40 |
+| setup and hold, four 3 x 3 tables, 12 runs at the centre and 8 at each neighbour | 304 |
+| pulse width, CLK high and low at three slews, each for both Q edges | 112 |
+| total | 508 |
+
+This is 1.8 times the 277 runs of the recount below. The recount left out the two end probes of every search, the pin runs, and the second Q edge of each pulse width. The processor time a run is close to the 0.4 s that the recount assumed.
+
+## Extrapolation to the TMR cells
+
+A TMR cell runs the same searches as ixdff_1, judged at each copy's output, so it needs no more runs than ixdff_1 but each run is larger. We scale the 0.32 s a run by the device count: about 72 devices (3 times ixdff_1) for ixtmrdff_1 and about 95 (4 times) for ixtmrdff_st_1.
+
+| TMR constraint grid | runs a corner, each cell | processor time a corner, both cells | both corners on two cores |
+|---|---:|---:|---:|
+| 2 x 2, as the plan gives | 316 | 707 s | 11.8 min |
+| 3 x 3, as ixdff_1 | 508 | 1,138 s | 19.0 min |
+
+With 2 x 2 grids the runs are 2 + 50 + 40 for states, clock-to-Q and pins, 144 for the four constraint tables (12 + 3 x 8 each) and 80 for the pulse widths at two slews. The three drawn cells took 310 s of characterisation in CI, and the five combinational cells still to come add about 800 transients a corner, about 3 minutes for both corners. Characterisation then comes to about 20 minutes against the 17 budgeted, and with the plan's other stages the total is about 63 minutes against the limit of 60. The searches for one Q edge of each pulse width would save 40 runs a cell and corner, and the TMR cells' timing is what decides, so plan:part:ci_budget stays open until they are measured.
+
 ## Characterisation of ixst_inv_1
 
 `python -m ixlib.char` printed these figures in the same run, with two ngspice sessions at a time:
