@@ -63,7 +63,7 @@ $(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) signof
 # CHARACTERISATION AND MODELS
 char: $(RESULTS)
 
-$(RESULTS) &: $(EXTRACTED) $(wildcard ixlib/char/*.py) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) | $(VENV)/.done
+$(RESULTS) &: $(EXTRACTED) $(wildcard ixlib/char/*.py) ixlib/spice.py ixlib/study/nodes.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(wildcard $(CELLS:%=cells/%/nodes.toml)) | $(VENV)/.done
 	@$(STAGE) char $(PY) -m ixlib.char $(CELLS) $(CORNERS:%=--corner %)
 
 lib: $(LIBS)
