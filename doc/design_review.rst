@@ -186,3 +186,33 @@ Both rows come from runs on the schematic of ixstmaj3_1, before any layout was d
      - None inside the plan's structure, because any feedback device on an internal node of a branch is on whenever the output is high or low through another branch while that branch's rail device is on. Hysteresis on the inputs avoids this as well.
      - `python scripts/stmaj_static_current.py` (an operating point in each of the eight states at both corners) at commit d5c50f5 on 2026-12-20. No check in CI holds a cell's leakage, because the specification sets no limit on it.
 
+
+Findings while building the flip-flop
+-------------------------------------
+
+These rows come from drawing and characterising ixdff_1 and from the energy bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The VDD column of ixst_inv_1 merged with P0's contact Metal1 into a piece wider than 0.3 um that ran 1.06 um along the cell's side at 0.09 um from it. A neighbour with a wire 0.09 um inside its own side over more than 1 um breaks M1.e (0.22 um beside wide Metal1), although abutment with the kit's cells and with ixmaj3_1 was clean. It showed when the Q wire of ixdff_1 was first drawn at that distance.
+     - medium
+     - The generator keeps Metal1 wider than 0.3 um at least 0.11 um inside the sides, and ixst_inv_1's supply columns moved in by 0.02 um. Its LEF pins did not move, and its Liberty and datasheet were written again.
+     - tests/test_layout.py (test_wide_metal_keeps_the_wide_spacing_margin and test_metal_of_exactly_the_wide_width_keeps_the_narrow_margin), and signoff's abutment check of all three cells at 976832e.
+   * - F2
+     - With a clock-to-Q criterion of a 10% push-out, ixdff_1 holds at -41 ps for a rising D but at +13.7 ps for a falling D at typ_1p20V_25C (+27.3 ps at slow_1p08V_125C). A hold this close to zero leaves little room for the probe 30% short of it.
+     - low
+     - None taken. signoff's arcs check passes both holds at both corners, and the D input inverter and clock inverters keep their sizes, because widening the clock path to push the hold further from zero costs energy, the first figure of the study.
+     - signoff's arcs check in the CI run at 4bf3d80, and the setup probes of the datasheet (doc/datasheets/ixdff_1.md).
+   * - F3
+     - With each flop's supply an ideal source, ngspice's energy integral and the trapezoid integral of the raw current differed by up to 1.6%, and the energy moved by up to 1.4% between 5, 10 and 20 ps steps, because each edge's supply current was a spike a few steps wide.
+     - medium
+     - Each device's supply sits behind 2 ohm and 100 pF. Without the filter, in 1 ps steps, the energies differ from the filtered ones in 20 ps steps by at most 0.34%.
+     - The comments of benches/energy.sp, which name those runs, and the energy_check row, met at both corners in CI (largest mismatch 0.12%).
