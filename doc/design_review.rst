@@ -204,13 +204,13 @@ These rows come from drawing and characterising ixdff_1 and from the energy benc
    * - F1
      - The VDD column of ixst_inv_1 merged with P0's contact Metal1 into a piece wider than 0.3 um that ran 1.06 um along the cell's side at 0.09 um from it. A neighbour with a wire 0.09 um inside its own side over more than 1 um breaks M1.e (0.22 um beside wide Metal1), although abutment with the kit's cells and with ixmaj3_1 was clean. It showed when the Q wire of ixdff_1 was first drawn at that distance.
      - medium
-     - The generator keeps Metal1 wider than 0.3 um at least 0.11 um inside the sides, and ixst_inv_1's supply columns moved in by 0.02 um. Its LEF pins did not move, and its Liberty and datasheet were written again.
+     - The generator keeps Metal1 wider than 0.3 um at least 0.11 um inside the sides, and ixst_inv_1's devices and wires moved 0.02 um to the left, which took pin A from the track at 1.44 um to the one at 0.96 um. Its LEF, Liberty and datasheet were written again.
      - tests/test_layout.py (test_wide_metal_keeps_the_wide_spacing_margin and test_metal_of_exactly_the_wide_width_keeps_the_narrow_margin), and signoff's abutment check of all three cells at 976832e.
    * - F2
      - With a clock-to-Q criterion of a 10% push-out, ixdff_1 holds at -41 ps for a rising D but at +13.7 ps for a falling D at typ_1p20V_25C (+27.3 ps at slow_1p08V_125C). A hold this close to zero leaves little room for the probe 30% short of it.
      - low
-     - None taken. signoff's arcs check passes both holds at both corners, and the D input inverter and clock inverters keep their sizes, because widening the clock path to push the hold further from zero costs energy, the first figure of the study.
-     - signoff's arcs check in the CI run at 4bf3d80, and the setup probes of the datasheet (doc/datasheets/ixdff_1.md).
+     - None taken, because signoff's arcs check finds that the flop works at both holds and is disturbed 30% short of them, at both corners. A larger margin would need a slower clock path or a faster data path, and neither was tried.
+     - signoff's arcs check in the CI run at 4bf3d80. The datasheet probes setup only, not hold.
    * - F3
      - With each flop's supply an ideal source, ngspice's energy integral and the trapezoid integral of the raw current differed by up to 1.6%, and the energy moved by up to 1.4% between 5, 10 and 20 ps steps, because each edge's supply current was a spike a few steps wide.
      - medium
