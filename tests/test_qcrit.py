@@ -244,23 +244,14 @@ def test_reversed_source_ends_in_the_sense_error(tmp_path):
     assert error.value.movement < qcrit.SENSE_MIN_V / 10
 
 
-@pytest.mark.parametrize("written, message", [(None, "raw file not found"), (b"Title: x\nFlags\n", "garbled header")])
-def test_missing_or_garbled_raw_stops_the_search(tmp_path, monkeypatch, written, message):
+def test_missing_or_garbled_raw_stops_the_search(tmp_path, qcrit_raw_fault):
     job = prepared(tmp_path)
-
-    def fake_run(deck, name=None, folder=None, **options):
-        folder.mkdir(parents=True, exist_ok=True)
-        if written is not None:
-            (folder / "qcrit.raw").write_bytes(written)
-        return {}
-
-    monkeypatch.setattr(qcrit.spice, "run", fake_run)
     state = {"A": 0, "B": 0, "C": 0}
 
     def probe(charge):
         return {"upset": False} if charge == 0 else qcrit.strike(job, state, "yn", charge, 1.2)
 
-    with pytest.raises(raw.RawError, match=message):
+    with pytest.raises(raw.RawError, match=qcrit_raw_fault):
         qcrit.search(probe)
 
 

@@ -280,20 +280,11 @@ def test_garbled_entry_fails_the_least_by_node(bad):
 
 # RAW FILES
 
-@pytest.mark.parametrize("written, message", [(None, "raw file not found"), (b"Title: x\nFlags\n", "garbled header")])
-def test_missing_or_garbled_raw_stops_the_flop_run(tmp_path, monkeypatch, written, message):
+def test_missing_or_garbled_raw_stops_the_flop_run(tmp_path, qcrit_raw_fault):
     job = prepared(tmp_path)
-
-    def fake_run(deck, name=None, folder=None, **options):
-        folder.mkdir(parents=True, exist_ok=True)
-        if written is not None:
-            (folder / "qcrit.raw").write_bytes(written)
-        return {}
-
-    monkeypatch.setattr(flop.spice, "run", fake_run)
-    with pytest.raises(raw.RawError, match=message):
+    with pytest.raises(raw.RawError, match=qcrit_raw_fault):
         flop.baseline(job, 1, "clock high")
-    with pytest.raises(raw.RawError, match=message):
+    with pytest.raises(raw.RawError, match=qcrit_raw_fault):
         flop.strike(job, 1, "clock high", "m", 10.0, 0.0)
 
 
