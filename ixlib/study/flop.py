@@ -1,15 +1,12 @@
 """Critical charge of a flop's storage and output nodes, in a state set by a clocked transient."""
 
-import shutil
 import threading
-import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
-from ixlib import raw, spice
 from ixlib.char import setup
 from ixlib.study import nodes as node_list
 from ixlib.study import qcrit
@@ -48,7 +45,7 @@ def is_flop(cell, path=None):
 # SET-UP
 
 @dataclass
-class Setup:
+class Setup(qcrit.Bench):
     cell: str
     netlist: Path
     ports: list
@@ -62,15 +59,6 @@ class Setup:
     kind: str = "extracted"
     source: Path = None
     load_source: Path = None
-
-    @property
-    def vdd(self):
-        return self.corner.vdd
-
-    def net(self, node):
-        if node.upper() in self.ports:
-            return node.lower()
-        return f"xdut.{node.lower()}"
 
 
 def pair_latches(targets):
@@ -96,8 +84,7 @@ def prepare(cell, netlist, load_netlist=qcrit.EXTRACTED / f"{qcrit.LOAD_CELL}.sp
     ports = setup.netlist_ports(netlist, cell)
     load_ports = setup.netlist_ports(load_netlist, qcrit.LOAD_CELL)
     targets = node_list.load(cell, nodes_path)
-    if set(load_ports) != {"A", "Y", "VDD", "VSS"}:
-        raise StudyError(f"{load_netlist}: {qcrit.LOAD_CELL} has ports {' '.join(load_ports)}, not A Y VDD VSS")
+    qcrit.check_load(load_netlist, load_ports)
     pins = {CLOCK, DATA, targets.output, *qcrit.SUPPLIES}
     if set(ports) != pins:
         raise StudyError(f"{netlist}: {cell} has ports {' '.join(ports)}, the flop study needs "
@@ -115,13 +102,7 @@ def prepare(cell, netlist, load_netlist=qcrit.EXTRACTED / f"{qcrit.LOAD_CELL}.sp
     if not any(node.name == targets.output for node in targets.nodes):
         raise StudyError(f"{cell}: nodes.toml does not list the output {targets.output}")
     partners = pair_latches(targets)
-
-    # Runs include copies, because another make can rewrite build/extracted while the study runs.
-    folder = Path(folder or qcrit.RESULTS / qcrit.result_name(cell, kind))
-    copies = folder / "netlists"
-    copies.mkdir(parents=True, exist_ok=True)
-    netlist_copy = Path(shutil.copyfile(netlist, copies / f"{cell}.spice"))
-    load_copy = Path(shutil.copyfile(load_netlist, copies / f"{qcrit.LOAD_CELL}.spice"))
+    folder, netlist_copy, load_copy = qcrit.copy_netlists(cell, netlist, load_netlist, folder, kind)
     return Setup(cell, netlist_copy, ports, targets, partners, load_copy, load_ports, setup.corner(corner), folder,
                  stop or threading.Event(), kind, netlist, Path(load_netlist))
 
@@ -140,40 +121,13 @@ def clock_points(phase, vdd):
 
 def deck(job, held, phase, strike=None):
     """strike is None or (node, sense, charge in fC); sense 'lose' pulls charge from the node to VSS."""
-    corner = job.corner
-    title = f"* ixlib.study qcrit {job.cell} {state_name(held, phase)}"
-    if strike:
-        title += f" strike {strike[0]} {strike[1]} {strike[2]:.4f} fC"
-    load_nets = {"A": job.targets.output.lower(), "Y": "load_out", "VDD": "vdd", "VSS": "vss"}
     clock = " ".join(f"{moment:.4g} {level:g}" for moment, level in clock_points(phase, job.vdd))
-    lines = [
-        title,
-        f".lib cornerMOSlv.lib {corner.section}",
-        f".temp {corner.temp:g}",
-        f'.include "{job.netlist.resolve()}"',
-        f'.include "{job.load_netlist.resolve()}"',
-        qcrit.OPTIONS,
-        f"xdut {' '.join(port.lower() for port in job.ports)} {job.cell}",
-        f"xload {' '.join(load_nets[port] for port in job.load_ports)} {qcrit.LOAD_CELL}",
-        f"vvdd vdd 0 {job.vdd:g}",
-        "vvss vss 0 0",
+    lines = qcrit.deck_head(job, state_name(held, phase), strike) + [
         f"v{DATA.lower()} {DATA.lower()} 0 {job.vdd * held:g}",
         f"v{CLOCK.lower()} {CLOCK.lower()} 0 pwl({clock})",
     ]
     saved = [f"v({job.net(node.name)})" for node in job.targets.nodes] + [f"v({CLOCK.lower()})"]
-    if strike:
-        node, sense, charge = strike
-        if sense not in ("lose", "gain"):
-            raise StudyError(f"sense {sense!r} is neither lose nor gain")
-        net = job.net(node)
-        ends = f"{net} 0" if sense == "lose" else f"0 {net}"
-        lines.append(f"istrike {ends} exp(0 {qcrit.current_of(charge):.9e} {STRIKE_AT:g} {qcrit.TAU_RISE:g} "
-                     f"{STRIKE_AT:g} {qcrit.TAU_FALL:g})")
-        saved.append("@istrike[current]")
-    lines += [".control", f"save {' '.join(saved)}",
-              f"tran {qcrit.STEP:g} {STRIKE_AT + qcrit.WINDOW:g} 0 {qcrit.STEP:g}",
-              "write qcrit.raw", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + qcrit.deck_tail(job, strike, saved, STRIKE_AT)) + "\n"
 
 
 # JUDGEMENT
@@ -203,18 +157,10 @@ def values_at(job, plot, moment):
     return {node.name: float(plot[f"v({job.net(node.name)})"][index]) for node in job.targets.nodes}
 
 
-def _complete(plot):
-    time_points = plot["time"]
-    end = STRIKE_AT + qcrit.WINDOW
-    if len(time_points) < 2 or time_points[-1] < end * (1 - 1e-9):
-        raise StudyError(f"{plot.path}: the run stops at {time_points[-1]:g} s, before {end:g} s")
-    return time_points
-
-
 def judge(job, plot, node, held, where):
     """Upset of a strike on node. A storage node upsets when its latch ends holding the flipped value; the output
     node upsets when Q leaves its rail by more than UPSET_SHARE of VDD."""
-    time_points = _complete(plot)
+    time_points = qcrit.complete(plot, STRIKE_AT)
     vdd = job.vdd
     output = job.targets.output
     deviation = np.abs(plot[f"v({job.net(output)})"] - vdd * held)
@@ -252,22 +198,15 @@ def judge(job, plot, node, held, where):
 # RUNS
 
 def simulate(job, held, phase, strike, folder, counter=None):
-    if job.stop.is_set():
-        raise StudyError(f"{job.cell}: stopped after an earlier error")
-    if folder.exists():
-        shutil.rmtree(folder)
     label = f"qcrit {job.cell} {folder_name(held, phase)}" + (f" {strike[0]} {strike[2]:.4f} fC" if strike else "")
-    spice.run(deck(job, held, phase, strike), name=label, folder=folder)
-    if counter:
-        counter.add()
-    return raw.read(folder / "qcrit.raw")
+    return qcrit.run_deck(job, lambda: deck(job, held, phase, strike), label, folder, counter)
 
 
 def baseline(job, held, phase, counter=None):
     """The run with no strike: the state check, every node's value before a strike and the 0 fC end of each search."""
     where = f"{job.cell} {state_name(held, phase)}"
     plot = simulate(job, held, phase, None, job.folder / "runs" / folder_name(held, phase) / "none", counter)
-    time_points = _complete(plot)
+    time_points = qcrit.complete(plot, STRIKE_AT)
     values = values_at(job, plot, STRIKE_AT)
     check_levels(values, job.targets, held, job.vdd, where)
     after = time_points >= STRIKE_AT
@@ -291,7 +230,7 @@ def strike(job, held, phase, node, charge, pre, counter=None, sense=None, keep=F
     where = f"{job.cell} node {node} {state_name(held, phase)} at {charge:.4f} fC"
     folder = job.folder / "runs" / folder_name(held, phase) / f"{node}_{charge:09.4f}{tag}"
     plot = simulate(job, held, phase, (node, sense, charge), folder, counter)
-    _complete(plot)
+    qcrit.complete(plot, STRIKE_AT)
     check_levels(values_at(job, plot, STRIKE_AT), job.targets, held, job.vdd, where)
     movement, error = qcrit.injection(plot, job.net(node), STRIKE_AT, pre, expected, sense, charge, job.vdd, where)
     verdict = judge(job, plot, node, held, where)
@@ -300,27 +239,16 @@ def strike(job, held, phase, node, charge, pre, counter=None, sense=None, keep=F
     return {"charge_fc": charge, "movement_v": movement, "charge_error": error, **verdict}
 
 
-def reversed_sense(sense):
-    return "gain" if sense == "lose" else "lose"
-
-
 def separation(job, held, phase, node, pre, counter=None):
-    """Both senses at the least charge a search can reach, where the reversed one must fail the sense check."""
-    charge = qcrit.TOP_FC / 2 ** qcrit.STEPS
-    expected = qcrit.sense_of(pre, job.vdd)
-    correct = strike(job, held, phase, node, charge, pre, counter, tag="_correct")["movement_v"]
-    try:
-        strike(job, held, phase, node, charge, pre, counter, sense=reversed_sense(expected), tag="_reversed")
-    except SenseError as error:
-        return {"charge_fc": charge, "correct_v": correct, "reversed_v": error.movement}
-    raise StudyError(f"{job.cell} node {node} {state_name(held, phase)}: a reversed source at {charge:.4f} fC passed "
-                     f"the sense check")
+    def hit(charge, sense, tag):
+        return strike(job, held, phase, node, charge, pre, counter, sense=sense, tag=tag)
+    return qcrit.separate(hit, pre, job.vdd, f"{job.cell} node {node} {state_name(held, phase)}")
 
 
 def reversed_search(job, entry, base, counter=None):
     """The search of one node again with the source reversed, which must stop on the sense error."""
     held, phase, node = entry["held"], entry["phase"], entry["node"]
-    sense = reversed_sense(entry["sense"])
+    sense = qcrit.reversed_sense(entry["sense"])
 
     def probe(charge):
         if charge == 0:
@@ -350,14 +278,7 @@ def least_by_node(searches):
 
 def run_cell(job, workers=qcrit.WORKERS):
     """Every node in both held values and in the phase where it stores (the output in both), on a pool."""
-    if not 1 <= workers <= qcrit.WORKERS:
-        raise StudyError(f"pool size {workers} must be 1 to {qcrit.WORKERS}")
-    started = time.time()
-    counter = qcrit.Counter()
-    result_path = job.folder.parent / f"{job.folder.name}.json"
-    result_path.unlink(missing_ok=True)
-    if (job.folder / "runs").exists():
-        shutil.rmtree(job.folder / "runs")
+    started, counter = qcrit.start_cell(job, workers)
     runs = [(held, phase) for held in HELD for phase in PHASES]
     targets = [(node, held, phase) for held, phase in runs for node in job.targets.nodes
                if node.kind == "output" or node.phase == phase]
@@ -375,16 +296,11 @@ def run_cell(job, workers=qcrit.WORKERS):
                 "phase": phase, "pre_v": pre, "sense": qcrit.sense_of(pre, job.vdd), **found,
                 "separation": separation(job, held, phase, node.name, pre, counter)}
 
-    with ThreadPoolExecutor(max_workers=workers, thread_name_prefix="ngspice") as pool:
-        try:
-            bases = qcrit._gather(job, [pool.submit(baseline, job, held, phase, counter) for held, phase in runs])
-            bases = {base["state"]: base for base in bases}
-            futures = [pool.submit(search_one, node, held, phase, bases[state_name(held, phase)])
-                       for node, held, phase in targets]
-            searches = qcrit._gather(job, futures)
-        except BaseException:
-            job.stop.set()
-            raise
+    def search_calls(bases):
+        return [partial(search_one, node, held, phase, bases[state_name(held, phase)]) for node, held, phase in targets]
+
+    base_calls = [partial(baseline, job, held, phase, counter) for held, phase in runs]
+    bases, searches = qcrit.pooled(job, workers, base_calls, search_calls)
 
     # A storage node that never upsets would mean the strike does not reach the latch.
     storage = [entry for entry in searches if entry["class"] == "storage"]
@@ -393,10 +309,8 @@ def run_cell(job, workers=qcrit.WORKERS):
         raise StudyError(f"{job.cell}: no storage node upsets up to {qcrit.TOP_FC:g} fC, so the strikes do not reach "
                          f"the latches")
     reversed_run = reversed_search(job, weakest, bases[weakest["state"]], counter)
-    return {"cell": job.cell, "corner": job.corner.name, "netlist": str(job.netlist), "netlist_kind": job.kind,
-            "load": f"{qcrit.LOAD_CELL} ({job.load_netlist})", "vdd": job.vdd, "runs": counter.count,
-            "wall_s": time.time() - started, "settings": settings(), "baselines": bases, "searches": searches,
-            "least": qcrit.least(searches), "least_by_node": least_by_node(searches), "reversed": reversed_run}
+    return {**qcrit.summary(job, counter, started, settings(), bases, searches),
+            "least_by_node": least_by_node(searches), "reversed": reversed_run}
 
 
 def settings():

@@ -8,6 +8,7 @@ import threading
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -120,8 +121,21 @@ def nets(path, cell):
 
 # SET-UP
 
+class Bench:
+    """The cell under study with its load, at one corner."""
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def net(self, node):
+        if node.upper() in self.ports:
+            return node.lower()
+        return f"xdut.{node.lower()}"
+
+
 @dataclass
-class Setup:
+class Setup(Bench):
     cell: str
     netlist: Path
     ports: list
@@ -136,17 +150,24 @@ class Setup:
     source: Path = None  # the netlist that netlist copies
     load_source: Path = None
 
-    @property
-    def vdd(self):
-        return self.corner.vdd
-
-    def net(self, node):
-        if node.upper() in self.ports:
-            return node.lower()
-        return f"xdut.{node.lower()}"
-
     def expected(self, state):
         return self.function.value(self.targets.output, state)
+
+
+def check_load(load_netlist, load_ports):
+    if set(load_ports) != {"A", "Y", "VDD", "VSS"}:
+        raise StudyError(f"{load_netlist}: {LOAD_CELL} has ports {' '.join(load_ports)}, not A Y VDD VSS")
+
+
+def copy_netlists(cell, netlist, load_netlist, folder, kind):
+    """The result folder, and copies of both netlists in it for the runs to read."""
+    # Runs include copies, because another make can rewrite build/extracted while the study runs.
+    folder = Path(folder or RESULTS / result_name(cell, kind))
+    copies = folder / "netlists"
+    copies.mkdir(parents=True, exist_ok=True)
+    netlist_copy = Path(shutil.copyfile(netlist, copies / f"{cell}.spice"))
+    load_copy = Path(shutil.copyfile(load_netlist, copies / f"{LOAD_CELL}.spice"))
+    return folder, netlist_copy, load_copy
 
 
 def prepare(cell, netlist, load_netlist=EXTRACTED / f"{LOAD_CELL}.spice", folder=None, corner=CORNER,
@@ -156,8 +177,7 @@ def prepare(cell, netlist, load_netlist=EXTRACTED / f"{LOAD_CELL}.spice", folder
     load_ports = setup.netlist_ports(load_netlist, LOAD_CELL)
     cell_function = function.from_verilog(Path(root) / "cells" / cell / f"{cell}.v", cell)
     targets = node_list.load(cell, nodes_path)
-    if set(load_ports) != {"A", "Y", "VDD", "VSS"}:
-        raise StudyError(f"{load_netlist}: {LOAD_CELL} has ports {' '.join(load_ports)}, not A Y VDD VSS")
+    check_load(load_netlist, load_ports)
     pins = set(cell_function.inputs) | set(cell_function.outputs) | set(SUPPLIES)
     if set(ports) != pins:
         raise StudyError(f"{netlist}: {cell} has ports {' '.join(ports)}, the function and supplies need "
@@ -170,57 +190,60 @@ def prepare(cell, netlist, load_netlist=EXTRACTED / f"{LOAD_CELL}.spice", folder
             raise StudyError(f"{netlist}: {cell} has no net {node.name} (nodes.toml lists it)")
         if node.kind not in STUDIED:
             raise StudyError(f"{cell}: node {node.name} is of class {node.kind}, which has no upset rule here")
-    # Runs include copies, because another make can rewrite build/extracted while the study runs.
-    folder = Path(folder or RESULTS / result_name(cell, kind))
-    copies = folder / "netlists"
-    copies.mkdir(parents=True, exist_ok=True)
-    netlist_copy = Path(shutil.copyfile(netlist, copies / f"{cell}.spice"))
-    load_copy = Path(shutil.copyfile(load_netlist, copies / f"{LOAD_CELL}.spice"))
+    folder, netlist_copy, load_copy = copy_netlists(cell, netlist, load_netlist, folder, kind)
     return Setup(cell, netlist_copy, ports, cell_function, targets, load_copy, load_ports, setup.corner(corner),
                  folder, stop or threading.Event(), kind, netlist, Path(load_netlist))
 
 
 # DECKS
 
-def deck(job, state, strike=None):
-    """strike is None or (node, sense, charge in fC); sense 'lose' pulls charge from the node to VSS."""
+def deck_head(job, what, strike):
+    """Title, models, netlists, the cell, its load and the supplies."""
     corner = job.corner
-    title = f"* ixlib.study qcrit {job.cell} state {state_name(state)}"
+    title = f"* ixlib.study qcrit {job.cell} {what}"
     if strike:
         title += f" strike {strike[0]} {strike[1]} {strike[2]:.4f} fC"
-    dut = " ".join(port.lower() for port in job.ports)
     load_nets = {"A": job.targets.output.lower(), "Y": "load_out", "VDD": "vdd", "VSS": "vss"}
-    lines = [
+    return [
         title,
         f".lib cornerMOSlv.lib {corner.section}",
         f".temp {corner.temp:g}",
         f'.include "{job.netlist.resolve()}"',
         f'.include "{job.load_netlist.resolve()}"',
         OPTIONS,
-        f"xdut {dut} {job.cell}",
+        f"xdut {' '.join(port.lower() for port in job.ports)} {job.cell}",
         f"xload {' '.join(load_nets[port] for port in job.load_ports)} {LOAD_CELL}",
         f"vvdd vdd 0 {job.vdd:g}",
         "vvss vss 0 0",
     ]
-    for pin in job.function.inputs:
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {job.vdd * state[pin]:g}")
-    saved = [f"v({job.net(node.name)})" for node in job.targets.nodes]
-    output = f"v({job.net(job.targets.output)})"
-    if output not in saved:
-        saved.append(output)
+
+
+def deck_tail(job, strike, saved, start):
+    """The strike source, if any, and a transient to WINDOW after its start that writes qcrit.raw."""
+    lines = []
     if strike:
         node, sense, charge = strike
         if sense not in ("lose", "gain"):
             raise StudyError(f"sense {sense!r} is neither lose nor gain")
         net = job.net(node)
         ends = f"{net} 0" if sense == "lose" else f"0 {net}"
-        lines.append(f"istrike {ends} exp(0 {current_of(charge):.9e} {STRIKE_AT:g} {TAU_RISE:g} "
-                     f"{STRIKE_AT:g} {TAU_FALL:g})")
-        saved.append("@istrike[current]")
-    lines += [".control", f"save {' '.join(saved)}",
-              f"tran {STEP:g} {STRIKE_AT + WINDOW:g} 0 {STEP:g}",
-              "write qcrit.raw", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        lines.append(f"istrike {ends} exp(0 {current_of(charge):.9e} {start:g} {TAU_RISE:g} "
+                     f"{start:g} {TAU_FALL:g})")
+        saved = saved + ["@istrike[current]"]
+    return lines + [".control", f"save {' '.join(saved)}", f"tran {STEP:g} {start + WINDOW:g} 0 {STEP:g}",
+                    "write qcrit.raw", "quit", ".endc", ".end"]
+
+
+def deck(job, state, strike=None):
+    """strike is None or (node, sense, charge in fC); sense 'lose' pulls charge from the node to VSS."""
+    lines = deck_head(job, f"state {state_name(state)}", strike)
+    for pin in job.function.inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {job.vdd * state[pin]:g}")
+    saved = [f"v({job.net(node.name)})" for node in job.targets.nodes]
+    output = f"v({job.net(job.targets.output)})"
+    if output not in saved:
+        saved.append(output)
+    return "\n".join(lines + deck_tail(job, strike, saved, STRIKE_AT)) + "\n"
 
 
 # RUNS
@@ -235,27 +258,39 @@ class Counter:
             self.count += 1
 
 
-def simulate(job, state, strike, folder, counter=None):
+def run_deck(job, write, label, folder, counter=None):
+    """write() gives the deck; the run goes to a clean folder, and its qcrit.raw is read back."""
     if job.stop.is_set():
         raise StudyError(f"{job.cell}: stopped after an earlier error")
     if folder.exists():
         shutil.rmtree(folder)
-    label = f"qcrit {job.cell} {state_name(state)}" + (f" {strike[0]} {strike[2]:.4f} fC" if strike else "")
-    spice.run(deck(job, state, strike), name=label, folder=folder)
+    spice.run(write(), name=label, folder=folder)
     if counter:
         counter.add()
     return raw.read(folder / "qcrit.raw")
+
+
+def simulate(job, state, strike, folder, counter=None):
+    label = f"qcrit {job.cell} {state_name(state)}" + (f" {strike[0]} {strike[2]:.4f} fC" if strike else "")
+    return run_deck(job, lambda: deck(job, state, strike), label, folder, counter)
 
 
 def _at(plot, vector, moment):
     return float(np.interp(moment, plot["time"], vector))
 
 
+def complete(plot, start=STRIKE_AT):
+    """The time vector of a run that reaches WINDOW after the strike start."""
+    time_points = plot["time"]
+    end = start + WINDOW
+    if len(time_points) < 2 or time_points[-1] < end * (1 - 1e-9):
+        raise StudyError(f"{plot.path}: the run stops at {time_points[-1]:g} s, before {end:g} s")
+    return time_points
+
+
 def _output(job, plot, state):
     """Rail, deviation from it, and the time vector of the output."""
-    time_points = plot["time"]
-    if len(time_points) < 2 or time_points[-1] < (STRIKE_AT + WINDOW) * (1 - 1e-9):
-        raise StudyError(f"{plot.path}: the run stops at {time_points[-1]:g} s, before {STRIKE_AT + WINDOW:g} s")
+    time_points = complete(plot)
     rail = job.vdd * job.expected(state)
     deviation = np.abs(plot[f"v({job.net(job.targets.output)})"] - rail)
     return rail, deviation, time_points
@@ -394,17 +429,27 @@ def least(entries):
     return min(entries, key=order)
 
 
-def separation(job, state, node, pre, counter=None):
-    """Both senses at the least charge a search can reach, where the reversed one must fail the sense check."""
+def reversed_sense(sense):
+    return "gain" if sense == "lose" else "lose"
+
+
+def separate(hit, pre, vdd, where):
+    """Both senses at the least charge a search can reach, where the reversed one must fail the sense check.
+    hit(charge, sense, tag) is one strike, with the sense taken from pre where sense is None."""
     charge = TOP_FC / 2 ** STEPS
-    expected = sense_of(pre, job.vdd)
-    correct = strike(job, state, node, charge, pre, counter, tag="_correct")["movement_v"]
+    expected = sense_of(pre, vdd)
+    correct = hit(charge, None, "_correct")["movement_v"]
     try:
-        strike(job, state, node, charge, pre, counter, sense="gain" if expected == "lose" else "lose", tag="_reversed")
+        hit(charge, reversed_sense(expected), "_reversed")
     except SenseError as error:
         return {"charge_fc": charge, "correct_v": correct, "reversed_v": error.movement}
-    raise StudyError(f"{job.cell} node {node} state {state_name(state)}: a reversed source at {charge:.4f} fC passed "
-                     f"the sense check")
+    raise StudyError(f"{where}: a reversed source at {charge:.4f} fC passed the sense check")
+
+
+def separation(job, state, node, pre, counter=None):
+    def hit(charge, sense, tag):
+        return strike(job, state, node, charge, pre, counter, sense=sense, tag=tag)
+    return separate(hit, pre, job.vdd, f"{job.cell} node {node} state {state_name(state)}")
 
 
 def label(entry):
@@ -413,8 +458,8 @@ def label(entry):
 
 # CELL
 
-def run_cell(job, workers=WORKERS):
-    """Every node in every state of one cell, on a pool of at most `workers` ngspice runs."""
+def start_cell(job, workers):
+    """The start time and run counter of a cell, once its earlier result and runs are gone."""
     if not 1 <= workers <= WORKERS:
         raise StudyError(f"pool size {workers} must be 1 to {WORKERS}")
     started = time.time()
@@ -423,32 +468,55 @@ def run_cell(job, workers=WORKERS):
     result_path.unlink(missing_ok=True)
     if (job.folder / "runs").exists():
         shutil.rmtree(job.folder / "runs")
+    return started, counter
+
+
+def pooled(job, workers, baselines, searches):
+    """Every baseline call, then the search calls that searches(bases) gives, on one pool.
+    bases is keyed by the state name of each baseline."""
+    with ThreadPoolExecutor(max_workers=workers, thread_name_prefix="ngspice") as pool:
+        try:
+            bases = _gather(job, [pool.submit(call) for call in baselines])
+            bases = {base["state"]: base for base in bases}
+            found = _gather(job, [pool.submit(call) for call in searches(bases)])
+        except BaseException:
+            job.stop.set()
+            raise
+    return bases, found
+
+
+def summary(job, counter, started, cell_settings, bases, searches):
+    return {"cell": job.cell, "corner": job.corner.name, "netlist": str(job.netlist), "netlist_kind": job.kind,
+            "load": f"{LOAD_CELL} ({job.load_netlist})", "vdd": job.vdd, "runs": counter.count,
+            "wall_s": time.time() - started, "settings": cell_settings, "baselines": bases, "searches": searches,
+            "least": least(searches)}
+
+
+def run_cell(job, workers=WORKERS):
+    """Every node in every state of one cell, on a pool of at most `workers` ngspice runs."""
+    started, counter = start_cell(job, workers)
     all_states = states(job.function.inputs)
 
-    def search_one(node, state, pre):
+    def search_one(node, state, base):
+        pre = base["values"][node.name]
+
         def probe(charge):
             if charge == 0:
-                return {"charge_fc": 0.0, "upset": bases[state_name(state)]["upset"]}
+                return {"charge_fc": 0.0, "upset": base["upset"]}
             return strike(job, state, node.name, charge, pre, counter)
+
         found = search(probe, where=f"{job.cell} node {node.name} state {state_name(state)}")
         return {"node": node.name, "class": node.kind, "state": state_name(state), "pre_v": pre,
                 "sense": sense_of(pre, job.vdd), **found,
                 "separation": separation(job, state, node.name, pre, counter)}
 
-    with ThreadPoolExecutor(max_workers=workers, thread_name_prefix="ngspice") as pool:
-        try:
-            bases = _gather(job, [pool.submit(baseline, job, state, counter) for state in all_states])
-            bases = {base["state"]: base for base in bases}
-            futures = [pool.submit(search_one, node, state, bases[state_name(state)]["values"][node.name])
-                       for state in all_states for node in job.targets.nodes]
-            searches = _gather(job, futures)
-        except BaseException:
-            job.stop.set()
-            raise
-    return {"cell": job.cell, "corner": job.corner.name, "netlist": str(job.netlist), "netlist_kind": job.kind,
-            "load": f"{LOAD_CELL} ({job.load_netlist})", "vdd": job.vdd, "runs": counter.count,
-            "wall_s": time.time() - started, "settings": settings(), "baselines": bases, "searches": searches,
-            "least": least(searches)}
+    def search_calls(bases):
+        return [partial(search_one, node, state, bases[state_name(state)])
+                for state in all_states for node in job.targets.nodes]
+
+    base_calls = [partial(baseline, job, state, counter) for state in all_states]
+    bases, searches = pooled(job, workers, base_calls, search_calls)
+    return summary(job, counter, started, settings(), bases, searches)
 
 
 def _gather(job, futures):
