@@ -123,6 +123,65 @@ def _strikes(results):
                     yield result, entry, probe
 
 
+def node_rows(results, states, absent, node_least=False):
+    """A row a node of each result: its charge in each state, and its least over them where node_least."""
+    lines = []
+    for result in results:
+        least = result["least"]
+        by_node = {}
+        for entry in result["searches"]:
+            by_node.setdefault((entry["node"], entry["class"]), {})[entry["state"]] = entry
+        for (node, kind), row in by_node.items():
+            picked = [row.get(state) for state in states]
+            if node_least:
+                picked.append(qcrit.least(row.values()))
+            texts = []
+            for entry in picked:
+                if entry is None:
+                    texts.append(absent)
+                    continue
+                text = short(entry)
+                texts.append(f"**{text}**" if qcrit.order(entry) == qcrit.order(least) else text)
+            lines.append(f"| {_name(result)} | {node} | {kind} | " + " | ".join(texts) + " |")
+    return lines
+
+
+def least_table(results, preposition):
+    lines = ["", "| cell | least critical charge (fC) | where | netlist | run |", "|---|---:|---|---|---|"]
+    for result in results:
+        least = result["least"]
+        ties = [entry for entry in result["searches"] if qcrit.order(entry) == qcrit.order(least)]
+        where = ", ".join(f"{entry['node']} {preposition} {entry['state']}" for entry in ties)
+        lines.append(f"| {_name(result)} | {short(least)} | {where} | {result['netlist_kind']} | {stamp(result)} |")
+    return lines
+
+
+def extremes(results):
+    """The strikes, the weakest movement and charge error, the weakest and strongest separation and the
+    largest drift over the results."""
+    strikes = list(_strikes(results))
+    entries = [(result, entry) for result in results for entry in result["searches"]]
+    return {
+        "strikes": strikes,
+        "weakest": min(strikes, key=lambda item: item[2]["movement_v"]),
+        "worst_charge": max(strikes, key=lambda item: abs(item[2]["charge_error"])),
+        "weakest_correct": min(entries, key=lambda item: item[1]["separation"]["correct_v"]),
+        "strongest_reversed": max(entries, key=lambda item: item[1]["separation"]["reversed_v"]),
+        "drift": max(base["drift_v"] for result in results for base in result["baselines"].values()),
+    }
+
+
+def runs_table(results):
+    lines = ["| cell | command | commit | date | ngspice runs | wall time | netlist | netlist sha256 |",
+             "|---|---|---|---|---:|---:|---|---|"]
+    for result in results:
+        run = result["run"]
+        lines.append(f"| {_name(result)} | `{run['command']}` | {run['commit']} | {run['date']} | {result['runs']} | "
+                     f"{result['wall_s']:.0f} s | {result['netlist']} ({result['netlist_kind']}) | "
+                     f"{result['netlist_sha256'][:12]} |")
+    return lines
+
+
 def qcrit_section(results, schematics=None):
     """results holds each voter's result for the table; schematics may hold stand-in results of both."""
     mirror, schmitt = results[MIRROR], results[SCHMITT]
@@ -139,30 +198,8 @@ def qcrit_section(results, schematics=None):
         f"least of each cell is in bold.")
     lines += ["", "| cell | node | class | " + " | ".join(state_names) + " |",
               "|---|---|---|" + "---:|" * len(state_names)]
-    for result in cells:
-        least = result["least"]
-        by_node = {}
-        for entry in result["searches"]:
-            by_node.setdefault((entry["node"], entry["class"]), {})[entry["state"]] = entry
-        for (node, kind), row in by_node.items():
-            cells_text = []
-            for state in state_names:
-                entry = row.get(state)
-                if entry is None:
-                    cells_text.append("not run")
-                    continue
-                text = short(entry)
-                if qcrit.order(entry) == qcrit.order(least):
-                    text = f"**{text}**"
-                cells_text.append(text)
-            lines.append(f"| {_name(result)} | {node} | {kind} | " + " | ".join(cells_text) + " |")
-
-    lines += ["", "| cell | least critical charge (fC) | where | netlist | run |", "|---|---:|---|---|---|"]
-    for result in cells:
-        least = result["least"]
-        ties = [entry for entry in result["searches"] if qcrit.order(entry) == qcrit.order(least)]
-        where = ", ".join(f"{entry['node']} in {entry['state']}" for entry in ties)
-        lines.append(f"| {_name(result)} | {short(least)} | {where} | {result['netlist_kind']} | {stamp(result)} |")
+    lines += node_rows(cells, state_names, "not run")
+    lines += least_table(cells, "in")
     lines += ["", ratio_text(mirror, schmitt)]
     standing_in = [result["cell"] for result in cells if result["netlist_kind"] != "extracted"]
     if standing_in:
@@ -211,14 +248,13 @@ def qcrit_section(results, schematics=None):
     # CHECKS
     lines += ["", "### Checks in the runs", ""]
     checked = cells + extra
-    strikes = list(_strikes(checked))
-    weakest = min(strikes, key=lambda item: item[2]["movement_v"])
-    worst_charge = max(strikes, key=lambda item: abs(item[2]["charge_error"]))
+    found = extremes(checked)
+    strikes, weakest, worst_charge = found["strikes"], found["weakest"], found["worst_charge"]
+    weakest_correct, strongest_reversed = found["weakest_correct"], found["strongest_reversed"]
     upsets = [item for item in strikes if item[2]["upset"]]
     latest = max(upsets, key=lambda item: item[2]["upset_after_s"]) if upsets else None
     recovered = [item for item in strikes if not item[2]["upset"] and item[2]["recovery_s"] is not None]
     slowest = max(recovered, key=lambda item: item[2]["recovery_s"]) if recovered else None
-    drift = max(base["drift_v"] for result in checked for base in result["baselines"].values())
 
     def at(item):
         result, entry, probe = item
@@ -229,9 +265,6 @@ def qcrit_section(results, schematics=None):
     lines.append(f"- The least movement toward the opposite rail in the first {settings['sense_time_s'] * 1e12:g} "
                  f"ps was {weakest[2]['movement_v'] * 1e3:.2f} mV ({at(weakest)}), against the "
                  f"{settings['sense_min_v'] * 1e3:g} mV that counts.")
-    separations = [(result, entry) for result in checked for entry in result["searches"]]
-    weakest_correct = min(separations, key=lambda item: item[1]["separation"]["correct_v"])
-    strongest_reversed = max(separations, key=lambda item: item[1]["separation"]["reversed_v"])
     charge = weakest_correct[1]["separation"]["charge_fc"]
     lines.append(f"- At {charge:.4f} fC, the least charge a search can reach, every node in every state was also "
                  f"struck once with the correct sense and once reversed. The correct sources moved the node by "
@@ -250,7 +283,7 @@ def qcrit_section(results, schematics=None):
         lines.append(f"- Of the strikes that did not upset, Y took at most {slowest[2]['recovery_s'] * 1e12:.0f} ps "
                      f"to come back within {settings['recovered_share']:g} VDD of its rail ({at(slowest)}), "
                      f"{slowest[2]['recovery_s'] / settings['window_s']:.2f} of the window.")
-    lines.append(f"- The largest drift of any node in the runs with no strike was {drift * 1e3:.2g} mV.")
+    lines.append(f"- The largest drift of any node in the runs with no strike was {found['drift'] * 1e3:.2g} mV.")
 
     odd = []
     for result in checked:
@@ -265,13 +298,7 @@ def qcrit_section(results, schematics=None):
         lines += [f"| {cell} | {node} | {state} | {value:.3f} | {sense} |" for cell, node, state, value, sense in odd]
 
     # RUNS
-    lines += ["", "### Runs", "", "| cell | command | commit | date | ngspice runs | wall time | netlist | "
-              "netlist sha256 |", "|---|---|---|---|---:|---:|---|---|"]
-    for result in checked:
-        run = result["run"]
-        lines.append(f"| {_name(result)} | `{run['command']}` | {run['commit']} | {run['date']} | {result['runs']} | "
-                     f"{result['wall_s']:.0f} s | {result['netlist']} ({result['netlist_kind']}) | "
-                     f"{result['netlist_sha256'][:12]} |")
+    lines += ["", "### Runs", ""] + runs_table(checked)
     return lines
 
 
@@ -319,28 +346,8 @@ def flop_section(results):
         f"\"not struck\" marks a storage node outside its phase, and the least of each netlist is in bold.")
     lines += ["", "| cell | node | class | " + " | ".join(states) + " | least of the node |",
               "|---|---|---|" + "---:|" * (len(states) + 1)]
-    for result in results:
-        least = result["least"]
-        by_node = {}
-        for entry in result["searches"]:
-            by_node.setdefault((entry["node"], entry["class"]), {})[entry["state"]] = entry
-        for (node, kind), row in by_node.items():
-            texts = []
-            for state in states + [None]:
-                entry = row.get(state) if state else qcrit.least(row.values())
-                if entry is None:
-                    texts.append("not struck")
-                    continue
-                text = short(entry)
-                texts.append(f"**{text}**" if qcrit.order(entry) == qcrit.order(least) else text)
-            lines.append(f"| {_name(result)} | {node} | {kind} | " + " | ".join(texts) + " |")
-
-    lines += ["", "| cell | least critical charge (fC) | where | netlist | run |", "|---|---:|---|---|---|"]
-    for result in results:
-        least = result["least"]
-        ties = [entry for entry in result["searches"] if qcrit.order(entry) == qcrit.order(least)]
-        where = ", ".join(f"{entry['node']} with {entry['state']}" for entry in ties)
-        lines.append(f"| {_name(result)} | {short(least)} | {where} | {result['netlist_kind']} | {stamp(result)} |")
+    lines += node_rows(results, states, "not struck", node_least=True)
+    lines += least_table(results, "with")
 
     lines += ["", "### Reversed source", ""]
     for result in results:
@@ -380,13 +387,9 @@ def flop_section(results):
     ]
 
     lines += ["", "### Checks in the flop runs", ""]
-    strikes = list(_strikes(results))
-    weakest = min(strikes, key=lambda item: item[2]["movement_v"])
-    worst_charge = max(strikes, key=lambda item: abs(item[2]["charge_error"]))
-    entries = [(result, entry) for result in results for entry in result["searches"]]
-    weakest_correct = min(entries, key=lambda item: item[1]["separation"]["correct_v"])
-    strongest_reversed = max(entries, key=lambda item: item[1]["separation"]["reversed_v"])
-    drift = max(base["drift_v"] for result in results for base in result["baselines"].values())
+    found = extremes(results)
+    strikes, weakest, worst_charge = found["strikes"], found["weakest"], found["worst_charge"]
+    weakest_correct, strongest_reversed = found["weakest_correct"], found["strongest_reversed"]
 
     def at(item):
         result, entry, probe = item
@@ -403,16 +406,10 @@ def flop_section(results):
         "where a negative figure is a movement away). Every reversed source ended in the sense error.",
         f"- The numpy integral of the source current was within {abs(worst_charge[2]['charge_error']) * 100:.3f}% of "
         f"the charge asked for ({at(worst_charge)}).",
-        f"- The largest drift of any node after td in the runs with no strike was {drift * 1e3:.3f} mV.",
+        f"- The largest drift of any node after td in the runs with no strike was {found['drift'] * 1e3:.3f} mV.",
     ]
 
-    lines += ["", "### Flop runs", "", "| cell | command | commit | date | ngspice runs | wall time | netlist | "
-              "netlist sha256 |", "|---|---|---|---|---:|---:|---|---|"]
-    for result in results:
-        run = result["run"]
-        lines.append(f"| {_name(result)} | `{run['command']}` | {run['commit']} | {run['date']} | {result['runs']} | "
-                     f"{result['wall_s']:.0f} s | {result['netlist']} ({result['netlist_kind']}) | "
-                     f"{result['netlist_sha256'][:12]} |")
+    lines += ["", "### Flop runs", ""] + runs_table(results)
     return lines
 
 
