@@ -58,14 +58,18 @@ def _header(title, corner, netlist):
     ])
 
 
-def _instance(cell, ports):
-    """The cell with every port on a net of its own name in lower case."""
+def check_ports(cell, ports):
     for port in ports:
         if port not in cell.inputs and port not in cell.outputs and port not in ("VDD", "VSS"):
             raise CharError(f"{cell.name}: port {port} of the netlist is neither a pin of the function nor a supply")
     for pin in list(cell.inputs) + list(cell.outputs) + ["VDD", "VSS"]:
         if pin not in ports:
             raise CharError(f"{cell.name}: pin {pin} is missing from the extracted netlist")
+
+
+def _instance(cell, ports):
+    """The cell with every port on a net of its own name in lower case."""
+    check_ports(cell, ports)
     return f"xdut {' '.join(port.lower() for port in ports)} {cell.name}"
 
 
@@ -79,6 +83,19 @@ def _ramp(slew_ns, vdd, start, end):
 def _stop(job, slew_ns, load_pf, attempt):
     full = slew_ns / (setup.SLEW_HIGH - setup.SLEW_LOW)
     return setup.EDGE_NS + full + (SETTLE_NS + SETTLE_NS_PER_PF * load_pf) * 2 ** attempt
+
+
+def batch(pin, output, steps):
+    """Control lines that run each grid point and write its point_I_J.txt for run_windows.
+    steps holds (i, j, the commands that set the point up, the stop time in ns) of each point."""
+    vectors = f"v({pin}) v({output}) i(v{pin}) i(vvdd)"
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}"]
+    for i, j, commands, stop in steps:
+        lines += commands
+        lines.append(f"tran {setup.STEP_NS:g}n {stop:.6g}n 0 {setup.STEP_NS:g}n")
+        lines.append(f"wrdata point_{i}_{j}.txt {vectors}")
+        lines.append("destroy all")
+    return lines + ["quit", ".endc", ".end"]
 
 
 def deck(job, attempt=0, points=None):
@@ -100,17 +117,13 @@ def deck(job, attempt=0, points=None):
     for name in cell.outputs:
         lines.append(f"cload_{name.lower()} {name.lower()} 0 {job.loads[0]:g}p")
 
-    vectors = f"v({pin}) v({job.output.lower()}) i(v{pin}) i(vvdd)"
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}"]
+    steps = []
     for i, j in points:
         ramp = _ramp(job.slews[i], vdd, start, end)
-        stop = _stop(job, job.slews[i], job.loads[j], attempt)
-        lines.append(f"alter @v{pin}[pwl] = [ {' '.join(f'{value:.6g}' for value in ramp)} ]")
-        lines.append(f"alter cload_{job.output.lower()} = {job.loads[j] * 1e-12:.6g}")
-        lines.append(f"tran {setup.STEP_NS:g}n {stop:.6g}n 0 {setup.STEP_NS:g}n")
-        lines.append(f"wrdata point_{i}_{j}.txt {vectors}")
-        lines.append("destroy all")
-    lines += ["quit", ".endc", ".end"]
+        commands = [f"alter @v{pin}[pwl] = [ {' '.join(f'{value:.6g}' for value in ramp)} ]",
+                    f"alter cload_{job.output.lower()} = {job.loads[j] * 1e-12:.6g}"]
+        steps.append((i, j, commands, _stop(job, job.slews[i], job.loads[j], attempt)))
+    lines += batch(pin, job.output.lower(), steps)
     return "\n".join(lines) + "\n", points
 
 
@@ -174,14 +187,15 @@ def internal_energy(job, figures, slew_ns, load_pf, leakage):
     return energy * 1e12
 
 
-def run_job(job):
-    """Run one session, then again with a window twice as long for each point whose output has not settled."""
+def run_windows(job, write, judge, note=""):
+    """Run one batch session, then again with a window twice as long for each point whose output has not settled.
+    write(points, attempt) gives the deck and judge(job, data, where) a point's figures, or None where unsettled."""
     points = [(i, j) for i in range(len(job.slews)) for j in range(len(job.loads))]
     for attempt in range(ATTEMPTS):
         folder = job.folder if attempt == 0 else job.folder / f"window{attempt}"
         if job.folder.exists() and attempt == 0:
             shutil.rmtree(job.folder)
-        text, points = deck(job, attempt, points)
+        text = write(points, attempt)
         try:
             spice.run(text, name="char.sp", cell=job.cell.name, corner=job.corner.name, folder=folder)
         except spice.SpiceError as error:
@@ -189,10 +203,9 @@ def run_job(job):
         job.runs += len(points)
         unsettled = []
         for i, j in points:
-            where = (f"{job.label}, slew {job.slews[i]:g} ns, load {job.loads[j]:g} pF "
-                     f"(output {job.output_edge}); see {folder}")
+            where = f"{job.label}, slew {job.slews[i]:g} ns, load {job.loads[j]:g} pF{note}; see {folder}"
             data = read_wrdata(folder / f"point_{i}_{j}.txt", 4)
-            figures = judge_point(job, data, where)
+            figures = judge(job, data, where)
             if figures is None:
                 unsettled.append((i, j))
             else:
@@ -202,6 +215,11 @@ def run_job(job):
         points = unsettled
     raise CharError(f"{job.label}: output never settles to its rail at {len(unsettled)} grid points, "
                     f"after {ATTEMPTS} windows; see {job.folder}")
+
+
+def run_job(job):
+    return run_windows(job, lambda points, attempt: deck(job, attempt, points)[0], judge_point,
+                       f" (output {job.output_edge})")
 
 
 def jobs_for(cell, corner, netlist, ports, folder):
@@ -225,6 +243,19 @@ def pick_slowest(jobs, shape):
     """Per grid point, the job whose side state gives the largest delay: {(i, j): job}."""
     return {(i, j): measure.slowest((job.results[(i, j)][0], job) for job in jobs)[1]
             for i in range(shape[0]) for j in range(shape[1])}
+
+
+def cell_head(cell, corner):
+    """The keys that open every result: the cell, its corner and its pins."""
+    return {
+        "cell": cell.name,
+        "corner": corner.name,
+        "process": corner.process,
+        "vdd": corner.vdd,
+        "temp": corner.temp,
+        "inputs": list(cell.inputs),
+        "outputs": {name: function.text(tree) for name, tree in cell.outputs.items()},
+    }
 
 
 def assemble(cell, corner, jobs, leakage):
@@ -263,13 +294,7 @@ def assemble(cell, corner, jobs, leakage):
         if set(edges) != {"rise", "fall"}:
             raise CharError(f"{cell.name}: no capacitance for input {pin}")
     return {
-        "cell": cell.name,
-        "corner": corner.name,
-        "process": corner.process,
-        "vdd": corner.vdd,
-        "temp": corner.temp,
-        "inputs": list(cell.inputs),
-        "outputs": {name: function.text(tree) for name, tree in cell.outputs.items()},
+        **cell_head(cell, corner),
         "slews_ns": list(slews),
         "loads_pf": list(loads),
         "arcs": arcs,

@@ -146,12 +146,7 @@ def checked_nodes(cell_name, root=ROOT):
 # DECK PIECES
 
 def _instance(flop, suffix=""):
-    for port in flop.ports:
-        if port not in flop.cell.inputs and port not in flop.cell.outputs and port not in ("VDD", "VSS"):
-            raise CharError(f"{flop.cell.name}: port {port} of the netlist is neither a pin of the function nor a supply")
-    for pin in list(flop.cell.inputs) + list(flop.cell.outputs) + ["VDD", "VSS"]:
-        if pin not in flop.ports:
-            raise CharError(f"{flop.cell.name}: pin {pin} is missing from the extracted netlist")
+    combinational.check_ports(flop.cell, flop.ports)
     terminals = [("vss" if port == "VSS" else f"{port.lower()}{suffix}") for port in flop.ports]
     return f"xdut{suffix} {' '.join(terminals)} {flop.cell.name}"
 
@@ -413,16 +408,12 @@ def sweep_deck(sweep, points, attempt=0):
             lines.append(f"cload {output.lower()} 0 {sweep.loads[0]:g}p")
     lines.append(_ic_line(flop, sweep.start))
 
-    vectors = f"v({pin}) v({timed.lower()}) i(v{pin}) i(vvdd)"
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}"]
+    steps = []
     for i, j in points:
-        stop = combinational._stop(sweep, sweep.slews[i], sweep.loads[j], attempt)
-        lines.append(alter(f"v{pin}", ramp(setup.EDGE_NS, full(sweep.slews[i]), low, high), vdd))
-        lines.append(f"alter cload = {sweep.loads[j] * 1e-12:.6g}")
-        lines.append(f"tran {setup.STEP_NS:g}n {stop:.6g}n 0 {setup.STEP_NS:g}n")
-        lines.append(f"wrdata point_{i}_{j}.txt {vectors}")
-        lines.append("destroy all")
-    lines += ["quit", ".endc", ".end"]
+        commands = [alter(f"v{pin}", ramp(setup.EDGE_NS, full(sweep.slews[i]), low, high), vdd),
+                    f"alter cload = {sweep.loads[j] * 1e-12:.6g}"]
+        steps.append((i, j, commands, combinational._stop(sweep, sweep.slews[i], sweep.loads[j], attempt)))
+    lines += combinational.batch(pin, timed.lower(), steps)
     return "\n".join(lines) + "\n"
 
 
@@ -442,30 +433,8 @@ def judge_sweep_point(sweep, data, where):
 
 
 def run_sweep(sweep):
-    points = [(i, j) for i in range(len(sweep.slews)) for j in range(len(sweep.loads))]
-    for attempt in range(combinational.ATTEMPTS):
-        folder = sweep.folder if attempt == 0 else sweep.folder / f"window{attempt}"
-        if sweep.folder.exists() and attempt == 0:
-            shutil.rmtree(sweep.folder)
-        try:
-            spice.run(sweep_deck(sweep, points, attempt), name="char.sp", cell=sweep.cell.name,
-                      corner=sweep.corner.name, folder=folder)
-        except spice.SpiceError as error:
-            raise CharError(f"{sweep.label}: {error}") from None
-        sweep.runs += len(points)
-        unsettled = []
-        for i, j in points:
-            where = f"{sweep.label}, slew {sweep.slews[i]:g} ns, load {sweep.loads[j]:g} pF; see {folder}"
-            figures = judge_sweep_point(sweep, combinational.read_wrdata(folder / f"point_{i}_{j}.txt", 4), where)
-            if figures is None:
-                unsettled.append((i, j))
-            else:
-                sweep.results[(i, j)] = figures
-        if not unsettled:
-            return sweep
-        points = unsettled
-    raise CharError(f"{sweep.label}: output never settles to its rail at {len(unsettled)} grid points, "
-                    f"after {combinational.ATTEMPTS} windows; see {sweep.folder}")
+    return combinational.run_windows(sweep, lambda points, attempt: sweep_deck(sweep, points, attempt),
+                                     judge_sweep_point)
 
 
 def sweep_energy(sweep, figures, slew_ns, load_pf):
@@ -922,13 +891,7 @@ def assemble(flop, sweeps, searches, runs=0, held_capacitance=None):
         width[edge] = [worst(table[(index,)]) for index in range(size)]
 
     return {
-        "cell": cell.name,
-        "corner": corner.name,
-        "process": corner.process,
-        "vdd": corner.vdd,
-        "temp": corner.temp,
-        "inputs": list(cell.inputs),
-        "outputs": {name: function.text(tree) for name, tree in cell.outputs.items()},
+        **combinational.cell_head(cell, corner),
         "flop": {
             "clocked_on": flop.clock,
             "next_state": function.text(cell.flop.next_state),
