@@ -1,6 +1,5 @@
 import copy
 import json
-import threading
 
 import numpy as np
 import pytest
