@@ -185,13 +185,19 @@ def table_point(library, table, slew, load, where):
     return _number(values[position[0]][position[1]], where)
 
 
-def cell_figures(path, cell):
+def liberty_cell(path, cell):
+    """(library, cell group) of the one cell of that name in a Liberty file."""
     path = Path(path)
     library = read_liberty(path)
     groups = [group for group in library.get_groups("cell") if _name(group.args[0]) == cell]
     if len(groups) != 1:
         raise DatasheetError(f"{path}: {len(groups)} cells named {cell}")
-    group = groups[0]
+    return library, groups[0]
+
+
+def cell_figures(path, cell):
+    path = Path(path)
+    library, group = liberty_cell(path, cell)
     where = f"{path}: {cell}"
 
     leakage = {}

@@ -11,8 +11,8 @@ from ixlib import ROOT, kit, spice
 from ixlib.char import function, setup
 from ixlib.datasheet import (CONFIG, CORNERS, EXTRACTED, KIT_LEF, KIT_LIBERTY, LOADS_PF, OUR_LEF, OUR_LIBERTY, SLEW_NS,
                              CAPACITANCE_SHARE, LEAKAGE_SHARE, TIMING_SHARE, AREA_UM2, Check, DatasheetError, Pin,
-                             _header, _instance, _listed, _name, _number, _table, _ns, _ff, _pw, file_state, lef_width,
-                             read_liberty, table_point, tree_state, written_state)
+                             _axis, _header, _instance, _listed, _name, _number, _table, _ns, _ff, _pw, file_state,
+                             lef_width, liberty_cell, table_point, tree_state, written_state)
 
 KIT_FLOP = "sg13g2_dfrbp_1"
 CLOCK_ARC = "rising_edge"
@@ -182,11 +182,7 @@ def register(group, where):
 
 def flop_figures(path, cell):
     path = Path(path)
-    library = read_liberty(path)
-    groups = [group for group in library.get_groups("cell") if _name(group.args[0]) == cell]
-    if len(groups) != 1:
-        raise DatasheetError(f"{path}: {len(groups)} cells named {cell}")
-    group = groups[0]
+    library, group = liberty_cell(path, cell)
     where = f"{path}: {cell}"
     flop = register(group, where)
 
@@ -232,19 +228,8 @@ def flop_figures(path, cell):
 
 def is_flop(path, cell):
     """Whether the Liberty cell holds an ff group."""
-    path = Path(path)
-    library = read_liberty(path)
-    groups = [group for group in library.get_groups("cell") if _name(group.args[0]) == cell]
-    if len(groups) != 1:
-        raise DatasheetError(f"{path}: {len(groups)} cells named {cell}")
-    return bool(groups[0].get_groups("ff"))
-
-
-def _axis(group, name, where):
-    try:
-        return [float(value) for value in group.get_array(name).ravel()]
-    except Exception as error:
-        raise DatasheetError(f"{where}: cannot read {name} ({type(error).__name__}: {error})") from None
+    _, group = liberty_cell(path, cell)
+    return bool(group.get_groups("ff"))
 
 
 def central_point(library, table, where):
