@@ -195,11 +195,8 @@ def liberty_cell(path, cell):
     return library, groups[0]
 
 
-def cell_figures(path, cell):
-    path = Path(path)
-    library, group = liberty_cell(path, cell)
-    where = f"{path}: {cell}"
-
+def leakage_states(group, where):
+    """{when: pW} of every leakage_power state of a Liberty cell."""
     leakage = {}
     for state in group.get_groups("leakage_power"):
         when = _name(state["when"]) if state["when"] is not None else ""
@@ -208,11 +205,16 @@ def cell_figures(path, cell):
         leakage[when] = _number(state["value"], f"{where} leakage when {when}")
     if not leakage:
         raise DatasheetError(f"{where}: no leakage_power states")
+    return leakage
 
-    pins = []
-    for pg_pin in group.get_groups("pg_pin"):
-        pins.append(Pin(_name(pg_pin.args[0]), _name(pg_pin["pg_type"]).replace("primary_", "")))
-    arcs, powers = {}, {}
+
+def supply_pins(group):
+    return [Pin(_name(pg_pin.args[0]), _name(pg_pin["pg_type"]).replace("primary_", ""))
+            for pg_pin in group.get_groups("pg_pin")]
+
+
+def signal_pins(group, where):
+    """(Pin, pin group) of each input and output of a Liberty cell, in the order of the file."""
     for pin_group in group.get_groups("pin"):
         name = _name(pin_group.args[0])
         direction = _name(pin_group["direction"])
@@ -223,19 +225,33 @@ def cell_figures(path, cell):
             if pin_group["function"] is None:
                 raise DatasheetError(f"{where}: output {name} has no function")
             pin.function = _name(pin_group["function"])
-            for timing in pin_group.get_groups("timing"):
-                related = _name(timing["related_pin"])
-                if (related, name) in arcs:
-                    raise DatasheetError(f"{where}: two timing groups from {related} to {name}")
-                arcs[(related, name)] = timing
-            for power in pin_group.get_groups("internal_power"):
-                related = _name(power["related_pin"])
-                if (related, name) in powers:
-                    raise DatasheetError(f"{where}: two internal_power groups from {related} to {name}")
-                powers[(related, name)] = power
         else:
             raise DatasheetError(f"{where}: pin {name} has direction '{direction}'")
+        yield pin, pin_group
+
+
+def cell_figures(path, cell):
+    path = Path(path)
+    library, group = liberty_cell(path, cell)
+    where = f"{path}: {cell}"
+    leakage = leakage_states(group, where)
+
+    pins = supply_pins(group)
+    arcs, powers = {}, {}
+    for pin, pin_group in signal_pins(group, where):
         pins.append(pin)
+        if pin.direction != "output":
+            continue
+        for timing in pin_group.get_groups("timing"):
+            related = _name(timing["related_pin"])
+            if (related, pin.name) in arcs:
+                raise DatasheetError(f"{where}: two timing groups from {related} to {pin.name}")
+            arcs[(related, pin.name)] = timing
+        for power in pin_group.get_groups("internal_power"):
+            related = _name(power["related_pin"])
+            if (related, pin.name) in powers:
+                raise DatasheetError(f"{where}: two internal_power groups from {related} to {pin.name}")
+            powers[(related, pin.name)] = power
     figures = CellFigures(path, cell, library, _number(group["area"], f"{where} area"),
                           _number(group["cell_leakage_power"], f"{where} cell_leakage_power"), leakage, pins, arcs,
                           powers)

@@ -10,9 +10,10 @@ from types import SimpleNamespace
 from ixlib import ROOT, kit, spice
 from ixlib.char import function, setup
 from ixlib.datasheet import (CONFIG, CORNERS, EXTRACTED, KIT_LEF, KIT_LIBERTY, LOADS_PF, OUR_LEF, OUR_LIBERTY, SLEW_NS,
-                             CAPACITANCE_SHARE, LEAKAGE_SHARE, TIMING_SHARE, AREA_UM2, Check, DatasheetError, Pin,
-                             _axis, _header, _instance, _listed, _name, _number, _table, _ns, _ff, _pw, file_state,
-                             lef_width, liberty_cell, table_point, tree_state, written_state)
+                             CAPACITANCE_SHARE, LEAKAGE_SHARE, TIMING_SHARE, AREA_UM2, Check, DatasheetError, _axis,
+                             _header, _instance, _listed, _name, _number, _table, _ns, _ff, _pw, file_state,
+                             leakage_states, lef_width, liberty_cell, signal_pins, supply_pins, table_point, tree_state,
+                             written_state)
 
 KIT_FLOP = "sg13g2_dfrbp_1"
 CLOCK_ARC = "rising_edge"
@@ -185,37 +186,19 @@ def flop_figures(path, cell):
     library, group = liberty_cell(path, cell)
     where = f"{path}: {cell}"
     flop = register(group, where)
+    leakage = leakage_states(group, where)
 
-    leakage = {}
-    for state in group.get_groups("leakage_power"):
-        when = _name(state["when"]) if state["when"] is not None else ""
-        if not when or when in leakage:
-            raise DatasheetError(f"{where}: leakage_power with {'a repeated' if when else 'no'} when '{when}'")
-        leakage[when] = _number(state["value"], f"{where} leakage when {when}")
-    if not leakage:
-        raise DatasheetError(f"{where}: no leakage_power states")
-
-    pins = [Pin(_name(pg_pin.args[0]), _name(pg_pin["pg_type"]).replace("primary_", ""))
-            for pg_pin in group.get_groups("pg_pin")]
+    pins = supply_pins(group)
     follows, pin_groups = {}, {}
-    for pin_group in group.get_groups("pin"):
-        name = _name(pin_group.args[0])
-        direction = _name(pin_group["direction"])
-        pin = Pin(name, direction)
-        if direction == "input":
-            pin.capacitance = _number(pin_group["capacitance"], f"{where} pin {name} capacitance")
-        elif direction == "output":
-            if pin_group["function"] is None:
-                raise DatasheetError(f"{where}: output {name} has no function")
-            pin.function = _name(pin_group["function"])
-            variable, sense = _literal(pin.function, f"{where} {name} function")
-            if variable not in (flop.state, flop.inverse):
-                raise DatasheetError(f"{where}: output {name} is '{pin.function}', not a state of the ff group")
-            follows[name] = sense == (variable == flop.state)
-        else:
-            raise DatasheetError(f"{where}: pin {name} has direction '{direction}'")
+    for pin, pin_group in signal_pins(group, where):
         pins.append(pin)
-        pin_groups[name] = pin_group
+        pin_groups[pin.name] = pin_group
+        if pin.direction != "output":
+            continue
+        variable, sense = _literal(pin.function, f"{where} {pin.name} function")
+        if variable not in (flop.state, flop.inverse):
+            raise DatasheetError(f"{where}: output {pin.name} is '{pin.function}', not a state of the ff group")
+        follows[pin.name] = sense == (variable == flop.state)
     inputs = {pin.name for pin in pins if pin.direction == "input"}
     for role, name in (("clock", flop.clock), ("data", flop.data)) + tuple(("held", pin) for pin in flop.held):
         if name not in inputs:
