@@ -69,17 +69,8 @@ class Pin:
     function: str = None  # outputs only
 
 
-@dataclass
-class CellFigures:
-    path: Path
-    cell: str
-    library: object
-    area: float
-    leakage_mean: float
-    leakage: dict  # when: pW
-    pins: list
-    arcs: dict = field(default_factory=dict)  # (related pin, output): timing group
-    powers: dict = field(default_factory=dict)  # (related pin, output): internal_power group
+class LibertyPins:
+    """Pin look-ups of the figures of a Liberty cell, which hold its path, cell and pins."""
 
     @property
     def inputs(self):
@@ -90,7 +81,23 @@ class CellFigures:
         return [pin for pin in self.pins if pin.direction == "output"]
 
     def capacitance(self, name):
-        return next(pin.capacitance for pin in self.inputs if pin.name == name)
+        found = [pin.capacitance for pin in self.inputs if pin.name == name]
+        if not found:
+            raise DatasheetError(f"{self.path}: {self.cell} has no input {name}")
+        return found[0]
+
+
+@dataclass
+class CellFigures(LibertyPins):
+    path: Path
+    cell: str
+    library: object
+    area: float
+    leakage_mean: float
+    leakage: dict  # when: pW
+    pins: list
+    arcs: dict = field(default_factory=dict)  # (related pin, output): timing group
+    powers: dict = field(default_factory=dict)  # (related pin, output): internal_power group
 
     def timing(self, related, output, table):
         where = f"{self.path}: {self.cell} {related}->{output}"

@@ -10,10 +10,10 @@ from types import SimpleNamespace
 from ixlib import ROOT, kit, spice
 from ixlib.char import function, setup
 from ixlib.datasheet import (CONFIG, CORNERS, EXTRACTED, KIT_LEF, KIT_LIBERTY, LOADS_PF, OUR_LEF, OUR_LIBERTY, SLEW_NS,
-                             CAPACITANCE_SHARE, LEAKAGE_SHARE, TIMING_SHARE, AREA_UM2, Check, DatasheetError, _axis,
-                             _header, _instance, _listed, _name, _number, _table, _ns, _ff, _pw, file_state,
-                             leakage_states, lef_width, liberty_cell, signal_pins, supply_pins, table_point, tree_state,
-                             written_state)
+                             CAPACITANCE_SHARE, LEAKAGE_SHARE, TIMING_SHARE, AREA_UM2, Check, DatasheetError,
+                             LibertyPins, _axis, _header, _instance, _listed, _name, _number, _table, _ns, _ff, _pw,
+                             file_state, leakage_states, lef_width, liberty_cell, signal_pins, supply_pins, table_point,
+                             tree_state, written_state)
 
 KIT_FLOP = "sg13g2_dfrbp_1"
 CLOCK_ARC = "rising_edge"
@@ -69,7 +69,7 @@ class Stored:
 
 
 @dataclass
-class FlopFigures:
+class FlopFigures(LibertyPins):
     path: Path
     cell: str
     library: object
@@ -81,25 +81,11 @@ class FlopFigures:
     groups: dict = field(default_factory=dict)  # pin name: pin group
 
     @property
-    def inputs(self):
-        return [pin for pin in self.pins if pin.direction == "input"]
-
-    @property
-    def outputs(self):
-        return [pin for pin in self.pins if pin.direction == "output"]
-
-    @property
     def output(self):
         """The first output that equals the stored state; its arcs are the ones compared."""
         found = [pin.name for pin in self.outputs if self.follows[pin.name]]
         if not found:
             raise DatasheetError(f"{self.path}: {self.cell} has no output that equals {self.register.state}")
-        return found[0]
-
-    def capacitance(self, name):
-        found = [pin.capacitance for pin in self.inputs if pin.name == name]
-        if not found:
-            raise DatasheetError(f"{self.path}: {self.cell} has no input {name}")
         return found[0]
 
     def timing(self, pin, related, kind):

@@ -117,6 +117,8 @@ def test_pins_function_and_leakage_come_from_the_liberty(figures):
     assert [(pin.name, pin.direction) for pin in figures.pins] == [
         ("VDD", "power"), ("VSS", "ground"), ("A", "input"), ("Y", "output")]
     assert figures.capacitance("A") == pytest.approx(0.003)
+    with pytest.raises(DatasheetError, match="dsinv has no input B"):
+        figures.capacitance("B")
     assert figures.outputs[0].function == "!A"
     assert figures.leakage == {"!A": 40.0, "A": 80.0}
     assert figures.leakage_mean == 60.0
