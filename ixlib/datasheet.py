@@ -158,28 +158,40 @@ def _axis(group, name, where):
         raise DatasheetError(f"{where}: cannot read {name} ({type(error).__name__}: {error})") from None
 
 
-def table_point(library, table, slew, load, where):
-    """The table's value at one input slew and one load, both of which must be on its grid."""
+def table_template(library, table, kinds, where):
+    """(name, [variable of each axis]) of the table's template, the one group of those kinds with its name."""
     template_name = _name(table.args[0]) if table.args else ""
-    templates = [group for kind in ("lu_table_template", "power_lut_template") for group in library.get_groups(kind)
+    templates = [group for kind in kinds for group in library.get_groups(kind)
                  if _name(group.args[0]) == template_name]
     if len(templates) != 1:
         raise DatasheetError(f"{where}: {len(templates)} table templates named '{template_name}'")
-    variables = [_name(templates[0][f"variable_{index}"]) for index in (1, 2)]
-    if LOAD_VARIABLE not in variables or not set(variables) - {LOAD_VARIABLE} <= set(SLEW_VARIABLES) \
-            or len(set(variables)) != 2:
-        raise DatasheetError(f"{where}: template {template_name} has variables {variables}, "
-                             f"not an input slew and {LOAD_VARIABLE}")
+    variables = [_name(templates[0][f"variable_{index}"]) for index in (1, 2)
+                 if templates[0][f"variable_{index}"] is not None]
+    return template_name, variables
 
-    first = _axis(table, "index_1", where)
-    second = _axis(table, "index_2", where)
+
+def table_grid(table, count, where):
+    """([index values of each of the count axes], values) of a table; a table of one axis holds one row."""
+    axes = [_axis(table, f"index_{index + 1}", where) for index in range(count)]
     try:
         values = table.get_array("values")
     except Exception as error:
         raise DatasheetError(f"{where}: cannot read values ({type(error).__name__}: {error})") from None
-    if values.shape != (len(first), len(second)):
+    shape = (len(axes[0]), len(axes[1])) if count == 2 else (1, len(axes[0]))
+    if values.shape != shape:
         raise DatasheetError(f"{where}: values are {'x'.join(map(str, values.shape))}, "
-                             f"the indices {len(first)}x{len(second)}")
+                             f"the indices {'x'.join(str(len(axis)) for axis in axes)}")
+    return axes, values
+
+
+def table_point(library, table, slew, load, where):
+    """The table's value at one input slew and one load, both of which must be on its grid."""
+    template_name, variables = table_template(library, table, ("lu_table_template", "power_lut_template"), where)
+    if LOAD_VARIABLE not in variables or not set(variables) - {LOAD_VARIABLE} <= set(SLEW_VARIABLES) \
+            or len(set(variables)) != 2:
+        raise DatasheetError(f"{where}: template {template_name} has variables {variables}, "
+                             f"not an input slew and {LOAD_VARIABLE}")
+    (first, second), values = table_grid(table, 2, where)
 
     wanted = (slew, load) if variables[0] in SLEW_VARIABLES else (load, slew)
     position = []

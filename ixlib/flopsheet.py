@@ -11,9 +11,9 @@ from ixlib import ROOT, kit, spice
 from ixlib.char import function, setup
 from ixlib.datasheet import (CONFIG, CORNERS, EXTRACTED, KIT_LEF, KIT_LIBERTY, LOADS_PF, OUR_LEF, OUR_LIBERTY, SLEW_NS,
                              CAPACITANCE_SHARE, LEAKAGE_SHARE, TIMING_SHARE, AREA_UM2, Check, DatasheetError,
-                             LibertyPins, _axis, _header, _instance, _listed, _name, _number, _table, _ns, _ff, _pw,
-                             file_state, leakage_states, lef_width, liberty_cell, signal_pins, supply_pins, table_point,
-                             tree_state, written_state)
+                             LibertyPins, _header, _instance, _listed, _name, _number, _table, _ns, _ff, _pw,
+                             file_state, leakage_states, lef_width, liberty_cell, signal_pins, supply_pins, table_grid,
+                             table_point, table_template, tree_state, written_state)
 
 KIT_FLOP = "sg13g2_dfrbp_1"
 CLOCK_ARC = "rising_edge"
@@ -203,24 +203,11 @@ def is_flop(path, cell):
 
 def central_point(library, table, where):
     """(value, {variable: index value}) at the middle entry of every axis of a constraint table."""
-    template_name = _name(table.args[0]) if table.args else ""
-    templates = [group for group in library.get_groups("lu_table_template") if _name(group.args[0]) == template_name]
-    if len(templates) != 1:
-        raise DatasheetError(f"{where}: {len(templates)} table templates named '{template_name}'")
-    variables = [_name(templates[0][f"variable_{index}"]) for index in (1, 2)
-                 if templates[0][f"variable_{index}"] is not None]
+    template_name, variables = table_template(library, table, ("lu_table_template",), where)
     if not variables or not set(variables) <= {DATA_SLEW, CLOCK_SLEW} or len(set(variables)) != len(variables):
         raise DatasheetError(f"{where}: template {template_name} has variables {variables}, "
                              f"not {DATA_SLEW} and {CLOCK_SLEW}")
-    axes = [_axis(table, f"index_{index + 1}", where) for index in range(len(variables))]
-    try:
-        values = table.get_array("values")
-    except Exception as error:
-        raise DatasheetError(f"{where}: cannot read values ({type(error).__name__}: {error})") from None
-    shape = (len(axes[0]), len(axes[1])) if len(axes) == 2 else (1, len(axes[0]))
-    if values.shape != shape:
-        raise DatasheetError(f"{where}: values are {'x'.join(map(str, values.shape))}, "
-                             f"the indices {'x'.join(str(len(axis)) for axis in axes)}")
+    axes, values = table_grid(table, len(variables), where)
     for variable, axis in zip(variables, axes):
         if len(axis) % 2 == 0:
             raise DatasheetError(f"{where}: {variable} has {len(axis)} points and so no central one")

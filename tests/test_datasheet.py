@@ -68,8 +68,12 @@ def test_power_template_without_slew_fails(tmp_path):
         datasheet.cell_figures(path, "dsinv").energy("A", "Y", "rise", 0.01, 0.01)
 
 
-def test_template_without_slew_and_load_fails(tmp_path):
-    path = variant(tmp_path, "variable_1 : input_net_transition;", "variable_1 : related_pin_transition;")
+@pytest.mark.parametrize("old, new", [
+    ("variable_1 : input_net_transition;", "variable_1 : related_pin_transition;"),
+    ("variable_2 : total_output_net_capacitance;", ""),
+])
+def test_template_without_slew_and_load_fails(tmp_path, old, new):
+    path = variant(tmp_path, old, new)
     with pytest.raises(DatasheetError, match="has variables"):
         datasheet.cell_figures(path, "dsinv").point("A", "Y", "cell_rise", 0.01, 0.01)
 
