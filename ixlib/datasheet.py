@@ -940,6 +940,71 @@ def render(sheet):
     return "\n".join(text)
 
 
+# BOTH CELLS
+
+@dataclass
+class Compared:
+    cell: str
+    kit_cell: str
+    corners: dict  # name: setup corner
+    ours: dict  # corner name: Liberty figures of the cell
+    theirs: dict  # the same of the kit cell
+    size: tuple  # width um, height um, sites
+    kit_size: tuple
+    kit_written: tuple  # commit and date of the kit Liberty
+
+    @property
+    def typical(self):
+        return self.corners[CORNERS[0]]
+
+
+def compared(cell, kit_cell, read, root):
+    """Both cells' Liberty figures at each corner, each read by read(path, cell), and their LEF sizes; the two
+    must have the same supply pins."""
+    corners = {name: setup.corner(name, root / CONFIG) for name in CORNERS}
+    our_paths = [root / OUR_LIBERTY.format(corner=corner) for corner in CORNERS]
+    kit_paths = [root / KIT_LIBERTY.format(corner=corner) for corner in CORNERS]
+    kit_written = written_state(kit_paths, root)
+    ours = {corner: read(path, cell) for corner, path in zip(CORNERS, our_paths)}
+    theirs = {corner: read(path, kit_cell) for corner, path in zip(CORNERS, kit_paths)}
+    size = lef_width(root / OUR_LEF, cell)
+    kit_size = lef_width(kit.root() / kit.KIT / KIT_LEF, kit_cell)
+    for corner in CORNERS:
+        supplies = [{(pin.name, pin.direction) for pin in figures.pins if pin.direction in ("power", "ground")}
+                    for figures in (ours[corner], theirs[corner])]
+        if supplies[0] != supplies[1]:
+            raise DatasheetError(f"{kit_cell} has supply pins {sorted(supplies[1])}, {cell} has {sorted(supplies[0])}")
+    return Compared(cell, kit_cell, corners, ours, theirs, size, kit_size, kit_written)
+
+
+def prepare_runs(work, names, root):
+    """(run folder, {cell: extracted netlist}, {cell: its ports}), the folder emptied of any earlier runs."""
+    work = Path(work)
+    if work.exists():
+        shutil.rmtree(work)
+    netlists = {name: root / EXTRACTED.format(cell=name) for name in names}
+    try:
+        ports = {name: setup.netlist_ports(netlists[name], name) for name in names}
+    except setup.SetupError as error:
+        raise DatasheetError(str(error)) from None
+    return work, netlists, ports
+
+
+def area_checks(both):
+    typical = CORNERS[0]
+    return [Check(f"{name} area", "um2", figures.area, width * height, "LEF width times height", floor=AREA_UM2)
+            for name, figures, (width, height, _) in ((both.cell, both.ours[typical], both.size),
+                                                      (both.kit_cell, both.theirs[typical], both.kit_size))]
+
+
+def liberty_runs(both, root):
+    """Rows of the Runs table for our Liberty and the kit's."""
+    lib_commit, lib_date = file_state([OUR_LIBERTY.format(corner=corner) for corner in CORNERS], root)
+    kit_commit, kit_date = both.kit_written
+    return [["lib", "`make lib`, copied into lib/ by `make views-update`", lib_commit, lib_date],
+            ["kit-char", "`make kit-char`", f"{kit_commit} (the last commit before its Liberty was written)", kit_date]]
+
+
 # MAIN
 
 STINV_TEXT = (f"The bench figure is the switching level on a rising input less the one on a falling input, read "
@@ -978,23 +1043,12 @@ def energy_rows(ours, theirs, arcs):
 
 def build(cell, kit_cell, out, work, command, root=ROOT):
     root = Path(root)
-    corners = {name: setup.corner(name, root / CONFIG) for name in CORNERS}
-    typical = corners[CORNERS[0]]
     today = datetime.date.today().isoformat()
 
     # Liberty and LEF
-    our_paths = [root / OUR_LIBERTY.format(corner=corner) for corner in CORNERS]
-    kit_paths = [root / KIT_LIBERTY.format(corner=corner) for corner in CORNERS]
-    kit_commit, kit_date = written_state(kit_paths, root)
-    ours = {corner: cell_figures(path, cell) for corner, path in zip(CORNERS, our_paths)}
-    theirs = {corner: cell_figures(path, kit_cell) for corner, path in zip(CORNERS, kit_paths)}
-    size = lef_width(root / OUR_LEF, cell)
-    kit_size = lef_width(kit.root() / kit.KIT / KIT_LEF, kit_cell)
+    both = compared(cell, kit_cell, cell_figures, root)
+    corners, typical, ours, theirs = both.corners, both.typical, both.ours, both.theirs
     for corner in CORNERS:
-        supplies = [{(pin.name, pin.direction) for pin in figures.pins if pin.direction in ("power", "ground")}
-                 for figures in (ours[corner], theirs[corner])]
-        if supplies[0] != supplies[1]:
-            raise DatasheetError(f"{kit_cell} has supply pins {sorted(supplies[1])}, {cell} has {sorted(supplies[0])}")
         if len(ours[corner].outputs) != 1 or len(theirs[corner].outputs) != 1:
             raise DatasheetError(f"{cell} and {kit_cell} must have one output each")
     pins = counterparts([pin.name for pin in ours[typical.name].inputs],
@@ -1020,15 +1074,8 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
         bench = None
 
     # ngspice runs
-    work = Path(work)
-    if work.exists():
-        shutil.rmtree(work)
     logic_cells = {cell: logic(ours[typical.name]), kit_cell: logic(theirs[typical.name])}
-    netlists = {name: root / EXTRACTED.format(cell=name) for name in logic_cells}
-    try:
-        ports = {name: setup.netlist_ports(netlists[name], name) for name in logic_cells}
-    except setup.SetupError as error:
-        raise DatasheetError(str(error)) from None
+    work, netlists, ports = prepare_runs(work, logic_cells, root)
     sweeps = {}
     try:
         for corner in corners.values():
@@ -1094,23 +1141,18 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
             swept = least_hysteresis(sweeps[(cell, corner)])
             checks.append(Check(f"{cell} hysteresis, {corner}", "mV", hysteresis[corner] * 1e3, swept.hysteresis * 1e3,
                                 "DC sweeps up and down", floor=HYSTERESIS_V * 1e3))
-    for name, figures, (width, height, _) in ((cell, ours[typical.name], size),
-                                              (kit_cell, theirs[typical.name], kit_size)):
-        checks.append(Check(f"{name} area", "um2", figures.area, width * height, "LEF width times height",
-                            floor=AREA_UM2))
+    checks += area_checks(both)
     judge(checks)
 
     # plot and text
     out = Path(out)
     plot_path = out / f"{cell}_vtc.png"
     plot([sweeps[(cell, typical.name)][0], sweeps[(kit_cell, typical.name)][0]], plot_path)
-    lib_commit, lib_date = file_state([OUR_LIBERTY.format(corner=corner) for corner in CORNERS], root)
-    tree = tree_state(root)
-    runs = [["lib", "`make lib`, copied into lib/ by `make views-update`", lib_commit, lib_date],
-            ["kit-char", "`make kit-char`", f"{kit_commit} (the last commit before its Liberty was written)", kit_date]]
+    runs = liberty_runs(both, root)
     runs += [bench_run] if bench_run else []
-    runs += [["datasheet", f"`{command}`", tree, today]]
-    sheet = {"cell": cell, "kit": kit_cell, "ours": ours, "theirs": theirs, "size": size, "kit_size": kit_size,
+    runs += [["datasheet", f"`{command}`", tree_state(root), today]]
+    sheet = {"cell": cell, "kit": kit_cell, "ours": ours, "theirs": theirs, "size": both.size,
+             "kit_size": both.kit_size,
              "pins": pins, "logic": logic_cells[cell], "bench": bench, "hysteresis": hysteresis if bench else None,
              "sweeps": sweeps, "plotted_side": swept_input(logic_cells[cell])[2], "timing": timing, "energy": energy,
              "checks": checks, "plot": plot_path, "runs": runs, "command": command}

@@ -2,18 +2,16 @@
 
 import datetime
 import itertools
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
 
-from ixlib import ROOT, kit, spice
+from ixlib import ROOT, spice
 from ixlib.char import function, setup
-from ixlib.datasheet import (CONFIG, CORNERS, EXTRACTED, KIT_LEF, KIT_LIBERTY, LOADS_PF, OUR_LEF, OUR_LIBERTY, SLEW_NS,
-                             CAPACITANCE_SHARE, LEAKAGE_SHARE, TIMING_SHARE, AREA_UM2, Check, DatasheetError,
-                             LibertyPins, _header, _instance, _listed, _name, _number, _table, _ns, _ff, _pw,
-                             file_state, leakage_states, lef_width, liberty_cell, signal_pins, supply_pins, table_grid,
-                             table_point, table_template, tree_state, written_state)
+from ixlib.datasheet import (CORNERS, LOADS_PF, SLEW_NS, CAPACITANCE_SHARE, LEAKAGE_SHARE, TIMING_SHARE, Check,
+                             DatasheetError, LibertyPins, _header, _instance, _listed, _name, _number, _table, _ns, _ff,
+                             _pw, area_checks, compared, leakage_states, liberty_cell, liberty_runs, prepare_runs,
+                             signal_pins, supply_pins, table_grid, table_point, table_template, tree_state)
 
 KIT_FLOP = "sg13g2_dfrbp_1"
 CLOCK_ARC = "rising_edge"
@@ -773,23 +771,12 @@ def pin_pairs(ours, theirs):
 
 def build(cell, kit_cell, out, work, command, root=ROOT):
     root = Path(root)
-    corners = {name: setup.corner(name, root / CONFIG) for name in CORNERS}
-    typical = corners[CORNERS[0]]
     today = datetime.date.today().isoformat()
 
     # Liberty and LEF
-    our_paths = [root / OUR_LIBERTY.format(corner=corner) for corner in CORNERS]
-    kit_paths = [root / KIT_LIBERTY.format(corner=corner) for corner in CORNERS]
-    kit_commit, kit_date = written_state(kit_paths, root)
-    ours = {corner: flop_figures(path, cell) for corner, path in zip(CORNERS, our_paths)}
-    theirs = {corner: flop_figures(path, kit_cell) for corner, path in zip(CORNERS, kit_paths)}
-    size = lef_width(root / OUR_LEF, cell)
-    kit_size = lef_width(kit.root() / kit.KIT / KIT_LEF, kit_cell)
+    both = compared(cell, kit_cell, flop_figures, root)
+    typical, ours, theirs = both.typical, both.ours, both.theirs
     for corner in CORNERS:
-        supplies = [{(pin.name, pin.direction) for pin in figures.pins if pin.direction in ("power", "ground")}
-                    for figures in (ours[corner], theirs[corner])]
-        if supplies[0] != supplies[1]:
-            raise DatasheetError(f"{kit_cell} has supply pins {sorted(supplies[1])}, {cell} has {sorted(supplies[0])}")
         if ours[corner].register.held:
             raise DatasheetError(f"{cell} has a clear or preset; the sheet takes flops without one")
     pins = pin_pairs(ours[typical.name], theirs[typical.name])
@@ -819,14 +806,7 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
     constraint_point = {"data": data_slew, "clock": clock_slew, "pulse": pulses.pop()}
 
     # ngspice runs
-    work = Path(work)
-    if work.exists():
-        shutil.rmtree(work)
-    netlists = {name: root / EXTRACTED.format(cell=name) for name in (cell, kit_cell)}
-    try:
-        ports = {name: setup.netlist_ports(netlists[name], name) for name in (cell, kit_cell)}
-    except setup.SetupError as error:
-        raise DatasheetError(str(error)) from None
+    work, netlists, ports = prepare_runs(work, (cell, kit_cell), root)
     point = f"{typical.name}, {SLEW_NS:g} ns, {LOADS_PF[0]:g} pF"
     checks = []
     try:
@@ -869,18 +849,13 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
                                     LEAKAGE_SHARE))
     except spice.SpiceError as error:
         raise DatasheetError(str(error)) from None
-    for name, figures, (width, height, _) in ((cell, ours[typical.name], size),
-                                              (kit_cell, theirs[typical.name], kit_size)):
-        checks.append(Check(f"{name} area", "um2", figures.area, width * height, "LEF width times height",
-                            floor=AREA_UM2))
+    checks += area_checks(both)
     judge(checks)
 
     # text
-    lib_commit, lib_date = file_state([OUR_LIBERTY.format(corner=corner) for corner in CORNERS], root)
-    runs = [["lib", "`make lib`, copied into lib/ by `make views-update`", lib_commit, lib_date],
-            ["kit-char", "`make kit-char`", f"{kit_commit} (the last commit before its Liberty was written)", kit_date],
-            ["datasheet", f"`{command}`", tree_state(root), today]]
-    sheet = {"cell": cell, "kit": kit_cell, "ours": ours, "theirs": theirs, "size": size, "kit_size": kit_size,
+    runs = liberty_runs(both, root) + [["datasheet", f"`{command}`", tree_state(root), today]]
+    sheet = {"cell": cell, "kit": kit_cell, "ours": ours, "theirs": theirs, "size": both.size,
+             "kit_size": both.kit_size,
              "pins": pins, "states": states, "excluded": kit_excluded, "constraint_point": constraint_point,
              "checks": checks, "runs": runs, "command": command}
     out = Path(out)
