@@ -692,13 +692,22 @@ class Check:
     def passed(self):
         return abs(self.sheet - self.second) <= self.limit
 
+    @property
+    def failure(self):
+        return (f"{self.figure}: {self.sheet:.6g} {self.unit} in the datasheet, {self.second:.6g} {self.unit} by "
+                f"{self.method} (limit {self.limit:.3g} {self.unit})")
+
+    @property
+    def row(self):
+        return [self.figure, f"{self.sheet:.4g} {self.unit}", f"{self.second:.4g} {self.unit}", self.method,
+                f"{self.limit:.3g} {self.unit}"]
+
 
 def judge(checks):
+    """The checks, or a DatasheetError that names every one that failed."""
     failed = [check for check in checks if not check.passed]
     if failed:
-        raise DatasheetError("; ".join(f"{check.figure}: {check.sheet:.6g} {check.unit} in the datasheet, "
-                                       f"{check.second:.6g} {check.unit} by {check.method} (limit "
-                                       f"{check.limit:.3g} {check.unit})" for check in failed))
+        raise DatasheetError("; ".join(check.failure for check in failed))
     return checks
 
 
@@ -803,17 +812,40 @@ def _levels(side):
     return _listed([f"{name} at {value}" for name, value in side.items()])
 
 
+def _title(sheet):
+    return [f"<!-- Written by {sheet['command']}; rerun it (or make datasheets) rather than edit this file -->",
+            f"# {sheet['cell']}", ""]
+
+
+def _size_section(sheet):
+    typical = CORNERS[0]
+    width, _, sites = sheet["size"]
+    kit_width, _, kit_sites = sheet["kit_size"]
+    return ["## Size", "",
+            "Widths are the LEF SIZE of each cell, and areas come from the Liberty (runs lib and kit-char).", "",
+            _table(["", sheet["cell"], sheet["kit"]], [
+                ["Width (um)", f"{width:.2f}", f"{kit_width:.2f}"],
+                ["Width (CoreSite sites)", sites, kit_sites],
+                ["Area (um2)", f"{sheet['ours'][typical].area:.2f}", f"{sheet['theirs'][typical].area:.2f}"]]), ""]
+
+
+def _checks_table(checks):
+    return _table(["Figure", "Datasheet", "Second method", "Method", "Limit"], [check.row for check in checks])
+
+
+def _runs_section(sheet):
+    return ["## Runs", "", _table(["Run", "Command", "Commit", "Date"], sheet["runs"]), ""]
+
+
 def render(sheet):
     cell, kit_cell = sheet["cell"], sheet["kit"]
     ours, theirs = sheet["ours"], sheet["theirs"]
     typical = CORNERS[0]
     width, height, sites = sheet["size"]
-    kit_width, _, kit_sites = sheet["kit_size"]
     pins = sheet["pins"]
     functions = ", ".join(f"{pin.name} = {pin.function}" for pin in ours[typical].outputs)
 
-    text = [f"<!-- Written by {sheet['command']}; rerun it (or make datasheets) rather than edit this file -->",
-            f"# {cell}", ""]
+    text = _title(sheet)
 
     # summary
     capacitance_ratios = _listed([
@@ -852,12 +884,7 @@ def render(sheet):
     text += [_table(["Pin", "Direction", "Capacitance (fF)", "Function"], rows), ""]
 
     # size
-    text += ["## Size", "",
-             "Widths are the LEF SIZE of each cell, and areas come from the Liberty (runs lib and kit-char).", ""]
-    text += [_table(["", cell, kit_cell], [
-        ["Width (um)", f"{width:.2f}", f"{kit_width:.2f}"],
-        ["Width (CoreSite sites)", sites, kit_sites],
-        ["Area (um2)", f"{ours[typical].area:.2f}", f"{theirs[typical].area:.2f}"]]), ""]
+    text += _size_section(sheet)
 
     # hysteresis
     bench = sheet["bench"]
@@ -931,12 +958,10 @@ def render(sheet):
     text += ["## Cross-checks", "",
              f"Each kind of figure above was compared at one point with a second method (run datasheet), and "
              f"the datasheet is written only when all of them agree within the limit.", ""]
-    rows = [[check.figure, f"{check.sheet:.4g} {check.unit}", f"{check.second:.4g} {check.unit}", check.method,
-             f"{check.limit:.3g} {check.unit}"] for check in sheet["checks"]]
-    text += [_table(["Figure", "Datasheet", "Second method", "Method", "Limit"], rows), ""]
+    text += [_checks_table(sheet["checks"]), ""]
 
     # runs
-    text += ["## Runs", "", _table(["Run", "Command", "Commit", "Date"], sheet["runs"]), ""]
+    text += _runs_section(sheet)
     return "\n".join(text)
 
 

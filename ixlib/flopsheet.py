@@ -9,9 +9,10 @@ from types import SimpleNamespace
 from ixlib import ROOT, spice
 from ixlib.char import function, setup
 from ixlib.datasheet import (CORNERS, LOADS_PF, SLEW_NS, CAPACITANCE_SHARE, LEAKAGE_SHARE, TIMING_SHARE, Check,
-                             DatasheetError, LibertyPins, _header, _instance, _listed, _name, _number, _table, _ns, _ff,
-                             _pw, area_checks, compared, leakage_states, liberty_cell, liberty_runs, prepare_runs,
-                             signal_pins, supply_pins, table_grid, table_point, table_template, tree_state)
+                             DatasheetError, LibertyPins, _checks_table, _header, _instance, _listed, _name, _number,
+                             _table, _ns, _ff, _pw, _runs_section, _size_section, _title, area_checks, compared, judge,
+                             leakage_states, liberty_cell, liberty_runs, prepare_runs, signal_pins, supply_pins,
+                             table_grid, table_point, table_template, tree_state)
 
 KIT_FLOP = "sg13g2_dfrbp_1"
 CLOCK_ARC = "rising_edge"
@@ -557,16 +558,13 @@ class Probe:
     limit: str
     passed: bool
 
+    @property
+    def failure(self):
+        return f"{self.figure}: {self.sheet} in the datasheet, {self.second} by {self.method} (limit {self.limit})"
 
-def judge(checks):
-    failed = [check for check in checks if not check.passed]
-    if failed:
-        raise DatasheetError("; ".join(
-            f"{check.figure}: {check.sheet} in the datasheet, {check.second} by {check.method} (limit {check.limit})"
-            if isinstance(check, Probe) else
-            f"{check.figure}: {check.sheet:.6g} {check.unit} in the datasheet, {check.second:.6g} {check.unit} by "
-            f"{check.method} (limit {check.limit:.3g} {check.unit})" for check in failed))
-    return checks
+    @property
+    def row(self):
+        return [self.figure, self.sheet, self.second, self.method, self.limit]
 
 
 def _percent(share):
@@ -601,13 +599,11 @@ def render(sheet):
     ours, theirs = sheet["ours"], sheet["theirs"]
     typical = CORNERS[0]
     width, height, sites = sheet["size"]
-    kit_width, _, kit_sites = sheet["kit_size"]
     flop, kit_flop = ours[typical].register, theirs[typical].register
     output, kit_output = ours[typical].output, theirs[typical].output
     load = LOADS_PF[0]
 
-    text = [f"<!-- Written by {sheet['command']}; rerun it (or make datasheets) rather than edit this file -->",
-            f"# {cell}", ""]
+    text = _title(sheet)
 
     # summary
     delay = [larger(ours[typical].point("cell_rise", SLEW_NS, load), ours[typical].point("cell_fall", SLEW_NS, load)),
@@ -656,12 +652,7 @@ def render(sheet):
     text += [_table(["Pin", "Direction", f"{cell} (fF)", f"{kit_cell} (fF)", "Function or use"], rows), ""]
 
     # size
-    text += ["## Size", "",
-             "Widths are the LEF SIZE of each cell, and areas come from the Liberty (runs lib and kit-char).", ""]
-    text += [_table(["", cell, kit_cell], [
-        ["Width (um)", f"{width:.2f}", f"{kit_width:.2f}"],
-        ["Width (CoreSite sites)", sites, kit_sites],
-        ["Area (um2)", f"{ours[typical].area:.2f}", f"{theirs[typical].area:.2f}"]]), ""]
+    text += _size_section(sheet)
 
     # clock to Q
     text += ["## Clock to Q", "",
@@ -727,17 +718,10 @@ def render(sheet):
              f"state is set by a clock edge, then solved as an operating point steered to the levels the "
              f"transient left, and every output and every net at a rail must stay there. Hold and pulse width have "
              f"no probe here, and signoff's arcs check simulates those of {cell} again.", ""]
-    rows = []
-    for check in sheet["checks"]:
-        if isinstance(check, Probe):
-            rows.append([check.figure, check.sheet, check.second, check.method, check.limit])
-        else:
-            rows.append([check.figure, f"{check.sheet:.4g} {check.unit}", f"{check.second:.4g} {check.unit}",
-                         check.method, f"{check.limit:.3g} {check.unit}"])
-    text += [_table(["Figure", "Datasheet", "Second method", "Method", "Limit"], rows), ""]
+    text += [_checks_table(sheet["checks"]), ""]
 
     # runs
-    text += ["## Runs", "", _table(["Run", "Command", "Commit", "Date"], sheet["runs"]), ""]
+    text += _runs_section(sheet)
     return "\n".join(text)
 
 
