@@ -456,15 +456,31 @@ def swept_input(logic_cell):
     return sensitised(logic_cell)[0]
 
 
-def _side_sources(side, vdd):
-    return [f"v{name.lower()} {name.lower()} 0 {vdd * value:g}" for name, value in side.items()]
+def _nets(ports, suffix=""):
+    nets = {name: f"{name.lower()}{suffix}" for name in ports}
+    nets.update(VDD=f"vdd{suffix}", VSS="0")
+    return nets
+
+
+def _side_sources(side, vdd, suffix=""):
+    return [f"v{name.lower()}{suffix} {name.lower()}{suffix} 0 {vdd * value:g}" for name, value in side.items()]
+
+
+def _drawn_power(side, vdd, suffix=""):
+    """ngspice expression of the power drawn from the supply and from the sources of _side_sources()."""
+    return f"-{vdd:g}*i(vvdd{suffix})" + "".join(f" - {vdd * value:g}*i(v{name.lower()}{suffix})"
+                                                 for name, value in side.items())
+
+
+def _full(slew_ns):
+    """Whole ramp of an edge of that 20% to 80% slew."""
+    return slew_ns / (setup.SLEW_HIGH - setup.SLEW_LOW)
 
 
 def sweep_deck(logic_cell, ports, netlist, corner, sweep=None):
     pin, output, side, inverting = sweep or swept_input(logic_cell)
     vdd = corner.vdd
-    nets = {name: name.lower() for name in ports}
-    nets.update(VDD="vdd", VSS="0")
+    nets = _nets(ports)
     lines = _header(f"ixlib.datasheet transfer curve of {logic_cell.name} at {corner.name}", corner, netlist)
     lines += [_instance("xdut", logic_cell, ports, nets), f"vvdd vdd 0 {vdd:g}", f"vin {pin.lower()} 0 0"]
     lines += _side_sources(side, vdd)
@@ -536,7 +552,7 @@ def _output_edge(input_edge, inverting):
 
 def transient_times(slew_ns, load_pf):
     """(input ramp, edge start, stop) of a second timing run, in ns."""
-    full = slew_ns / (setup.SLEW_HIGH - setup.SLEW_LOW)
+    full = _full(slew_ns)
     start = 0.5
     return full, start, start + full + 4.0 + 80.0 * load_pf
 
@@ -551,8 +567,7 @@ def transient_deck(logic_cell, ports, netlist, corner, slew_ns, load_pf, sweep=N
     output_edge = _output_edge(input_edge, inverting)
     points = [0, before, start, before, start + full, after, stop, after]
     wave = " ".join(f"{value:.6g}n" if index % 2 == 0 else f"{value:g}" for index, value in enumerate(points))
-    nets = {name: name.lower() for name in ports}
-    nets.update(VDD="vdd", VSS="0")
+    nets = _nets(ports)
     low, middle, high = setup.SLEW_LOW * vdd, setup.DELAY_SHARE * vdd, setup.SLEW_HIGH * vdd
     first, second = (low, high) if output_edge == "rise" else (high, low)
     a, y = pin.lower(), output.lower()
@@ -632,14 +647,10 @@ def leakage_deck(logic_cell, ports, netlist, corner):
     lines = _header(f"ixlib.datasheet leakage of {logic_cell.name} at {corner.name}", corner, netlist)
     prints = []
     for index, state in enumerate(logic_cell.states()):
-        nets = {name: f"{name.lower()}{index}" for name in ports}
-        nets.update(VDD=f"vdd{index}", VSS="0")
+        nets = _nets(ports, index)
         lines += [_instance(f"x{index}", logic_cell, ports, nets), f"vvdd{index} vdd{index} 0 {vdd:g}"]
-        power = f"-{vdd:g}*i(vvdd{index})"
-        for name, value in state.items():
-            lines.append(f"v{name.lower()}{index} {name.lower()}{index} 0 {vdd * value:g}")
-            power += f" - {vdd * value:g}*i(v{name.lower()}{index})"
-        prints += [f"let leak{index} = ({power}) * 1e12", f"print leak{index}"]
+        lines += _side_sources(state, vdd, index)
+        prints += [f"let leak{index} = ({_drawn_power(state, vdd, index)}) * 1e12", f"print leak{index}"]
         for output in logic_cell.outputs:
             prints += [f"let out{index}_{output.lower()} = v({nets[output]})", f"print out{index}_{output.lower()}"]
     lines += [".control", "op"] + prints + ["quit", ".endc", ".end"]

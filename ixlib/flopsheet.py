@@ -9,10 +9,11 @@ from types import SimpleNamespace
 from ixlib import ROOT, spice
 from ixlib.char import function, setup
 from ixlib.datasheet import (CORNERS, LOADS_PF, SLEW_NS, CAPACITANCE_SHARE, LEAKAGE_SHARE, TIMING_SHARE, Check,
-                             DatasheetError, LibertyPins, _checks_table, _header, _instance, _listed, _name, _number,
-                             _table, _ns, _ff, _pw, _runs_section, _size_section, _title, area_checks, compared, judge,
-                             leakage_states, liberty_cell, liberty_runs, prepare_runs, signal_pins, supply_pins,
-                             table_grid, table_point, table_template, tree_state)
+                             DatasheetError, LibertyPins, _checks_table, _drawn_power, _header, _instance, _listed,
+                             _nets, _name, _number, _table, _ns, _ff, _full, _pw, _runs_section, _side_sources,
+                             _size_section, _title, area_checks, compared, judge, leakage_states, liberty_cell,
+                             liberty_runs, prepare_runs, signal_pins, supply_pins, table_grid, table_point,
+                             table_template, tree_state)
 
 KIT_FLOP = "sg13g2_dfrbp_1"
 CLOCK_ARC = "rising_edge"
@@ -289,10 +290,6 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time:.6g}n {level:g}" for time, level in points) + ")"
 
 
-def _full(slew_ns):
-    return slew_ns / (setup.SLEW_HIGH - setup.SLEW_LOW)
-
-
 def edge_time(index):
     return FIRST_EDGE_NS + index * PERIOD_NS
 
@@ -341,19 +338,12 @@ def _sources(figures, vdd, clock_wave, data_wave):
     flop = figures.register
     lines = [f"vvdd vdd 0 {vdd:g}", f"v{flop.clock.lower()} {flop.clock.lower()} 0 {clock_wave}",
              f"v{flop.data.lower()} {flop.data.lower()} 0 {data_wave}"]
-    lines += [f"v{pin.lower()} {pin.lower()} 0 {vdd * level:g}" for pin, level in flop.held.items()]
-    return lines
+    return lines + _side_sources(flop.held, vdd)
 
 
 def _cell(figures):
     return SimpleNamespace(name=figures.cell, inputs=[pin.name for pin in figures.inputs],
                            outputs=[pin.name for pin in figures.outputs])
-
-
-def _nets(ports):
-    nets = {name: name.lower() for name in ports}
-    nets.update(VDD="vdd", VSS="0")
-    return nets
 
 
 def capture_deck(figures, ports, netlist, corner, captures, clock_slew, data_slew, load_pf):
@@ -465,12 +455,9 @@ def leakage_deck(figures, ports, netlist, corner, vector, start):
     vdd = corner.vdd
     lines = _header(f"ixlib.datasheet leakage of {figures.cell} at {corner.name}", corner, netlist)
     lines += [_instance("xdut", _cell(figures), ports, _nets(ports)), f"vvdd vdd 0 {vdd:g}"]
-    power = f"-{vdd:g}*i(vvdd)"
-    for pin, level in vector.items():
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd * level:g}")
-        power += f" - {vdd * level:g}*i(v{pin.lower()})"
+    lines += _side_sources(vector, vdd)
     lines.append(".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in start.items()))
-    lines += [".control", "op", f"let leak = ({power}) * 1e12", "print leak"]
+    lines += [".control", "op", f"let leak = ({_drawn_power(vector, vdd)}) * 1e12", "print leak"]
     for index, net in enumerate(start):
         lines += [f"let net{index} = v({net})", f"print net{index}"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
