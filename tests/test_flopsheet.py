@@ -75,14 +75,24 @@ def test_kit_flop_with_clear_and_inverted_output(kit_flop):
                                                                                         "Q": "Q"}
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("timing_type : setup_rising;", "timing_type : setup_falling;", "0 timing groups"),
-    ("        rise_constraint (data_first) {", "        rise_gone (data_first) {", "0 tables"),
+@pytest.mark.parametrize("old, new, read, message", [
+    ("timing_type : setup_rising;", "timing_type : setup_falling;", ("constraint", "setup", "rise"),
+     "0 timing groups"),
+    ("        rise_constraint (data_first) {", "        rise_gone (data_first) {", ("constraint", "setup", "rise"),
+     "0 tables"),
+    ("timing_type : min_pulse_width;", "timing_type : minimum_period;", ("pulse_width", "low"),
+     "min_pulse_width: 0 timing groups"),
+    ("timing_type : rising_edge;", "timing_type : falling_edge;", ("point", "cell_rise", 0.0966, 0.0234),
+     "rising_edge: 0 timing groups"),
+    ('"0.121, 0.122, 0.123", \\\n            "0.131', '"0.121, 0.1x2, 0.123", \\\n            "0.131',
+     ("constraint", "setup", "rise"), "cannot read values"),
+    ('values ("0.21, 0.22, 0.23");', 'values ("0.21, 0.22");', ("pulse_width", "high"), "values are 1x2"),
 ])
-def test_missing_setup_table_fails(tmp_path, old, new, message):
+def test_missing_or_garbled_table_fails(tmp_path, old, new, read, message):
     figures = flopsheet.flop_figures(variant(tmp_path, old, new), "dsdff")
+    method, *arguments = read
     with pytest.raises(DatasheetError, match=message):
-        figures.constraint("setup", "rise")
+        getattr(figures, method)(*arguments)
 
 
 def test_missing_hold_table_fails(tmp_path):
@@ -91,17 +101,6 @@ def test_missing_hold_table_fails(tmp_path):
     assert figures.constraint("setup", "fall").value == pytest.approx(0.222)
     with pytest.raises(DatasheetError, match="CLK->D hold_rising: 0 timing groups"):
         figures.constraint("hold", "fall")
-
-
-def test_missing_pulse_width_or_clock_arc_fails(tmp_path):
-    figures = flopsheet.flop_figures(variant(tmp_path, "timing_type : min_pulse_width;",
-                                             "timing_type : minimum_period;"), "dsdff")
-    with pytest.raises(DatasheetError, match="min_pulse_width: 0 timing groups"):
-        figures.pulse_width("low")
-    figures = flopsheet.flop_figures(variant(tmp_path, "timing_type : rising_edge;", "timing_type : falling_edge;"),
-                                     "dsdff")
-    with pytest.raises(DatasheetError, match="rising_edge: 0 timing groups"):
-        figures.point("cell_rise", 0.0966, 0.0234)
 
 
 def test_missing_ff_group_fails(tmp_path):
@@ -137,16 +136,6 @@ def test_unreadable_register_fails(tmp_path, old, new, message):
 def test_garbled_number_fails(tmp_path, old, new):
     with pytest.raises(DatasheetError):
         flopsheet.flop_figures(variant(tmp_path, old, new), "dsdff")
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ('"0.121, 0.122, 0.123", \\\n            "0.131', '"0.121, 0.1x2, 0.123", \\\n            "0.131', "cannot read values"),
-    ('values ("0.21, 0.22, 0.23");', 'values ("0.21, 0.22");', "values are 1x2"),
-])
-def test_garbled_constraint_table_fails(tmp_path, old, new, message):
-    figures = flopsheet.flop_figures(variant(tmp_path, old, new), "dsdff")
-    with pytest.raises(DatasheetError, match=message):
-        figures.constraint("setup", "rise") if "0.1x2" in new else figures.pulse_width("high")
 
 
 def test_grid_without_a_centre_or_with_other_variables_fails(tmp_path):
