@@ -1027,7 +1027,7 @@ def prepare_runs(work, names, root):
 
 
 def area_checks(both):
-    typical = CORNERS[0]
+    typical = both.typical.name
     return [Check(f"{name} area", "um2", figures.area, width * height, "LEF width times height", floor=AREA_UM2)
             for name, figures, (width, height, _) in ((both.cell, both.ours[typical], both.size),
                                                       (both.kit_cell, both.theirs[typical], both.kit_size))]
@@ -1188,10 +1188,10 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
     runs += [bench_run] if bench_run else []
     runs += [["datasheet", f"`{command}`", tree_state(root), today]]
     sheet = {"cell": cell, "kit": kit_cell, "ours": ours, "theirs": theirs, "size": both.size,
-             "kit_size": both.kit_size,
-             "pins": pins, "logic": logic_cells[cell], "bench": bench, "hysteresis": hysteresis if bench else None,
-             "sweeps": sweeps, "plotted_side": swept_input(logic_cells[cell])[2], "timing": timing, "energy": energy,
-             "checks": checks, "plot": plot_path, "runs": runs, "command": command}
+             "kit_size": both.kit_size, "pins": pins, "logic": logic_cells[cell], "bench": bench,
+             "hysteresis": hysteresis if bench else None, "sweeps": sweeps,
+             "plotted_side": swept_input(logic_cells[cell])[2], "timing": timing, "energy": energy, "checks": checks,
+             "plot": plot_path, "runs": runs, "command": command}
     path = out / f"{cell}.md"
     path.write_text(render(sheet))
     return path

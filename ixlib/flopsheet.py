@@ -826,9 +826,8 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
     # text
     runs = liberty_runs(both, root) + [["datasheet", f"`{command}`", tree_state(root), today]]
     sheet = {"cell": cell, "kit": kit_cell, "ours": ours, "theirs": theirs, "size": both.size,
-             "kit_size": both.kit_size,
-             "pins": pins, "states": states, "excluded": kit_excluded, "constraint_point": constraint_point,
-             "checks": checks, "runs": runs, "command": command}
+             "kit_size": both.kit_size, "pins": pins, "states": states, "excluded": kit_excluded,
+             "constraint_point": constraint_point, "checks": checks, "runs": runs, "command": command}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{cell}.md"
