@@ -69,17 +69,8 @@ class Pin:
     function: str = None  # outputs only
 
 
-@dataclass
-class CellFigures:
-    path: Path
-    cell: str
-    library: object
-    area: float
-    leakage_mean: float
-    leakage: dict  # when: pW
-    pins: list
-    arcs: dict = field(default_factory=dict)  # (related pin, output): timing group
-    powers: dict = field(default_factory=dict)  # (related pin, output): internal_power group
+class LibertyPins:
+    """Pin look-ups of the figures of a Liberty cell, which hold its path, cell and pins."""
 
     @property
     def inputs(self):
@@ -90,7 +81,23 @@ class CellFigures:
         return [pin for pin in self.pins if pin.direction == "output"]
 
     def capacitance(self, name):
-        return next(pin.capacitance for pin in self.inputs if pin.name == name)
+        found = [pin.capacitance for pin in self.inputs if pin.name == name]
+        if not found:
+            raise DatasheetError(f"{self.path}: {self.cell} has no input {name}")
+        return found[0]
+
+
+@dataclass
+class CellFigures(LibertyPins):
+    path: Path
+    cell: str
+    library: object
+    area: float
+    leakage_mean: float
+    leakage: dict  # when: pW
+    pins: list
+    arcs: dict = field(default_factory=dict)  # (related pin, output): timing group
+    powers: dict = field(default_factory=dict)  # (related pin, output): internal_power group
 
     def timing(self, related, output, table):
         where = f"{self.path}: {self.cell} {related}->{output}"
@@ -151,28 +158,40 @@ def _axis(group, name, where):
         raise DatasheetError(f"{where}: cannot read {name} ({type(error).__name__}: {error})") from None
 
 
-def table_point(library, table, slew, load, where):
-    """The table's value at one input slew and one load, both of which must be on its grid."""
+def table_template(library, table, kinds, where):
+    """(name, [variable of each axis]) of the table's template, the one group of those kinds with its name."""
     template_name = _name(table.args[0]) if table.args else ""
-    templates = [group for kind in ("lu_table_template", "power_lut_template") for group in library.get_groups(kind)
+    templates = [group for kind in kinds for group in library.get_groups(kind)
                  if _name(group.args[0]) == template_name]
     if len(templates) != 1:
         raise DatasheetError(f"{where}: {len(templates)} table templates named '{template_name}'")
-    variables = [_name(templates[0][f"variable_{index}"]) for index in (1, 2)]
-    if LOAD_VARIABLE not in variables or not set(variables) - {LOAD_VARIABLE} <= set(SLEW_VARIABLES) \
-            or len(set(variables)) != 2:
-        raise DatasheetError(f"{where}: template {template_name} has variables {variables}, "
-                             f"not an input slew and {LOAD_VARIABLE}")
+    variables = [_name(templates[0][f"variable_{index}"]) for index in (1, 2)
+                 if templates[0][f"variable_{index}"] is not None]
+    return template_name, variables
 
-    first = _axis(table, "index_1", where)
-    second = _axis(table, "index_2", where)
+
+def table_grid(table, count, where):
+    """([index values of each of the count axes], values) of a table; a table of one axis holds one row."""
+    axes = [_axis(table, f"index_{index + 1}", where) for index in range(count)]
     try:
         values = table.get_array("values")
     except Exception as error:
         raise DatasheetError(f"{where}: cannot read values ({type(error).__name__}: {error})") from None
-    if values.shape != (len(first), len(second)):
+    shape = (len(axes[0]), len(axes[1])) if count == 2 else (1, len(axes[0]))
+    if values.shape != shape:
         raise DatasheetError(f"{where}: values are {'x'.join(map(str, values.shape))}, "
-                             f"the indices {len(first)}x{len(second)}")
+                             f"the indices {'x'.join(str(len(axis)) for axis in axes)}")
+    return axes, values
+
+
+def table_point(library, table, slew, load, where):
+    """The table's value at one input slew and one load, both of which must be on its grid."""
+    template_name, variables = table_template(library, table, ("lu_table_template", "power_lut_template"), where)
+    if LOAD_VARIABLE not in variables or not set(variables) - {LOAD_VARIABLE} <= set(SLEW_VARIABLES) \
+            or len(set(variables)) != 2:
+        raise DatasheetError(f"{where}: template {template_name} has variables {variables}, "
+                             f"not an input slew and {LOAD_VARIABLE}")
+    (first, second), values = table_grid(table, 2, where)
 
     wanted = (slew, load) if variables[0] in SLEW_VARIABLES else (load, slew)
     position = []
@@ -185,15 +204,18 @@ def table_point(library, table, slew, load, where):
     return _number(values[position[0]][position[1]], where)
 
 
-def cell_figures(path, cell):
+def liberty_cell(path, cell):
+    """(library, cell group) of the one cell of that name in a Liberty file."""
     path = Path(path)
     library = read_liberty(path)
     groups = [group for group in library.get_groups("cell") if _name(group.args[0]) == cell]
     if len(groups) != 1:
         raise DatasheetError(f"{path}: {len(groups)} cells named {cell}")
-    group = groups[0]
-    where = f"{path}: {cell}"
+    return library, groups[0]
 
+
+def leakage_states(group, where):
+    """{when: pW} of every leakage_power state of a Liberty cell."""
     leakage = {}
     for state in group.get_groups("leakage_power"):
         when = _name(state["when"]) if state["when"] is not None else ""
@@ -202,11 +224,16 @@ def cell_figures(path, cell):
         leakage[when] = _number(state["value"], f"{where} leakage when {when}")
     if not leakage:
         raise DatasheetError(f"{where}: no leakage_power states")
+    return leakage
 
-    pins = []
-    for pg_pin in group.get_groups("pg_pin"):
-        pins.append(Pin(_name(pg_pin.args[0]), _name(pg_pin["pg_type"]).replace("primary_", "")))
-    arcs, powers = {}, {}
+
+def supply_pins(group):
+    return [Pin(_name(pg_pin.args[0]), _name(pg_pin["pg_type"]).replace("primary_", ""))
+            for pg_pin in group.get_groups("pg_pin")]
+
+
+def signal_pins(group, where):
+    """(Pin, pin group) of each input and output of a Liberty cell, in the order of the file."""
     for pin_group in group.get_groups("pin"):
         name = _name(pin_group.args[0])
         direction = _name(pin_group["direction"])
@@ -217,19 +244,33 @@ def cell_figures(path, cell):
             if pin_group["function"] is None:
                 raise DatasheetError(f"{where}: output {name} has no function")
             pin.function = _name(pin_group["function"])
-            for timing in pin_group.get_groups("timing"):
-                related = _name(timing["related_pin"])
-                if (related, name) in arcs:
-                    raise DatasheetError(f"{where}: two timing groups from {related} to {name}")
-                arcs[(related, name)] = timing
-            for power in pin_group.get_groups("internal_power"):
-                related = _name(power["related_pin"])
-                if (related, name) in powers:
-                    raise DatasheetError(f"{where}: two internal_power groups from {related} to {name}")
-                powers[(related, name)] = power
         else:
             raise DatasheetError(f"{where}: pin {name} has direction '{direction}'")
+        yield pin, pin_group
+
+
+def cell_figures(path, cell):
+    path = Path(path)
+    library, group = liberty_cell(path, cell)
+    where = f"{path}: {cell}"
+    leakage = leakage_states(group, where)
+
+    pins = supply_pins(group)
+    arcs, powers = {}, {}
+    for pin, pin_group in signal_pins(group, where):
         pins.append(pin)
+        if pin.direction != "output":
+            continue
+        for timing in pin_group.get_groups("timing"):
+            related = _name(timing["related_pin"])
+            if (related, pin.name) in arcs:
+                raise DatasheetError(f"{where}: two timing groups from {related} to {pin.name}")
+            arcs[(related, pin.name)] = timing
+        for power in pin_group.get_groups("internal_power"):
+            related = _name(power["related_pin"])
+            if (related, pin.name) in powers:
+                raise DatasheetError(f"{where}: two internal_power groups from {related} to {pin.name}")
+            powers[(related, pin.name)] = power
     figures = CellFigures(path, cell, library, _number(group["area"], f"{where} area"),
                           _number(group["cell_leakage_power"], f"{where} cell_leakage_power"), leakage, pins, arcs,
                           powers)
@@ -415,15 +456,31 @@ def swept_input(logic_cell):
     return sensitised(logic_cell)[0]
 
 
-def _side_sources(side, vdd):
-    return [f"v{name.lower()} {name.lower()} 0 {vdd * value:g}" for name, value in side.items()]
+def _nets(ports, suffix=""):
+    nets = {name: f"{name.lower()}{suffix}" for name in ports}
+    nets.update(VDD=f"vdd{suffix}", VSS="0")
+    return nets
+
+
+def _side_sources(side, vdd, suffix=""):
+    return [f"v{name.lower()}{suffix} {name.lower()}{suffix} 0 {vdd * value:g}" for name, value in side.items()]
+
+
+def _drawn_power(side, vdd, suffix=""):
+    """ngspice expression of the power drawn from the supply and from the sources of _side_sources()."""
+    return f"-{vdd:g}*i(vvdd{suffix})" + "".join(f" - {vdd * value:g}*i(v{name.lower()}{suffix})"
+                                                 for name, value in side.items())
+
+
+def _full(slew_ns):
+    """Whole ramp of an edge of that 20% to 80% slew."""
+    return slew_ns / (setup.SLEW_HIGH - setup.SLEW_LOW)
 
 
 def sweep_deck(logic_cell, ports, netlist, corner, sweep=None):
     pin, output, side, inverting = sweep or swept_input(logic_cell)
     vdd = corner.vdd
-    nets = {name: name.lower() for name in ports}
-    nets.update(VDD="vdd", VSS="0")
+    nets = _nets(ports)
     lines = _header(f"ixlib.datasheet transfer curve of {logic_cell.name} at {corner.name}", corner, netlist)
     lines += [_instance("xdut", logic_cell, ports, nets), f"vvdd vdd 0 {vdd:g}", f"vin {pin.lower()} 0 0"]
     lines += _side_sources(side, vdd)
@@ -495,7 +552,7 @@ def _output_edge(input_edge, inverting):
 
 def transient_times(slew_ns, load_pf):
     """(input ramp, edge start, stop) of a second timing run, in ns."""
-    full = slew_ns / (setup.SLEW_HIGH - setup.SLEW_LOW)
+    full = _full(slew_ns)
     start = 0.5
     return full, start, start + full + 4.0 + 80.0 * load_pf
 
@@ -510,8 +567,7 @@ def transient_deck(logic_cell, ports, netlist, corner, slew_ns, load_pf, sweep=N
     output_edge = _output_edge(input_edge, inverting)
     points = [0, before, start, before, start + full, after, stop, after]
     wave = " ".join(f"{value:.6g}n" if index % 2 == 0 else f"{value:g}" for index, value in enumerate(points))
-    nets = {name: name.lower() for name in ports}
-    nets.update(VDD="vdd", VSS="0")
+    nets = _nets(ports)
     low, middle, high = setup.SLEW_LOW * vdd, setup.DELAY_SHARE * vdd, setup.SLEW_HIGH * vdd
     first, second = (low, high) if output_edge == "rise" else (high, low)
     a, y = pin.lower(), output.lower()
@@ -591,14 +647,10 @@ def leakage_deck(logic_cell, ports, netlist, corner):
     lines = _header(f"ixlib.datasheet leakage of {logic_cell.name} at {corner.name}", corner, netlist)
     prints = []
     for index, state in enumerate(logic_cell.states()):
-        nets = {name: f"{name.lower()}{index}" for name in ports}
-        nets.update(VDD=f"vdd{index}", VSS="0")
+        nets = _nets(ports, index)
         lines += [_instance(f"x{index}", logic_cell, ports, nets), f"vvdd{index} vdd{index} 0 {vdd:g}"]
-        power = f"-{vdd:g}*i(vvdd{index})"
-        for name, value in state.items():
-            lines.append(f"v{name.lower()}{index} {name.lower()}{index} 0 {vdd * value:g}")
-            power += f" - {vdd * value:g}*i(v{name.lower()}{index})"
-        prints += [f"let leak{index} = ({power}) * 1e12", f"print leak{index}"]
+        lines += _side_sources(state, vdd, index)
+        prints += [f"let leak{index} = ({_drawn_power(state, vdd, index)}) * 1e12", f"print leak{index}"]
         for output in logic_cell.outputs:
             prints += [f"let out{index}_{output.lower()} = v({nets[output]})", f"print out{index}_{output.lower()}"]
     lines += [".control", "op"] + prints + ["quit", ".endc", ".end"]
@@ -651,13 +703,22 @@ class Check:
     def passed(self):
         return abs(self.sheet - self.second) <= self.limit
 
+    @property
+    def failure(self):
+        return (f"{self.figure}: {self.sheet:.6g} {self.unit} in the datasheet, {self.second:.6g} {self.unit} by "
+                f"{self.method} (limit {self.limit:.3g} {self.unit})")
+
+    @property
+    def row(self):
+        return [self.figure, f"{self.sheet:.4g} {self.unit}", f"{self.second:.4g} {self.unit}", self.method,
+                f"{self.limit:.3g} {self.unit}"]
+
 
 def judge(checks):
+    """The checks, or a DatasheetError that names every one that failed."""
     failed = [check for check in checks if not check.passed]
     if failed:
-        raise DatasheetError("; ".join(f"{check.figure}: {check.sheet:.6g} {check.unit} in the datasheet, "
-                                       f"{check.second:.6g} {check.unit} by {check.method} (limit "
-                                       f"{check.limit:.3g} {check.unit})" for check in failed))
+        raise DatasheetError("; ".join(check.failure for check in failed))
     return checks
 
 
@@ -762,17 +823,40 @@ def _levels(side):
     return _listed([f"{name} at {value}" for name, value in side.items()])
 
 
+def _title(sheet):
+    return [f"<!-- Written by {sheet['command']}; rerun it (or make datasheets) rather than edit this file -->",
+            f"# {sheet['cell']}", ""]
+
+
+def _size_section(sheet):
+    typical = CORNERS[0]
+    width, _, sites = sheet["size"]
+    kit_width, _, kit_sites = sheet["kit_size"]
+    return ["## Size", "",
+            "Widths are the LEF SIZE of each cell, and areas come from the Liberty (runs lib and kit-char).", "",
+            _table(["", sheet["cell"], sheet["kit"]], [
+                ["Width (um)", f"{width:.2f}", f"{kit_width:.2f}"],
+                ["Width (CoreSite sites)", sites, kit_sites],
+                ["Area (um2)", f"{sheet['ours'][typical].area:.2f}", f"{sheet['theirs'][typical].area:.2f}"]]), ""]
+
+
+def _checks_table(checks):
+    return _table(["Figure", "Datasheet", "Second method", "Method", "Limit"], [check.row for check in checks])
+
+
+def _runs_section(sheet):
+    return ["## Runs", "", _table(["Run", "Command", "Commit", "Date"], sheet["runs"]), ""]
+
+
 def render(sheet):
     cell, kit_cell = sheet["cell"], sheet["kit"]
     ours, theirs = sheet["ours"], sheet["theirs"]
     typical = CORNERS[0]
     width, height, sites = sheet["size"]
-    kit_width, _, kit_sites = sheet["kit_size"]
     pins = sheet["pins"]
     functions = ", ".join(f"{pin.name} = {pin.function}" for pin in ours[typical].outputs)
 
-    text = [f"<!-- Written by {sheet['command']}; rerun it (or make datasheets) rather than edit this file -->",
-            f"# {cell}", ""]
+    text = _title(sheet)
 
     # summary
     capacitance_ratios = _listed([
@@ -811,12 +895,7 @@ def render(sheet):
     text += [_table(["Pin", "Direction", "Capacitance (fF)", "Function"], rows), ""]
 
     # size
-    text += ["## Size", "",
-             "Widths are the LEF SIZE of each cell, and areas come from the Liberty (runs lib and kit-char).", ""]
-    text += [_table(["", cell, kit_cell], [
-        ["Width (um)", f"{width:.2f}", f"{kit_width:.2f}"],
-        ["Width (CoreSite sites)", sites, kit_sites],
-        ["Area (um2)", f"{ours[typical].area:.2f}", f"{theirs[typical].area:.2f}"]]), ""]
+    text += _size_section(sheet)
 
     # hysteresis
     bench = sheet["bench"]
@@ -890,13 +969,76 @@ def render(sheet):
     text += ["## Cross-checks", "",
              f"Each kind of figure above was compared at one point with a second method (run datasheet), and "
              f"the datasheet is written only when all of them agree within the limit.", ""]
-    rows = [[check.figure, f"{check.sheet:.4g} {check.unit}", f"{check.second:.4g} {check.unit}", check.method,
-             f"{check.limit:.3g} {check.unit}"] for check in sheet["checks"]]
-    text += [_table(["Figure", "Datasheet", "Second method", "Method", "Limit"], rows), ""]
+    text += [_checks_table(sheet["checks"]), ""]
 
     # runs
-    text += ["## Runs", "", _table(["Run", "Command", "Commit", "Date"], sheet["runs"]), ""]
+    text += _runs_section(sheet)
     return "\n".join(text)
+
+
+# BOTH CELLS
+
+@dataclass
+class Compared:
+    cell: str
+    kit_cell: str
+    corners: dict  # name: setup corner
+    ours: dict  # corner name: Liberty figures of the cell
+    theirs: dict  # the same of the kit cell
+    size: tuple  # width um, height um, sites
+    kit_size: tuple
+    kit_written: tuple  # commit and date of the kit Liberty
+
+    @property
+    def typical(self):
+        return self.corners[CORNERS[0]]
+
+
+def compared(cell, kit_cell, read, root):
+    """Both cells' Liberty figures at each corner, each read by read(path, cell), and their LEF sizes; the two
+    must have the same supply pins."""
+    corners = {name: setup.corner(name, root / CONFIG) for name in CORNERS}
+    our_paths = [root / OUR_LIBERTY.format(corner=corner) for corner in CORNERS]
+    kit_paths = [root / KIT_LIBERTY.format(corner=corner) for corner in CORNERS]
+    kit_written = written_state(kit_paths, root)
+    ours = {corner: read(path, cell) for corner, path in zip(CORNERS, our_paths)}
+    theirs = {corner: read(path, kit_cell) for corner, path in zip(CORNERS, kit_paths)}
+    size = lef_width(root / OUR_LEF, cell)
+    kit_size = lef_width(kit.root() / kit.KIT / KIT_LEF, kit_cell)
+    for corner in CORNERS:
+        supplies = [{(pin.name, pin.direction) for pin in figures.pins if pin.direction in ("power", "ground")}
+                    for figures in (ours[corner], theirs[corner])]
+        if supplies[0] != supplies[1]:
+            raise DatasheetError(f"{kit_cell} has supply pins {sorted(supplies[1])}, {cell} has {sorted(supplies[0])}")
+    return Compared(cell, kit_cell, corners, ours, theirs, size, kit_size, kit_written)
+
+
+def prepare_runs(work, names, root):
+    """(run folder, {cell: extracted netlist}, {cell: its ports}), the folder emptied of any earlier runs."""
+    work = Path(work)
+    if work.exists():
+        shutil.rmtree(work)
+    netlists = {name: root / EXTRACTED.format(cell=name) for name in names}
+    try:
+        ports = {name: setup.netlist_ports(netlists[name], name) for name in names}
+    except setup.SetupError as error:
+        raise DatasheetError(str(error)) from None
+    return work, netlists, ports
+
+
+def area_checks(both):
+    typical = both.typical.name
+    return [Check(f"{name} area", "um2", figures.area, width * height, "LEF width times height", floor=AREA_UM2)
+            for name, figures, (width, height, _) in ((both.cell, both.ours[typical], both.size),
+                                                      (both.kit_cell, both.theirs[typical], both.kit_size))]
+
+
+def liberty_runs(both, root):
+    """Rows of the Runs table for our Liberty and the kit's."""
+    lib_commit, lib_date = file_state([OUR_LIBERTY.format(corner=corner) for corner in CORNERS], root)
+    kit_commit, kit_date = both.kit_written
+    return [["lib", "`make lib`, copied into lib/ by `make views-update`", lib_commit, lib_date],
+            ["kit-char", "`make kit-char`", f"{kit_commit} (the last commit before its Liberty was written)", kit_date]]
 
 
 # MAIN
@@ -937,23 +1079,12 @@ def energy_rows(ours, theirs, arcs):
 
 def build(cell, kit_cell, out, work, command, root=ROOT):
     root = Path(root)
-    corners = {name: setup.corner(name, root / CONFIG) for name in CORNERS}
-    typical = corners[CORNERS[0]]
     today = datetime.date.today().isoformat()
 
     # Liberty and LEF
-    our_paths = [root / OUR_LIBERTY.format(corner=corner) for corner in CORNERS]
-    kit_paths = [root / KIT_LIBERTY.format(corner=corner) for corner in CORNERS]
-    kit_commit, kit_date = written_state(kit_paths, root)
-    ours = {corner: cell_figures(path, cell) for corner, path in zip(CORNERS, our_paths)}
-    theirs = {corner: cell_figures(path, kit_cell) for corner, path in zip(CORNERS, kit_paths)}
-    size = lef_width(root / OUR_LEF, cell)
-    kit_size = lef_width(kit.root() / kit.KIT / KIT_LEF, kit_cell)
+    both = compared(cell, kit_cell, cell_figures, root)
+    corners, typical, ours, theirs = both.corners, both.typical, both.ours, both.theirs
     for corner in CORNERS:
-        supplies = [{(pin.name, pin.direction) for pin in figures.pins if pin.direction in ("power", "ground")}
-                 for figures in (ours[corner], theirs[corner])]
-        if supplies[0] != supplies[1]:
-            raise DatasheetError(f"{kit_cell} has supply pins {sorted(supplies[1])}, {cell} has {sorted(supplies[0])}")
         if len(ours[corner].outputs) != 1 or len(theirs[corner].outputs) != 1:
             raise DatasheetError(f"{cell} and {kit_cell} must have one output each")
     pins = counterparts([pin.name for pin in ours[typical.name].inputs],
@@ -979,15 +1110,8 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
         bench = None
 
     # ngspice runs
-    work = Path(work)
-    if work.exists():
-        shutil.rmtree(work)
     logic_cells = {cell: logic(ours[typical.name]), kit_cell: logic(theirs[typical.name])}
-    netlists = {name: root / EXTRACTED.format(cell=name) for name in logic_cells}
-    try:
-        ports = {name: setup.netlist_ports(netlists[name], name) for name in logic_cells}
-    except setup.SetupError as error:
-        raise DatasheetError(str(error)) from None
+    work, netlists, ports = prepare_runs(work, logic_cells, root)
     sweeps = {}
     try:
         for corner in corners.values():
@@ -1053,26 +1177,21 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
             swept = least_hysteresis(sweeps[(cell, corner)])
             checks.append(Check(f"{cell} hysteresis, {corner}", "mV", hysteresis[corner] * 1e3, swept.hysteresis * 1e3,
                                 "DC sweeps up and down", floor=HYSTERESIS_V * 1e3))
-    for name, figures, (width, height, _) in ((cell, ours[typical.name], size),
-                                              (kit_cell, theirs[typical.name], kit_size)):
-        checks.append(Check(f"{name} area", "um2", figures.area, width * height, "LEF width times height",
-                            floor=AREA_UM2))
+    checks += area_checks(both)
     judge(checks)
 
     # plot and text
     out = Path(out)
     plot_path = out / f"{cell}_vtc.png"
     plot([sweeps[(cell, typical.name)][0], sweeps[(kit_cell, typical.name)][0]], plot_path)
-    lib_commit, lib_date = file_state([OUR_LIBERTY.format(corner=corner) for corner in CORNERS], root)
-    tree = tree_state(root)
-    runs = [["lib", "`make lib`, copied into lib/ by `make views-update`", lib_commit, lib_date],
-            ["kit-char", "`make kit-char`", f"{kit_commit} (the last commit before its Liberty was written)", kit_date]]
+    runs = liberty_runs(both, root)
     runs += [bench_run] if bench_run else []
-    runs += [["datasheet", f"`{command}`", tree, today]]
-    sheet = {"cell": cell, "kit": kit_cell, "ours": ours, "theirs": theirs, "size": size, "kit_size": kit_size,
-             "pins": pins, "logic": logic_cells[cell], "bench": bench, "hysteresis": hysteresis if bench else None,
-             "sweeps": sweeps, "plotted_side": swept_input(logic_cells[cell])[2], "timing": timing, "energy": energy,
-             "checks": checks, "plot": plot_path, "runs": runs, "command": command}
+    runs += [["datasheet", f"`{command}`", tree_state(root), today]]
+    sheet = {"cell": cell, "kit": kit_cell, "ours": ours, "theirs": theirs, "size": both.size,
+             "kit_size": both.kit_size, "pins": pins, "logic": logic_cells[cell], "bench": bench,
+             "hysteresis": hysteresis if bench else None, "sweeps": sweeps,
+             "plotted_side": swept_input(logic_cells[cell])[2], "timing": timing, "energy": energy, "checks": checks,
+             "plot": plot_path, "runs": runs, "command": command}
     path = out / f"{cell}.md"
     path.write_text(render(sheet))
     return path

@@ -2,17 +2,18 @@
 
 import datetime
 import itertools
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
 
-from ixlib import ROOT, kit, spice
+from ixlib import ROOT, spice
 from ixlib.char import function, setup
-from ixlib.datasheet import (CONFIG, CORNERS, EXTRACTED, KIT_LEF, KIT_LIBERTY, LOADS_PF, OUR_LEF, OUR_LIBERTY, SLEW_NS,
-                             CAPACITANCE_SHARE, LEAKAGE_SHARE, TIMING_SHARE, AREA_UM2, Check, DatasheetError, Pin,
-                             _header, _instance, _listed, _name, _number, _table, _ns, _ff, _pw, file_state, lef_width,
-                             read_liberty, table_point, tree_state, written_state)
+from ixlib.datasheet import (CORNERS, LOADS_PF, SLEW_NS, CAPACITANCE_SHARE, LEAKAGE_SHARE, TIMING_SHARE, Check,
+                             DatasheetError, LibertyPins, _checks_table, _drawn_power, _header, _instance, _listed,
+                             _nets, _name, _number, _table, _ns, _ff, _full, _pw, _runs_section, _side_sources,
+                             _size_section, _title, area_checks, compared, judge, leakage_states, liberty_cell,
+                             liberty_runs, prepare_runs, signal_pins, supply_pins, table_grid, table_point,
+                             table_template, tree_state)
 
 KIT_FLOP = "sg13g2_dfrbp_1"
 CLOCK_ARC = "rising_edge"
@@ -68,7 +69,7 @@ class Stored:
 
 
 @dataclass
-class FlopFigures:
+class FlopFigures(LibertyPins):
     path: Path
     cell: str
     library: object
@@ -80,25 +81,11 @@ class FlopFigures:
     groups: dict = field(default_factory=dict)  # pin name: pin group
 
     @property
-    def inputs(self):
-        return [pin for pin in self.pins if pin.direction == "input"]
-
-    @property
-    def outputs(self):
-        return [pin for pin in self.pins if pin.direction == "output"]
-
-    @property
     def output(self):
         """The first output that equals the stored state; its arcs are the ones compared."""
         found = [pin.name for pin in self.outputs if self.follows[pin.name]]
         if not found:
             raise DatasheetError(f"{self.path}: {self.cell} has no output that equals {self.register.state}")
-        return found[0]
-
-    def capacitance(self, name):
-        found = [pin.capacitance for pin in self.inputs if pin.name == name]
-        if not found:
-            raise DatasheetError(f"{self.path}: {self.cell} has no input {name}")
         return found[0]
 
     def timing(self, pin, related, kind):
@@ -182,44 +169,22 @@ def register(group, where):
 
 def flop_figures(path, cell):
     path = Path(path)
-    library = read_liberty(path)
-    groups = [group for group in library.get_groups("cell") if _name(group.args[0]) == cell]
-    if len(groups) != 1:
-        raise DatasheetError(f"{path}: {len(groups)} cells named {cell}")
-    group = groups[0]
+    library, group = liberty_cell(path, cell)
     where = f"{path}: {cell}"
     flop = register(group, where)
+    leakage = leakage_states(group, where)
 
-    leakage = {}
-    for state in group.get_groups("leakage_power"):
-        when = _name(state["when"]) if state["when"] is not None else ""
-        if not when or when in leakage:
-            raise DatasheetError(f"{where}: leakage_power with {'a repeated' if when else 'no'} when '{when}'")
-        leakage[when] = _number(state["value"], f"{where} leakage when {when}")
-    if not leakage:
-        raise DatasheetError(f"{where}: no leakage_power states")
-
-    pins = [Pin(_name(pg_pin.args[0]), _name(pg_pin["pg_type"]).replace("primary_", ""))
-            for pg_pin in group.get_groups("pg_pin")]
+    pins = supply_pins(group)
     follows, pin_groups = {}, {}
-    for pin_group in group.get_groups("pin"):
-        name = _name(pin_group.args[0])
-        direction = _name(pin_group["direction"])
-        pin = Pin(name, direction)
-        if direction == "input":
-            pin.capacitance = _number(pin_group["capacitance"], f"{where} pin {name} capacitance")
-        elif direction == "output":
-            if pin_group["function"] is None:
-                raise DatasheetError(f"{where}: output {name} has no function")
-            pin.function = _name(pin_group["function"])
-            variable, sense = _literal(pin.function, f"{where} {name} function")
-            if variable not in (flop.state, flop.inverse):
-                raise DatasheetError(f"{where}: output {name} is '{pin.function}', not a state of the ff group")
-            follows[name] = sense == (variable == flop.state)
-        else:
-            raise DatasheetError(f"{where}: pin {name} has direction '{direction}'")
+    for pin, pin_group in signal_pins(group, where):
         pins.append(pin)
-        pin_groups[name] = pin_group
+        pin_groups[pin.name] = pin_group
+        if pin.direction != "output":
+            continue
+        variable, sense = _literal(pin.function, f"{where} {pin.name} function")
+        if variable not in (flop.state, flop.inverse):
+            raise DatasheetError(f"{where}: output {pin.name} is '{pin.function}', not a state of the ff group")
+        follows[pin.name] = sense == (variable == flop.state)
     inputs = {pin.name for pin in pins if pin.direction == "input"}
     for role, name in (("clock", flop.clock), ("data", flop.data)) + tuple(("held", pin) for pin in flop.held):
         if name not in inputs:
@@ -232,41 +197,17 @@ def flop_figures(path, cell):
 
 def is_flop(path, cell):
     """Whether the Liberty cell holds an ff group."""
-    path = Path(path)
-    library = read_liberty(path)
-    groups = [group for group in library.get_groups("cell") if _name(group.args[0]) == cell]
-    if len(groups) != 1:
-        raise DatasheetError(f"{path}: {len(groups)} cells named {cell}")
-    return bool(groups[0].get_groups("ff"))
-
-
-def _axis(group, name, where):
-    try:
-        return [float(value) for value in group.get_array(name).ravel()]
-    except Exception as error:
-        raise DatasheetError(f"{where}: cannot read {name} ({type(error).__name__}: {error})") from None
+    _, group = liberty_cell(path, cell)
+    return bool(group.get_groups("ff"))
 
 
 def central_point(library, table, where):
     """(value, {variable: index value}) at the middle entry of every axis of a constraint table."""
-    template_name = _name(table.args[0]) if table.args else ""
-    templates = [group for group in library.get_groups("lu_table_template") if _name(group.args[0]) == template_name]
-    if len(templates) != 1:
-        raise DatasheetError(f"{where}: {len(templates)} table templates named '{template_name}'")
-    variables = [_name(templates[0][f"variable_{index}"]) for index in (1, 2)
-                 if templates[0][f"variable_{index}"] is not None]
+    template_name, variables = table_template(library, table, ("lu_table_template",), where)
     if not variables or not set(variables) <= {DATA_SLEW, CLOCK_SLEW} or len(set(variables)) != len(variables):
         raise DatasheetError(f"{where}: template {template_name} has variables {variables}, "
                              f"not {DATA_SLEW} and {CLOCK_SLEW}")
-    axes = [_axis(table, f"index_{index + 1}", where) for index in range(len(variables))]
-    try:
-        values = table.get_array("values")
-    except Exception as error:
-        raise DatasheetError(f"{where}: cannot read values ({type(error).__name__}: {error})") from None
-    shape = (len(axes[0]), len(axes[1])) if len(axes) == 2 else (1, len(axes[0]))
-    if values.shape != shape:
-        raise DatasheetError(f"{where}: values are {'x'.join(map(str, values.shape))}, "
-                             f"the indices {'x'.join(str(len(axis)) for axis in axes)}")
+    axes, values = table_grid(table, len(variables), where)
     for variable, axis in zip(variables, axes):
         if len(axis) % 2 == 0:
             raise DatasheetError(f"{where}: {variable} has {len(axis)} points and so no central one")
@@ -349,10 +290,6 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time:.6g}n {level:g}" for time, level in points) + ")"
 
 
-def _full(slew_ns):
-    return slew_ns / (setup.SLEW_HIGH - setup.SLEW_LOW)
-
-
 def edge_time(index):
     return FIRST_EDGE_NS + index * PERIOD_NS
 
@@ -401,19 +338,12 @@ def _sources(figures, vdd, clock_wave, data_wave):
     flop = figures.register
     lines = [f"vvdd vdd 0 {vdd:g}", f"v{flop.clock.lower()} {flop.clock.lower()} 0 {clock_wave}",
              f"v{flop.data.lower()} {flop.data.lower()} 0 {data_wave}"]
-    lines += [f"v{pin.lower()} {pin.lower()} 0 {vdd * level:g}" for pin, level in flop.held.items()]
-    return lines
+    return lines + _side_sources(flop.held, vdd)
 
 
 def _cell(figures):
     return SimpleNamespace(name=figures.cell, inputs=[pin.name for pin in figures.inputs],
                            outputs=[pin.name for pin in figures.outputs])
-
-
-def _nets(ports):
-    nets = {name: name.lower() for name in ports}
-    nets.update(VDD="vdd", VSS="0")
-    return nets
 
 
 def capture_deck(figures, ports, netlist, corner, captures, clock_slew, data_slew, load_pf):
@@ -525,12 +455,9 @@ def leakage_deck(figures, ports, netlist, corner, vector, start):
     vdd = corner.vdd
     lines = _header(f"ixlib.datasheet leakage of {figures.cell} at {corner.name}", corner, netlist)
     lines += [_instance("xdut", _cell(figures), ports, _nets(ports)), f"vvdd vdd 0 {vdd:g}"]
-    power = f"-{vdd:g}*i(vvdd)"
-    for pin, level in vector.items():
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd * level:g}")
-        power += f" - {vdd * level:g}*i(v{pin.lower()})"
+    lines += _side_sources(vector, vdd)
     lines.append(".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in start.items()))
-    lines += [".control", "op", f"let leak = ({power}) * 1e12", "print leak"]
+    lines += [".control", "op", f"let leak = ({_drawn_power(vector, vdd)}) * 1e12", "print leak"]
     for index, net in enumerate(start):
         lines += [f"let net{index} = v({net})", f"print net{index}"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
@@ -618,16 +545,13 @@ class Probe:
     limit: str
     passed: bool
 
+    @property
+    def failure(self):
+        return f"{self.figure}: {self.sheet} in the datasheet, {self.second} by {self.method} (limit {self.limit})"
 
-def judge(checks):
-    failed = [check for check in checks if not check.passed]
-    if failed:
-        raise DatasheetError("; ".join(
-            f"{check.figure}: {check.sheet} in the datasheet, {check.second} by {check.method} (limit {check.limit})"
-            if isinstance(check, Probe) else
-            f"{check.figure}: {check.sheet:.6g} {check.unit} in the datasheet, {check.second:.6g} {check.unit} by "
-            f"{check.method} (limit {check.limit:.3g} {check.unit})" for check in failed))
-    return checks
+    @property
+    def row(self):
+        return [self.figure, self.sheet, self.second, self.method, self.limit]
 
 
 def _percent(share):
@@ -662,13 +586,11 @@ def render(sheet):
     ours, theirs = sheet["ours"], sheet["theirs"]
     typical = CORNERS[0]
     width, height, sites = sheet["size"]
-    kit_width, _, kit_sites = sheet["kit_size"]
     flop, kit_flop = ours[typical].register, theirs[typical].register
     output, kit_output = ours[typical].output, theirs[typical].output
     load = LOADS_PF[0]
 
-    text = [f"<!-- Written by {sheet['command']}; rerun it (or make datasheets) rather than edit this file -->",
-            f"# {cell}", ""]
+    text = _title(sheet)
 
     # summary
     delay = [larger(ours[typical].point("cell_rise", SLEW_NS, load), ours[typical].point("cell_fall", SLEW_NS, load)),
@@ -717,12 +639,7 @@ def render(sheet):
     text += [_table(["Pin", "Direction", f"{cell} (fF)", f"{kit_cell} (fF)", "Function or use"], rows), ""]
 
     # size
-    text += ["## Size", "",
-             "Widths are the LEF SIZE of each cell, and areas come from the Liberty (runs lib and kit-char).", ""]
-    text += [_table(["", cell, kit_cell], [
-        ["Width (um)", f"{width:.2f}", f"{kit_width:.2f}"],
-        ["Width (CoreSite sites)", sites, kit_sites],
-        ["Area (um2)", f"{ours[typical].area:.2f}", f"{theirs[typical].area:.2f}"]]), ""]
+    text += _size_section(sheet)
 
     # clock to Q
     text += ["## Clock to Q", "",
@@ -788,17 +705,10 @@ def render(sheet):
              f"state is set by a clock edge, then solved as an operating point steered to the levels the "
              f"transient left, and every output and every net at a rail must stay there. Hold and pulse width have "
              f"no probe here, and signoff's arcs check simulates those of {cell} again.", ""]
-    rows = []
-    for check in sheet["checks"]:
-        if isinstance(check, Probe):
-            rows.append([check.figure, check.sheet, check.second, check.method, check.limit])
-        else:
-            rows.append([check.figure, f"{check.sheet:.4g} {check.unit}", f"{check.second:.4g} {check.unit}",
-                         check.method, f"{check.limit:.3g} {check.unit}"])
-    text += [_table(["Figure", "Datasheet", "Second method", "Method", "Limit"], rows), ""]
+    text += [_checks_table(sheet["checks"]), ""]
 
     # runs
-    text += ["## Runs", "", _table(["Run", "Command", "Commit", "Date"], sheet["runs"]), ""]
+    text += _runs_section(sheet)
     return "\n".join(text)
 
 
@@ -832,23 +742,12 @@ def pin_pairs(ours, theirs):
 
 def build(cell, kit_cell, out, work, command, root=ROOT):
     root = Path(root)
-    corners = {name: setup.corner(name, root / CONFIG) for name in CORNERS}
-    typical = corners[CORNERS[0]]
     today = datetime.date.today().isoformat()
 
     # Liberty and LEF
-    our_paths = [root / OUR_LIBERTY.format(corner=corner) for corner in CORNERS]
-    kit_paths = [root / KIT_LIBERTY.format(corner=corner) for corner in CORNERS]
-    kit_commit, kit_date = written_state(kit_paths, root)
-    ours = {corner: flop_figures(path, cell) for corner, path in zip(CORNERS, our_paths)}
-    theirs = {corner: flop_figures(path, kit_cell) for corner, path in zip(CORNERS, kit_paths)}
-    size = lef_width(root / OUR_LEF, cell)
-    kit_size = lef_width(kit.root() / kit.KIT / KIT_LEF, kit_cell)
+    both = compared(cell, kit_cell, flop_figures, root)
+    typical, ours, theirs = both.typical, both.ours, both.theirs
     for corner in CORNERS:
-        supplies = [{(pin.name, pin.direction) for pin in figures.pins if pin.direction in ("power", "ground")}
-                    for figures in (ours[corner], theirs[corner])]
-        if supplies[0] != supplies[1]:
-            raise DatasheetError(f"{kit_cell} has supply pins {sorted(supplies[1])}, {cell} has {sorted(supplies[0])}")
         if ours[corner].register.held:
             raise DatasheetError(f"{cell} has a clear or preset; the sheet takes flops without one")
     pins = pin_pairs(ours[typical.name], theirs[typical.name])
@@ -878,14 +777,7 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
     constraint_point = {"data": data_slew, "clock": clock_slew, "pulse": pulses.pop()}
 
     # ngspice runs
-    work = Path(work)
-    if work.exists():
-        shutil.rmtree(work)
-    netlists = {name: root / EXTRACTED.format(cell=name) for name in (cell, kit_cell)}
-    try:
-        ports = {name: setup.netlist_ports(netlists[name], name) for name in (cell, kit_cell)}
-    except setup.SetupError as error:
-        raise DatasheetError(str(error)) from None
+    work, netlists, ports = prepare_runs(work, (cell, kit_cell), root)
     point = f"{typical.name}, {SLEW_NS:g} ns, {LOADS_PF[0]:g} pF"
     checks = []
     try:
@@ -928,20 +820,14 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
                                     LEAKAGE_SHARE))
     except spice.SpiceError as error:
         raise DatasheetError(str(error)) from None
-    for name, figures, (width, height, _) in ((cell, ours[typical.name], size),
-                                              (kit_cell, theirs[typical.name], kit_size)):
-        checks.append(Check(f"{name} area", "um2", figures.area, width * height, "LEF width times height",
-                            floor=AREA_UM2))
+    checks += area_checks(both)
     judge(checks)
 
     # text
-    lib_commit, lib_date = file_state([OUR_LIBERTY.format(corner=corner) for corner in CORNERS], root)
-    runs = [["lib", "`make lib`, copied into lib/ by `make views-update`", lib_commit, lib_date],
-            ["kit-char", "`make kit-char`", f"{kit_commit} (the last commit before its Liberty was written)", kit_date],
-            ["datasheet", f"`{command}`", tree_state(root), today]]
-    sheet = {"cell": cell, "kit": kit_cell, "ours": ours, "theirs": theirs, "size": size, "kit_size": kit_size,
-             "pins": pins, "states": states, "excluded": kit_excluded, "constraint_point": constraint_point,
-             "checks": checks, "runs": runs, "command": command}
+    runs = liberty_runs(both, root) + [["datasheet", f"`{command}`", tree_state(root), today]]
+    sheet = {"cell": cell, "kit": kit_cell, "ours": ours, "theirs": theirs, "size": both.size,
+             "kit_size": both.kit_size, "pins": pins, "states": states, "excluded": kit_excluded,
+             "constraint_point": constraint_point, "checks": checks, "runs": runs, "command": command}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{cell}.md"

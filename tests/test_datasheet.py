@@ -68,8 +68,12 @@ def test_power_template_without_slew_fails(tmp_path):
         datasheet.cell_figures(path, "dsinv").energy("A", "Y", "rise", 0.01, 0.01)
 
 
-def test_template_without_slew_and_load_fails(tmp_path):
-    path = variant(tmp_path, "variable_1 : input_net_transition;", "variable_1 : related_pin_transition;")
+@pytest.mark.parametrize("old, new", [
+    ("variable_1 : input_net_transition;", "variable_1 : related_pin_transition;"),
+    ("variable_2 : total_output_net_capacitance;", ""),
+])
+def test_template_without_slew_and_load_fails(tmp_path, old, new):
+    path = variant(tmp_path, old, new)
     with pytest.raises(DatasheetError, match="has variables"):
         datasheet.cell_figures(path, "dsinv").point("A", "Y", "cell_rise", 0.01, 0.01)
 
@@ -117,6 +121,8 @@ def test_pins_function_and_leakage_come_from_the_liberty(figures):
     assert [(pin.name, pin.direction) for pin in figures.pins] == [
         ("VDD", "power"), ("VSS", "ground"), ("A", "input"), ("Y", "output")]
     assert figures.capacitance("A") == pytest.approx(0.003)
+    with pytest.raises(DatasheetError, match="dsinv has no input B"):
+        figures.capacitance("B")
     assert figures.outputs[0].function == "!A"
     assert figures.leakage == {"!A": 40.0, "A": 80.0}
     assert figures.leakage_mean == 60.0
