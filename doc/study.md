@@ -23,8 +23,8 @@ Every strike node of ixmaj3_1 and ixstmaj3_1 was struck in each input state with
 
 | cell | least critical charge (fC) | where | netlist | run |
 |---|---:|---|---|---|
-| ixmaj3_1 | 12.9 | yn in 010, nab in 010, nc in 010 | extracted | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1`, commit 790d77b, 2026-12-20 03:12 UTC |
-| ixstmaj3_1 (schematic) | 11.3 | yn in 010, nab in 010 | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1`, commit 790d77b, 2026-12-20 03:23 UTC |
+| ixmaj3_1 | 12.9 | yn in 010, nab in 010, nc in 010 | extracted | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1`, commit 38231a8, 2026-12-20 04:23 UTC |
+| ixstmaj3_1 (schematic) | 11.3 | yn in 010, nab in 010 | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1`, commit 38231a8, 2026-12-20 04:29 UTC |
 
 The least critical charge of ixstmaj3_1 is **0.88 times** that of ixmaj3_1 (11.3 fC over 12.9 fC). The plan aims the ST voter at 1.5 times the mirror voter, that is 19.3 fC, so ixstmaj3_1 falls short of the aim by 8.0 fC.
 
@@ -85,9 +85,9 @@ These nodes are more than 0.1 VDD from either rail before the strike. They float
 
 | cell | command | commit | date | ngspice runs | wall time | netlist | netlist sha256 |
 |---|---|---|---|---:|---:|---|---|
-| ixmaj3_1 | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1` | 790d77b | 2026-12-20 03:12 UTC | 442 | 259 s | build/extracted/ixmaj3_1.spice (extracted) | f7c7e73e3357 |
-| ixstmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1` | 790d77b | 2026-12-20 03:23 UTC | 462 | 322 s | build/study/standin/ixstmaj3_1.spice (stand-in) | 5fbcc793708b |
-| ixmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1` | 790d77b | 2026-12-20 03:28 UTC | 452 | 286 s | build/study/standin/ixmaj3_1.spice (stand-in) | d3de803ba2b6 |
+| ixmaj3_1 | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1` | 38231a8 | 2026-12-20 04:23 UTC | 442 | 123 s | build/extracted/ixmaj3_1.spice (extracted) | f7c7e73e3357 |
+| ixstmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1` | 38231a8 | 2026-12-20 04:29 UTC | 462 | 151 s | build/study/standin/ixstmaj3_1.spice (stand-in) | 5fbcc793708b |
+| ixmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1` | 38231a8 | 2026-12-20 04:31 UTC | 452 | 142 s | build/study/standin/ixmaj3_1.spice (stand-in) | d3de803ba2b6 |
 
 ## Critical charge of the flop
 
@@ -108,8 +108,8 @@ Each storage node of ixdff_1 was struck in the clock phase in which it stores, w
 
 | cell | least critical charge (fC) | where | netlist | run |
 |---|---:|---|---|---|
-| ixdff_1 | 10.5 | s with Q=1, clock low | extracted | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1`, commit 790d77b, 2026-12-20 03:16 UTC |
-| ixdff_1 (schematic) | 9.6 | s with Q=1, clock low | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1`, commit 790d77b, 2026-12-20 03:33 UTC |
+| ixdff_1 | 10.5 | s with Q=1, clock low | extracted | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1`, commit 38231a8, 2026-12-20 04:25 UTC |
+| ixdff_1 (schematic) | 9.6 | s with Q=1, clock low | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1`, commit 38231a8, 2026-12-20 04:34 UTC |
 
 ### Reversed source
 
@@ -136,8 +136,8 @@ Each storage node of ixdff_1 was struck in the clock phase in which it stores, w
 
 | cell | command | commit | date | ngspice runs | wall time | netlist | netlist sha256 |
 |---|---|---|---|---:|---:|---|---|
-| ixdff_1 | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1` | 790d77b | 2026-12-20 03:16 UTC | 161 | 410 s | build/extracted/ixdff_1.spice (extracted) | 756cf9d4e948 |
-| ixdff_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1` | 790d77b | 2026-12-20 03:33 UTC | 161 | 366 s | build/study/standin/ixdff_1.spice (stand-in) | 2d465182deaa |
+| ixdff_1 | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1` | 38231a8 | 2026-12-20 04:25 UTC | 161 | 202 s | build/extracted/ixdff_1.spice (extracted) | 756cf9d4e948 |
+| ixdff_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1` | 38231a8 | 2026-12-20 04:34 UTC | 161 | 198 s | build/study/standin/ixdff_1.spice (stand-in) | 2d465182deaa |
 
 ## ixdff_1 beside sg13g2_dfrbp_1
 
@@ -152,7 +152,7 @@ ixdff_1 and the kit's sg13g2_dfrbp_1 were extracted by `signoff extract` and run
 | 32.768 kHz, D steady | 21.56 | 36.25 | 0.59 |
 | 32.768 kHz, D toggling | 39.22 | 71.83 | 0.55 |
 
-Run: `python -m ixlib.study.energy`, commit 908f7ed, 2026-12-20 03:56 UTC. Each device has its own supply, CLK and D come through two sg13g2_inv_1 each, and Q drives one sg13g2_inv_1. The energy is taken over 16 cycles after two clock edges that set the state, and divided by 16. With D steady, D is low, so Q stays 0. The 32.768 kHz rows take the bench's energy less its leakage over the 10 ns period, and add the Liberty leakage over the 30.5 us period: the Q = 0 state with D steady and the mean of both states with D toggling.
+Run: `python -m ixlib.study.energy`, commit 38231a8, 2026-12-20 04:37 UTC. Each device has its own supply, CLK and D come through two sg13g2_inv_1 each, and Q drives one sg13g2_inv_1. The energy is taken over 16 cycles after two clock edges that set the state, and divided by 16. With D steady, D is low, so Q stays 0. The 32.768 kHz rows take the bench's energy less its leakage over the 10 ns period, and add the Liberty leakage over the 30.5 us period: the Q = 0 state with D steady and the mean of both states with D toggling.
 
 ### Leakage
 
@@ -161,7 +161,7 @@ Run: `python -m ixlib.study.energy`, commit 908f7ed, 2026-12-20 03:56 UTC. Each 
 | Q = 0, CLK low, D = 0 | 191.5 | 462.2 | 0.41 |
 | Q = 1, CLK low, D = 1 | 174.7 | 567.9 | 0.31 |
 
-Liberty states: ixdff_1 `!CLK&!D&!Q` and `!CLK&D&Q`; sg13g2_dfrbp_1 `!CLK&!D&RESET_B&!Q&Q_N` and `!CLK&D&RESET_B&Q&!Q_N`. Runs: ixdff_1 from lib/ixlib_typ_1p20V_25C.lib (written by `python -m ixlib.liberty`), commit 74b8ae0, 2026-12-20; sg13g2_dfrbp_1 from build/study/lib/kit_typ_1p20V_25C.lib (written by `python -m ixlib.liberty`), not committed, 2026-12-20 03:51 UTC.
+Liberty states: ixdff_1 `!CLK&!D&!Q` and `!CLK&D&Q`; sg13g2_dfrbp_1 `!CLK&!D&RESET_B&!Q&Q_N` and `!CLK&D&RESET_B&Q&!Q_N`. Runs: ixdff_1 from lib/ixlib_typ_1p20V_25C.lib (written by `python -m ixlib.liberty`), commit 74b8ae0, 2026-12-20; sg13g2_dfrbp_1 from build/study/lib/kit_typ_1p20V_25C.lib (written by `python -m ixlib.liberty`), not committed, 2026-12-20 04:23 UTC.
 
 ### Clock-to-Q
 
