@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ixlib import raw
+from ixlib import raw, spice
 
 COMMAND = "python -m ixlib.energy"
 RAW_NAME = "energy.raw"
@@ -19,7 +19,6 @@ D_SAMPLE = 0.1
 
 MEASURE = re.compile(r"\s*(energy_(\w+))\s*=\s*(.*)$", re.I)
 WINDOW = re.compile(r"(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$", re.I)
-FAILED = re.compile(r"\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I)
 
 
 class EnergyError(ValueError):
@@ -65,9 +64,9 @@ def measures(text):
     """{case: Measure} from the energy_CASE measures in the ngspice output."""
     found = {}
     for line in text.splitlines():
-        failed = FAILED.match(line)
+        failed = spice.failed_measure(line)
         if failed:
-            raise EnergyError(f"the measure {(failed[1] or failed[2]).lower()} failed")
+            raise EnergyError(f"the measure {failed} failed")
         match = MEASURE.match(line)
         if not match:
             continue

@@ -5,11 +5,12 @@ import re
 import sys
 from pathlib import Path
 
+from ixlib import spice
+
 COMMAND = "python -m ixlib.hysteresis"
 SWEEPS = ("a_b1c0", "a_b0c1", "b_a1c0", "b_a0c1", "c_a1b0", "c_a0b1")  # swept input, then the side inputs
 LEVEL = re.compile(r"\s*(v(?:up|dn)_[a-c]_[a-c][01][a-c][01])\b(.*)$", re.I)
 VALUE = re.compile(r"\s*=\s*(\S+)\s*$")
-FAILED = re.compile(r"\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I)
 
 
 class HysteresisError(ValueError):
@@ -20,9 +21,9 @@ def levels(text):
     """{name: volts} of the switching levels that the majority sweeps print."""
     found = {}
     for line in text.splitlines():
-        failed = FAILED.match(line)
+        failed = spice.failed_measure(line)
         if failed:
-            raise HysteresisError(f"the measure {(failed[1] or failed[2]).lower()} failed")
+            raise HysteresisError(f"the measure {failed} failed")
         match = LEVEL.match(line)
         if not match:
             continue

@@ -18,7 +18,13 @@ TIMEOUT = 600.0  # seconds
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(r"\s*([A-Za-z_][\w.\[\]()#]*)\s*=\s*(\S*)((?:\s+\w+=\s*\S+)*)\s*$")
-FAILED = re.compile(r"\s*(?:Error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|(\S+)\s*=\s*failed\s*$)", re.I)
+FAILED = re.compile(r"\s*(?:Error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!|(\S+)\s*=\s*failed\s*$)", re.I)
+
+
+def failed_measure(line):
+    """Name of the measure that a line of ngspice output reports as failed, else None."""
+    match = FAILED.match(line)
+    return next(group for group in match.groups() if group).lower() if match else None
 ERROR = re.compile(r"Error|error:|ERROR|Fatal|FATAL|Timestep too small|simulation\(s\) aborted|"
                    r"no such command|is not a valid|Unable to open|incomplete or empty netlist")
 THREADS = re.compile(r"(?im)^\s*set\s+num_threads\s*=\s*(\S+)")
@@ -216,11 +222,7 @@ def read_log(lines, *, expect=(), may_fail=(), label="deck", log=None):
         raise SpiceError(f"{label}: {reason}")
 
     # FAILED MEASURES AND ERRORS
-    failed = set()
-    for line in lines:
-        match = FAILED.match(line)
-        if match:
-            failed.add(next(group for group in match.groups() if group).lower())
+    failed = {name for name in map(failed_measure, lines) if name}
     if failed - set(may_fail):
         fail(f"measure {', '.join(sorted(failed - set(may_fail)))} failed{see}")
     for line in lines:

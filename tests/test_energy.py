@@ -287,3 +287,8 @@ def test_integrals_of_an_ngspice_run_agree_with_a_hand_figure(tmp_path):
     per_cycle = ngspice_j / 16
     hand = load * VDD ** 2
     assert hand < per_cycle < 1.5 * hand
+
+
+def test_measure_printed_as_failed_is_a_failed_measure(tmp_path):
+    with pytest.raises(EnergyError, match="the measure energy_ix_steady failed"):
+        evaluate(tmp_path, {"ix_steady": HAND_J}, text="energy_ix_steady = failed\n")

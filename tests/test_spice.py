@@ -150,3 +150,15 @@ def test_magic_and_ngspice_find_the_same_kit(monkeypatch, tmp_path):
     assert magic.rcfile().parent.parent.parent == tmp_path / kit.KIT
     assert kit.environment()["PDK_ROOT"] == str(tmp_path)
     assert kit.environment()["PDK"] == kit.KIT
+
+
+@pytest.mark.parametrize("line, name", [
+    ("Error: measure  vdn_a  find(AT) : out of interval", "vdn_a"),
+    (" meas dc VDN_A find v(a) when v(y)=5 fall=1 failed!", "vdn_a"),
+    (" .measure tran energy_x integ v(p) from= 1e-09 to= 2e-09 failed!", "energy_x"),
+    ("energy_x = failed", "energy_x"),
+    ("energy_x = 1.9e-13 from= 1e-09 to= 2e-09", None),
+    ("measurement of nothing", None),
+])
+def test_failed_measure_is_named(line, name):
+    assert spice.failed_measure(line) == name

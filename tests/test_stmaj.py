@@ -161,3 +161,9 @@ def test_bench_agrees_with_separate_dc_sweeps(tmp_path):
     assert values["hysteresis_a_b1c0"] == pytest.approx(up["level"] - down["level"], abs=2e-4)
     assert up["level"] - down["level"] > 0.001
     assert values["hysteresis_V"] == min(value for name, value in values.items() if name != "hysteresis_V")
+
+
+def test_level_printed_as_failed_is_a_failed_measure():
+    text = re.sub(r"(?m)^vup_c_a1b0 .*$", "vup_c_a1b0          =  failed", log())
+    with pytest.raises(HysteresisError, match="the measure vup_c_a1b0 failed"):
+        hysteresis.report(text)
