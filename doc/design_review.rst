@@ -184,7 +184,7 @@ Both rows come from runs on the schematic of ixstmaj3_1, before any layout was d
      - In two input states the feedback device fights a rail device that is fully on. With A = B = 0 and C = 1, yn is high, so MNF pulls nc up while MNC pulls it down, and with A = B = 1 and C = 0, MPF and MPC fight on pc. The schematic draws 102 uA and 76 uA from VDD in these states at typ_1p20V_25C (54 uA and 43 uA at slow_1p08V_125C), against 0.1 to 0.9 nA in the other states. The outputs stay at their rails, so a check of the output levels alone does not see it.
      - high
      - None inside the plan's structure, because any feedback device on an internal node of a branch is on whenever the output is high or low through another branch while that branch's rail device is on. Hysteresis on the inputs avoids this as well.
-     - `python scripts/stmaj_static_current.py` (an operating point in each of the eight states at both corners) at commit d5c50f5 on 2026-12-20. No check in CI holds a cell's leakage, because the specification sets no limit on it.
+     - `python scripts/stmaj_static_current.py` (an operating point in each of the eight states at both corners) at commit d5c50f5 on 2026-12-20. The specification now holds every cell to 10 nA in spec:static_current, judged by the leak bench (`python -m ixlib.leak`, run by signoff at both CI corners on the extracted cells), which replaces that script. tests/test_leak.py keeps this structure in tests/cases/ixstmaj3_1_first.cdl and runs it through the bench's code at typ_1p20V_25C, where it must exceed the row's limit (it reads about 102 uA with A = B = 0 and C = 1).
 
 
 Findings while building the flip-flop

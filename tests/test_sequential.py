@@ -125,6 +125,7 @@ def settled_levels(item):
             name = f"v({net}_{index})" if net == "q" else f"v(xdut_{index}.{net})"
             values[name] = vdd * levels[net]
         values[f"leak_{index}"] = (100 + index) * 1e-12
+        values[f"supply_{index}"] = (200 + index) * 1e-12
     return values
 
 

@@ -48,14 +48,11 @@ class Job:
 
 
 def _header(title, corner, netlist):
-    return "\n".join([
-        f"* {title}",
-        f".lib cornerMOSlv.lib {corner.section}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-        f'.include "{Path(netlist).resolve()}"',
-        setup.OPTIONS,
-    ])
+    if corner.header:
+        models = [f'.include "{Path(corner.header).resolve()}"']
+    else:
+        models = [f".lib cornerMOSlv.lib {corner.section}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return "\n".join([f"* {title}", *models, f'.include "{Path(netlist).resolve()}"', setup.OPTIONS])
 
 
 def check_ports(cell, ports):
@@ -322,6 +319,8 @@ def leakage_deck(cell, corner, netlist, ports):
         sources = " ".join(f"- {vdd * value:g} * i(v.x{index}.v{name.lower()})" for name, value in state.items())
         prints.append(f"let leak{index} = - {vdd:g} * i(v.x{index}.vvdd) {sources}")
         prints.append(f"print leak{index}")
+        prints.append(f"let supply{index} = - i(v.x{index}.vvdd)")
+        prints.append(f"print supply{index}")
         for output in cell.outputs:
             prints.append(f"let out{index}_{output.lower()} = v(x{index}.{output.lower()})")
             prints.append(f"print out{index}_{output.lower()}")
@@ -349,14 +348,20 @@ def judge_leakage(cell, corner, states, values, where):
     return found
 
 
-def leakage(cell, corner, netlist, ports, folder):
+def leakage_values(cell, corner, netlist, ports, folder):
+    """(input states, {name: value}) of the operating point of every input state."""
     text, states = leakage_deck(cell, corner, netlist, ports)
     if folder.exists():
         shutil.rmtree(folder)
-    names = [f"leak{index}" for index in range(len(states))]
+    names = [f"{kind}{index}" for kind in ("leak", "supply") for index in range(len(states))]
     names += [f"out{index}_{output.lower()}" for index in range(len(states)) for output in cell.outputs]
     try:
         values = spice.run(text, name="leakage.sp", cell=cell.name, corner=corner.name, folder=folder, expect=names)
     except spice.SpiceError as error:
         raise CharError(str(error)) from None
+    return states, values
+
+
+def leakage(cell, corner, netlist, ports, folder):
+    states, values = leakage_values(cell, corner, netlist, ports, folder)
     return judge_leakage(cell, corner, states, values, f"{cell.name} leakage at {corner.name}; see {folder}")

@@ -266,6 +266,8 @@ def settle_deck(flop, start):
             guesses.append(f"v({name})={volts:.6g}")
         prints.append(f"let leak_{index} = - {vdd:g} * i(vvdd_{index}) {' '.join(sources)}")
         prints.append(f"print leak_{index}")
+        prints.append(f"let supply_{index} = - i(vvdd_{index})")
+        prints.append(f"print supply_{index}")
         for net in start[state.name]:
             name = f"{net}_{index}" if net in ports else f"xdut_{index}.{net}"
             prints.append(f"print v({name})")
@@ -324,16 +326,22 @@ def judge_states(flop, values, where):
     return power
 
 
-def settle(flop, start):
+def settle_values(flop, start):
+    """{name: value} of the operating point of every saved state, and where the run lies."""
     folder = flop.folder / "leakage"
     if folder.exists():
         shutil.rmtree(folder)
+    expect = [f"{kind}_{index}" for kind in ("leak", "supply") for index in range(len(STATES))]
     try:
         values = spice.run(settle_deck(flop, start), name="leakage.sp", cell=flop.cell.name, corner=flop.corner.name,
-                           folder=folder, expect=[f"leak_{index}" for index in range(len(STATES))])
+                           folder=folder, expect=expect)
     except spice.SpiceError as error:
         raise CharError(str(error)) from None
-    return judge_states(flop, values, f"{flop.label('leakage')}; see {folder}")
+    return values, f"{flop.label('leakage')}; see {folder}"
+
+
+def settle(flop, start):
+    return judge_states(flop, *settle_values(flop, start))
 
 
 def leakage_states(flop):

@@ -37,6 +37,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    header: str = None  # signoff's model and corner lines, in place of our own
 
     @property
     def section(self):

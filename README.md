@@ -61,7 +61,7 @@ Kit cells go through the same code outside CI: `make kit-char` (also run by `mak
 
 ## Benches and the study
 
-The spec benches in benches/ run inside `signoff run`. stinv.sp measures the hysteresis of ixst_inv_1 and stmaj.sp the six sweeps of ixstmaj3_1, whose least ixlib/hysteresis.py picks. energy.sp runs ixdff_1 and the kit's sg13g2_dfrbp_1 for 16 cycles of a 100 MHz clock, with D steady and with D toggling, and ixlib/energy.py checks ngspice's integral of each supply's power against its own trapezoid integral of the raw file. maj.sp runs the same sweeps on ixmaj3_1 for comparison, and because no row uses it, only `signoff sim signoff/ixlib.toml maj` prints it.
+The spec benches in benches/ run inside `signoff run`. stinv.sp measures the hysteresis of ixst_inv_1 and stmaj.sp the six sweeps of ixstmaj3_1, whose least ixlib/hysteresis.py picks. energy.sp runs ixdff_1 and the kit's sg13g2_dfrbp_1 for 16 cycles of a 100 MHz clock, with D steady and with D toggling, and ixlib/energy.py checks ngspice's integral of each supply's power against its own trapezoid integral of the raw file. The leak bench is a command, `python -m ixlib.leak`, which signoff runs at each corner on the extracted netlists of every drawn cell. It reads the supply current from VDD at an operating point in every input state, after each output is checked against the function as for Liberty leakage. ixdff_1 goes through the characteriser's clocked transient and node checks and is read in all eight states of CLK, D and Q. The bench prints each cell's largest current and leak.max_nA, the largest of all, which spec:static_current holds to 10 nA. Current that an input held high drives into the gates comes from the driving cell's supply and is not in the figure. maj.sp runs the same sweeps on ixmaj3_1 for comparison, and because no row uses it, only `signoff sim signoff/ixlib.toml maj` prints it.
 
 `make study` runs outside CI. It searches the critical charge of every node of the voters in every input state and of every storage node of ixdff_1 in the clock phase in which it stores (ixlib/study, with our own raw-file reader ixlib/raw.py), runs ixdff_1 beside sg13g2_dfrbp_1 for energy, leakage, clock-to-Q and area, and writes doc/study.md, where each figure names its run. It reads the LVS area from the last `signoff run`, so run that first.
 
