@@ -215,6 +215,32 @@ def test_deck_sets_sense_charge_corner_and_load(tmp_path):
         qcrit.deck(job, state, ("yn", "up", 1.0))
 
 
+# BASELINE WITHOUT NGSPICE
+
+def flat_plot(job, output_v):
+    """A run with no strike: every node flat, the output at output_v."""
+    time_points = np.linspace(0, qcrit.STRIKE_AT + qcrit.WINDOW, 101)
+    names, vectors = ["time"], [time_points]
+    for node in job.targets.nodes:
+        names.append(f"v({job.net(node.name)})")
+        vectors.append(np.full_like(time_points, output_v if node.name == job.targets.output else 0.6))
+    header = {"title": "flat", "date": "", "plotname": "Transient Analysis", "flags": "real"}
+    return raw.Plot("flat.raw", header, names, ["time"] + ["voltage"] * (len(names) - 1), vectors)
+
+
+@pytest.mark.parametrize("state", [{"A": 0, "B": 1, "C": 0}, {"A": 1, "B": 1, "C": 0}])
+@pytest.mark.parametrize("off, refused", [(0.059, False), (0.061, True), (0.119, True)])
+def test_output_off_its_rail_before_the_strike_stops_the_baseline(tmp_path, monkeypatch, state, off, refused):
+    job = prepared(tmp_path)
+    rail = 1.2 * job.expected(state)
+    monkeypatch.setattr(qcrit, "simulate", lambda *words, **options: flat_plot(job, abs(rail - off)))
+    if not refused:
+        assert not qcrit.baseline(job, state)["upset"]
+        return
+    with pytest.raises(qcrit.StudyError, match=f"Y is {off:.3f} V off its rail {rail:g} V before the strike"):
+        qcrit.baseline(job, state)
+
+
 # NGSPICE
 
 def test_injected_charge_matches_the_integral_of_the_raw_current(tmp_path):
