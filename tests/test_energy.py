@@ -199,6 +199,17 @@ def test_garbled_measure_fails(tmp_path, line):
         evaluate(tmp_path, {"ix_steady": HAND_J}, text=line + "\n")
 
 
+@pytest.mark.parametrize("stop, refused", [(START - STEP, True), (START, True), (START + STEP, False)],
+                         ids=["before", "at", "after"])
+def test_window_whose_stop_is_not_after_its_start_fails(stop, refused):
+    line = f"energy_ix_steady = {HAND_J:e} from= {START:e} to= {stop:e}"
+    if not refused:
+        assert energy.measures(line)["ix_steady"].stop == stop
+        return
+    with pytest.raises(EnergyError, match=f"energy_ix_steady runs from {START:g} s to {stop:g} s"):
+        energy.measures(line)
+
+
 def test_measure_printed_twice(tmp_path):
     # ngspice prints the measures twice when a .control block runs the analysis
     twice = log({"ix_steady": HAND_J}) + log({"ix_steady": HAND_J})
