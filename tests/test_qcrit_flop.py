@@ -1,10 +1,11 @@
 import copy
 import json
+import re
 
 import numpy as np
 import pytest
 
-from ixlib import ROOT, raw
+from ixlib import ROOT, raw, spice
 from ixlib.study import flop, nodes, qcrit, report
 
 LOAD = ROOT / "tests" / "cases" / "qcrit_inv_load.spice"
@@ -125,6 +126,24 @@ def test_deck_clocks_the_state_in_and_holds_the_phase(tmp_path, phase, last):
     assert "vd d 0 0\n" in flop.deck(job, 0, phase)
     with pytest.raises(qcrit.StudyError, match="neither clock high nor clock low"):
         flop.deck(job, 1, "clock rise")
+
+
+@pytest.mark.parametrize("run", ["baseline", "strike"])
+def test_one_word_phase_stops_the_run_before_ngspice(tmp_path, monkeypatch, run):
+    job = prepared(tmp_path)
+    monkeypatch.setattr(spice, "run", lambda *words, **options: pytest.fail("ngspice ran"))
+    with pytest.raises(qcrit.StudyError, match="phase 'high' is neither clock high nor clock low"):
+        if run == "baseline":
+            flop.baseline(job, 1, "high")
+        else:
+            flop.strike(job, 1, "high", "m", 10.0, 0.0)
+
+
+def test_one_word_phase_in_the_node_list_is_refused(tmp_path):
+    path = tmp_path / "nodes.toml"
+    path.write_text((ROOT / "cells" / "ixdff_1" / "nodes.toml").read_text().replace('"clock high"', '"high"', 1))
+    with pytest.raises(nodes.NodesError, match=f"{re.escape(str(path))}: storage node m has phase 'high'"):
+        prepared(tmp_path, path)
 
 
 # JUDGEMENT ON CANNED WAVEFORMS
