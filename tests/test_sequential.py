@@ -97,6 +97,19 @@ def test_clear_that_the_data_pin_can_set_has_no_held_level():
         cell.held()
 
 
+@pytest.mark.parametrize("outputs, observed", [({"Q": "IQ", "QN": "IQN"}, "Q"), ({"QN": "IQN", "Q": "IQ"}, "Q"),
+                                               ({"QN": "IQN"}, "QN")])
+def test_observed_output_follows_the_stored_bit(tmp_path, outputs, observed):
+    cell = function.Cell("f", ["CLK", "D"], outputs, function.Flop("CLK", "D"))
+    assert flop(tmp_path, cell).observed == observed
+
+
+def test_flop_whose_output_is_neither_iq_nor_iqn_fails(tmp_path):
+    cell = function.Cell("f", ["CLK", "D"], {"Y": "D"}, function.Flop("CLK", "D"))
+    with pytest.raises(combinational.CharError, match="f: no output is IQ or IQN"):
+        flop(tmp_path, cell).observed
+
+
 # STATES AND LEAKAGE
 
 def node_list(tmp_path):
@@ -342,8 +355,10 @@ def test_failed_clock_to_q_measure_after_capture_stops_the_search(tmp_path):
         sequential.run_search(found, session_factory=lambda deck: session)
 
 
-@pytest.mark.parametrize("kind, value", [("setup", 0.07), ("setup", -0.2), ("hold", -0.035), ("hold", 0.3)])
-def test_probe_edges_lie_the_constraint_apart(tmp_path, kind, value):
+# stop: the capture, then 1.1 x 0.2 ns of clock-to-Q, three Q slews of 0.05 ns and 0.05 ns to settle
+@pytest.mark.parametrize("kind, value, stop_ns", [("setup", 0.07, 2.6795), ("setup", -0.2, 2.4095),
+                                                  ("hold", -0.035, 2.6445), ("hold", 0.3, 2.3095)])
+def test_probe_edges_lie_the_constraint_apart(tmp_path, kind, value, stop_ns):
     found = search(tmp_path, kind)
     found.point = (2, 0)
     clock, data, capture, stop = sequential.waveforms(found, value)
@@ -352,7 +367,7 @@ def test_probe_edges_lie_the_constraint_apart(tmp_path, kind, value):
     assert capture == pytest.approx(clock_middle)
     assert (clock_middle - data_middle if kind == "setup" else data_middle - clock_middle) == pytest.approx(value)
     assert min(clock[0][0], data[0][0]) == pytest.approx(setup.EDGE_NS)
-    assert stop == pytest.approx(capture + 1.1 * 0.2 + 3 * 0.05 + sequential.SETTLE_AFTER_NS)
+    assert stop == pytest.approx(stop_ns)
     # setup moves D to the new value, hold moves it away from it
     assert [level for _, level in data] == ([0, 1] if kind == "setup" else [1, 0])
 
@@ -483,6 +498,49 @@ def test_passive_edge_that_moves_q_fails(tmp_path):
                             np.zeros_like(time), np.zeros_like(time)])
     with pytest.raises(combinational.CharError, match="Q leaves 0 V on an edge that must not move it"):
         sequential.judge_sweep_point(sweep, data, "x")
+
+
+def test_passive_edge_energy_is_the_supply_current_over_time(tmp_path):
+    # -1 mA into VDD for 1 ns at 1.2 V delivers 1.2 pJ
+    sweep = sequential.passive_sweeps(flop(tmp_path))[0]
+    time = np.linspace(0, 1e-9, 101)
+    data = np.column_stack([time, np.interp(time, [0, 1e-10, 2e-10], [0, 0, 1.2]), np.zeros_like(time),
+                            np.zeros_like(time), np.full_like(time, -1e-3)])
+    delay, slew, energy, capacitance, end = sequential.judge_sweep_point(sweep, data, "x")
+    assert energy == pytest.approx(1.2e-12) and end == pytest.approx(1e-9)
+
+
+# HELD PINS
+
+def held_flop(tmp_path, which):
+    """A kit flop whose RESET_B is held at 1, or a made-up one whose clear R is held at 0."""
+    if which == "RESET_B":
+        cell = function.from_liberty(KIT_LIBERTY, "sg13g2_dfrbp_1")
+        ports = ["CLK", "D", "RESET_B", "Q", "Q_N", "VDD", "VSS"]
+    else:
+        cell = function.Cell("f", ["CLK", "D", "R"], {"Q": "IQ"}, function.Flop("CLK", "D", "R"))
+        ports = ["CLK", "D", "R", "Q", "VDD", "VSS"]
+    item = sequential.Flop(cell, TYP, tmp_path / "n.spice", ports, tmp_path, (), cell.held())
+    item.ic = {state.name: {"q": 0.0} for state in sequential.STATES}
+    return item
+
+
+@pytest.mark.parametrize("pin, level, edges", [("RESET_B", 1, {"fall": 0.002, "rise": 0.003}),
+                                               ("R", 0, {"rise": 0.002, "fall": 0.003})])
+def test_held_pin_capacitance_of_each_edge(tmp_path, monkeypatch, pin, level, edges):
+    item = held_flop(tmp_path, pin)
+    assert item.held[pin] == level
+    decks = []
+
+    def canned(deck, *, name, cell, corner, folder, expect=()):
+        decks.append(deck)
+        # the first pulse edge moves 2.4 fC, the second 3.6 fC, and the clear leaves Q at 0
+        return {"first": -2.4e-15, "second": 3.6e-15, "q_end": 0.01}
+
+    monkeypatch.setattr(sequential.spice, "run", canned)
+    found = sequential.held_capacitance(item, pin)
+    assert found == pytest.approx(edges)
+    assert f"v{pin.lower()} {pin.lower()} 0 pwl(0n {1.2 * level:g} 0.1n {1.2 * level:g}" in decks[0]
 
 
 # A SECOND SIMULATION
