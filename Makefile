@@ -118,11 +118,16 @@ datasheets: kit-char $(DATASHEET_CELLS:%=build/extracted/%.spice) | $(VENV)/.don
 pytest: | $(VENV)/.done
 	@$(STAGE) pytest $(PY) -m pytest -q tests
 
+LEAK_LOGS := $(CORNERS:%=build/signoff/ixlib/spec/leak/%/command.log)
+
 signoff: layout lef lib verilog
 	@table=build/signoff/ixlib/spec/table.md; rm -f $$table; \
 	$(STAGE) signoff $(SIGNOFF) run signoff/ixlib.toml; status=$$?; \
 	if [ -f $$table ]; then echo; echo "spec rows ($$table):"; cat $$table; \
 	else echo "signoff: no $$table, so the spec rows are not reported"; [ $$status != 0 ] || status=1; fi; \
+	for log in $(LEAK_LOGS); do [ -f $$log ] || { echo "signoff: no $$log"; continue; }; \
+		echo; echo "leak bench at $$(basename $$(dirname $$log)), each cell's largest supply current:"; \
+		grep -E '^(\* |[a-z0-9_]+_nA = )' $$log; done; \
 	exit $$status
 
 # THESIS RE-RUN
