@@ -646,10 +646,46 @@ def test_session_error_stops_with_the_deck_named(tmp_path, text, message):
             session.command(text, expect=["b_end"])
 
 
-def test_session_time_out_and_end_stop_it(tmp_path):
-    with spice.Session(RC, name="rc.sp", folder=tmp_path / "s", timeout=1) as session:
-        with pytest.raises(spice.SpiceError, match="timed out after 1 s"):
-            session.command("shell sleep 5")
+def test_session_takes_commands_up_to_its_limit(tmp_path):
+    with spice.Session(RC, name="rc.sp", cell="c", folder=tmp_path / "s", commands=3) as session:
+        for index in range(3):
+            session.command(f"let x = {index}")
+        with pytest.raises(spice.SpiceError, match=r"rc\.sp \(c\): 'let x = 3' is past the limit of 3 commands"):
+            session.command("let x = 3")
+
+
+def test_session_row_limit_holds_after_destroy(tmp_path):
+    # 5 ns at 10 ps gives 511 rows and 6 ns gives 611
+    with spice.Session(RC, name="rc.sp", folder=tmp_path / "s", rows=511) as session:
+        session.command("tran 10p 5n")
+        session.command("destroy all")
+        with pytest.raises(spice.SpiceError, match=r"rc\.sp: an analysis reached the limit of 511 rows"):
+            session.command("tran 10p 6n")
+    with spice.Session(RC, name="rc.sp", folder=tmp_path / "t", rows=510) as session:
+        with pytest.raises(spice.SpiceError, match="the limit of 510 rows"):
+            session.command("tran 10p 5n")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("shell sleep 5", "'shell sleep 5': no count bounds a shell line"),
+    ("tran 10p 1n\ndelete all", "'delete all': the row limit is set by ixlib.spice"),
+    ("option itl4=50", "'option itl4=50': the iteration limits are set by ixlib.spice"),
+])
+def test_session_refuses_lines_without_a_count(tmp_path, text, message):
+    with spice.Session(RC, name="rc.sp", folder=tmp_path / "s") as session:
+        with pytest.raises(spice.SpiceError, match=f"rc.sp: {message}"):
+            session.command(text)
+        assert "@@ixlib-2@@" not in (tmp_path / "s" / "run.log").read_text()
+
+
+def test_session_reset_keeps_the_row_limit(tmp_path):
+    with spice.Session(RC, name="rc.sp", folder=tmp_path / "s", rows=511) as session:
+        session.command("reset")
+        with pytest.raises(spice.SpiceError, match="the limit of 511 rows"):
+            session.command("tran 10p 6n")
+
+
+def test_session_that_ngspice_leaves_fails(tmp_path):
     with spice.Session(RC, name="rc.sp", folder=tmp_path / "t") as session:
         with pytest.raises(spice.SpiceError, match="ended before 'quit' was done"):
             session.command("quit")

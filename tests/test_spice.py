@@ -1,5 +1,4 @@
 import re
-import time
 
 import pytest
 
@@ -107,11 +106,53 @@ def test_used_folder_is_refused(tmp_path):
 
 
 # LIMITS
-def test_time_out_fails_and_stops_the_run(tmp_path):
-    start = time.monotonic()
-    with pytest.raises(spice.SpiceError, match="timed out after 1 s"):
-        spice.run(CASES / "spice_sleep.sp", expect=["late"], folder=tmp_path, timeout=1)
-    assert time.monotonic() - start < 1.9
+def most_rows(log):
+    counts = [int(count) for count in re.findall(r"No\. of Data Rows : (\d+)", log.read_text())]
+    assert counts, f"no row count in {log}"
+    return max(counts)
+
+
+@pytest.mark.parametrize("case, expect, may_fail", [
+    ("spice_rows.sp", ["b_end"], []),  # .control block, DC sweep longest
+    ("spice_measures.sp", ["rise_time"], ["never"]),  # analysis cards only
+])
+def test_row_limit(tmp_path, case, expect, may_fail):
+    spice.run(CASES / case, expect=expect, may_fail=may_fail, folder=tmp_path / "free")
+    rows = most_rows(tmp_path / "free" / "run.log")
+    assert rows > 100
+    spice.run(CASES / case, expect=expect, may_fail=may_fail, folder=tmp_path / "inside", rows=rows)
+    with pytest.raises(spice.SpiceError, match=rf"{case} \(c\): an analysis reached the limit of {rows - 1} rows"):
+        spice.run(CASES / case, expect=expect, may_fail=may_fail, cell="c", folder=tmp_path / "past", rows=rows - 1)
+
+
+def test_row_limit_holds_after_a_reset(tmp_path):
+    assert spice.run(CASES / "spice_reset.sp", expect=["b_end"], folder=tmp_path / "inside", rows=511)["b_end"] > 0.9
+    with pytest.raises(spice.SpiceError, match="spice_reset.sp: an analysis reached the limit of 510 rows"):
+        spice.run(CASES / "spice_reset.sp", expect=["b_end"], folder=tmp_path / "past", rows=510)
+
+
+def test_lines_that_the_limits_allow(tmp_path):
+    deck = template("spice_refused.sp", CARD=".option reltol=1e-3", LINE="* shell, stop and itl4 in a comment")
+    assert spice.run(deck, name="spice_refused.sp", expect=["v(a)"], folder=tmp_path)["v(a)"] == 1.0
+
+
+@pytest.mark.parametrize("card, line, message", [
+    (".option itl4=20", "", r"'\.option itl4=20': the iteration limits are set by ixlib\.spice"),
+    (".options reltol=1e-4 ITL1=500", "", r"'\.options reltol=1e-4 ITL1=500': the iteration limits"),
+    ("", "option itl2=100", r"'option itl2=100': the iteration limits"),
+    ("", "shell sleep 2", r"'shell sleep 2': no count bounds a shell line"),
+    ("", "while 1", r"'while 1': no count bounds a while line"),
+    ("", "dowhile 1", r"'dowhile 1': no count bounds a dowhile line"),
+    ("", "goto top", r"'goto top': no count bounds a goto line"),
+    ("", "stop after 5", r"'stop after 5': the row limit is set by ixlib\.spice"),
+    ("", "delete all", r"'delete all': the row limit"),
+    ("", "resume", r"'resume': the row limit"),
+])
+def test_refused_line_fails_with_the_deck_named(tmp_path, card, line, message):
+    deck = template("spice_refused.sp", CARD=card, LINE=line)
+    with pytest.raises(spice.SpiceError, match=rf"spice_refused\.sp \(c, typ\): {message}"):
+        spice.run(deck, name="spice_refused.sp", cell="c", corner="typ", folder=tmp_path)
+    assert not (tmp_path / "run.log").exists()
 
 
 @pytest.mark.parametrize("threads, allowed", [("1", True), ("2", False)])
