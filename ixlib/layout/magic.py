@@ -6,7 +6,6 @@ from ixlib import kit
 from ixlib.layout import LayoutError
 
 GENERATORS = {"sg13_lv_nmos": "sg13g2::sg13_lv_nmos", "sg13_lv_pmos": "sg13g2::sg13_lv_pmos"}
-TIMEOUT_S = 300
 
 # Metal1 only and at most one gate contact: the assembler owns everything above
 # Metal1, and a second contact would block the wiring on the far side. A device
@@ -103,12 +102,9 @@ def run(cell, tcl_path, outputs, magic="magic", pdk_root=None, log_path=None):
             stdin=subprocess.DEVNULL,
             capture_output=True,
             text=True,
-            timeout=TIMEOUT_S,
         )
     except FileNotFoundError:
         raise LayoutError(f"{cell}: magic: executable '{magic}' not found") from None
-    except subprocess.TimeoutExpired:
-        raise LayoutError(f"{cell}: magic: no exit after {TIMEOUT_S} s on {tcl_path}") from None
     if log_path is not None:
         Path(log_path).write_text(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -92,8 +92,7 @@ def ring(kind, point, vdd, folder):
     for attempt in range(1, MAX_ATTEMPTS + 1):
         where = folder / f"try{attempt}"
         deck = netlist.ring_deck(kind, point, vdd, window, points=WINDOW_POINTS)
-        spice.run(deck, name=f"ring_{kind}", cell=f"L {l_um:g} um", corner=f"typ {vdd:.4g} V", folder=where,
-                  timeout=900)
+        spice.run(deck, name=f"ring_{kind}", cell=f"L {l_um:g} um", corner=f"typ {vdd:.4g} V", folder=where)
         wave = measure.read_wave(where / "ring.txt")
         t = wave["time"]
         nodes = [wave[f"v(n{i})"] for i in range(netlist.STAGES)]
