@@ -297,7 +297,8 @@ def read_log(lines, *, expect=(), may_fail=(), label="deck", log=None, rows=ROWS
 
 
 def _check_rows(lines, rows, fail, see):
-    # A run that met the limit stops in every analysis from then on, so its first stop fails it.
+    # After the limit is met once, ngspice can pause a later analysis at its first row, so the
+    # first stop fails the whole run.
     stopped = next((line.strip() for line in lines if STOPPED.search(line)), None)
     if stopped:
         fail(f"an analysis reached the limit of {rows} rows ('{stopped}'){see}")
