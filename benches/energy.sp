@@ -108,6 +108,8 @@ bpower_kit_toggle power_kit_toggle 0 v='-v(vdd_kit_toggle)*i(vkit_toggle)'
 .meas tran energy_kit_toggle integ v(power_kit_toggle) from={window_from} to={window_to}
 .tran 20p {18.5*period} 0 20p
 
+* The block runs ahead of the batch analysis, and quit ends the deck after its run. Without
+* quit, ngspice -b ran the .tran card a second time with the same figures.
 .control
 save v(power_ix_steady) v(power_ix_toggle) v(power_kit_steady) v(power_kit_toggle)
 + v(vdd_ix_steady) i(vix_steady) v(q_ix_steady) v(clk_ix_steady) v(d_ix_steady)
@@ -116,5 +118,6 @@ save v(power_ix_steady) v(power_ix_toggle) v(power_kit_steady) v(power_kit_toggl
 + v(vdd_kit_toggle) i(vkit_toggle) v(q_kit_toggle) v(clk_kit_toggle) v(d_kit_toggle)
 run
 write energy.raw
+quit
 .endc
 .end
