@@ -38,6 +38,8 @@ RESET = re.compile(r"(?im)^([ \t]*reset[ \t]*)$")
 ITERATION = re.compile(r"(?i)\bitl\d+\b")
 UNBOUNDED = {"shell", "while", "dowhile", "goto"}  # no count can bound these
 UNLIMITING = {"stop", "delete", "resume"}  # these drop or step past the row limit
+TRANSIENT = {"tran", ".tran"}
+ZERO = re.compile(r"(0+\.?0*|\.0+)[a-z]*", re.I)
 
 
 class SpiceError(RuntimeError):
@@ -63,6 +65,10 @@ def _screen(text, fail, control=False):
             fail(f"'{line.strip()}': no count bounds a {command} line")
         elif control and command in UNLIMITING:
             fail(f"'{line.strip()}': the row limit is set by ixlib.spice")
+        elif command in TRANSIENT and len(words) > 3 and not ZERO.fullmatch(words[3]) and words[3] != "uic":
+            # ngspice counts only the rows it keeps, so the steps before a start time are unbounded
+            fail(f"'{line.strip()}': a transient must start at 0, because the row limit does not count "
+                 f"the steps before its start")
         if ITERATION.search(line):
             fail(f"'{line.strip()}': the iteration limits are set by ixlib.spice ({ITERATIONS})")
 

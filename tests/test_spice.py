@@ -131,8 +131,10 @@ def test_row_limit_holds_after_a_reset(tmp_path):
         spice.run(CASES / "spice_reset.sp", expect=["b_end"], folder=tmp_path / "past", rows=510)
 
 
-def test_lines_that_the_limits_allow(tmp_path):
-    deck = template("spice_refused.sp", CARD=".option reltol=1e-3", LINE="* shell, stop and itl4 in a comment")
+@pytest.mark.parametrize("line", ["* shell, stop and itl4 in a comment", "tran 10p 1n 0 10p", "tran 10p 1n 0n",
+                                  "tran 10p 1n uic", "tran 10p 1n"])
+def test_lines_that_the_limits_allow(tmp_path, line):
+    deck = template("spice_refused.sp", CARD=".option reltol=1e-3", LINE=line)
     assert spice.run(deck, name="spice_refused.sp", expect=["v(a)"], folder=tmp_path)["v(a)"] == 1.0
 
 
@@ -147,6 +149,8 @@ def test_lines_that_the_limits_allow(tmp_path):
     ("", "stop after 5", r"'stop after 5': the row limit is set by ixlib\.spice"),
     ("", "delete all", r"'delete all': the row limit"),
     ("", "resume", r"'resume': the row limit"),
+    ("", "tran 10p 1n 1p", r"'tran 10p 1n 1p': a transient must start at 0"),
+    (".tran 10p 1n 0.5n 10p", "", r"'\.tran 10p 1n 0\.5n 10p': a transient must start at 0"),
 ])
 def test_refused_line_fails_with_the_deck_named(tmp_path, card, line, message):
     deck = template("spice_refused.sp", CARD=card, LINE=line)

@@ -216,8 +216,7 @@ def state_deck(flop):
         for pin, level in flop.held.items():
             lines.append(f"v{pin.lower()}_{index} {pin.lower()}_{index} 0 {vdd * level:g}")
     stop = STATE_STOP_NS
-    # tmax is given, because with a start time ngspice would take (stop - start) / 50
-    lines += [".control", f"tran {STATE_STEP_NS:g}n {stop:g}n {stop - STATE_STEP_NS:g}n {STATE_STEP_NS:g}n",
+    lines += [".control", f"tran {STATE_STEP_NS:g}n {stop:g}n 0 {STATE_STEP_NS:g}n",
               "write state.raw", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
