@@ -57,7 +57,7 @@ The layout flow runs `python -m ixlib.layout CELL`, which writes build/magic/CEL
 
 A flip-flop (ixdff_1) is characterised from saved states: one clocked transient sets every combination of CLK, D and Q, and each later run starts from one of them and simulates one clock edge. Clock-to-Q uses the 5 x 5 grid of CLK slew and Q load. Setup and hold for each D edge are searched on a 3 x 3 grid of D and CLK slews (0.0186, 0.0966 and 2.5074 ns), and the minimum pulse width of CLK high and low over the three clock slews, each to a 10% push-out of clock-to-Q. Inside a search a flop that does not capture is an outcome, not an error, and a search whose two ends do not bracket the answer stops with the cell, corner and step named. Leakage of both stored states is read only after the clocked transient has set the state and every node of cells/CELL/nodes.toml is within 10% of its rail and at its level.
 
-Every ngspice run is bounded by counts rather than by time. ixlib/spice.py stops an analysis past 1,000,000 rows and a session past 200 commands, and it sets ngspice's default iteration limits (itl1=100, itl2=50, itl4=10) on every deck. A deck that sets them itself, or holds a shell, while, dowhile or goto line, is refused, and a run that meets a limit fails with its deck named.
+Every ngspice run is bounded by counts rather than by time. ixlib/spice.py stops an analysis past 1,000,000 rows and a session past 200 commands, and it sets ngspice's default iteration limits (itl1=100, itl2=50, itl4=10) on every deck. A deck that sets them itself, holds a shell, while, dowhile or goto line, or starts a transient after time 0 (ngspice does not count the steps before the start) is refused, and a run that meets a limit fails with its deck named.
 
 Kit cells go through the same code outside CI: `make kit-char` (also run by `make study` and `make datasheets`) characterises sg13g2_inv_1 and sg13g2_dfrbp_1 into build/study.
 
