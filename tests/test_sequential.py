@@ -680,7 +680,7 @@ def test_state_run_and_leakage_of_the_schematic(dff_typical):
 
 # SESSIONS
 
-RC = "* rc\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.end\n"
+RC = "* rc\n.temp 25\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.end\n"
 
 
 def test_session_runs_commands_on_one_loaded_deck(tmp_path):
@@ -752,7 +752,7 @@ def test_session_that_ngspice_leaves_fails(tmp_path):
 
 def test_session_with_a_broken_deck_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="broken.sp"):
-        spice.Session("* broken\nr1 a\n.end\n", name="broken.sp", folder=tmp_path / "s")
+        spice.Session("* broken\n.temp 25\nr1 a\n.end\n", name="broken.sp", folder=tmp_path / "s")
 
 
 # SCHEDULING

@@ -1,4 +1,5 @@
 rc step with one measure that finds nothing
+.temp 25
 vin in 0 pwl 0 0 1n 1
 r1 in out 1k
 c1 out 0 1p

@@ -1,5 +1,6 @@
 sg13_lv_nmos drain current at vgs = vds = 1.2 V
 .lib cornerMOSlv.lib mos_tt
+.temp 27
 
 vgate gate 0 1.2
 vdrain drain 0 1.2

@@ -1,4 +1,5 @@
 thread count
+.temp 25
 v1 a 0 1
 r1 a 0 1k
 .control
