@@ -76,6 +76,34 @@ ixdff_1 alone at slow_1p08V_125C, run as `python -m ixlib.char ixdff_1 --corner 
 
 This is 1.8 times the 277 runs of the recount below. The recount left out the two end probes of every search, the pin runs, and the second Q edge of each pulse width. The processor time a run is close to the 0.4 s that the recount assumed.
 
+## Measured with the leak bench
+
+One run of `bash .ci/run` on a clean clone of commit f82b745, with an empty HOME, no standard input and `taskset -c 0,1`, built the same three cells, ran the new leak bench behind spec:static_current and ended with SIGNOFF OPEN. No other job used those two cores. No copy of the shared folder lay beside the clone, so signoff's lock check had nothing to compare there.
+
+| stage | plan's budget | measured |
+|---|---|---|
+| installation | 1 min | 25 s |
+| layout and LEF, three cells | 4 min for ten cells | 2 s |
+| extraction | 1 min | 2 s |
+| characterisation, two corners | 17 min | 170 s |
+| Liberty and Verilog | in characterisation | 2 s |
+| pytest | 4 min | 123 s (893 tests) |
+| signoff run, with the stinv, leak and energy benches and two faults | 25 min | 89 s |
+| total | 60 min | 414 s |
+
+Inside the signoff run the longest checks were arcs (75 s), spec (63 s), logic (35 s) and abutment (33 s), which run side by side. An earlier run of the same kind at commit 5501c2d, before the energy bench change below, took 458 s, with 195 s of characterisation and 110 s of signoff. The ixdff_1 landing above took 752 s while other jobs ran on the machine, so the two totals do not measure what changed in between.
+
+Run alone as `signoff sim signoff/ixlib.toml BENCH` under `taskset -c 0,1` at the same commit:
+
+| bench | runs a corner | wall time, both corners | processor time, both corners |
+|---|---|---|---|
+| leak | one operating point for each combinational cell, and for ixdff_1 the clocked transient of eight copies and one operating point | 5.8 s | 7.6 s |
+| energy | one transient of 16 cycles | 24 s | 44 s |
+
+The energy bench used to run its transient twice, because ngspice -b runs the `.tran` card after a `.control` block that has already run it. The block now ends with quit. The figures are unchanged to the last printed digit at both corners. A copy of the deck that signoff wrote for typ_1p20V_25C, run by `ngspice -b` on one core, took 50 s with both runs and 35 s with the quit.
+
+The leak bench grows by one operating point a cell and one clocked transient a flip-flop. With the TMR cells that is an estimate of well under a minute a corner, which the next landings will measure.
+
 ## Extrapolation to the TMR cells
 
 A TMR cell runs the same searches as ixdff_1, judged at each copy's output, so it needs no more runs than ixdff_1 but each run is larger. We scale the 0.32 s a run by the device count: about 72 devices (3 times ixdff_1) for ixtmrdff_1 and about 95 (4 times) for ixtmrdff_st_1.
