@@ -216,3 +216,51 @@ These rows come from drawing and characterising ixdff_1 and from the energy benc
      - medium
      - Each device's supply sits behind 2 ohm and 100 pF. Without the filter, in 1 ps steps, the energies differ from the filtered ones in 20 ps steps by at most 0.34%.
      - The comments of benches/energy.sp, which name those runs, and the energy_check row, met at both corners in CI (largest mismatch 0.12%).
+
+Review of the turn-3 changes
+----------------------------
+
+The new ixstmaj3_1 structure (the thesis's ST construction applied to the mirror), the static-current row and the CI levers were reviewed once more, and each finding below was shown with a run on the schematic. Neither part is built yet, so both rows name the keys that hold them open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - At its smallest probe sizes the new structure reads 6.8 fC at yn in state 010 against 12.7 fC for the mirror, because yn is restored through two network copies in series and a strike that pulls yn down turns PF on. Hysteresis reads 294 to 354 mV at slow for every probe size, so a sizing rule on hysteresis alone never binds.
+     - high
+     - ixstmaj3_1 is sized for the least energy among points whose least sweep at slow is at least 0.12 V and whose least voter-node charge is at least that of ixmaj3_1 on its schematic. The 1.5 times aim stays a study figure.
+     - Not built. plan:cell:ixstmaj3_1 holds the cell and its sizing, and the study's critical-charge table of both voters will carry the result.
+   * - V2
+     - The CI budget left out the strike benches. One strike transient of three schematic ixdff_1 cores and a voter took 17.9 s of processor time at slow, so one strike a run would need about 17 minutes for the masking rows of both TMR cells, and a fault rerunning a row doubles its share.
+     - high
+     - Strikes share transients, and the masking and control rows are split per TMR cell so that a fault on one cell reruns only its own bench.
+     - The split rows (tmr_masks_upset, tmrst_masks_upset, tmr_control, tmrst_control) came in with the locked limits and stand in signoff/pending until their benches exist. plan:part:ci_budget stays open, and doc/ci_budget.md will list every spec-bench run once the TMR cells land.
+
+Findings while making the turn-3 repairs
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - ngspice's row limit (`stop after`) counts only the rows that an analysis keeps. A transient with a start time computes every step before it without counting them, so such a run was not bounded by the limit. The flop state run of the characteriser started at 3.3 ns.
+     - medium
+     - ixlib/spice.py refuses a transient whose start time is not 0, and the state run now starts at 0. Its Liberty came out byte-identical at both corners.
+     - tests/test_spice.py (a `tran` command and a `.tran` card with a start time are refused, and starts of 0, 0n, uic and none pass).
+   * - L2
+     - The energy bench ran its 16-cycle transient twice in every run, because ngspice -b runs the `.tran` card again after a `.control` block that has already run it.
+     - low
+     - The control block ends with quit. The printed energies are unchanged at both corners.
+     - `signoff sim signoff/ixlib.toml energy` before and after the change, and the timing in doc/ci_budget.md.
