@@ -49,8 +49,7 @@ def cell_currents(name, corner, netlist, folder, root=ROOT):
         return supply_currents(values, names, where)
 
     # COMBINATIONAL CELLS
-    states, values = combinational.leakage_values(cell, corner, netlist, ports, folder / "leakage")
-    where = f"{name} leakage at {corner.name}; see {folder / 'leakage'}"
+    states, values, where = combinational.leakage_values(cell, corner, netlist, ports, folder / "leakage")
     combinational.judge_leakage(cell, corner, states, values, where)
     names = {function.condition(state): f"supply{index}" for index, state in enumerate(states)}
     return supply_currents(values, names, where)
@@ -107,7 +106,7 @@ def measure(cells, corner, netlist, folder, root=ROOT):
             currents[cell] = cell_currents(cell, corner, netlist, folder, root)
         except (combinational.CharError, function.FunctionError, setup.SetupError) as error:
             raise LeakError(str(error)) from None
-        state, current = max(currents[cell].items(), key=lambda item: item[1])
+        _, state, current = largest(currents, [cell])
         print(f"{cell}_nA = {current * 1e9:.6g}")
         print(f"* {cell} at {corner.name}: largest in state {state}")
     cell, state, current = largest(currents, cells)

@@ -72,7 +72,7 @@ def test_output_just_past_ten_percent_is_refused(tmp_path, monkeypatch):
     states = list(cell.states())
     values = {"leak0": 70e-12, "leak1": 80e-12, "supply0": 60e-12, "supply1": 45e-12,
               "out0_y": 1.2 - 0.119, "out1_y": 0.0}
-    monkeypatch.setattr(combinational, "leakage_values", lambda *arguments: (states, values))
+    monkeypatch.setattr(combinational, "leakage_values", lambda *arguments: (states, values, "ixst_inv_1 leakage"))
     assert leak.cell_currents("ixst_inv_1", TYP, netlist, tmp_path) == {"!A": 60e-12, "A": 45e-12}
     values["out0_y"] = 1.2 - 0.121
     with pytest.raises(leak.LeakError, match="in state !A Y sits at 1.079 V"):

@@ -349,7 +349,7 @@ def judge_leakage(cell, corner, states, values, where):
 
 
 def leakage_values(cell, corner, netlist, ports, folder):
-    """(input states, {name: value}) of the operating point of every input state."""
+    """(input states, {name: value}, where the run lies) of the operating point of every input state."""
     text, states = leakage_deck(cell, corner, netlist, ports)
     if folder.exists():
         shutil.rmtree(folder)
@@ -359,9 +359,8 @@ def leakage_values(cell, corner, netlist, ports, folder):
         values = spice.run(text, name="leakage.sp", cell=cell.name, corner=corner.name, folder=folder, expect=names)
     except spice.SpiceError as error:
         raise CharError(str(error)) from None
-    return states, values
+    return states, values, f"{cell.name} leakage at {corner.name}; see {folder}"
 
 
 def leakage(cell, corner, netlist, ports, folder):
-    states, values = leakage_values(cell, corner, netlist, ports, folder)
-    return judge_leakage(cell, corner, states, values, f"{cell.name} leakage at {corner.name}; see {folder}")
+    return judge_leakage(cell, corner, *leakage_values(cell, corner, netlist, ports, folder))
