@@ -99,12 +99,15 @@ def test_least_of_nothing_fails():
 
 # NODE LISTS
 
-@pytest.mark.parametrize("cell", ["ixmaj3_1", "ixstmaj3_1"])
-def test_voter_node_lists(cell):
+MIRROR_NODES = ("yn", "nab", "pab", "nc", "pc")
+SCHMITT_NODES = ("yn", "x", "z", "nab0", "nc0", "nab1", "nc1", "pab0", "pc0", "pab1", "pc1")
+
+
+@pytest.mark.parametrize("cell, voter_nodes", [("ixmaj3_1", MIRROR_NODES), ("ixstmaj3_1", SCHMITT_NODES)])
+def test_voter_node_lists(cell, voter_nodes):
     targets = nodes.load(cell)
     assert targets.output == "Y"
-    assert {node.name: node.kind for node in targets.nodes} == {
-        "yn": "voter", "nab": "voter", "pab": "voter", "nc": "voter", "pc": "voter", "Y": "output"}
+    assert {node.name: node.kind for node in targets.nodes} == {**{name: "voter" for name in voter_nodes}, "Y": "output"}
 
 
 def test_storage_node_keeps_its_phase(tmp_path):
@@ -261,12 +264,12 @@ def test_injected_charge_matches_the_integral_of_the_raw_current(tmp_path):
 def test_reversed_source_ends_in_the_sense_error(tmp_path):
     job = prepared(tmp_path, "ixstmaj3_1")
     state = {"A": 0, "B": 1, "C": 1}
-    pre = qcrit.baseline(job, state)["values"]["nc"]
+    pre = qcrit.baseline(job, state)["values"]["nc0"]
     assert qcrit.sense_of(pre, job.vdd) == "gain"
-    correct = qcrit.strike(job, state, "nc", RESOLUTION, pre)
+    correct = qcrit.strike(job, state, "nc0", RESOLUTION, pre)
     assert correct["movement_v"] >= qcrit.SENSE_MIN_V
-    with pytest.raises(qcrit.SenseError, match="ixstmaj3_1 node nc state 011 at 0.1953 fC: the node moved") as error:
-        qcrit.strike(job, state, "nc", RESOLUTION, pre, sense="lose")
+    with pytest.raises(qcrit.SenseError, match="ixstmaj3_1 node nc0 state 011 at 0.1953 fC: the node moved") as error:
+        qcrit.strike(job, state, "nc0", RESOLUTION, pre, sense="lose")
     assert error.value.movement < qcrit.SENSE_MIN_V / 10
 
 
