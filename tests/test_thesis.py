@@ -185,10 +185,11 @@ def test_widths_on_the_grid():
 
 
 # THE CHOICE
-def result(tag, energy, n2off=0.12, p2off=0.12, drawable=True, tp=1e-10):
+def result(tag, energy, full=0.20, n2off=0.12, p2off=0.12, drawable=True, tp=1e-10):
     return {"tag": tag, "drawable": drawable, "why": "" if drawable else "N1 0.08 um < 0.15 um",
             "chain": {"energy": energy, "tp": tp},
-            "slow": {"full": (0.6, 0.4, 0.2), "n2off": (0.5, 0.5 - n2off, n2off), "p2off": (0.6, 0.6 - p2off, p2off)}}
+            "slow": {"full": (0.6, 0.6 - full, full), "n2off": (0.5, 0.5 - n2off, n2off),
+                     "p2off": (0.6, 0.6 - p2off, p2off)}}
 
 
 def test_lowest_energy_first_in_both_orders():
@@ -197,10 +198,15 @@ def test_lowest_energy_first_in_both_orders():
     assert choose.choose([high, low])[0]["tag"] == "low"
 
 
+def test_equal_energy_goes_to_the_faster_in_both_orders():
+    slow, fast = result("slow", 12e-15, tp=1.2e-10), result("fast", 12e-15, tp=1.1e-10)
+    assert choose.choose([slow, fast])[0]["tag"] == "fast"
+    assert choose.choose([fast, slow])[0]["tag"] == "fast"
+
+
 @pytest.mark.parametrize("spoiled", [
     {"drawable": False},
-    {"n2off": 0.0999},
-    {"p2off": 0.0999},
+    {"full": 0.0999},
 ])
 def test_refuses_undrawable_or_under_floor(spoiled):
     cheap = result("cheap", 11e-15, **spoiled)
@@ -209,13 +215,47 @@ def test_refuses_undrawable_or_under_floor(spoiled):
         assert choose.choose(order)[0]["tag"] == "dear"
 
 
-def test_floor_itself_qualifies():
-    assert choose.choose([result("edge", 11e-15, n2off=0.10, p2off=0.10), result("dear", 14e-15)])[0]["tag"] == "edge"
+@pytest.mark.parametrize("full", [0.10, 0.1001])
+def test_floor_and_just_above_qualify(full):
+    for order in ([result("edge", 11e-15, full=full), result("dear", 14e-15)],
+                  [result("dear", 14e-15), result("edge", 11e-15, full=full)]):
+        assert choose.choose(order)[0]["tag"] == "edge"
+
+
+@pytest.mark.parametrize("alone", [{"n2off": 0.06}, {"p2off": 0.0999}, {"n2off": 0.05, "p2off": 0.05}])
+def test_one_device_alone_no_longer_gates(alone):
+    # the earlier rule refused these; the whole inverter's 0.176 V now decides
+    cheap = result("cheap", 10e-15, full=0.176, **alone)
+    dear = result("dear", 12.8e-15, full=0.24)
+    assert choose.qualifies(cheap) == (True, "")
+    for order in ([cheap, dear], [dear, cheap]):
+        assert choose.choose(order)[0]["tag"] == "cheap"
 
 
 def test_nothing_qualifies():
     with pytest.raises(choose.ChoiceError, match="no drawable point"):
-        choose.choose([result("a", 1e-15, n2off=0.05), result("b", 2e-15, drawable=False)])
+        choose.choose([result("a", 1e-15, full=0.05), result("b", 2e-15, drawable=False)])
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda p: p["slow"].pop("full"), "no figure slow/full"),
+    (lambda p: p.pop("slow"), "no figure slow/full"),
+    (lambda p: p["slow"].update(full=(0.6, 0.4)), "no figure slow/full/2"),
+    (lambda p: p["slow"].update(full=(0.6, 0.4, float("nan"))), "not a number"),
+    (lambda p: p["slow"].update(full=(0.6, 0.4, "0.2")), "not a number"),
+    (lambda p: p["slow"].update(full=(0.6, 0.4, None)), "not a number"),
+    (lambda p: p["chain"].pop("energy"), "no figure chain/energy"),
+    (lambda p: p["chain"].update(energy=float("inf")), "not a number"),
+    (lambda p: p["chain"].update(energy=0.0), "not a positive number"),
+    (lambda p: p["chain"].update(tp="fast"), "not a number"),
+    (lambda p: p.pop("drawable"), "not true or false"),
+])
+def test_missing_or_garbled_figure_fails(spoil, message):
+    bad = result("bad", 20e-15)
+    spoil(bad)
+    for order in ([bad, result("good", 11e-15)], [result("good", 11e-15), bad]):
+        with pytest.raises(choose.ChoiceError, match=message):
+            choose.choose(order)
 
 
 def test_generator_refusal_moves_on():
@@ -223,6 +263,17 @@ def test_generator_refusal_moves_on():
     chosen, refused = choose.choose(points, draw=lambda p: (p["tag"] != "first", "pin A has no room"))
     assert chosen["tag"] == "second"
     assert [(p["tag"], why) for p, why in refused] == [("first", "pin A has no room")]
+
+
+def test_table_names_its_run(tmp_path):
+    found = sizes.table_choice(SIZING)
+    assert found["widths"] == sizes.base_widths(SIZING)
+    assert found["run"].startswith("make thesis at commit ")
+    table = tmp_path / "sizing.csv"
+    table.write_text("\n".join(line for line in SIZING.read_text().splitlines()
+                               if "make thesis at commit" not in line) + "\n")
+    with pytest.raises(sizes.SizeError, match="names no make thesis run"):
+        sizes.table_choice(table)
 
 
 # THE SUPPLY SEARCH

@@ -69,20 +69,33 @@ def decide(results, draw=draw):
             f"{sizes.MAX_W_UM['nmos']:.2f} um that the nMOS row holds as one finger), and the ring's energy per "
             f"stage transition at 1.2 V rises from {e_first * 1e15:.1f} fJ at L {l_first:g} um to "
             f"{e_last * 1e15:.0f} fJ at L {l_last:g} um, so L stays at {chosen['l_um']:g} um. ")
-    lower = [p for p in points.values() if p["in_grid"] and p["drawable"] and p["r2"] < chosen["r2"] - 1e-9]
-    if lower:
-        best = max(lower, key=lambda p: min(p["slow"]["n2off"][2], p["slow"]["p2off"][2]))
-        reason += (
-            f"At L {chosen['l_um']:g} um the energy per transition at 1.2 V grows mostly with I2/I0 (the feedback "
-            f"devices fight the series stack on every edge), while the one-device hysteresis at the slow corner "
-            f"falls with it: no drawable point with I2/I0 below {chosen['r2']:g} gives "
-            f"{choose.MIN_HYSTERESIS_V:.2f} V with each feedback device alone (the best, I1/I0 {best['r1']:g} and "
-            f"I2/I0 {best['r2']:g}, gives {min(best['slow']['n2off'][2], best['slow']['p2off'][2]):.4f} V). ")
+
+    def whole(point):
+        return point["slow"]["full"][2]
+
+    cheaper = [p for p in points.values() if p["in_grid"] and p["chain"]["energy"] < chosen["chain"]["energy"]]
+    low = [p for p in cheaper if p["drawable"] and not choose.qualifies(p)[0]]
+    undrawn = [p for p in cheaper if not p["drawable"]]
+    grid_drawn = [p for p in points.values() if p["in_grid"] and p["drawable"]]
+    reason += (f"At L {chosen['l_um']:g} um the energy per transition at 1.2 V grows mostly with I2/I0 (the feedback "
+               f"devices fight the series stack on every edge), and so does the hysteresis. ")
+    if low:
+        best = max(low, key=whole)
+        reason += (f"{len(low)} drawable points cost less but give less than {choose.MIN_HYSTERESIS_V:.2f} V at the "
+                   f"slow corner (the best, I1/I0 {best['r1']:g} and I2/I0 {best['r2']:g}, gives "
+                   f"{whole(best):.4f} V). ")
+    elif grid_drawn:
+        least = min(grid_drawn, key=whole)
+        reason += (f"Every drawable point of the grid gives at least {choose.MIN_HYSTERESIS_V:.2f} V at the slow "
+                   f"corner (the least, I1/I0 {least['r1']:g} and I2/I0 {least['r2']:g}, gives "
+                   f"{whole(least):.4f} V), so the floor does not bind and the choice is the cheapest point that "
+                   f"the layout generator draws. ")
+    if undrawn:
+        reason += f"{len(undrawn)} grid points that cost less are not drawable. "
     reason += (
         f"Among the {len(qualifying)} qualifying points, I1/I0 = {chosen['r1']:g} with I2/I0 = {chosen['r2']:g} "
-        f"costs the least, {chosen['chain']['energy'] * 1e15:.2f} fJ per transition, with "
-        f"{chosen['slow']['n2off'][2]:.4f} V (N2 off) and {chosen['slow']['p2off'][2]:.4f} V (P2 off) at the "
-        f"slow corner")
+        f"costs the least, {chosen['chain']['energy'] * 1e15:.2f} fJ per transition, with {whole(chosen):.4f} V of "
+        f"hysteresis at the slow corner")
     if following:
         nxt = following[0]
         reason += (f"; the next is I1/I0 = {nxt['r1']:g}, I2/I0 = {nxt['r2']:g} at "
@@ -93,11 +106,16 @@ def decide(results, draw=draw):
         f"{(1 - chosen['chain']['energy'] / start['chain']['energy']) * 100:.1f}% of the energy, and its tp is "
         f"{chosen['chain']['tp'] * 1e12:.0f} ps ({(chosen['chain']['tp'] / start['chain']['tp'] - 1) * 100:+.0f}%); "
         f"its margin over the {choose.MIN_HYSTERESIS_V:.2f} V floor is "
-        f"{(min(chosen['slow']['n2off'][2], chosen['slow']['p2off'][2]) - choose.MIN_HYSTERESIS_V) * 1e3:.1f} mV.")
+        f"{(whole(chosen) - choose.MIN_HYSTERESIS_V) * 1e3:.1f} mV. With one feedback device held off it gives "
+        f"{chosen['slow']['n2off'][2]:.4f} V (N2 off) and {chosen['slow']['p2off'][2]:.4f} V (P2 off) at the slow "
+        f"corner, figures that no longer gate the choice.")
     if not ok_draw:
         raise choose.ChoiceError(f"the chosen point {chosen['tag']} no longer draws: {layout}")
+    table = results["table"]
+    same = all(abs(chosen["widths"][name] - table["widths"][name]) < 1e-9 for name in sizes.NAMES)
     return {"tag": chosen["tag"], "reason": reason, "layout": layout, "qualifying": len(qualifying),
-            "refused": [(p["tag"], why) for p, why in refused], "next": [p["tag"] for p in following]}
+            "refused": [(p["tag"], why) for p, why in refused], "next": [p["tag"] for p in following],
+            "previous": dict(table, same=same)}
 
 
 def main(argv=None):
@@ -109,6 +127,7 @@ def main(argv=None):
     try:
         if args.report:
             results = json.loads(open(args.report).read())
+            results.setdefault("table", sizes.table_choice(SIZING))
             if "choice" not in results:
                 results["choice"] = decide(results)
             command = f"python -m ixlib.thesis --report {args.report}"

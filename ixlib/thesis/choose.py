@@ -1,5 +1,7 @@
 """The choice of L and ratios: lowest energy per transition first, among the drawable points
-where each feedback device alone gives at least 0.10 V of hysteresis at the slow corner."""
+whose whole inverter gives at least 0.10 V of hysteresis at the slow corner."""
+
+import math
 
 MIN_HYSTERESIS_V = 0.10
 
@@ -8,17 +10,33 @@ class ChoiceError(RuntimeError):
     pass
 
 
+def figure(point, *keys):
+    """point[keys[0]][keys[1]]... as a finite float, or ChoiceError naming the point and the figure."""
+    value = point
+    try:
+        for key in keys:
+            value = value[key]
+    except (KeyError, IndexError, TypeError):
+        raise ChoiceError(f"{point.get('tag', '?')}: no figure {'/'.join(map(str, keys))}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ChoiceError(f"{point.get('tag', '?')}: {'/'.join(map(str, keys))} is {value!r}, not a number")
+    return float(value)
+
+
 def qualifies(point, floor=MIN_HYSTERESIS_V):
     """(True, '') or (False, reason) for one point of the results."""
-    if not point["drawable"]:
-        return False, f"not drawable ({point['why']})"
-    for variant, label in (("n2off", "N2 off"), ("p2off", "P2 off")):
-        h = point["slow"][variant][2]
-        if not h >= floor:
-            return False, f"{label} hysteresis {h:.4f} V at the slow corner is below {floor:.2f} V"
-    energy = point["chain"]["energy"]
+    hysteresis = figure(point, "slow", "full", 2)
+    energy = figure(point, "chain", "energy")
+    figure(point, "chain", "tp")
     if not energy > 0:
         raise ChoiceError(f"{point['tag']}: energy {energy!r} is not a positive number")
+    drawable = point.get("drawable")
+    if not isinstance(drawable, bool):
+        raise ChoiceError(f"{point.get('tag', '?')}: drawable is {drawable!r}, not true or false")
+    if not drawable:
+        return False, f"not drawable ({point['why']})"
+    if not hysteresis >= floor:
+        return False, f"hysteresis {hysteresis:.4f} V at the slow corner is below {floor:.2f} V"
     return True, ""
 
 
@@ -31,13 +49,9 @@ def choose(points, draw=None, floor=MIN_HYSTERESIS_V):
     Returns (chosen, refused) where refused lists (point, reason) of every qualifying point
     of lower energy that the generator refused.
     """
-    candidates = []
-    for point in points:
-        ok, _ = qualifies(point, floor)
-        if ok:
-            candidates.append(point)
+    candidates = [point for point in points if qualifies(point, floor)[0]]
     if not candidates:
-        raise ChoiceError(f"no drawable point gives {floor:.2f} V with each feedback device alone at the slow corner")
+        raise ChoiceError(f"no drawable point gives {floor:.2f} V of hysteresis at the slow corner")
     candidates.sort(key=lambda point: (point["chain"]["energy"], point["chain"]["tp"], point["tag"]))
     refused = []
     for point in candidates:

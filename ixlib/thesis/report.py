@@ -137,20 +137,23 @@ def _heat(ax, results, table, drawn, title, unit, chosen, contour=None):
 
 def plot_ratio(results, chosen, path):
     v_low = results["search"]["v_low"]
-    fig, axes = plt.subplots(2, 3, figsize=(13, 7.2))
+    fig, axes = plt.subplots(2, 4, figsize=(17, 7.2))
     panels = (
         (lambda p: p["gain"]["gain"], f"max |dVout/dVin| at {v_low:.4g} V", "V/V", None),
         (lambda p: p["typ"]["full"][2] * 1e3, "hysteresis at 1.2 V (typ)", "mV", None),
         (lambda p: p["chain"]["tp"] * 1e12, "tp at 1.2 V (chain, typ)", "ps", None),
         (lambda p: p["chain"]["energy"] * 1e15, "energy per transition at 1.2 V", "fJ", None),
-        (lambda p: p["slow"]["n2off"][2] * 1e3, "hysteresis, N2 held off (slow)", "mV", 100),
-        (lambda p: p["slow"]["p2off"][2] * 1e3, "hysteresis, P2 held off (slow)", "mV", 100),
+        (lambda p: p["slow"]["full"][2] * 1e3, "hysteresis, whole inverter (slow)", "mV",
+         choose.MIN_HYSTERESIS_V * 1e3),
+        (lambda p: p["slow"]["n2off"][2] * 1e3, "hysteresis, N2 held off (slow)", "mV", None),
+        (lambda p: p["slow"]["p2off"][2] * 1e3, "hysteresis, P2 held off (slow)", "mV", None),
     )
     for ax, (key, title, unit, contour) in zip(axes.flat, panels):
         table, drawn = _grid(results, key)
         _heat(ax, results, table, drawn, title, unit, chosen, contour)
+    axes.flat[-1].axis("off")
     fig.suptitle("ixst_inv_1 ratio sweep at L 0.13 um; x: not drawable, o: start (0.5, 0.5), *: chosen, "
-                 "red line: 100 mV", fontsize=10)
+                 "red line: the 100 mV floor", fontsize=10)
     _footer(fig, results["run"])
     fig.tight_layout(rect=(0, 0.02, 1, 0.96))
     fig.savefig(path, dpi=DPI)
@@ -161,10 +164,11 @@ def plot_cuts(results, chosen, path):
     """One ratio at a time through the start, as in the thesis's figure 16."""
     start = results["grids"]["start"]
     grid = [p for p in results["points"].values() if p["in_grid"]]
-    fig, axes = plt.subplots(1, 4, figsize=(13, 3.4))
+    fig, axes = plt.subplots(1, 5, figsize=(16, 3.4))
     cuts = ((lambda p: abs(p["r1"] - start[0]) < 1e-9, "r2", f"I2/I0 (I1/I0 = {start[0]})"),
             (lambda p: abs(p["r2"] - start[1]) < 1e-9, "r1", f"I1/I0 (I2/I0 = {start[1]})"))
-    series = ((lambda p: p["slow"]["n2off"][2] * 1e3, "N2 off, slow (mV)"),
+    series = ((lambda p: p["slow"]["full"][2] * 1e3, "whole inverter, slow (mV)"),
+              (lambda p: p["slow"]["n2off"][2] * 1e3, "N2 off, slow (mV)"),
               (lambda p: p["slow"]["p2off"][2] * 1e3, "P2 off, slow (mV)"),
               (lambda p: p["chain"]["energy"] * 1e15, "energy at 1.2 V (fJ)"),
               (lambda p: p["chain"]["tp"] * 1e12, "tp at 1.2 V (ps)"))
@@ -177,8 +181,8 @@ def plot_cuts(results, chosen, path):
                 ax.plot(xs, ys, "o", color=f"C{index}", mfc=face, ms=4,
                         label=(f"against {name}" if drawable else "not drawable") if ax is axes[0] else None)
             ax.plot([p[axis] for p in points], [key(p) for p in points], "-", color=f"C{index}", lw=0.8)
-        if "slow" in label:
-            ax.axhline(100, color="C3", lw=0.8, ls="--")
+        if label.startswith("whole"):
+            ax.axhline(choose.MIN_HYSTERESIS_V * 1e3, color="C3", lw=0.8, ls="--")
         ax.set_xlabel("ratio")
         ax.set_title(label, fontsize=9)
         ax.grid(True, lw=0.3)
@@ -255,11 +259,28 @@ def write(results, doc_path, plot_dir, command):
     add(f"Chosen for the ST cells at 1.2 V: **L = {chosen['l_um']:g} um, I1/I0 = {chosen['r1']:g}, I2/I0 = "
         f"{chosen['r2']:g}**, that is {widths} um, one finger each. Energy per transition at 1.2 V "
         f"{eng(chosen['chain']['energy'], 'J')} (starting sizes {eng(start['chain']['energy'], 'J')}), tp "
-        f"{eng(chosen['chain']['tp'], 's')} (start {eng(start['chain']['tp'], 's')}); hysteresis at the slow corner "
+        f"{eng(chosen['chain']['tp'], 's')} (start {eng(start['chain']['tp'], 's')}). Hysteresis at the slow corner "
+        f"is {chosen['slow']['full'][2]:.4f} V for the whole inverter (floor {choose.MIN_HYSTERESIS_V:.2f} V), and "
         f"{chosen['slow']['n2off'][2]:.4f} V with N2 held off and {chosen['slow']['p2off'][2]:.4f} V with P2 held "
-        f"off (floor {choose.MIN_HYSTERESIS_V:.2f} V). The reason is in section 6. The lowest full-swing supply "
-        f"of the typical ixst_inv_1 ring is {v_low:.4f} V; the kit's sg13g2_inv_1 ring needs "
-        f"{results['search']['kit']['v_low']:.4f} V.")
+        f"off. The reason is in section 6. The lowest full-swing supply of the typical ixst_inv_1 ring is "
+        f"{v_low:.4f} V; the kit's sg13g2_inv_1 ring needs {results['search']['kit']['v_low']:.4f} V.")
+    add("")
+    add(f"The rule is the least energy per transition at 1.2 V among the drawable points whose hysteresis at "
+        f"the slow corner, with both feedback devices acting, is at least {choose.MIN_HYSTERESIS_V:.2f} V. An "
+        f"earlier rule also asked {choose.MIN_HYSTERESIS_V:.2f} V of each feedback device alone. That clause served "
+        "the first voter structure, in which four of the six sweeps had one feedback device alone on the "
+        "switching path. In the ST majority (ixstmaj3_1) both feedback devices act on every sweep, NF setting "
+        "the rising level and PF the falling one, so the clause was dropped and the choice made again. The "
+        "one-device figures are still reported below but do not gate the choice.")
+    add("")
+    previous = results["choice"]["previous"]
+    before = ", ".join(f"{name} {previous['widths'][name]:.2f}" for name in sizes.NAMES)
+    ratios = (f"I1/I0 = {previous['widths']['N1'] / previous['widths']['N0']:.2g}, "
+              f"I2/I0 = {previous['widths']['N2'] / previous['widths']['N0']:.2g}")
+    add(f"When this run started, sizing/ixlib.csv held the point chosen by {previous['run']} under the earlier "
+        f"rule: L {sizes.L0_UM:g} um, {ratios} ({before} um). "
+        + ("This run chose the same point, so the table stands." if previous["same"] else
+           "This run chose a different point, given above, and the table takes it after this run."))
     add("")
     add("## Set-up")
     add("")
@@ -273,7 +294,7 @@ def write(results, doc_path, plot_dir, command):
         f"scaled by L/0.13. Ratio grid at L 0.13 um: I1/I0 from 0.1 to 1.0 in steps of 0.1 "
         f"({len(g['r1'])} values), I2/I0 from 0.1 to 1.0 in steps of 0.05 ({len(g['r2'])} values), a full grid "
         f"of {len(g['r1']) * len(g['r2'])} points through the start (0.5, 0.5). I2/I0 has the finer step "
-        "because the one-device hysteresis, which bounds the choice, depends on it almost alone.")
+        "because the hysteresis, which bounds the choice, depends mostly on it.")
     add(f"- Ring: 11 stages, started from alternate rails (.ic, one conflict at n0). The frequency is taken "
         f"from the rising mid-rail edges of n0 after 2 start-up edges, over at least 5 full periods; each "
         f"period must reach within 10% of both rails (full swing) and the periods must agree within 5%, or "
@@ -370,8 +391,8 @@ def write(results, doc_path, plot_dir, command):
     add("")
     add(f"![ratio sweep]({rel / 'ratio_sweep.png'})")
     add("")
-    add(f"*Figure 2: gain at {v_low:.4f} V, hysteresis, delay and energy at 1.2 V, and the hysteresis with "
-        f"each feedback device held off at the slow corner, over the ratio grid. {stamp}.*")
+    add(f"*Figure 2: gain at {v_low:.4f} V, hysteresis, delay and energy at 1.2 V, and the hysteresis at the "
+        f"slow corner of the whole inverter and with each feedback device held off, over the ratio grid. {stamp}.*")
     add("")
     add(f"![ratio cuts]({rel / 'ratio_cuts.png'})")
     add("")
@@ -411,15 +432,15 @@ def write(results, doc_path, plot_dir, command):
             f"{p['gain']['high'] * 1e3:.1f} mV and never crosses mid-rail.")
     add("")
 
-    add("## 3. One feedback device alone at the slow corner")
+    add("## 3. Hysteresis at the slow corner")
     add("")
-    add("In ixstmaj3_1 four of the six hysteresis sweeps have one feedback device alone on the switching path, "
-        "so every point's hysteresis is also taken with N2 held off and with P2 held off, at mos_ss, 1.08 V, "
-        "125 C.")
+    add("Every point's hysteresis is taken at mos_ss, 1.08 V, 125 C for the whole inverter, which gates the "
+        "choice, and with N2 held off and with P2 held off, which show what each feedback device adds on its "
+        "own and do not gate it.")
     add("")
-    add("Least of the N2-off and P2-off hysteresis at the slow corner (mV); 100 mV is the floor:")
+    add(f"Whole inverter, slow (mV); {choose.MIN_HYSTERESIS_V * 1e3:.0f} mV is the floor:")
     add("")
-    add(_matrix(results, lambda p: min(p["slow"]["n2off"][2], p["slow"]["p2off"][2]) * 1e3, lambda v: f"{v:.1f}"))
+    add(_matrix(results, lambda p: p["slow"]["full"][2] * 1e3, lambda v: f"{v:.1f}"))
     add("")
     add("N2 held off, slow (mV):")
     add("")
@@ -493,9 +514,8 @@ def write(results, doc_path, plot_dir, command):
     choice = results["choice"]
     add("## 6. The choice")
     add("")
-    add(f"Rule: the lowest energy per transition at 1.2 V first, among the drawable points where N2 alone "
-        f"and P2 alone each give at least {choose.MIN_HYSTERESIS_V:.2f} V of hysteresis at the slow corner. "
-        f"{choice['qualifying']} points qualify.")
+    add(f"Under the rule in the Result section {choice['qualifying']} points qualify, and among them the least "
+        "energy per transition at 1.2 V decides, with the shorter tp breaking a tie.")
     add("")
     add("| device | W (um) | L (um) | nf |")
     add("|---|---|---|---|")

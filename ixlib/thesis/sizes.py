@@ -1,7 +1,9 @@
 """Device sizes of the swept ixst_inv_1, their 5 nm grid, and the drawability rule."""
 
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from ixlib import sizing
 from ixlib.layout import template as row
@@ -55,6 +57,28 @@ def base_widths(path):
         if (device.model == "sg13_lv_nmos") != name.startswith("N"):
             raise SizeError(f"{path}: {CELL}/{name} is {device.model}")
     return {name: devices[name].w_um for name in NAMES}
+
+
+def table_choice(path):
+    """The six widths of the table and the run named in the comment above its rows.
+
+    Returns {'widths': {name: w_um}, 'run': 'make thesis at commit C on D'}; a table whose
+    comment block names no such run fails.
+    """
+    widths = base_widths(path)
+    block = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#"):
+            block.append(line.lstrip("#").strip())
+        elif line.startswith(f"{CELL},"):
+            break
+        else:
+            block = []
+    found = re.search(r"make thesis at commit (\w+) on (\d{4}-\d{2}-\d{2})", " ".join(block))
+    if not found:
+        raise SizeError(f"{path}: the comment above the {CELL} rows names no make thesis run "
+                        f"('make thesis at commit C on YYYY-MM-DD')")
+    return {"widths": widths, "run": found.group(0)}
 
 
 @dataclass(frozen=True)

@@ -207,7 +207,8 @@ def run(pool, sizing_path, log=print):
     netlist.kit_netlist()  # fail now, not after the sweeps, when the kit netlist is missing
     # The thesis starts from I1/I0 = I2/I0 = 0.5 on the table's rail devices, whatever
     # ratios the table holds now, so that a re-run after the choice starts where this one did.
-    start = sizes.point(sizes.base_widths(sizing_path), sizes.L0_UM, *START)
+    table = sizes.table_choice(sizing_path)
+    start = sizes.point(table["widths"], sizes.L0_UM, *START)
     base = start.w
 
     # points: the L sweep at the starting W/L, the ratio grid at L0
@@ -325,6 +326,7 @@ def run(pool, sizing_path, log=print):
         "rings": [dict(value, supply=key[2]) for key, value in rings.items()],
         "points": points,
         "start": start.tag,
+        "table": table,
         "crosscheck": crosscheck,
         "ramps": ramps,
         "dc_steps": {"typ": DC_STEP_TYP_V, "slow": DC_STEP_SLOW_V},
