@@ -1,20 +1,24 @@
-*Written by `python -m ixlib.thesis --report build/thesis/results.json`; every figure below is from the run named under the title. Do not edit.*
+*Written by `make thesis`; every figure below is from the run named under the title. Do not edit.*
 
 # Re-run of the thesis's L and ratio steps on SG13G2
 
-Run: make thesis, commit 377c95bf03, 2026-12-20 00:10 UTC, 1663 ngspice runs (859 jobs) on a pool of at most 4 ngspice processes, 6.5 min. Run folders: build/thesis/.
+Run: make thesis, commit c7f4ca17e2, 2026-12-20 10:53 UTC, 1663 ngspice runs (859 jobs) on a pool of at most 4 ngspice processes, 6.4 min. Run folders: build/thesis/.
 
 This re-runs two steps of the ST logic family thesis on IHP SG13G2: the choice of channel length from an 11-stage ring (the ST logic family thesis, section 3.3) and the choice of the current ratios I1/I0 and I2/I0 (section 3.4, with the gain of section 2.4). I0 is the device at the rail (N0, P0), I1 the series device at the output (N1, P1) and I2 the feedback device (N2, P2); the ratios are taken as width ratios at equal L. The thesis's 130 nm figures (L = 300 nm, 60 mV) are context only.
 
 ## Result
 
-Chosen for the ST cells at 1.2 V: **L = 0.13 um, I1/I0 = 0.2, I2/I0 = 0.45**, that is N0 0.800, N1 0.160, N2 0.360, P0 1.200, P1 0.240, P2 0.540 um, one finger each. Energy per transition at 1.2 V 12.8 fJ (starting sizes 13.6 fJ), tp 168 ps (start 131 ps); hysteresis at the slow corner 0.1011 V with N2 held off and 0.1231 V with P2 held off (floor 0.10 V). The reason is in section 6. The lowest full-swing supply of the typical ixst_inv_1 ring is 0.0822 V; the kit's sg13g2_inv_1 ring needs 0.1005 V.
+Chosen for the ST cells at 1.2 V: **L = 0.13 um, I1/I0 = 0.2, I2/I0 = 0.2**, that is N0 0.800, N1 0.160, N2 0.160, P0 1.200, P1 0.240, P2 0.240 um, one finger each. Energy per transition at 1.2 V 10 fJ (starting sizes 13.6 fJ), tp 150 ps (start 131 ps). Hysteresis at the slow corner is 0.1762 V for the whole inverter (floor 0.10 V), and 0.0599 V with N2 held off and 0.1041 V with P2 held off. The reason is in section 6. The lowest full-swing supply of the typical ixst_inv_1 ring is 0.0822 V; the kit's sg13g2_inv_1 ring needs 0.1005 V.
+
+The rule is the least energy per transition at 1.2 V among the drawable points whose hysteresis at the slow corner, with both feedback devices acting, is at least 0.10 V. An earlier rule also asked 0.10 V of each feedback device alone. That clause served the first voter structure, in which four of the six sweeps had one feedback device alone on the switching path. In the ST majority (ixstmaj3_1) both feedback devices act on every sweep, NF setting the rising level and PF the falling one, so the clause was dropped and the choice made again. The one-device figures are still reported below but do not gate the choice.
+
+When this run started, sizing/ixlib.csv held the point chosen by make thesis at commit 377c95b on 2026-12-20 under the earlier rule: L 0.13 um, I1/I0 = 0.2, I2/I0 = 0.45 (N0 0.80, N1 0.16, N2 0.36, P0 1.20, P1 0.24, P2 0.54 um). This run chose a different point, given above, and the table takes it after this run.
 
 ## Set-up
 
 - Typical corner (mos_tt, .temp 25) on schematic netlists written from the swept sizes, 1 fF of wiring load on every stage output. Slow corner: mos_ss, 1.08 V, .temp 125.
 - Sizes: N0 and P0 keep the W/L of the sizing table (0.80 and 1.20 um at L 0.13 um, read from sizing/ixlib.csv), and the start is I1/I0 = I2/I0 = 0.5; N1 and P1 are I1/I0 times those, N2 and P2 are I2/I0 times those. Every width is rounded to the 5 nm grid (halves up), and the tables give the rounded widths that ran.
-- L sweep: 12 lengths, 0.13, 0.15, 0.18, 0.22, 0.26, 0.3, 0.36, 0.42, 0.5, 0.6, 0.75, 1 um, every width scaled by L/0.13. Ratio grid at L 0.13 um: I1/I0 from 0.1 to 1.0 in steps of 0.1 (10 values), I2/I0 from 0.1 to 1.0 in steps of 0.05 (19 values), a full grid of 190 points through the start (0.5, 0.5). I2/I0 has the finer step because the one-device hysteresis, which bounds the choice, depends on it almost alone.
+- L sweep: 12 lengths, 0.13, 0.15, 0.18, 0.22, 0.26, 0.3, 0.36, 0.42, 0.5, 0.6, 0.75, 1 um, every width scaled by L/0.13. Ratio grid at L 0.13 um: I1/I0 from 0.1 to 1.0 in steps of 0.1 (10 values), I2/I0 from 0.1 to 1.0 in steps of 0.05 (19 values), a full grid of 190 points through the start (0.5, 0.5). I2/I0 has the finer step because the hysteresis, which bounds the choice, depends mostly on it.
 - Ring: 11 stages, started from alternate rails (.ic, one conflict at n0). The frequency is taken from the rising mid-rail edges of n0 after 2 start-up edges, over at least 5 full periods; each period must reach within 10% of both rails (full swing) and the periods must agree within 5%, or the run gives no number. tp = 1/(2 x 11 x f). Power is the supply's average over those whole periods; energy per stage transition = power x tp (22 stage transitions a period). The window is about 290 stage delays from a first guess and is lengthened from the edges seen, at most 4 runs.
 - Delay and energy of single points: a three-stage chain from one source, the middle stage on its own supply, 1 fF on each output; tp is the mean of its rise and fall 50% delays, energy per transition is half its supply energy over one rise and one fall.
 - Hysteresis: DC sweep up then down (each point starting from the last), one variant a run, 1 mV steps at typical and 0.2 mV at slow; switching levels where the output crosses mid-rail. A feedback device is held off by tying its gate to its off rail (N2 gate to VSS, P2 gate to VDD); it stays in the netlist with its capacitance and leakage. Each run is checked against the whole inverter: with P2 off the rising level, and with N2 off the falling level, must match the whole inverter's within 3 steps (the held-off device is off on that branch anyway); with several circuits in one DC sweep, one snapping moved another to its other branch early, which is why each variant runs alone.
@@ -41,7 +45,7 @@ The same search on the ring of the kit's sg13g2_inv_1 (context, not used below) 
 
 ![L sweep](thesis/l_sweep.png)
 
-*Figure 1: both rings against L at 1.2 V and 0.0822 V; open markers are not drawable. make thesis, commit 377c95bf03, 2026-12-20 00:10 UTC.*
+*Figure 1: both rings against L at 1.2 V and 0.0822 V; open markers are not drawable. make thesis, commit c7f4ca17e2, 2026-12-20 10:53 UTC.*
 
 | L (um) | N0 / P0 W (um) | drawable | tp 1.2 V | P/stage 1.2 V | E/transition 1.2 V | tp 0.0822 V | P/stage 0.0822 V | E/transition 0.0822 V |
 |---|---|---|---|---|---|---|---|---|
@@ -73,11 +77,11 @@ At 1.2 V the stage delay and the energy per transition grow with L all the way (
 
 ![ratio sweep](thesis/ratio_sweep.png)
 
-*Figure 2: gain at 0.0822 V, hysteresis, delay and energy at 1.2 V, and the hysteresis with each feedback device held off at the slow corner, over the ratio grid. make thesis, commit 377c95bf03, 2026-12-20 00:10 UTC.*
+*Figure 2: gain at 0.0822 V, hysteresis, delay and energy at 1.2 V, and the hysteresis at the slow corner of the whole inverter and with each feedback device held off, over the ratio grid. make thesis, commit c7f4ca17e2, 2026-12-20 10:53 UTC.*
 
 ![ratio cuts](thesis/ratio_cuts.png)
 
-*Figure 3: the same figures one ratio at a time through the start. make thesis, commit 377c95bf03, 2026-12-20 00:10 UTC.*
+*Figure 3: the same figures one ratio at a time through the start. make thesis, commit c7f4ca17e2, 2026-12-20 10:53 UTC.*
 
 Cuts through the start (n.d. = not drawable):
 
@@ -161,24 +165,24 @@ At 0.0822 V the largest difference between the up and down switching levels over
 - L750_r1_0p50_r2_0p50: at 0.0822 V the output only spans 0.8 to 29.9 mV and never crosses mid-rail.
 - L1000_r1_0p50_r2_0p50: at 0.0822 V the output only spans 0.7 to 19.8 mV and never crosses mid-rail.
 
-## 3. One feedback device alone at the slow corner
+## 3. Hysteresis at the slow corner
 
-In ixstmaj3_1 four of the six hysteresis sweeps have one feedback device alone on the switching path, so every point's hysteresis is also taken with N2 held off and with P2 held off, at mos_ss, 1.08 V, 125 C.
+Every point's hysteresis is taken at mos_ss, 1.08 V, 125 C for the whole inverter, which gates the choice, and with N2 held off and with P2 held off, which show what each feedback device adds on its own and do not gate it.
 
-Least of the N2-off and P2-off hysteresis at the slow corner (mV); 100 mV is the floor:
+Whole inverter, slow (mV); 100 mV is the floor:
 
 | I1/I0 \ I2/I0 | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 | 0.50 | 0.55 | 0.60 | 0.65 | 0.70 | 0.75 | 0.80 | 0.85 | 0.90 | 0.95 | 1.00 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.1 | 40.7 n.d. | 50.1 n.d. | 59.9 n.d. | 71.1 n.d. | 80.9 n.d. | 89.5 n.d. | 96.7 n.d. | 103.1 n.d. | 108.9 n.d. | 114.1 n.d. | 118.8 n.d. | 123.0 n.d. | 126.8 n.d. | 130.4 n.d. | 133.6 n.d. | 136.6 n.d. | 139.6 n.d. | 142.2 n.d. | 144.8 n.d. |
-| 0.2 | 41.9 n.d. | 50.5 n.d. | 59.9 | 70.7 | 79.9 | 88.1 | 95.1 | 101.1 | 106.5 | 111.3 | 115.5 | 119.5 | 123.2 | 126.4 | 129.5 | 132.4 | 135.0 | 137.6 | 139.8 |
-| 0.3 | 45.9 n.d. | 54.5 n.d. | 63.9 | 74.7 | 84.1 | 91.9 | 98.7 | 104.9 | 110.1 | 114.9 | 119.1 | 123.1 | 126.5 | 129.8 | 132.8 | 135.7 | 138.2 | 140.6 | 143.0 |
-| 0.4 | 45.7 n.d. | 54.1 n.d. | 63.5 | 74.3 | 83.7 | 91.5 | 98.3 | 104.3 | 109.7 | 114.5 | 118.7 | 122.5 | 126.1 | 129.4 | 132.2 | 135.2 | 137.6 | 140.0 | 142.4 |
-| 0.5 | 44.9 n.d. | 53.1 n.d. | 62.5 | 73.3 | 82.7 | 90.5 | 97.3 | 103.5 | 108.7 | 113.3 | 117.7 | 121.5 | 125.0 | 128.3 | 131.4 | 134.0 | 136.8 | 139.2 | 141.6 |
-| 0.6 | 44.1 n.d. | 52.1 n.d. | 61.5 | 72.3 | 81.5 | 89.7 | 96.5 | 102.3 | 107.7 | 112.5 | 116.7 | 120.5 | 124.1 | 127.5 | 130.3 | 133.2 | 135.8 | 138.2 | 140.6 |
-| 0.7 | 43.3 n.d. | 51.3 n.d. | 60.7 | 71.3 | 80.7 | 88.5 | 95.7 | 101.5 | 106.9 | 111.5 | 115.9 | 119.7 | 123.3 | 126.5 | 129.6 | 132.3 | 135.0 | 137.6 | 139.8 |
-| 0.8 | 42.7 n.d. | 50.5 n.d. | 59.9 | 70.7 | 79.9 | 87.9 | 94.9 | 100.7 | 106.1 | 110.9 | 115.3 | 119.1 | 122.5 | 125.8 | 128.9 | 131.8 | 134.4 | 136.8 | 139.2 |
-| 0.9 | 42.1 n.d. | 50.1 n.d. | 59.3 | 70.1 | 79.3 | 87.5 | 94.3 | 100.3 | 105.7 | 110.3 | 114.5 | 118.5 | 122.1 | 125.3 | 128.3 | 131.2 | 133.9 | 136.2 | 138.6 |
-| 1.0 | 41.5 n.d. | 49.5 n.d. | 58.7 | 69.5 | 78.9 | 86.9 | 93.5 | 99.7 | 104.9 | 109.7 | 114.1 | 117.9 | 121.5 | 124.9 | 127.8 | 130.7 | 133.3 | 135.8 | 138.2 |
+| 0.1 | 158.0 n.d. | 182.8 n.d. | 186.0 n.d. | 196.8 n.d. | 211.6 n.d. | 226.0 n.d. | 239.2 n.d. | 251.6 n.d. | 262.6 n.d. | 272.8 n.d. | 282.2 n.d. | 290.8 n.d. | 298.6 n.d. | 305.8 n.d. | 312.6 n.d. | 319.2 n.d. | 325.2 n.d. | 330.8 n.d. | 336.2 n.d. |
+| 0.2 | 149.0 n.d. | 173.4 n.d. | 176.2 | 186.8 | 201.0 | 215.2 | 228.6 | 240.6 | 251.6 | 261.6 | 270.6 | 279.2 | 287.0 | 294.2 | 301.0 | 307.4 | 313.4 | 318.8 | 324.2 |
+| 0.3 | 141.8 n.d. | 166.0 n.d. | 169.0 | 179.6 | 194.0 | 208.2 | 221.2 | 233.4 | 244.4 | 254.4 | 263.4 | 272.0 | 279.8 | 287.0 | 293.8 | 300.0 | 306.0 | 311.6 | 316.8 |
+| 0.4 | 137.6 n.d. | 161.6 n.d. | 164.6 | 175.0 | 189.4 | 203.4 | 216.6 | 228.6 | 239.6 | 249.6 | 258.6 | 267.0 | 274.8 | 282.0 | 288.6 | 295.0 | 300.8 | 306.4 | 311.8 |
+| 0.5 | 134.4 n.d. | 158.2 n.d. | 161.0 | 171.4 | 185.8 | 199.8 | 212.8 | 224.8 | 235.8 | 245.6 | 254.8 | 263.2 | 270.8 | 278.0 | 284.8 | 291.0 | 297.0 | 302.6 | 307.8 |
+| 0.6 | 132.0 n.d. | 155.4 n.d. | 158.0 | 168.6 | 182.6 | 196.8 | 209.8 | 221.6 | 232.6 | 242.6 | 251.6 | 260.0 | 267.8 | 275.0 | 281.6 | 287.8 | 293.6 | 299.2 | 304.4 |
+| 0.7 | 129.6 n.d. | 153.0 n.d. | 155.6 | 166.0 | 180.0 | 194.0 | 207.2 | 219.0 | 229.8 | 239.6 | 248.8 | 257.2 | 264.8 | 272.0 | 278.8 | 284.8 | 290.8 | 296.4 | 301.6 |
+| 0.8 | 127.6 n.d. | 150.8 n.d. | 153.4 | 163.6 | 177.8 | 191.8 | 204.6 | 216.4 | 227.2 | 237.2 | 246.2 | 254.6 | 262.2 | 269.4 | 276.2 | 282.4 | 288.2 | 293.8 | 299.0 |
+| 0.9 | 125.8 n.d. | 149.0 n.d. | 151.4 | 161.6 | 175.6 | 189.6 | 202.4 | 214.2 | 225.0 | 234.8 | 243.8 | 252.4 | 260.0 | 267.0 | 273.6 | 280.0 | 285.8 | 291.2 | 296.4 |
+| 1.0 | 124.2 n.d. | 147.2 n.d. | 149.4 | 159.6 | 173.6 | 187.6 | 200.2 | 212.2 | 222.8 | 232.8 | 241.8 | 250.0 | 257.8 | 265.0 | 271.4 | 277.8 | 283.6 | 289.0 | 294.2 |
 
 N2 held off, slow (mV):
 
@@ -243,20 +247,20 @@ A point is not drawable when a width is below the model's 0.15 um (ixlib.sizing.
 
 ## 6. The choice
 
-Rule: the lowest energy per transition at 1.2 V first, among the drawable points where N2 alone and P2 alone each give at least 0.10 V of hysteresis at the slow corner. 107 points qualify.
+Under the rule in the Result section 153 points qualify, and among them the least energy per transition at 1.2 V decides, with the shorter tp breaking a tie.
 
 | device | W (um) | L (um) | nf |
 |---|---|---|---|
 | N0 | 0.800 | 0.13 | 1 |
 | N1 | 0.160 | 0.13 | 1 |
-| N2 | 0.360 | 0.13 | 1 |
+| N2 | 0.160 | 0.13 | 1 |
 | P0 | 1.200 | 0.13 | 1 |
 | P1 | 0.240 | 0.13 | 1 |
-| P2 | 0.540 | 0.13 | 1 |
+| P2 | 0.240 | 0.13 | 1 |
 
-I1/I0 = 0.2, I2/I0 = 0.45, L = 0.13 um. Chosen by make thesis, commit 377c95bf03, 2026-12-20 00:10 UTC.
+I1/I0 = 0.2, I2/I0 = 0.2, L = 0.13 um. Chosen by make thesis, commit c7f4ca17e2, 2026-12-20 10:53 UTC.
 
-Why: Every L above 0.13 um at the starting W/L is not drawable (N0 passes the 0.80 um that the nMOS row holds as one finger), and the ring's energy per stage transition at 1.2 V rises from 13.7 fJ at L 0.13 um to 530 fJ at L 1 um, so L stays at 0.13 um. At L 0.13 um the energy per transition at 1.2 V grows mostly with I2/I0 (the feedback devices fight the series stack on every edge), while the one-device hysteresis at the slow corner falls with it: no drawable point with I2/I0 below 0.45 gives 0.10 V with each feedback device alone (the best, I1/I0 0.3 and I2/I0 0.4, gives 0.0987 V). Among the 107 qualifying points, I1/I0 = 0.2 with I2/I0 = 0.45 costs the least, 12.82 fJ per transition, with 0.1011 V (N2 off) and 0.1231 V (P2 off) at the slow corner; the next is I1/I0 = 0.4, I2/I0 = 0.45 at 12.88 fJ and tp 138 ps. Against the starting sizes (0.5, 0.5: 13.56 fJ, tp 131 ps) it saves 5.4% of the energy, and its tp is 168 ps (+28%); its margin over the 0.10 V floor is 1.1 mV.
+Why: Every L above 0.13 um at the starting W/L is not drawable (N0 passes the 0.80 um that the nMOS row holds as one finger), and the ring's energy per stage transition at 1.2 V rises from 13.7 fJ at L 0.13 um to 530 fJ at L 1 um, so L stays at 0.13 um. At L 0.13 um the energy per transition at 1.2 V grows mostly with I2/I0 (the feedback devices fight the series stack on every edge), and so does the hysteresis. Every drawable point of the grid gives at least 0.10 V at the slow corner (the least, I1/I0 1 and I2/I0 0.2, gives 0.1494 V), so the floor does not bind and the choice is the cheapest point that the layout generator draws. 7 grid points that cost less are not drawable. Among the 153 qualifying points, I1/I0 = 0.2 with I2/I0 = 0.2 costs the least, 10.02 fJ per transition, with 0.1762 V of hysteresis at the slow corner; the next is I1/I0 = 0.2, I2/I0 = 0.25 at 10.35 fJ and tp 153 ps. Against the starting sizes (0.5, 0.5: 13.56 fJ, tp 131 ps) it saves 26.1% of the energy, and its tp is 150 ps (+15%); its margin over the 0.10 V floor is 76.2 mV. With one feedback device held off it gives 0.0599 V (N2 off) and 0.1041 V (P2 off) at the slow corner, figures that no longer gate the choice.
 
 Note that tp and energy here come from a chain with 1 fF a stage. The series devices N1 and P1 set the output drive, so at the loads of a routed block a small I1/I0 costs more delay than these figures show, while the energy, by then mostly the load's, barely moves. The Liberty and the datasheet of ixst_inv_1 give the delays at those loads.
 
@@ -264,14 +268,14 @@ The chosen point beside the starting sizes and the next qualifying points by ene
 
 | I1/I0 | I2/I0 | N0 N1 N2 P0 P1 P2 W (um) | drawable | gain | hyst. typ | N2 off typ | P2 off typ | tp 1.2 V | E 1.2 V | hyst. slow | N2 off slow | P2 off slow |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.20 | 0.45 | 0.800 0.160 0.360 1.200 0.240 0.540 | yes | 3.95 | 0.2680 | 0.1077 | 0.1418 | 168 ps | 12.8 fJ | 0.2406 | 0.1011 | 0.1231 |
-| 0.40 | 0.45 | 0.800 0.320 0.360 1.200 0.480 0.540 | yes | 3.42 | 0.2580 | 0.1168 | 0.1237 | 138 ps | 12.9 fJ | 0.2286 | 0.1043 | 0.1083 |
-| 0.30 | 0.45 | 0.800 0.240 0.360 1.200 0.360 0.540 | yes | 3.56 | 0.2610 | 0.1148 | 0.1277 | 152 ps | 12.9 fJ | 0.2334 | 0.1049 | 0.1119 |
-| 0.50 | 0.45 | 0.800 0.400 0.360 1.200 0.600 0.540 | yes | 3.33 | 0.2540 | 0.1167 | 0.1207 | 128 ps | 13 fJ | 0.2248 | 0.1035 | 0.1067 |
-| 0.60 | 0.45 | 0.800 0.480 0.360 1.200 0.720 0.540 | yes | 3.26 | 0.2510 | 0.1157 | 0.1207 | 123 ps | 13.4 fJ | 0.2216 | 0.1023 | 0.1053 |
+| 0.20 | 0.20 | 0.800 0.160 0.160 1.200 0.240 0.240 | yes | 3.29 | 0.1970 | 0.0597 | 0.1217 | 150 ps | 10 fJ | 0.1762 | 0.0599 | 0.1041 |
+| 0.20 | 0.25 | 0.800 0.160 0.200 1.200 0.240 0.300 | yes | 3.46 | 0.2070 | 0.0717 | 0.1207 | 153 ps | 10.4 fJ | 0.1868 | 0.0707 | 0.1031 |
+| 0.30 | 0.20 | 0.800 0.240 0.160 1.200 0.360 0.240 | yes | 3.09 | 0.1900 | 0.0677 | 0.1077 | 137 ps | 10.4 fJ | 0.1690 | 0.0639 | 0.0931 |
+| 0.40 | 0.20 | 0.800 0.320 0.160 1.200 0.480 0.240 | yes | 3.00 | 0.1860 | 0.0687 | 0.1037 | 125 ps | 10.6 fJ | 0.1646 | 0.0635 | 0.0897 |
+| 0.30 | 0.25 | 0.800 0.240 0.200 1.200 0.360 0.300 | yes | 3.22 | 0.2010 | 0.0797 | 0.1057 | 140 ps | 10.6 fJ | 0.1796 | 0.0747 | 0.0917 |
 | 0.50 | 0.50 | 0.800 0.400 0.400 1.200 0.600 0.600 | yes | 3.37 | 0.2660 | 0.1227 | 0.1267 | 131 ps | 13.6 fJ | 0.2358 | 0.1087 | 0.1115 |
 
-Layout check of the chosen sizes: drawn, 7 sites (build/thesis/layout/L130_r1_0p20_r2_0p45/build/gds/ixst_inv_1.gds).
+Layout check of the chosen sizes: drawn, 7 sites (build/thesis/layout/L130_r1_0p20_r2_0p20/build/gds/ixst_inv_1.gds).
 
 ## Context from the thesis
 
