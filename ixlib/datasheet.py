@@ -848,6 +848,32 @@ def _runs_section(sheet):
     return ["## Runs", "", _table(["Run", "Command", "Commit", "Date"], sheet["runs"]), ""]
 
 
+def _timing_table(timing, cell, other):
+    rows = []
+    for row in timing:
+        if row["kind"] != "delay":
+            continue
+        slew = next(entry for entry in timing if entry["kind"] == "slew" and
+                    all(entry[key] == row[key] for key in ("corner", "arc", "load", "edge")))
+        rows.append([row["corner"], row["arc"], f"{row['load']:g}", row["edge"], _ns(row["ours"]),
+                     _ns(row["theirs"]), _ns(slew["ours"]), _ns(slew["theirs"])])
+    return _table(["Corner", "Arc", "Load (pF)", "Output", f"Delay {cell} (ns)", f"Delay {other} (ns)",
+                   f"Slew {cell} (ns)", f"Slew {other} (ns)"], rows)
+
+
+def _energy_table(energy, cell, other):
+    rows = []
+    for row in energy:
+        if row["edge"] != "rise":
+            continue
+        fall = next(entry for entry in energy if entry["edge"] == "fall" and
+                    all(entry[key] == row[key] for key in ("corner", "arc", "load")))
+        rows.append([row["corner"], row["arc"], f"{row['load']:g}", _fj(row["ours"]), _fj(row["theirs"]),
+                     _fj(fall["ours"]), _fj(fall["theirs"])])
+    return _table(["Corner", "Arc", "Load (pF)", f"Rising output {cell} (fJ)", f"Rising output {other} (fJ)",
+                   f"Falling output {cell} (fJ)", f"Falling output {other} (fJ)"], rows)
+
+
 def render(sheet):
     cell, kit_cell = sheet["cell"], sheet["kit"]
     ours, theirs = sheet["ours"], sheet["theirs"]
@@ -912,32 +938,14 @@ def render(sheet):
              f"Delay runs from 50% of the input to 50% of the output, and slew is the output's 20% to 80% time. "
              f"Every figure is the Liberty table value at an input slew of {SLEW_NS:g} ns (runs lib and kit-char).",
              ""]
-    rows = []
-    for row in sheet["timing"]:
-        if row["kind"] != "delay":
-            continue
-        slew = next(other for other in sheet["timing"] if other["kind"] == "slew" and
-                    all(other[key] == row[key] for key in ("corner", "arc", "load", "edge")))
-        rows.append([row["corner"], row["arc"], f"{row['load']:g}", row["edge"], _ns(row["ours"]),
-                     _ns(row["theirs"]), _ns(slew["ours"]), _ns(slew["theirs"])])
-    text += [_table(["Corner", "Arc", "Load (pF)", "Output", f"Delay {cell} (ns)", f"Delay {kit_cell} (ns)",
-                     f"Slew {cell} (ns)", f"Slew {kit_cell} (ns)"], rows), ""]
+    text += [_timing_table(sheet["timing"], cell, kit_cell), ""]
 
     # energy
     text += ["## Internal energy", "",
              f"Internal energy is the supply energy of one output edge less leakage and, on a rising output, "
              f"the load's CV2. Every figure is the Liberty internal_power value at an input slew of {SLEW_NS:g} ns "
              f"(runs lib and kit-char).", ""]
-    rows = []
-    for row in sheet["energy"]:
-        if row["edge"] != "rise":
-            continue
-        fall = next(other for other in sheet["energy"] if other["edge"] == "fall" and
-                    all(other[key] == row[key] for key in ("corner", "arc", "load")))
-        rows.append([row["corner"], row["arc"], f"{row['load']:g}", _fj(row["ours"]), _fj(row["theirs"]),
-                     _fj(fall["ours"]), _fj(fall["theirs"])])
-    text += [_table(["Corner", "Arc", "Load (pF)", f"Rising output {cell} (fJ)", f"Rising output {kit_cell} (fJ)",
-                     f"Falling output {cell} (fJ)", f"Falling output {kit_cell} (fJ)"], rows), ""]
+    text += [_energy_table(sheet["energy"], cell, kit_cell), ""]
 
     # capacitance and leakage
     text += ["## Input capacitance and leakage", "",
