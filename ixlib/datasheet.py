@@ -1,4 +1,5 @@
-"""Datasheets of ixlib cells beside a kit cell, from Liberty, LEF, the Schmitt benches and ngspice sweeps."""
+"""Datasheets of ixlib cells beside a kit cell and, on request, a second ixlib cell, from Liberty, LEF, the
+Schmitt benches and ngspice sweeps."""
 
 import argparse
 import csv
@@ -973,6 +974,9 @@ def render(sheet):
              f"{side} (run datasheet). The dashed curves are the falling sweeps{overlap}.", "",
              f"![Transfer curves of {cell} and {kit_cell}]({sheet['plot'].name})", ""]
 
+    if sheet.get("beside"):
+        text += _beside_section(sheet["beside"])
+
     # cross-checks
     text += ["## Cross-checks", "",
              f"Each kind of figure above was compared at one point with a second method (run datasheet), and "
@@ -1049,6 +1053,153 @@ def liberty_runs(both, root):
             ["kit-char", "`make kit-char`", f"{kit_commit} (the last commit before its Liberty was written)", kit_date]]
 
 
+# SECOND IXLIB CELL
+
+@dataclass
+class Beside:
+    cell: str
+    other: str
+    ours: dict  # corner name: Liberty figures of the cell
+    theirs: dict  # the same of the other cell
+    size: tuple  # width um, height um, sites
+    other_size: tuple
+    timing: list
+    energy: list
+    hysteresis: dict = None  # corner name: (cell V, other V), each the least over its own sweeps
+
+
+def _pin_names(figures, directions):
+    return sorted(pin.name for pin in figures.pins if pin.direction in directions)
+
+
+def beside_cell(cell, other, ours, size, root=ROOT, read=cell_figures, slew=SLEW_NS, loads=LOADS_PF):
+    """The cell beside another cell of our Liberty and LEF with the same pins, arc for arc at the same table
+    points; ours holds the cell's figures at each corner."""
+    if other == cell:
+        raise DatasheetError(f"{cell} cannot be set beside itself")
+    root = Path(root)
+    theirs = {corner: read(root / OUR_LIBERTY.format(corner=corner), other) for corner in CORNERS}
+    for corner in CORNERS:
+        for what, directions in (("input", ("input",)), ("output", ("output",)), ("supply", ("power", "ground"))):
+            mine, its = _pin_names(ours[corner], directions), _pin_names(theirs[corner], directions)
+            if mine != its:
+                raise DatasheetError(f"{other} has {what} pins {', '.join(its) or 'none'} at {corner}, "
+                                     f"{cell} has {', '.join(mine) or 'none'}")
+    arcs = {arc: arc for arc in ours[CORNERS[0]].arcs}
+    return Beside(cell, other, ours, theirs, size, lef_width(root / OUR_LEF, other),
+                  timing_rows(ours, theirs, arcs, slew, loads), energy_rows(ours, theirs, arcs, slew, loads))
+
+
+def beside_hysteresis(sweeps, cell, other):
+    """{corner: (cell V, other V)}, each the least over that cell's own sweeps at the corner."""
+    found = {}
+    for corner in CORNERS:
+        missing = [name for name in (cell, other) if not sweeps.get((name, corner))]
+        if missing:
+            raise DatasheetError(f"no sweep of {_listed(missing)} at {corner}")
+        found[corner] = tuple(least_hysteresis(sweeps[(name, corner)]).hysteresis for name in (cell, other))
+    return found
+
+
+def ratio_span(pairs, what):
+    """(least, greatest) ratio of the first value of each pair to the second."""
+    ratios = []
+    for mine, its in pairs:
+        if its <= 0 or mine < 0:
+            raise DatasheetError(f"no ratio of {what} from {mine:g} and {its:g}")
+        ratios.append(mine / its)
+    if not ratios:
+        raise DatasheetError(f"no {what} to compare")
+    return min(ratios), max(ratios)
+
+
+def beside_ratios(beside, corner=CORNERS[0]):
+    """{figure: (least, greatest)} of the cell's figures over the other cell's at one corner. Internal energy
+    is compared as the sum of a rising and a falling output, because one edge alone can be negative."""
+    ours, theirs = beside.ours[corner], beside.theirs[corner]
+    timing = [row for row in beside.timing if row["corner"] == corner]
+    cycles = {}
+    for row in beside.energy:
+        if row["corner"] == corner:
+            mine, its = cycles.get((row["arc"], row["load"]), (0.0, 0.0))
+            cycles[(row["arc"], row["load"])] = (mine + row["ours"], its + row["theirs"])
+    return {
+        "capacitance": ratio_span([(pin.capacitance, theirs.capacitance(pin.name)) for pin in ours.inputs],
+                                  "input capacitance"),
+        "delay": ratio_span([(row["ours"], row["theirs"]) for row in timing if row["kind"] == "delay"], "delay"),
+        "slew": ratio_span([(row["ours"], row["theirs"]) for row in timing if row["kind"] == "slew"], "slew"),
+        "energy": ratio_span(cycles.values(), "internal energy of a rising and a falling output"),
+        "leakage": ratio_span([(ours.leakage_mean, theirs.leakage_mean)], "mean leakage"),
+        "area": ratio_span([(ours.area, theirs.area)], "area"),
+    }
+
+
+def _span(span):
+    least, greatest = (f"{value:.2f}" for value in span)
+    return least if least == greatest else f"{least} to {greatest}"
+
+
+def beside_summary(beside, corner=CORNERS[0]):
+    ratios = beside_ratios(beside, corner)
+    text = (f"At {corner} the figures of {beside.cell} are {_span(ratios['capacitance'])} times those of "
+            f"{beside.other} for input capacitance, {_span(ratios['delay'])} for delay, "
+            f"{_span(ratios['slew'])} for output slew, {_span(ratios['energy'])} for the internal energy of a "
+            f"rising and a falling output together, {_span(ratios['leakage'])} for mean leakage and "
+            f"{_span(ratios['area'])} for area ({beside.size[2]} sites against {beside.other_size[2]})")
+    if beside.hysteresis:
+        mine, its = beside.hysteresis[corner]
+        text += (f", and the least hysteresis of {beside.cell} is {_mv(mine)} mV against {_mv(its)} mV "
+                 f"for {beside.other}")
+    return text + "."
+
+
+def beside_checks(beside):
+    """Area and mean leakage of the other cell, each against a second source."""
+    typical = CORNERS[0]
+    figures = beside.theirs[typical]
+    width, height, _ = beside.other_size
+    return [Check(f"{beside.other} leakage, mean, {typical}", "pW", figures.leakage_mean,
+                  sum(figures.leakage.values()) / len(figures.leakage), "mean of the Liberty states", LEAKAGE_SHARE),
+            Check(f"{beside.other} area", "um2", figures.area, width * height, "LEF width times height",
+                  floor=AREA_UM2)]
+
+
+def _beside_section(beside):
+    cell, other = beside.cell, beside.other
+    typical = CORNERS[0]
+    text = [f"## Beside {other}", "",
+            f"We also set {cell} beside {other}, our own cell with the same pins. The two are compared arc for arc "
+            f"and pin for pin from our Liberty and LEF, at the input slew and loads used above (run lib). "
+            f"{beside_summary(beside)}", ""]
+
+    width, _, sites = beside.size
+    other_width, _, other_sites = beside.other_size
+    text += ["### Size", "", _table(["", cell, other], [
+        ["Width (um)", f"{width:.2f}", f"{other_width:.2f}"],
+        ["Width (CoreSite sites)", sites, other_sites],
+        ["Area (um2)", f"{beside.ours[typical].area:.2f}", f"{beside.theirs[typical].area:.2f}"]]), ""]
+
+    if beside.hysteresis:
+        rows = [[corner, _mv(mine), _mv(its)] for corner, (mine, its) in beside.hysteresis.items()]
+        text += ["### Hysteresis", "",
+                 f"Each figure is the least over DC sweeps up and down in {SWEEP_STEP_V * 1e3:g} mV steps of each "
+                 f"input in each side state, on each cell's extracted netlist (run datasheet).", "",
+                 _table(["Corner", f"{cell} (mV)", f"{other} (mV)"], rows), ""]
+
+    text += ["### Delay and output slew", "", _timing_table(beside.timing, cell, other), ""]
+    text += ["### Internal energy", "", _energy_table(beside.energy, cell, other), ""]
+
+    rows = []
+    for corner in CORNERS:
+        for pin in beside.ours[corner].inputs:
+            rows.append([corner, f"{pin.name} capacitance (fF)", _ff(pin.capacitance),
+                         _ff(beside.theirs[corner].capacitance(pin.name))])
+        rows.append([corner, "Leakage, mean (pW)", _pw(beside.ours[corner].leakage_mean),
+                     _pw(beside.theirs[corner].leakage_mean)])
+    text += ["### Input capacitance and leakage", "", _table(["Corner", "Figure", cell, other], rows), ""]
+    return text
+
+
 # MAIN
 
 STINV_TEXT = (f"The bench figure is the switching level on a rising input less the one on a falling input, read "
@@ -1059,33 +1210,33 @@ SPEC_TEXT = ("The bench figure is the {row} row of the last sign-off run, on the
              "side state (run datasheet).")
 
 
-def timing_rows(ours, theirs, arcs):
+def timing_rows(ours, theirs, arcs, slew=SLEW_NS, loads=LOADS_PF):
     rows = []
     for corner in CORNERS:
         for (related, output), (kit_related, kit_output) in arcs.items():
-            for load in LOADS_PF:
+            for load in loads:
                 for edge in ("rise", "fall"):
                     for kind, table in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
                         rows.append({"corner": corner, "arc": f"{related} to {output}", "load": load, "edge": edge,
                                      "kind": kind,
-                                     "ours": ours[corner].point(related, output, table, SLEW_NS, load),
-                                     "theirs": theirs[corner].point(kit_related, kit_output, table, SLEW_NS, load)})
+                                     "ours": ours[corner].point(related, output, table, slew, load),
+                                     "theirs": theirs[corner].point(kit_related, kit_output, table, slew, load)})
     return rows
 
 
-def energy_rows(ours, theirs, arcs):
+def energy_rows(ours, theirs, arcs, slew=SLEW_NS, loads=LOADS_PF):
     rows = []
     for corner in CORNERS:
         for (related, output), (kit_related, kit_output) in arcs.items():
-            for load in LOADS_PF:
+            for load in loads:
                 for edge in ("rise", "fall"):
                     rows.append({"corner": corner, "arc": f"{related} to {output}", "load": load, "edge": edge,
-                                 "ours": ours[corner].energy(related, output, edge, SLEW_NS, load),
-                                 "theirs": theirs[corner].energy(kit_related, kit_output, edge, SLEW_NS, load)})
+                                 "ours": ours[corner].energy(related, output, edge, slew, load),
+                                 "theirs": theirs[corner].energy(kit_related, kit_output, edge, slew, load)})
     return rows
 
 
-def build(cell, kit_cell, out, work, command, root=ROOT):
+def build(cell, kit_cell, out, work, command, root=ROOT, beside=None):
     root = Path(root)
     today = datetime.date.today().isoformat()
 
@@ -1101,6 +1252,7 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
     arcs = {(related, output): (pins[related], kit_output) for related, output in ours[typical.name].arcs}
     timing = timing_rows(ours, theirs, arcs)
     energy = energy_rows(ours, theirs, arcs)
+    paired = beside_cell(cell, beside, ours, both.size, root) if beside else None
 
     # Schmitt bench of the cell, if it has one
     spec_row = SPEC_ROWS.get(cell)
@@ -1119,7 +1271,8 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
 
     # ngspice runs
     logic_cells = {cell: logic(ours[typical.name]), kit_cell: logic(theirs[typical.name])}
-    work, netlists, ports = prepare_runs(work, logic_cells, root)
+    other_logic = logic(paired.theirs[typical.name]) if paired and bench else None
+    work, netlists, ports = prepare_runs(work, list(logic_cells) + ([beside] if other_logic else []), root)
     sweeps = {}
     try:
         for corner in corners.values():
@@ -1131,6 +1284,11 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
                     run_sweep(logic_cell, ports[name], netlists[name], corner,
                               work / f"sweep_{name}_{corner.name}" / f"{index}", sweep)
                     for index, sweep in enumerate(chosen)]
+            if other_logic:
+                sweeps[(beside, corner.name)] = [
+                    run_sweep(other_logic, ports[beside], netlists[beside], corner,
+                              work / f"sweep_{beside}_{corner.name}" / f"{index}", sweep)
+                    for index, sweep in enumerate(sensitised(other_logic))]
         leakage, levels = {}, {}
         for name in logic_cells:
             leakage[name], levels[name] = run_leakage(logic_cells[name], ports[name], netlists[name], typical,
@@ -1139,6 +1297,8 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
                                SLEW_NS, LOADS_PF[0], leakage[cell])
     except (spice.SpiceError, function.FunctionError) as error:
         raise DatasheetError(str(error)) from None
+    if other_logic:
+        paired.hysteresis = beside_hysteresis(sweeps, cell, beside)
     if cell in STINV_CELLS:
         hysteresis, bench_command = run_bench(cell, work, root)
         bench_run = [BENCH, f"`{' '.join(bench_command)}`", tree_state(root), today]
@@ -1186,6 +1346,8 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
             checks.append(Check(f"{cell} hysteresis, {corner}", "mV", hysteresis[corner] * 1e3, swept.hysteresis * 1e3,
                                 "DC sweeps up and down", floor=HYSTERESIS_V * 1e3))
     checks += area_checks(both)
+    if paired:
+        checks += beside_checks(paired)
     judge(checks)
 
     # plot and text
@@ -1199,7 +1361,7 @@ def build(cell, kit_cell, out, work, command, root=ROOT):
              "kit_size": both.kit_size, "pins": pins, "logic": logic_cells[cell], "bench": bench,
              "hysteresis": hysteresis if bench else None, "sweeps": sweeps,
              "plotted_side": swept_input(logic_cells[cell])[2], "timing": timing, "energy": energy, "checks": checks,
-             "plot": plot_path, "runs": runs, "command": command}
+             "plot": plot_path, "runs": runs, "command": command, "beside": paired}
     path = out / f"{cell}.md"
     path.write_text(render(sheet))
     return path
@@ -1222,6 +1384,8 @@ def main(argv=None):
                         help=f"kit cell to compare with (default {KIT_CELL}, or {flopsheet.KIT_FLOP} for a flop)")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheets"))
     parser.add_argument("--work", default=None, help="folder of the runs (default build/datasheet/CELL)")
+    parser.add_argument("--beside", default=None, metavar="CELL",
+                        help="also compare with this ixlib cell of the same pins, from our own Liberty and LEF")
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
     work = args.work or ROOT / "build" / "datasheet" / args.cell
@@ -1229,9 +1393,11 @@ def main(argv=None):
     try:
         require_clean()
         if flopsheet.is_flop(ROOT / OUR_LIBERTY.format(corner=CORNERS[0]), args.cell):
+            if args.beside:
+                raise DatasheetError(f"{args.cell} is a flop; --beside compares combinational cells only")
             path = flopsheet.build(args.cell, args.kit or flopsheet.KIT_FLOP, args.out, work, command)
         else:
-            path = build(args.cell, args.kit or KIT_CELL, args.out, work, command)
+            path = build(args.cell, args.kit or KIT_CELL, args.out, work, command, beside=args.beside)
     # Under python -m this module runs as __main__, so the DatasheetError that flopsheet raises is another class.
     except (DatasheetError, flopsheet.DatasheetError, setup.SetupError, function.FunctionError) as error:
         print(f"ixlib.datasheet: {error}", file=sys.stderr)

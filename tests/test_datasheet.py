@@ -513,3 +513,198 @@ def test_three_input_sheet_beside_the_kit_inverter(figures, tmp_path):
     assert "A from 0 to the supply and back with B at 0 and C at 1 (run datasheet)" in text
     # The function's bars would split the Markdown cell.
     assert "| Y | output |  | (A&B)\\|(A&C)\\|(B&C) |" in text
+
+
+# SECOND IXLIB CELL
+
+SIZES = {"dsvote": (2.88, 3.78, 6), "dsmaj": (1.92, 3.78, 4)}
+
+
+def our_root(tmp_path, slow_text=None, text=None):
+    """A project root whose Liberty at both corners and LEF are the fixtures, or the text given for the
+    Liberty, and slow_text for the slow corner's."""
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lef").mkdir()
+    for corner in CORNERS:
+        liberty = text or LIBERTY.read_text()
+        if slow_text is not None and corner != CORNERS[0]:
+            liberty = slow_text
+        (tmp_path / datasheet.OUR_LIBERTY.format(corner=corner)).write_text(liberty)
+    (tmp_path / datasheet.OUR_LEF).write_text(LEF.read_text())
+    return tmp_path
+
+
+def at_corners(cell):
+    figures = datasheet.cell_figures(LIBERTY, cell)
+    return {corner: figures for corner in CORNERS}
+
+
+def beside(tmp_path, cell="dsvote", other="dsmaj", slow_text=None, text=None):
+    return datasheet.beside_cell(cell, other, at_corners(cell), SIZES.get(cell),
+                                 our_root(tmp_path, slow_text, text), slew=0.01, loads=(0.01, 0.02))
+
+
+def test_beside_pairs_every_arc_pin_for_pin(tmp_path):
+    found = beside(tmp_path)
+    assert found.other_size == (1.92, 3.78, 4)
+    rows = {(row["corner"], row["arc"], row["load"], row["edge"], row["kind"]): (row["ours"], row["theirs"])
+            for row in found.timing}
+    assert len(rows) == len(found.timing) == 2 * 3 * 2 * 2 * 2
+    assert rows[("typ_1p20V_25C", "A to Y", 0.01, "rise", "delay")] == pytest.approx((2.22, 1.11))
+    assert rows[("slow_1p08V_125C", "B to Y", 0.02, "fall", "delay")] == pytest.approx((4.68, 3.12))
+    assert rows[("typ_1p20V_25C", "C to Y", 0.02, "fall", "slew")] == pytest.approx((7.344, 6.12))
+    energy = {(row["arc"], row["load"], row["edge"]): (row["ours"], row["theirs"]) for row in found.energy
+              if row["corner"] == "typ_1p20V_25C"}
+    assert energy[("B to Y", 0.01, "fall")] == pytest.approx((5.688, 7.11))
+
+
+def test_beside_ratios_by_hand(tmp_path):
+    ratios = datasheet.beside_ratios(beside(tmp_path))
+    # C to Y rise at 0.01 ns and 0.01 pF: 9.33 ns over 3.11 ns
+    assert ratios["delay"] == pytest.approx((1.5, 3.0))
+    assert ratios["slew"] == pytest.approx((1.2, 1.2))
+    # B to Y: (4.888 + 5.688) fJ over (6.11 + 7.11) fJ
+    assert ratios["energy"] == pytest.approx((0.8, 1.25))
+    # C: 0.004 pF over 0.002 pF, B: 0.005 pF over 0.005 pF
+    assert ratios["capacitance"] == pytest.approx((1.0, 2.0))
+    assert ratios["leakage"] == pytest.approx((2.0, 2.0))
+    assert ratios["area"] == pytest.approx((1.5, 1.5))
+
+
+def test_energy_ratio_takes_both_edges_of_an_arc():
+    # The other cell's falling edge is negative, as the kit inverter's is.
+    energy = [{"corner": "typ_1p20V_25C", "arc": "A to Y", "load": 0.01, "edge": edge, "ours": ours,
+               "theirs": theirs} for edge, ours, theirs in (("rise", 3.0, 3.89), ("fall", 1.0, -0.38))]
+    figures = datasheet.cell_figures(LIBERTY, "dsinv")
+    timing = [{"corner": "typ_1p20V_25C", "kind": kind, "ours": 1.0, "theirs": 1.0} for kind in ("delay", "slew")]
+    found = datasheet.Beside("dsinv", "dsinv2", at_corners("dsinv"), {"typ_1p20V_25C": figures}, None, None,
+                             timing, energy)
+    assert datasheet.beside_ratios(found)["energy"] == pytest.approx((4.0 / 3.51, 4.0 / 3.51))
+
+
+@pytest.mark.parametrize("pairs", [[(1.0, 2.0), (3.0, 1.0), (2.0, 1.0)], [(2.0, 1.0), (3.0, 1.0), (1.0, 2.0)]])
+def test_ratio_span_in_both_orders(pairs):
+    assert datasheet.ratio_span(pairs, "delay") == (0.5, 3.0)
+    assert datasheet.ratio_span(list(reversed(pairs)), "delay") == (0.5, 3.0)
+
+
+@pytest.mark.parametrize("pairs, message", [([(1.0, 0.0)], "no ratio of delay from 1 and 0"),
+                                            ([(1.0, 2.0), (1.0, -0.5)], "no ratio of delay from 1 and -0.5"),
+                                            ([(-1.0, 2.0)], "no ratio of delay from -1 and 2"),
+                                            ([], "no delay to compare")])
+def test_ratio_span_without_a_ratio_fails(pairs, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.ratio_span(pairs, "delay")
+
+
+@pytest.mark.parametrize("backwards", [False, True])
+def test_summary_gives_the_least_and_greatest_ratio(tmp_path, backwards):
+    found = beside(tmp_path)
+    if backwards:
+        found.timing.reverse()
+        found.energy.reverse()
+        for corner in CORNERS:
+            found.ours[corner] = datasheet.CellFigures(**{**vars(found.ours[corner]),
+                                                          "pins": list(reversed(found.ours[corner].pins))})
+    found.hysteresis = {"typ_1p20V_25C": (0.1523, 0.0001), "slow_1p08V_125C": (0.1311, -0.0001)}
+    assert datasheet.beside_summary(found) == (
+        "At typ_1p20V_25C the figures of dsvote are 1.00 to 2.00 times those of dsmaj for input capacitance, "
+        "1.50 to 3.00 for delay, 1.20 for output slew, 0.80 to 1.25 for the internal energy of a rising and a "
+        "falling output together, 2.00 for mean leakage and 1.50 for area (6 sites against 4), and the least "
+        "hysteresis of dsvote is 152.3 mV against 0.1 mV for dsmaj.")
+
+
+def test_beside_section_in_the_sheet(figures, tmp_path):
+    vote = datasheet.cell_figures(LIBERTY, "dsvote")
+    sheet = sheet_of(vote, figures, tmp_path)
+    sheet["beside"] = beside(tmp_path)
+    sheet["beside"].hysteresis = {"typ_1p20V_25C": (0.1523, 0.0001), "slow_1p08V_125C": (0.1311, -0.0001)}
+    text = datasheet.render(sheet)
+    assert text == datasheet.render({**sheet, "beside": None}).replace(
+        "## Cross-checks", "\n".join(datasheet._beside_section(sheet["beside"])) + "\n## Cross-checks")
+    section = text.split("## Beside dsmaj\n")[1].split("## Cross-checks")[0]
+    assert "We also set dsvote beside dsmaj, our own cell with the same pins." in section and "(run lib)" in section
+    assert "the figures of dsvote are 1.00 to 2.00 times those of dsmaj" in section
+    assert "| Width (CoreSite sites) | 6 | 4 |" in section and "| Area (um2) | 10.89 | 7.26 |" in section
+    assert "| slow_1p08V_125C | 131.1 | -0.1 |" in section
+    assert "| typ_1p20V_25C | C to Y | 0.01 | rise | 9.330 | 3.110 | 6.132 | 5.110 |" in section
+    assert "| typ_1p20V_25C | A to Y | 0.02 | 6400.00 | 5120.00 | 7650.00 | 6120.00 |" in section
+    assert "| slow_1p08V_125C | C capacitance (fF) | 4.00 | 2.00 |" in section
+    assert "| typ_1p20V_25C | Leakage, mean (pW) | 270.0 | 135.0 |" in section
+
+
+def test_beside_section_without_sweeps_has_no_hysteresis(tmp_path):
+    section = "\n".join(datasheet._beside_section(beside(tmp_path)))
+    assert "### Hysteresis" not in section and "hysteresis" not in section
+    assert "### Delay and output slew" in section
+
+
+@pytest.mark.parametrize("other, message", [
+    ("dsinv", "dsinv has input pins A at typ_1p20V_25C, dsvote has A, B, C"),
+    ("dsvote", "dsvote cannot be set beside itself"),
+    ("dsnand", "0 cells named dsnand"),
+])
+def test_beside_refuses_another_pin_set_itself_and_a_missing_cell(tmp_path, other, message):
+    with pytest.raises(DatasheetError, match=message):
+        beside(tmp_path, other=other)
+
+
+def test_beside_refuses_one_input_of_another_name(tmp_path):
+    text = LIBERTY.read_text()
+    block = text.split("cell (dsmaj)")[1].split("cell (dsvote)")[0]
+    renamed = text.replace(block, block.replace("pin (C)", "pin (D)"))
+    root = our_root(tmp_path, text=renamed)
+    other = datasheet.cell_figures(root / datasheet.OUR_LIBERTY.format(corner=CORNERS[0]), "dsmaj")
+    assert [pin.name for pin in other.inputs] == ["A", "B", "D"]
+    with pytest.raises(DatasheetError, match="dsmaj has input pins A, B, D at typ_1p20V_25C, dsvote has A, B, C"):
+        datasheet.beside_cell("dsvote", "dsmaj", at_corners("dsvote"), SIZES["dsvote"], root)
+
+
+def test_beside_refuses_a_cell_missing_from_the_lef(tmp_path):
+    root = our_root(tmp_path)
+    (root / datasheet.OUR_LEF).write_text(LEF.read_text().replace("MACRO dsmaj\n", "MACRO dsmajx\n"))
+    with pytest.raises(DatasheetError, match="no MACRO dsmaj with a SIZE"):
+        datasheet.beside_cell("dsvote", "dsmaj", at_corners("dsvote"), SIZES["dsvote"], root, slew=0.01,
+                              loads=(0.01, 0.02))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"1.11, 1.12, 1.13"', '"1.11, 1.1z, 1.13"', "dsmaj A->Y cell_rise"),
+    ("capacitance : 0.002;", "capacitance : 0.0o2;", "dsmaj pin C capacitance: '0.0o2' is not a number"),
+    ("cell_leakage_power : 135;", "cell_leakage_power : lots;", "dsmaj cell_leakage_power"),
+])
+def test_garbled_number_in_the_second_liberty_fails(tmp_path, old, new, message):
+    text = LIBERTY.read_text()
+    assert text.count(old) == 1
+    with pytest.raises(DatasheetError, match=message):
+        beside(tmp_path, slow_text=text.replace(old, new))
+
+
+def test_garbled_second_liberty_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="cannot parse"):
+        beside(tmp_path, slow_text=(CASES / "datasheet_garbled.lib").read_text())
+
+
+@pytest.mark.parametrize("first, second", [(0.15, 0.13), (0.13, 0.15)])
+def test_beside_hysteresis_is_the_least_of_each_cell(first, second):
+    def sweeps_of(name, values):
+        return [datasheet.Sweep(name, "c", "A", "Y", None, None, 0.6 + value, 0.6) for value in values]
+
+    sweeps = {}
+    for corner in CORNERS:
+        sweeps[("dsvote", corner)] = sweeps_of("dsvote", (first, second))
+        sweeps[("dsmaj", corner)] = sweeps_of("dsmaj", (second - 0.12, first - 0.12))
+    found = datasheet.beside_hysteresis(sweeps, "dsvote", "dsmaj")
+    assert found["slow_1p08V_125C"] == pytest.approx((0.13, 0.01))
+    del sweeps[("dsmaj", "slow_1p08V_125C")]
+    with pytest.raises(DatasheetError, match="no sweep of dsmaj at slow_1p08V_125C"):
+        datasheet.beside_hysteresis(sweeps, "dsvote", "dsmaj")
+
+
+def test_beside_is_refused_for_a_flop(monkeypatch, capsys):
+    from ixlib import flopsheet
+
+    monkeypatch.setattr(datasheet, "require_clean", lambda: None)
+    monkeypatch.setattr(flopsheet, "is_flop", lambda path, cell: True)
+    assert datasheet.main(["dsflop", "--beside", "dsmaj"]) == 1
+    assert "dsflop is a flop; --beside compares combinational cells only" in capsys.readouterr().err

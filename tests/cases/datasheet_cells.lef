@@ -13,6 +13,12 @@ MACRO dsmaj
   SITE CoreSite ;
 END dsmaj
 
+MACRO dsvote
+  CLASS CORE ;
+  SIZE 2.88 BY 3.78 ;
+  SITE CoreSite ;
+END dsvote
+
 MACRO dsodd
   CLASS CORE ;
   SIZE 1.445 BY 3.78 ;
