@@ -109,10 +109,15 @@ kit-char: | $(VENV)/.done
 
 # DATASHEETS
 # Each cell beside sg13g2_inv_1, or a flop beside sg13g2_dfrbp_1, whose Liberty kit-char writes again first.
+# DATASHEET_BESIDE_CELL names a second ixlib cell of the same pins for CELL's sheet. ixstmaj3_1 joins
+# DATASHEET_CELLS once lib/ holds its Liberty, because the sheet reads it from there.
 DATASHEET_CELLS := ixst_inv_1 ixmaj3_1 ixdff_1
+DATASHEET_BESIDE_ixstmaj3_1 := ixmaj3_1
+DATASHEET_NETLISTS := $(sort $(foreach cell,$(DATASHEET_CELLS),$(cell) $(DATASHEET_BESIDE_$(cell))))
 
-datasheets: kit-char $(DATASHEET_CELLS:%=build/extracted/%.spice) | $(VENV)/.done
-	$(foreach cell,$(DATASHEET_CELLS),$(PY) -m ixlib.datasheet $(cell) &&) true
+datasheets: kit-char $(DATASHEET_NETLISTS:%=build/extracted/%.spice) | $(VENV)/.done
+	$(foreach cell,$(DATASHEET_CELLS),$(PY) -m ixlib.datasheet $(cell) \
+		$(if $(DATASHEET_BESIDE_$(cell)),--beside $(DATASHEET_BESIDE_$(cell))) &&) true
 
 # TESTS AND SIGN-OFF
 pytest: | $(VENV)/.done

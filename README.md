@@ -38,7 +38,7 @@ A cell or view is signed off only on SIGNOFF PASS, so an exit status of 0 alone 
 | ixlib/char | characteriser: combinational arcs, and flip-flop clock-to-Q, setup, hold, pulse width and leakage |
 | ixlib/liberty.py, ixlib/verilog.py | Liberty writer, and the Verilog writer that adds specify delays |
 | ixlib/thesis | the re-run of the thesis's L and ratio steps (`make thesis`) |
-| ixlib/datasheet.py | datasheet generator (`make datasheets`) |
+| ixlib/datasheet.py | datasheet generator (`make datasheets`), which with `--beside CELL` also compares a cell with another ixlib cell of the same pins |
 | ixlib/study, ixlib/raw.py | critical-charge study and ngspice raw-file reader (`make study`) |
 | cells/CELL/nodes.toml | the nodes a strike may hit, with their class, clock phase and level |
 | tests/faults | deliberate faults that signoff plants in a copy of the project |
