@@ -154,7 +154,7 @@ The changes to the plan after the first cell (routing lessons, TMR cells assembl
      - In a mirror majority with one feedback pair on the C-branch nodes, four of the six sweeps have one feedback device alone on the switching path. Hysteresis of ixst_inv_1 with one device held off fell to 0.109 V and 0.112 V at slow, so ratios chosen with both devices acting leave the voter's row with almost no margin.
      - high
      - The ratio sweep reports one-device hysteresis at slow, and the ratios are chosen so that one device alone gives at least 0.10 V. The stmaj row's wording says that one device alone acts in four sweeps.
-     - The one-device hysteresis of every ratio point at slow in doc/thesis_rerun.md and the choice in tests/test_thesis.py. The stmaj row's about text now names the path of each sweep. The premise did not carry over to the voter, where the schematic reads 7.5 mV at slow (U1), so ixlib:spec:stmaj_hysteresis and plan:fault:ixstmaj3_1_open_feedback stay open.
+     - The one-device hysteresis of every ratio point at slow in doc/thesis_rerun.md. The premise did not carry over to the voter, where the first structure read 7.5 mV at slow (U1). The ST construction puts both feedback devices on every sweep, so the plan dropped the one-device clause in the turn-3 review. `make thesis` at c7f4ca1 chose again on the whole inverter's hysteresis at slow (at least 0.10 V) and took I2/I0 = 0.2 (0.176 V at slow, and 0.060 V with N2 held off, which no longer gates). tests/test_thesis.py holds the new rule just below and at 0.10 V and accepts a point that the old clause refused.
    * - T4
      - At the kit's 7 x 7 grid with every side state, the first four cells and the two kit cells need about 1,370 transients a corner, and CI with the TMR pair comes to about 61 to 67 minutes.
      - medium-high
