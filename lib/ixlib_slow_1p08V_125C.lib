@@ -63,13 +63,13 @@ library (ixlib_slow_1p08V_125C) {
   }
   cell (ixst_inv_1) {
     area : 12.7008;
-    cell_leakage_power : 483.766;
+    cell_leakage_power : 357.745;
     leakage_power () {
-      value : 352.231;
+      value : 201.346;
       when : "!A";
     }
     leakage_power () {
-      value : 615.301;
+      value : 514.143;
       when : "A";
     }
     pg_pin (VDD) {
@@ -85,16 +85,16 @@ library (ixlib_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00453246;
-      rise_capacitance : 0.00453714;
-      fall_capacitance : 0.00452779;
+      capacitance : 0.00454002;
+      rise_capacitance : 0.0045432;
+      fall_capacitance : 0.00453684;
     }
     pin (Y) {
       direction : "output";
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.06935;
+      max_capacitance : 0.07121;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -103,44 +103,44 @@ library (ixlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.126745, 0.773472, 1.96764, 5.2915, 8.75417", \
-            "0.159332, 0.813227, 2.00833, 5.33253, 8.79525", \
-            "0.285749, 0.947744, 2.14515, 5.47042, 8.93339", \
-            "0.72614, 1.5012, 2.70582, 6.03543, 9.49963", \
-            "1.20883, 2.22963, 3.44995, 6.78706, 10.2534" \
+            "0.109016, 0.701839, 1.79509, 4.83767, 8.00718", \
+            "0.142015, 0.740441, 1.83443, 4.87723, 8.04676", \
+            "0.259131, 0.864765, 1.96061, 5.00429, 8.17403", \
+            "0.610838, 1.37716, 2.47948, 5.52697, 8.69776", \
+            "0.971825, 2.05206, 3.16909, 6.22355, 9.39631" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0995307, 0.886663, 2.34608, 6.40791, 10.6391", \
-            "0.100399, 0.887268, 2.34648, 6.40812, 10.6392", \
-            "0.110432, 0.887603, 2.34677, 6.40831, 10.6394", \
-            "0.195969, 0.887891, 2.34704, 6.40852, 10.6396", \
-            "0.256414, 0.933638, 2.34716, 6.40863, 10.6396" \
+            "0.0874797, 0.857951, 2.28544, 6.25817, 10.3965", \
+            "0.0880068, 0.858386, 2.28575, 6.25835, 10.3967", \
+            "0.108623, 0.858649, 2.28596, 6.2585, 10.3968", \
+            "0.219544, 0.86403, 2.28616, 6.25867, 10.3969", \
+            "0.299612, 0.973368, 2.28625, 6.25875, 10.397" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0811336, 0.460881, 1.16386, 3.12116, 5.16031", \
-            "0.119361, 0.502769, 1.20608, 3.16349, 5.20265", \
-            "0.240226, 0.638394, 1.34306, 3.30102, 5.3403", \
-            "0.623855, 1.18039, 1.89617, 3.85898, 5.89943", \
-            "1.06207, 1.86315, 2.62238, 4.59816, 6.64182" \
+            "0.0749372, 0.44256, 1.12211, 3.01399, 4.98496", \
+            "0.112571, 0.483375, 1.16324, 3.0552, 5.02616", \
+            "0.226359, 0.612837, 1.29384, 3.18626, 5.15731", \
+            "0.568816, 1.13324, 1.82349, 3.72001, 5.69205", \
+            "0.945457, 1.77514, 2.5205, 4.42788, 6.40262" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0608217, 0.534974, 1.41555, 3.86684, 6.4204", \
-            "0.0613348, 0.535533, 1.41594, 3.86706, 6.42055", \
-            "0.0818717, 0.535808, 1.41619, 3.86724, 6.42069", \
-            "0.146511, 0.552174, 1.41638, 3.86741, 6.42084", \
-            "0.185529, 0.661519, 1.42456, 3.86748, 6.42091" \
+            "0.0546182, 0.525429, 1.39937, 3.83236, 6.36693", \
+            "0.0549719, 0.525902, 1.39976, 3.83263, 6.36712", \
+            "0.0799584, 0.526159, 1.39999, 3.83282, 6.36728", \
+            "0.149133, 0.55498, 1.40017, 3.83298, 6.36743", \
+            "0.194777, 0.696956, 1.42302, 3.83305, 6.3675" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (ixlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00758128, 0.0195033, 0.0416668, 0.102333, 0.164581", \
-            "0.00736631, 0.019756, 0.0419756, 0.102678, 0.164944", \
-            "0.00931192, 0.02268, 0.0450515, 0.105842, 0.168143", \
-            "0.0175886, 0.0357962, 0.0590022, 0.120264, 0.182736", \
-            "0.026764, 0.0517733, 0.0770956, 0.139369, 0.202163" \
+            "0.00598805, 0.0109308, 0.0201748, 0.0450413, 0.0701602", \
+            "0.0058095, 0.0110301, 0.020307, 0.0451996, 0.0703326", \
+            "0.00670879, 0.0126363, 0.022012, 0.0469687, 0.0721312", \
+            "0.0108258, 0.0202934, 0.0304229, 0.0557898, 0.0811042", \
+            "0.0155918, 0.0292545, 0.0398412, 0.0675708, 0.093191" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00192178, 0.0098916, 0.0246648, 0.0658061, 0.108677", \
-            "0.00202662, 0.0103225, 0.0251273, 0.0662893, 0.109169", \
-            "0.00390588, 0.0136837, 0.0286398, 0.0698628, 0.112758", \
-            "0.0110657, 0.0268873, 0.0434329, 0.0853126, 0.128361", \
-            "0.0193809, 0.0412202, 0.0615842, 0.105356, 0.148858" \
+            "0.00112082, 0.0063313, 0.0160099, 0.0429654, 0.0710564", \
+            "0.00117341, 0.00662564, 0.0163293, 0.0433053, 0.0714069", \
+            "0.00251997, 0.00913016, 0.0189502, 0.0459739, 0.0740878", \
+            "0.00776333, 0.0191686, 0.0303506, 0.0579361, 0.0861811", \
+            "0.0136645, 0.0298374, 0.0442053, 0.0734394, 0.10208" \
           );
         }
       }

@@ -63,13 +63,13 @@ library (ixlib_typ_1p20V_25C) {
   }
   cell (ixst_inv_1) {
     area : 12.7008;
-    cell_leakage_power : 76.8574;
+    cell_leakage_power : 64.2469;
     leakage_power () {
-      value : 70.8819;
+      value : 51.1696;
       when : "!A";
     }
     leakage_power () {
-      value : 82.833;
+      value : 77.3242;
       when : "A";
     }
     pg_pin (VDD) {
@@ -85,16 +85,16 @@ library (ixlib_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00471149;
-      rise_capacitance : 0.00471235;
-      fall_capacitance : 0.00471062;
+      capacitance : 0.00473198;
+      rise_capacitance : 0.00473108;
+      fall_capacitance : 0.00473287;
     }
     pin (Y) {
       direction : "output";
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.1135;
+      max_capacitance : 0.1155;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -103,44 +103,44 @@ library (ixlib_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.078739, 0.473446, 1.19923, 3.21914, 5.32334", \
-            "0.114206, 0.513822, 1.24067, 3.26103, 5.36532", \
-            "0.234732, 0.646744, 1.37574, 3.39731, 5.50192", \
-            "0.611332, 1.18276, 1.92082, 3.9474, 6.05351", \
-            "1.00648, 1.85443, 2.63904, 4.67727, 6.78643" \
+            "0.0684615, 0.431397, 1.09814, 2.95348, 4.88618", \
+            "0.102987, 0.469542, 1.13714, 2.99283, 4.9256", \
+            "0.205807, 0.591678, 1.26107, 3.11778, 5.05083", \
+            "0.491644, 1.08607, 1.76399, 3.62533, 5.55973", \
+            "0.772293, 1.66792, 2.42676, 4.29902, 6.23631" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0610727, 0.545776, 1.44444, 3.94579, 6.55142", \
-            "0.0615289, 0.546099, 1.44467, 3.94591, 6.5515", \
-            "0.0853248, 0.546319, 1.44484, 3.94603, 6.55159", \
-            "0.142642, 0.56284, 1.44499, 3.94615, 6.55169", \
-            "0.185219, 0.675468, 1.45189, 3.94621, 6.55175" \
+            "0.0533444, 0.527898, 1.40706, 3.85385, 6.40263", \
+            "0.0540681, 0.528131, 1.40721, 3.85393, 6.40268", \
+            "0.0885693, 0.528293, 1.40733, 3.85401, 6.40274", \
+            "0.160802, 0.574157, 1.40744, 3.85409, 6.40281", \
+            "0.21443, 0.749669, 1.45035, 3.85414, 6.40285" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0510981, 0.275796, 0.6908, 1.8463, 3.05012", \
-            "0.0892827, 0.317635, 0.733006, 1.88865, 3.09249", \
-            "0.190582, 0.44822, 0.865527, 2.02197, 3.226", \
-            "0.512622, 0.950094, 1.39137, 2.55613, 3.76219", \
-            "0.869267, 1.50929, 2.0728, 3.25971, 4.47157" \
+            "0.0476348, 0.266201, 0.669327, 1.79166, 2.96091", \
+            "0.0848821, 0.306332, 0.709794, 1.83224, 3.00151", \
+            "0.177598, 0.430854, 0.835858, 1.95895, 3.12837", \
+            "0.457254, 0.906813, 1.3388, 2.4685, 3.63952", \
+            "0.760809, 1.41983, 1.99067, 3.14114, 4.31675" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0360313, 0.31699, 0.838448, 2.29053, 3.80321", \
-            "0.0381213, 0.317301, 0.838682, 2.29066, 3.8033", \
-            "0.0633401, 0.317457, 0.838817, 2.29077, 3.80338", \
-            "0.0996817, 0.377276, 0.841318, 2.29086, 3.80347", \
-            "0.123251, 0.500344, 0.916582, 2.2909, 3.8035" \
+            "0.0322731, 0.311791, 0.830379, 2.27451, 3.77894", \
+            "0.0350363, 0.312068, 0.830609, 2.27466, 3.77905", \
+            "0.0618359, 0.312187, 0.830715, 2.27477, 3.77914", \
+            "0.102536, 0.392459, 0.838887, 2.27485, 3.77923", \
+            "0.129154, 0.532523, 0.942436, 2.2749, 3.77926" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (ixlib_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00916554, 0.0240149, 0.0507716, 0.121074, 0.204213", \
-            "0.00959013, 0.0251836, 0.0520756, 0.1225, 0.20558", \
-            "0.0140475, 0.0317047, 0.0589659, 0.12972, 0.212665", \
-            "0.0300438, 0.0575802, 0.0872873, 0.159733, 0.242322", \
-            "0.0456524, 0.0864595, 0.122691, 0.198776, 0.281364" \
+            "0.00742874, 0.0141108, 0.0259544, 0.0554291, 0.0944043", \
+            "0.00757272, 0.0147198, 0.0266488, 0.0562185, 0.0951347", \
+            "0.00975447, 0.0185387, 0.0307531, 0.0606056, 0.0993756", \
+            "0.0182108, 0.0338086, 0.0482811, 0.0797286, 0.118131", \
+            "0.0267296, 0.0500218, 0.0694809, 0.104339, 0.134238" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00211785, 0.0123527, 0.0311427, 0.0834547, 0.137949", \
-            "0.00291481, 0.013987, 0.0328503, 0.0851963, 0.139701", \
-            "0.00662269, 0.021213, 0.0405727, 0.0931158, 0.147667", \
-            "0.020614, 0.0455678, 0.0700516, 0.12495, 0.180062", \
-            "0.0351497, 0.0704135, 0.103617, 0.165044, 0.221828" \
+            "0.00124188, 0.00843416, 0.021642, 0.0584052, 0.0967005", \
+            "0.00183123, 0.00963375, 0.0228949, 0.0596841, 0.0979889", \
+            "0.00467411, 0.0152303, 0.0288776, 0.065819, 0.104159", \
+            "0.01505, 0.0341645, 0.052036, 0.0909052, 0.129701", \
+            "0.0260116, 0.0533058, 0.0781497, 0.12245, 0.162622" \
           );
         }
       }

@@ -9,7 +9,7 @@ module ixst_inv_1 (A, Y);
     not (Y, A);
 
     specify
-        (A => Y) = (0.514, 0.318);
+        (A => Y) = (0.470, 0.306);
     endspecify
 endmodule
 
