@@ -366,6 +366,29 @@ def test_extracted_result_goes_first_and_schematics_compare_like_for_like(tmp_pa
 
 
 @pytest.mark.parametrize("flip", [False, True])
+def test_report_gives_the_least_of_each_class_in_either_order(flip):
+    results = results_of(12.0, 15.0)
+    results["ixstmaj3_1"]["searches"][0]["qcrit_fc"] = 30.0  # yn above Y (23 fC)
+    results["ixstmaj3_1"]["least"] = qcrit.least(results["ixstmaj3_1"]["searches"])
+    if flip:
+        for result in results.values():
+            result["searches"].reverse()
+    text = report.render(results, "python -m ixlib.study")
+    assert "| ixmaj3_1 | 12.0 | yn in 010 | 20.0 | Y in 010 |" in text
+    assert "| ixstmaj3_1 | 30.0 | yn in 010 | 23.0 | Y in 010 |" in text
+    assert "The least of ixmaj3_1 is set by a voter node (yn in 010, 12.0 fC)" in text
+    assert "The least of ixstmaj3_1 is set by its output node (Y in 010, 23.0 fC)" in text
+    assert "Over the voter nodes alone, ixstmaj3_1 reads 2.50 times ixmaj3_1." in text
+
+
+def test_report_without_an_output_node_fails():
+    results = results_of(12.0, 15.0)
+    results["ixstmaj3_1"]["searches"] = results["ixstmaj3_1"]["searches"][:2]
+    with pytest.raises(report.ReportError, match="ixstmaj3_1: the searches need both voter and output nodes"):
+        report.render(results, "python -m ixlib.study")
+
+
+@pytest.mark.parametrize("flip", [False, True])
 def test_report_picks_least_movement_and_worst_charge_in_either_order(flip):
     results = results_of(12.0, 15.0)
     if flip:

@@ -106,6 +106,50 @@ def like_for_like(mirror, schmitt):
             f"of {AIM:g}.")
 
 
+def class_least(result):
+    """{class: the least search entry of that class}, over every node and state of the result."""
+    by_class = {}
+    for entry in result["searches"]:
+        by_class.setdefault(entry["class"], []).append(entry)
+    return {kind: qcrit.least(entries) for kind, entries in by_class.items()}
+
+
+def _where(entry):
+    return f"{entry['node']} in {entry['state']}"
+
+
+def class_table(results):
+    lines = ["| cell | least over the voter nodes (fC) | where | least at the output node (fC) | where |",
+             "|---|---:|---|---:|---|"]
+    for result in results:
+        least = class_least(result)
+        if "voter" not in least or "output" not in least:
+            raise ReportError(f"{_name(result)}: the searches need both voter and output nodes, found "
+                              f"{', '.join(sorted(least))}")
+        voter, output = least["voter"], least["output"]
+        lines.append(f"| {_name(result)} | {short(voter)} | {_where(voter)} | {short(output)} | {_where(output)} |")
+    return lines
+
+
+def bound_text(mirror, schmitt):
+    """Which class sets each voter's least, and the ratio of the voter nodes alone."""
+    sentences = []
+    for result in (mirror, schmitt):
+        least = class_least(result)
+        voter, output = least["voter"], least["output"]
+        if qcrit.order(output) < qcrit.order(voter):
+            sentences.append(f"The least of {_name(result)} is set by its output node ({_where(output)}, "
+                             f"{short(output)} fC), below its least voter node ({_where(voter)}, {short(voter)} fC).")
+        else:
+            sentences.append(f"The least of {_name(result)} is set by a voter node ({_where(voter)}, "
+                             f"{short(voter)} fC), and its output node reads {short(output)} fC at least.")
+    low, high = class_least(mirror)["voter"], class_least(schmitt)["voter"]
+    if low["qcrit_fc"] is not None and high["qcrit_fc"] is not None:
+        sentences.append(f"Over the voter nodes alone, {SCHMITT} reads {high['qcrit_fc'] / low['qcrit_fc']:.2f} "
+                         f"times {MIRROR}.")
+    return " ".join(sentences)
+
+
 def stamp(result):
     run = result["run"]
     return f"`{run['command']}`, commit {run['commit']}, {run['date']}"
@@ -201,6 +245,7 @@ def qcrit_section(results, schematics=None):
     lines += node_rows(cells, state_names, "not run")
     lines += least_table(cells, "in")
     lines += ["", ratio_text(mirror, schmitt)]
+    lines += ["", *class_table(cells), "", bound_text(mirror, schmitt)]
     standing_in = [result["cell"] for result in cells if result["netlist_kind"] != "extracted"]
     if standing_in:
         lines += ["", f"There is no extracted result of {' or '.join(standing_in)}, so its figures come from the "
