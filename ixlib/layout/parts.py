@@ -64,15 +64,61 @@ def strip(cell, names, x, *, bottom=None, top=None, pitch=None):
     return devices
 
 
+def columns(cell, lower, upper, x, *, bottom, top, pitch=None):
+    """Place an nMOS strip under a pMOS strip so that their gates share columns, drawing nothing.
+
+    Each column pitch is the wider of the two rows' least pitches, or the pitch asked for
+    by a pair of either row's names. Diffusions apart or at two heights are joined later
+    by fill().
+    """
+    where = f"{cell.plan_path}: columns"
+    if len(lower) != len(upper) or not lower:
+        raise LayoutError(f"{where}: {len(lower)} nMOS and {len(upper)} pMOS devices do not pair up")
+    pairs = list(zip(lower, lower[1:])) + list(zip(upper, upper[1:]))
+    wanted = {}
+    for pair, value in dict(pitch or {}).items():
+        if tuple(pair) not in pairs:
+            raise LayoutError(f"{where}: pitch names {pair}, which are not neighbours in either row")
+        index = pairs.index(tuple(pair)) % (len(lower) - 1)
+        wanted[index] = max(wanted.get(index, 0.0), value)
+    n = [cell.device(name) for name in lower]
+    p = [cell.device(name) for name in upper]
+    wrong = [device.name for device in n if not device.nmos] + [device.name for device in p if device.nmos]
+    if wrong:
+        raise LayoutError(f"{where}: {', '.join(wrong)} is in the wrong row")
+
+    def put(device, at):
+        if device.nmos:
+            return device.place(at, bottom=_by_name(bottom, device.name, f"{where} bottom"))
+        return device.place(at, top=_by_name(top, device.name, f"{where} top"))
+
+    put(n[0], x)
+    put(p[0], x)
+    for index in range(1, len(n)):
+        here = n[index - 1].gate.xc
+        put(n[index], here)
+        put(p[index], here)
+        least = max(diffusion_pitch(n[index - 1], n[index]), diffusion_pitch(p[index - 1], p[index]))
+        step = wanted.get(index - 1, least)
+        if step < least - 1e-9:
+            raise LayoutError(f"{where}: pitch {step:g} um from {lower[index - 1]}/{upper[index - 1]} to "
+                              f"{lower[index]}/{upper[index]} is below their least {least:g} um")
+        put(n[index], row.snap(here + step))
+        put(p[index], row.snap(here + step))
+    return n, p
+
+
 def fill(cell, left, right):
-    """Activ across a shared diffusion whose two sides sit at different heights.
+    """Activ across a shared diffusion whose two sides sit at different heights or apart.
 
     Two Activs that overlap only at a corner pinch to less than the least Activ width,
-    so the diffusion between the gates is drawn as one piece over both heights.
+    so the diffusion between the gates is drawn as one piece over both heights. A pitch
+    wider than the two Activs reach leaves a gap, which is bridged the same way.
     """
     a, b = left.activ, right.activ
     nested = (a.y0 <= b.y0 + 1e-9 and b.y1 <= a.y1 + 1e-9) or (b.y0 <= a.y0 + 1e-9 and a.y1 <= b.y1 + 1e-9)
-    if nested:
+    apart = b.x0 > a.x1 + 1e-9
+    if nested and not apart:
         return None
     x0 = left.gate.x1 + row.POLY_ACTIV_SPACE
     x1 = right.gate.x0 - row.POLY_ACTIV_SPACE
@@ -170,10 +216,11 @@ def clear_of_bar(device, side):
     return row.snap(y0 - row.POLY_SPACE - (device.poly.y1 - device.activ.y1))
 
 
-def bar(cell, side, names, x0=None, x1=None):
+def bar(cell, side, names, x0=None, x1=None, reach=False):
     """GatPoly under the nMOS row (low) or over the pMOS row (high) that joins the gates named.
 
-    Every other gate over the bar's span must clear it by a GatPoly space.
+    Every other gate over the bar's span must clear it by a GatPoly space. With reach, a
+    named gate whose GatPoly ends short of the bar is drawn down (or up) to it.
     """
     y0, y1 = bar_span(side)
     devices = [cell.device(name) for name in names]
@@ -182,10 +229,13 @@ def bar(cell, side, names, x0=None, x1=None):
         raise LayoutError(f"{cell.plan_path}: {', '.join(wrong)} cannot reach a {side} bar")
     left = min([device.gate.x0 for device in devices] + ([x0] if x0 is not None else []))
     right = max([device.gate.x1 for device in devices] + ([x1] if x1 is not None else []))
+    short = []
     for device in devices:
-        reach = device.poly.y0 <= y1 + 1e-9 if side == "low" else device.poly.y1 >= y0 - 1e-9
-        if not reach:
+        touches = device.poly.y0 <= y1 + 1e-9 if side == "low" else device.poly.y1 >= y0 - 1e-9
+        if not touches and not reach:
             raise LayoutError(f"{cell.plan_path}: {device.name} GatPoly ends short of the {side} bar")
+        if not touches:
+            short.append(device)
     for device in cell.devices.values():
         if not device.placed or device.name in names or device.nmos != (side == "low"):
             continue
@@ -195,6 +245,12 @@ def bar(cell, side, names, x0=None, x1=None):
         if gap < row.POLY_SPACE - 1e-9:
             raise LayoutError(f"{cell.plan_path}: {device.name} GatPoly is {gap:g} um from the {side} bar of "
                               f"{', '.join(names)}; it must clear it by {row.POLY_SPACE} um")
+    for device in short:
+        gate = device.gate
+        if side == "low":
+            cell.poly(gate.x0, y0, gate.x1, device.poly.y0)
+        else:
+            cell.poly(gate.x0, device.poly.y1, gate.x1, y1)
     return cell.poly(left, y0, right, y1)
 
 
