@@ -1,0 +1,262 @@
+from ixlib.layout import LayoutError
+from ixlib.layout import template as row
+from ixlib.layout.parts import Channel, bar, column, columns, diffusion_pitch, fill, jog, least_height, on_track, rail
+
+WIDTH = 18 * row.SITE
+
+# Every gate is drawn by the plan: straight columns, the feedback pair's jog and two bars.
+GATES = {name: "none" for name in (
+    "N0A1", "N0B1", "N0C", "N0A2", "N0B2", "N1A1", "N1B1", "N1C", "N1A2", "N1B2", "NF", "NO",
+    "P0A1", "P0B1", "P0C", "P0A2", "P0B2", "P1A1", "P1B1", "P1C", "P1A2", "P1B2", "PF", "PO",
+)}
+
+# Gates left to right, with the diffusion nets between them (. a break in the diffusion):
+#   pMOS  VSS PF  z ----- z  B pab0 A VDD C pc0 B z A pc0 . pc1 C z A pab1 B yn B pc1 A yn . VDD yn Y
+#   nMOS      VDD NF x       B nab0 A VSS C nc0 B x A nc0 . nc1 C x A nab1 B yn B nc1 A yn . VSS yn Y
+# The first group is the rail copy, the second the output copy. PF stands left of NF, and
+# its z diffusion runs under the VDD wall of NF to the rail copy. PF takes VSS down the
+# left side, so neither supply wall crosses a signal.
+# nc and pc run under the nMOS row and over the pMOS row. In the middle channel, from
+# the bottom: x, the band of the input pins (with the C track), the yn link to the
+# feedback gates, and z. A is joined on a bar over the pMOS row and B on one under the
+# nMOS row.
+RAIL_N = ("N0B1", "N0A1", "N0C", "N0B2", "N0A2")
+RAIL_P = ("P0B1", "P0A1", "P0C", "P0B2", "P0A2")
+OUT_N = ("N1C", "N1A1", "N1B1", "N1B2", "N1A2")
+OUT_P = ("P1C", "P1A1", "P1B1", "P1B2", "P1A2")
+
+SPACE = row.METAL1_SPACE
+WIRE = row.METAL1_WIDTH
+PAD_HALF = row.CONT_SIZE / 2 + row.METAL1_CONT_END  # half width of a gate contact's Metal1
+PAD_POLY = row.CONT_SIZE / 2 + row.CONT_POLY_ENCLOSURE
+TRACK_MARGIN = 0.02                                 # a pin covers its track by at least this
+PIN_HALF = least_height(row.PIN_LENGTH) / 2         # half width of an input pin of least area
+
+
+def edges(cell):
+    """Activ bottom of the nMOS copies and top of the pMOS ones, clear of the wires under and over them."""
+    lowest, highest = [], []
+    for name in RAIL_N + OUT_N + ("NF",):
+        device = cell.device(name).place(0.0, bottom=row.NMOS_FLOOR)
+        lowest.append(min(device.left.y0, device.right.y0))
+    for name in RAIL_P + OUT_P + ("PF",):
+        device = cell.device(name).place(0.0, top=row.PMOS_CEILING)
+        highest.append(max(device.left.y1, device.right.y1))
+    lift = max(row.LOW_CHANNEL[1] + SPACE - min(lowest), 0.0)
+    drop = max(max(highest) - (row.HIGH_CHANNEL[0] - SPACE), 0.0)
+    return row.snap(row.NMOS_FLOOR + lift), row.snap(row.PMOS_CEILING - drop)
+
+
+def layout(cell, origin, shift):
+    """Place every device with the first rail-copy gate at x = origin and return the wiring plan."""
+    where = cell.plan_path
+    bottom, top = edges(cell)
+
+    # NETWORK COPIES
+    n, p = columns(cell, RAIL_N, RAIL_P, origin, bottom=bottom, top=top)
+    n_out, p_out = columns(cell, OUT_N, OUT_P, 0.0, bottom=bottom, top=top)
+    start = max(
+        n[-1].activ.x1 + row.ACTIV_SPACE - n_out[0].activ.x0,
+        p[-1].activ.x1 + row.ACTIV_SPACE - p_out[0].activ.x0,
+        n[-1].right.x1 + SPACE - n_out[0].left.x0,
+        p[-1].right.x1 + SPACE - p_out[0].left.x0,
+    )
+    n_out, p_out = columns(cell, OUT_N, OUT_P, row.snap(start), bottom=bottom, top=top)
+
+    # FEEDBACK PAIR
+    # NF shares x with the rail copy. Its gate contact sits right of its VDD wall and a
+    # GatPoly space left of the first rail-copy column, which sets NF's pitch.
+    nf, pf = cell.device("NF"), cell.device("PF")
+    nf.place(0.0, bottom=bottom)
+    wall_right = nf.left.x1 - nf.gate.xc
+    clear = n[0].gate.x0 - row.POLY_SPACE - PAD_POLY - (wall_right + SPACE + PAD_HALF)
+    nf.place(n[0].gate.xc, bottom=bottom)
+    pitch = max(diffusion_pitch(nf, n[0]), n[0].gate.xc - clear)
+    nf.place(row.snap(n[0].gate.xc - pitch), bottom=bottom)
+    feedback_x = row.snap(nf.left.x1 + SPACE + PAD_HALF)
+    if p[0].left.x0 - nf.left.x1 < SPACE - 1e-9:
+        raise LayoutError(f"{where}: the VDD wall of NF is closer than {SPACE} um to the z contact of P0B1")
+
+    # PF takes the column left of NF whose VSS contact clears the VDD wall.
+    pf.place(0.0, top=top)
+    pf.place(row.snap(nf.left.x0 - SPACE - (pf.left.x1 - pf.gate.xc)), top=top)
+    if pf.activ.x1 > p[0].activ.x0 + 1e-9 or diffusion_pitch(pf, p[0]) > p[0].gate.xc - pf.gate.xc + 1e-9:
+        raise LayoutError(f"{where}: PF does not fit left of the rail copy")
+
+    # TRACKS
+    floor = max(max(device.left.y1, device.right.y1) for device in n + n_out)
+    ceiling = min(min(device.left.y0, device.right.y0) for device in p + p_out)
+    try:
+        x_track, band, yn_track, z_track = Channel(floor, ceiling).stack(WIRE, row.PIN_LENGTH, WIRE, WIRE)
+    except LayoutError as error:
+        raise LayoutError(f"{where}: {error}; narrow the network copies") from None
+    feedback_y = row.snap((yn_track[0] + yn_track[1]) / 2)
+    bridge = min(pf.activ.y0, p[0].activ.y0)
+    if feedback_y + row.POLY_WIDTH / 2 > pf.poly.y0 + 1e-9 or feedback_y + PAD_POLY + row.POLY_ACTIV_SPACE > bridge + 1e-9:
+        raise LayoutError(f"{where}: PF (w {pf.w:g} um) reaches down into the feedback gate contact; narrow PF")
+
+    # OUTPUT INVERTER
+    wall = n_out[-1].right
+    no, po = cell.device("NO"), cell.device("PO")
+    no.place(0.0, bottom=row.NMOS_FLOOR)
+    po.place(0.0, top=row.PMOS_CEILING)
+    inverter_x = max(
+        wall.x1 + SPACE - min(no.left.x0, po.left.x0),
+        n_out[-1].activ.x1 + row.ACTIV_SPACE - no.activ.x0,
+        p_out[-1].activ.x1 + row.ACTIV_SPACE - po.activ.x0,
+    )
+    inverter_x = row.snap(inverter_x + shift)
+    no.place(inverter_x, bottom=row.NMOS_FLOOR)
+    po.place(inverter_x, top=row.PMOS_CEILING)
+
+    # The gate contact sits left of the gate, so the Y wire runs straight over the drain contacts.
+    y_wire = (min(no.right.x0, po.right.x0), max(no.right.x1, po.right.x1))
+    inverter_gate_x = row.snap(y_wire[0] - SPACE - PAD_HALF)
+    if inverter_gate_x + PAD_POLY < no.gate.x0 - 1e-9:
+        raise LayoutError(f"{where}: the output inverter's gate contact misses its gate")
+
+    return {
+        "n": n, "p": p, "n_out": n_out, "p_out": p_out,
+        "x": x_track, "band": band, "yn": yn_track, "z": z_track,
+        "feedback": (feedback_x, feedback_y), "y": y_wire, "inverter_gate": inverter_gate_x,
+    }
+
+
+def pins(plan):
+    c, a, b = (device.gate.xc for device in plan["n_out"][:3])
+    return {net: (x - PIN_HALF, x + PIN_HALF) for net, x in (("C", c), ("A", a), ("B", b))}
+
+
+def extent(cell, plan):
+    pf, nf = cell.device("PF"), cell.device("NF")
+    no, po = cell.device("NO"), cell.device("PO")
+    left = min(pf.activ.x0 - row.ACTIV_SPACE / 2, nf.activ.x0 - row.ACTIV_SPACE / 2, pf.left.x0 - row.EDGE_MARGIN)
+    right = max(no.activ.x1 + row.ACTIV_SPACE / 2, po.activ.x1 + row.ACTIV_SPACE / 2, plan["y"][1] + row.EDGE_MARGIN)
+    return left, right
+
+
+def choose(cell):
+    """Least origin and inverter shift that put every pin on a track."""
+    steps = int(round(row.SITE / row.GRID))
+    plan = layout(cell, 0.0, 0.0)
+    start = row.snap(-extent(cell, plan)[0])
+    for step in range(steps):
+        origin = row.snap(start + step * row.GRID)
+        plan = layout(cell, origin, 0.0)
+        spans = pins(plan)
+        if not all(on_track(*spans[net], TRACK_MARGIN) for net in ("A", "B", "C")):
+            continue
+        for shift_step in range(steps):
+            plan = layout(cell, origin, row.snap(shift_step * row.GRID))
+            if on_track(*plan["y"], TRACK_MARGIN):
+                return plan
+    raise LayoutError(f"{cell.plan_path}: no placement puts pins A, B, C and Y on tracks")
+
+
+def inverter_gate_y(cell, plan):
+    """Height of the output inverter's gate contact and of the yn wire that feeds it."""
+    no, po = cell.device("NO"), cell.device("PO")
+    low = max(no.activ.y1 + row.CONT_POLY_ACTIV_SPACE + row.CONT_SIZE / 2, no.left.y1 + SPACE + WIRE / 2)
+    high = min(po.activ.y0 - row.CONT_POLY_ACTIV_SPACE - row.CONT_SIZE / 2, po.left.y0 - SPACE - WIRE / 2)
+    if high < low - 1e-9:
+        raise LayoutError(f"{cell.plan_path}: NO (w {no.w:g} um) and PO (w {po.w:g} um) leave no room for their "
+                          f"gate contact; narrow NO or PO")
+    middle = row.snap((plan["band"][0] + plan["band"][1]) / 2)
+    return row.snap(min(max(middle, low), high))
+
+
+def draw(cell):
+    plan = choose(cell)
+    where = cell.plan_path
+    n, p, n_out, p_out = plan["n"], plan["p"], plan["n_out"], plan["p_out"]
+    nf, pf, no, po = (cell.device(name) for name in ("NF", "PF", "NO", "PO"))
+    left, right = extent(cell, plan)
+    if left < -1e-9 or right > cell.width + 1e-9:
+        raise LayoutError(f"{where}: needs {right - left:g} um, the cell is {cell.width:g} um wide")
+
+    # DIFFUSIONS
+    for row_devices in (n, p, n_out, p_out):
+        for before, after in zip(row_devices, row_devices[1:]):
+            fill(cell, before, after)
+    fill(cell, nf, n[0])
+    fill(cell, pf, p[0])
+    pf.bare("right")
+    for first, second in ((n[0], n[1]), (p[0], p[1]), (n_out[1], n_out[2]), (p_out[1], p_out[2])):
+        first.bare("right")
+        second.bare("left")
+
+    # GATE POLY
+    for lower, upper in list(zip(n + n_out, p + p_out)) + [(no, po)]:
+        column(cell, lower, upper)
+    feedback_x, feedback_y = plan["feedback"]
+    jog(cell, nf, pf, row.snap(feedback_y - row.POLY_WIDTH / 2))
+    bar(cell, "low", ["N0B1", "N0B2", "N1B1", "N1B2"], reach=True)
+    bar(cell, "high", ["P0A1", "P0A2", "P1A1", "P1A2"], reach=True)
+
+    # SUPPLIES
+    rail(cell, n[1].right, "VSS")
+    rail(cell, p[1].right, "VDD")
+    rail(cell, no.left, "VSS")
+    rail(cell, po.left, "VDD")
+    rail(cell, pf.left, "VSS")
+    rail(cell, nf.left, "VDD")
+
+    # NC AND PC UNDER AND OVER THE ROWS
+    low0, low1 = row.LOW_CHANNEL
+    high0, high1 = row.HIGH_CHANNEL
+    for first, second in ((n[2].right, n[4].right), (n_out[0].left, n_out[3].right)):
+        for contact in (first, second):
+            cell.metal(contact.x0, low0, contact.x1, contact.y1)
+        cell.metal(first.x0, low0, second.x1, low1)
+    for first, second in ((p[2].right, p[4].right), (p_out[0].left, p_out[3].right)):
+        for contact in (first, second):
+            cell.metal(contact.x0, contact.y0, contact.x1, high1)
+        cell.metal(first.x0, high0, second.x1, high1)
+
+    # X AND Z
+    x0, x1 = plan["x"]
+    shared = (min(nf.right.x0, n[0].left.x0), max(nf.right.x1, n[0].left.x1))
+    for contact in (n[0].left, n[3].right, n_out[0].right):
+        cell.metal(contact.x0, contact.y0, contact.x1, x1)
+    cell.metal(shared[0], min(nf.right.y0, n[0].left.y0), shared[1], x1)
+    cell.metal(shared[0], x0, n_out[0].right.x1, x1)
+    z0, z1 = plan["z"]
+    for contact in (p[0].left, p[3].right, p_out[0].right):
+        cell.metal(contact.x0, z0, contact.x1, contact.y1)
+    cell.metal(p[0].left.x0, z0, p_out[0].right.x1, z1)
+
+    # YN
+    # Both yn contact pairs join on the bottom and top tracks, and the last pair is one wall.
+    wall_n, wall_p = n_out[4].right, p_out[4].right
+    for contact in (n_out[2].right, wall_n):
+        cell.metal(contact.x0, contact.y0, contact.x1, x1)
+    for contact in (p_out[2].right, wall_p):
+        cell.metal(contact.x0, z0, contact.x1, contact.y1)
+    cell.metal(n_out[2].right.x0, x0, wall_n.x1, x1)
+    cell.metal(p_out[2].right.x0, z0, wall_p.x1, z1)
+    cell.metal(wall_n.x0, wall_n.y0, wall_n.x1, wall_p.y1)
+
+    # feedback gates on the yn link
+    yn0, yn1 = plan["yn"]
+    cell.gate_contact(feedback_x, feedback_y)
+    cell.metal(feedback_x - PAD_HALF, yn0, wall_n.x1, yn1)
+
+    # output inverter
+    gate_y = inverter_gate_y(cell, plan)
+    pad = cell.gate_contact(plan["inverter_gate"], gate_y)
+    cell.metal(wall_n.x0, pad.y0, pad.x1, pad.y1)
+    y0, y1 = plan["y"]
+    cell.metal(y0, no.right.y0, y1, po.right.y1)
+    cell.pin("Y", y0, no.right.y0, y1, po.right.y1)
+
+    # INPUTS
+    band0, band1 = plan["band"]
+    band_y = row.snap((band0 + band1) / 2)
+    spans = pins(plan)
+    c_rail = cell.gate_contact(n[2].gate.xc, band_y)
+    c_out = cell.gate_contact(n_out[0].gate.xc, band_y)
+    cell.metal(c_rail.x0, c_rail.y0, c_out.x1, c_out.y1)
+    cell.gate_contact(n_out[1].gate.xc, band_y)
+    cell.gate_contact(n_out[2].gate.xc, band_y)
+    for net in ("C", "A", "B"):
+        cell.pin(net, spans[net][0], band0, spans[net][1], band1)
