@@ -304,6 +304,15 @@ def on_track(x0, x1, margin=0.0):
     return first * row.SITE <= x1 - margin + 1e-9
 
 
+def shift_to_track(x0, x1, margin=0.0):
+    """Least shift on the grid, at most one site, that puts x0 to x1 over a routing track by margin."""
+    for step in range(int(round(row.SITE / row.GRID)) + 1):
+        shift = row.snap(step * row.GRID)
+        if on_track(x0 + shift, x1 + shift, margin):
+            return shift
+    raise LayoutError(f"no shift up to {row.SITE} um puts x {x0:g} to {x1:g} over a track by {margin:g} um")
+
+
 def track_within(x0, x1, width=WIRE):
     """x of the routing track nearest the middle of x0 to x1 on which a wire of the width fits, or None."""
     middle = (x0 + x1) / 2
