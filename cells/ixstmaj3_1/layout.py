@@ -1,8 +1,10 @@
 from ixlib.layout import LayoutError
 from ixlib.layout import template as row
-from ixlib.layout.parts import Channel, bar, column, columns, diffusion_pitch, fill, jog, least_height, on_track, rail
+from ixlib.layout.parts import (
+    Channel, bar, column, columns, diffusion_pitch, fill, jog, least_height, on_track, rail, riser, shift_to_track,
+)
 
-WIDTH = 18 * row.SITE
+WIDTH = 19 * row.SITE
 
 # Every gate is drawn by the plan: straight columns, the feedback pair's jog and two bars.
 GATES = {name: "none" for name in (
@@ -10,16 +12,17 @@ GATES = {name: "none" for name in (
     "P0A1", "P0B1", "P0C", "P0A2", "P0B2", "P1A1", "P1B1", "P1C", "P1A2", "P1B2", "PF", "PO",
 )}
 
-# Gates left to right, with the diffusion nets between them (. a break in the diffusion):
-#   pMOS  VSS PF  z ----- z  B pab0 A VDD C pc0 B z A pc0 . pc1 C z A pab1 B yn B pc1 A yn . VDD yn Y
-#   nMOS      VDD NF x       B nab0 A VSS C nc0 B x A nc0 . nc1 C x A nab1 B yn B nc1 A yn . VSS yn Y
-# The first group is the rail copy, the second the output copy. PF stands left of NF, and
-# its z diffusion runs under the VDD wall of NF to the rail copy. PF takes VSS down the
-# left side, so neither supply wall crosses a signal.
-# nc and pc run under the nMOS row and over the pMOS row. In the middle channel, from
-# the bottom: x, the band of the input pins (with the C track), the yn link to the
-# feedback gates, and z. A is joined on a bar over the pMOS row and B on one under the
-# nMOS row.
+# Gates left to right, with the diffusion nets between them (~ a diffusion under a wall,
+# . a break in the diffusion, | the riser column of the A and B bars):
+#   pMOS  VSS PF z ~~~~~~ z B pab0 A VDD C pc0 B z A pc0 . pc1 C z A pab1 B yn B pc1 A yn | VDD yn Y
+#   nMOS           VDD NF x B nab0 A VSS C nc0 B x A nc0 . nc1 C x A nab1 B yn B nc1 A yn | VSS yn Y
+# The first group of five is the rail copy and the second the output copy. The VDD wall
+# of NF crosses PF's z diffusion, and PF takes VSS down the left side, so neither supply
+# wall crosses a signal wire.
+# nc and pc run under the nMOS row and over the pMOS row. The middle channel holds, from
+# the bottom, x, C, the yn link to the feedback gates, and z. A is joined on a bar over
+# the pMOS row and B on one under the nMOS row; both bars rise into the middle channel
+# past the output copy, where their pins stand one over the other.
 RAIL_N = ("N0B1", "N0A1", "N0C", "N0B2", "N0A2")
 RAIL_P = ("P0B1", "P0A1", "P0C", "P0B2", "P0A2")
 OUT_N = ("N1C", "N1A1", "N1B1", "N1B2", "N1A2")
@@ -30,7 +33,9 @@ WIRE = row.METAL1_WIDTH
 PAD_HALF = row.CONT_SIZE / 2 + row.METAL1_CONT_END  # half width of a gate contact's Metal1
 PAD_POLY = row.CONT_SIZE / 2 + row.CONT_POLY_ENCLOSURE
 TRACK_MARGIN = 0.02                                 # a pin covers its track by at least this
-PIN_HALF = least_height(row.PIN_LENGTH) / 2         # half width of an input pin of least area
+UPRIGHT_HALF = row.CONT_SIZE / 2 + row.METAL1_CONT_END  # half height of an upright contact's Metal1
+PIN_TALL = least_height(WIRE)                           # a pin one wire wide needs this height for its area
+STEPS = int(round(row.SITE / row.GRID))
 
 
 def edges(cell):
@@ -47,7 +52,7 @@ def edges(cell):
     return row.snap(row.NMOS_FLOOR + lift), row.snap(row.PMOS_CEILING - drop)
 
 
-def layout(cell, origin, shift):
+def layout(cell, origin):
     """Place every device with the first rail-copy gate at x = origin and return the wiring plan."""
     where = cell.plan_path
     bottom, top = edges(cell)
@@ -87,7 +92,7 @@ def layout(cell, origin, shift):
     floor = max(max(device.left.y1, device.right.y1) for device in n + n_out)
     ceiling = min(min(device.left.y0, device.right.y0) for device in p + p_out)
     try:
-        x_track, band, yn_track, z_track = Channel(floor, ceiling).stack(WIRE, row.PIN_LENGTH, WIRE, WIRE)
+        x_track, c_track, yn_track, z_track = Channel(floor, ceiling).stack(WIRE, WIRE, WIRE, WIRE)
     except LayoutError as error:
         raise LayoutError(f"{where}: {error}; narrow the network copies") from None
     feedback_y = row.snap((yn_track[0] + yn_track[1]) / 2)
@@ -95,21 +100,38 @@ def layout(cell, origin, shift):
     if feedback_y + row.POLY_WIDTH / 2 > pf.poly.y0 + 1e-9 or feedback_y + PAD_POLY + row.POLY_ACTIV_SPACE > bridge + 1e-9:
         raise LayoutError(f"{where}: PF (w {pf.w:g} um) reaches down into the feedback gate contact; narrow PF")
 
-    # OUTPUT INVERTER
+    # C PIN
+    # Between the x and yn contacts of the output copy, over the bare nab1 diffusion, the
+    # pin runs down from the C track across the x track's height.
+    c_pin = (n_out[0].right.x1 + SPACE, n_out[2].right.x0 - SPACE)
+    if c_pin[1] - c_pin[0] < least_height(c_track[1] - x_track[0]) - 1e-9 or not on_track(*c_pin, TRACK_MARGIN):
+        c_pin = None
+
+    # A AND B PINS
+    # A riser from each bar meets the middle channel past the output copy, A's from the
+    # top and B's from the bottom, one over the other on a routing track.
     wall = n_out[-1].right
+    riser_x = max(
+        wall.x1 + SPACE + WIRE / 2,
+        max(n_out[-1].activ.x1, p_out[-1].activ.x1) + row.CONT_POLY_ACTIV_SPACE + row.CONT_SIZE / 2,
+    )
+    riser_x = row.snap(riser_x + shift_to_track(riser_x - WIRE / 2, riser_x + WIRE / 2, TRACK_MARGIN))
+
+    # OUTPUT INVERTER
+    # The gate contact sits left of the gate, so the Y wire runs straight over the drain contacts.
     no, po = cell.device("NO"), cell.device("PO")
     no.place(0.0, bottom=row.NMOS_FLOOR)
     po.place(0.0, top=row.PMOS_CEILING)
     inverter_x = max(
-        wall.x1 + SPACE - min(no.left.x0, po.left.x0),
-        n_out[-1].activ.x1 + row.ACTIV_SPACE - no.activ.x0,
-        p_out[-1].activ.x1 + row.ACTIV_SPACE - po.activ.x0,
+        riser_x + WIRE / 2 + SPACE - min(no.left.x0, po.left.x0),
+        riser_x + row.CONT_SIZE / 2 + row.CONT_POLY_ACTIV_SPACE - min(no.activ.x0, po.activ.x0),
     )
-    inverter_x = row.snap(inverter_x + shift)
     no.place(inverter_x, bottom=row.NMOS_FLOOR)
     po.place(inverter_x, top=row.PMOS_CEILING)
-
-    # The gate contact sits left of the gate, so the Y wire runs straight over the drain contacts.
+    y_wire = (min(no.right.x0, po.right.x0), max(no.right.x1, po.right.x1))
+    inverter_x = row.snap(inverter_x + shift_to_track(*y_wire, TRACK_MARGIN))
+    no.place(inverter_x, bottom=row.NMOS_FLOOR)
+    po.place(inverter_x, top=row.PMOS_CEILING)
     y_wire = (min(no.right.x0, po.right.x0), max(no.right.x1, po.right.x1))
     inverter_gate_x = row.snap(y_wire[0] - SPACE - PAD_HALF)
     if inverter_gate_x + PAD_POLY < no.gate.x0 - 1e-9:
@@ -117,14 +139,10 @@ def layout(cell, origin, shift):
 
     return {
         "n": n, "p": p, "n_out": n_out, "p_out": p_out,
-        "x": x_track, "band": band, "yn": yn_track, "z": z_track,
-        "feedback": (feedback_x, feedback_y), "y": y_wire, "inverter_gate": inverter_gate_x,
+        "x": x_track, "c": c_track, "yn": yn_track, "z": z_track,
+        "feedback": (feedback_x, feedback_y), "c_pin": c_pin,
+        "riser": riser_x, "y": y_wire, "inverter_gate": inverter_gate_x,
     }
-
-
-def pins(plan):
-    c, a, b = (device.gate.xc for device in plan["n_out"][:3])
-    return {net: (x - PIN_HALF, x + PIN_HALF) for net, x in (("C", c), ("A", a), ("B", b))}
 
 
 def extent(cell, plan):
@@ -136,33 +154,34 @@ def extent(cell, plan):
 
 
 def choose(cell):
-    """Least origin and inverter shift that put every pin on a track."""
-    steps = int(round(row.SITE / row.GRID))
-    plan = layout(cell, 0.0, 0.0)
+    """Least origin that puts pin C on a track; the layout puts A, B and Y on theirs."""
+    plan = layout(cell, 0.0)
     start = row.snap(-extent(cell, plan)[0])
-    for step in range(steps):
-        origin = row.snap(start + step * row.GRID)
-        plan = layout(cell, origin, 0.0)
-        spans = pins(plan)
-        if not all(on_track(*spans[net], TRACK_MARGIN) for net in ("A", "B", "C")):
-            continue
-        for shift_step in range(steps):
-            plan = layout(cell, origin, row.snap(shift_step * row.GRID))
-            if on_track(*plan["y"], TRACK_MARGIN):
-                return plan
-    raise LayoutError(f"{cell.plan_path}: no placement puts pins A, B, C and Y on tracks")
+    for step in range(STEPS):
+        plan = layout(cell, row.snap(start + step * row.GRID))
+        if plan["c_pin"] is not None:
+            return plan
+    raise LayoutError(f"{cell.plan_path}: no placement puts pin C on a track")
 
 
-def inverter_gate_y(cell, plan):
-    """Height of the output inverter's gate contact and of the yn wire that feeds it."""
+def levels(cell, plan):
+    """Heights of the output inverter's gate contact, and of the B and A contacts under and over it."""
     no, po = cell.device("NO"), cell.device("PO")
+    where = cell.plan_path
     low = max(no.activ.y1 + row.CONT_POLY_ACTIV_SPACE + row.CONT_SIZE / 2, no.left.y1 + SPACE + WIRE / 2)
     high = min(po.activ.y0 - row.CONT_POLY_ACTIV_SPACE - row.CONT_SIZE / 2, po.left.y0 - SPACE - WIRE / 2)
     if high < low - 1e-9:
-        raise LayoutError(f"{cell.plan_path}: NO (w {no.w:g} um) and PO (w {po.w:g} um) leave no room for their "
+        raise LayoutError(f"{where}: NO (w {no.w:g} um) and PO (w {po.w:g} um) leave no room for their "
                           f"gate contact; narrow NO or PO")
-    middle = row.snap((plan["band"][0] + plan["band"][1]) / 2)
-    return row.snap(min(max(middle, low), high))
+
+    # The B pin hangs under its contact and the A pin stands over its own.
+    apart = row.snap(WIRE / 2 + SPACE + UPRIGHT_HALF)
+    low = max(low, row.LOW_CHANNEL[0] + PIN_TALL - UPRIGHT_HALF + apart)
+    high = min(high, row.HIGH_CHANNEL[1] - PIN_TALL + UPRIGHT_HALF - apart)
+    if high < low - 1e-9:
+        raise LayoutError(f"{where}: no room for pins A and B over and under the output inverter's gate wire")
+    gate_y = row.snap((low + high) / 2)
+    return gate_y, row.snap(gate_y - apart), row.snap(gate_y + apart)
 
 
 def draw(cell):
@@ -190,8 +209,9 @@ def draw(cell):
         column(cell, lower, upper)
     feedback_x, feedback_y = plan["feedback"]
     jog(cell, nf, pf, row.snap(feedback_y - row.POLY_WIDTH / 2))
-    bar(cell, "low", ["N0B1", "N0B2", "N1B1", "N1B2"], reach=True)
-    bar(cell, "high", ["P0A1", "P0A2", "P1A1", "P1A2"], reach=True)
+    riser_x = plan["riser"]
+    bar(cell, "low", ["N0B1", "N0B2", "N1B1", "N1B2"], x1=riser_x + row.POLY_WIDTH / 2, reach=True)
+    bar(cell, "high", ["P0A1", "P0A2", "P1A1", "P1A2"], x1=riser_x + row.POLY_WIDTH / 2, reach=True)
 
     # SUPPLIES
     rail(cell, n[1].right, "VSS")
@@ -242,7 +262,7 @@ def draw(cell):
     cell.metal(feedback_x - PAD_HALF, yn0, wall_n.x1, yn1)
 
     # output inverter
-    gate_y = inverter_gate_y(cell, plan)
+    gate_y, b_y, a_y = levels(cell, plan)
     pad = cell.gate_contact(plan["inverter_gate"], gate_y)
     cell.metal(wall_n.x0, pad.y0, pad.x1, pad.y1)
     y0, y1 = plan["y"]
@@ -250,13 +270,17 @@ def draw(cell):
     cell.pin("Y", y0, no.right.y0, y1, po.right.y1)
 
     # INPUTS
-    band0, band1 = plan["band"]
-    band_y = row.snap((band0 + band1) / 2)
-    spans = pins(plan)
-    c_rail = cell.gate_contact(n[2].gate.xc, band_y)
-    c_out = cell.gate_contact(n_out[0].gate.xc, band_y)
-    cell.metal(c_rail.x0, c_rail.y0, c_out.x1, c_out.y1)
-    cell.gate_contact(n_out[1].gate.xc, band_y)
-    cell.gate_contact(n_out[2].gate.xc, band_y)
-    for net in ("C", "A", "B"):
-        cell.pin(net, spans[net][0], band0, spans[net][1], band1)
+    # C: both gates on the C track, pin down across the x track's height
+    c0, c1 = plan["c"]
+    c_y = row.snap((c0 + c1) / 2)
+    pin0, pin1 = plan["c_pin"]
+    c_rail = cell.gate_contact(n[2].gate.xc, c_y)
+    cell.gate_contact(n_out[0].gate.xc, c_y)
+    cell.metal(c_rail.x0, c0, pin1, c1)
+    cell.pin("C", pin0, x0, pin1, c1)
+
+    # B under the inverter's gate wire and A over it, on the risers of their bars
+    riser(cell, riser_x, "low", b_y, upright=True)
+    riser(cell, riser_x, "high", a_y, upright=True)
+    cell.pin("B", riser_x - WIRE / 2, b_y + UPRIGHT_HALF - PIN_TALL, riser_x + WIRE / 2, b_y + UPRIGHT_HALF)
+    cell.pin("A", riser_x - WIRE / 2, a_y - UPRIGHT_HALF, riser_x + WIRE / 2, a_y - UPRIGHT_HALF + PIN_TALL)
