@@ -431,6 +431,57 @@ def test_strip_takes_a_wider_pitch_and_refuses_one_just_below_the_least(tmp_path
         parts.strip(cell, ["NA", "NB"], 1.0, bottom=row.NMOS_FLOOR, pitch={("NA", "NB"): 0.505})
 
 
+@pytest.mark.parametrize("widths", [(0.30, 0.30), (0.45, 0.30), (0.30, 0.45)])
+def test_fill_bridges_two_activs_just_apart(tmp_path, widths):
+    cell = canvas(tmp_path, ("NA", "sg13_lv_nmos", widths[0]), ("NB", "sg13_lv_nmos", widths[1]))
+    parts.strip(cell, ["NA", "NB"], 1.0, bottom=row.NMOS_FLOOR, pitch={("NA", "NB"): 0.81})
+    assert not rects(cell, row.ACTIV)
+
+    a, b = parts.strip(cell, ["NA", "NB"], 1.0, bottom=row.NMOS_FLOOR, pitch={("NA", "NB"): 0.815})
+    fill, = rects(cell, row.ACTIV)
+    assert (fill.x0, fill.x1) == pytest.approx((a.gate.x1 + 0.07, b.gate.x0 - 0.07))
+    assert (fill.y0, fill.y1) == pytest.approx((row.NMOS_FLOOR, row.NMOS_FLOOR + max(widths)))
+
+
+def column_case(tmp_path):
+    return canvas(tmp_path, ("NA", "sg13_lv_nmos"), ("NB", "sg13_lv_nmos"),
+                  ("PA", "sg13_lv_pmos", 0.45), ("PB", "sg13_lv_pmos", 0.45))
+
+
+@pytest.mark.parametrize("bottom, top", [
+    ({"NA": 0.48, "NB": 0.71}, 3.30),
+    (0.48, {"PA": 3.30, "PB": 3.07}),
+])
+def test_columns_take_the_wider_pitch_of_either_row(tmp_path, bottom, top):
+    cell = column_case(tmp_path)
+    n, p = parts.columns(cell, ["NA", "NB"], ["PA", "PB"], 1.0, bottom=bottom, top=top)
+    assert n[1].gate.xc - n[0].gate.xc == pytest.approx(0.405 + 0.065 + row.POLY_ACTIV_SPACE)
+    assert (p[0].gate.xc, p[1].gate.xc) == pytest.approx((n[0].gate.xc, n[1].gate.xc))
+    assert not rects(cell, row.ACTIV) and not rects(cell, row.GATPOLY)
+
+
+def test_columns_take_a_wider_pitch_and_refuse_one_just_below_the_least(tmp_path):
+    cell = column_case(tmp_path)
+    bottom = {"NA": 0.48, "NB": 0.71}
+    n, p = parts.columns(cell, ["NA", "NB"], ["PA", "PB"], 1.0, bottom=bottom, top=3.30, pitch={("PA", "PB"): 0.54})
+    assert p[1].gate.xc - p[0].gate.xc == pytest.approx(0.54)
+    with pytest.raises(LayoutError, match="pitch 0.535 um from NA/PA to NB/PB is below their least 0.54 um"):
+        parts.columns(cell, ["NA", "NB"], ["PA", "PB"], 1.0, bottom=bottom, top=3.30, pitch={("PA", "PB"): 0.535})
+
+
+@pytest.mark.parametrize("lower, upper, options, message", [
+    (["NA", "NB"], ["PA"], {}, "2 nMOS and 1 pMOS devices do not pair up"),
+    (["NA", "PB"], ["PA", "NB"], {}, "PB, NB is in the wrong row"),
+    (["NA", "NB"], ["PA", "PB"], {"pitch": {("NB", "NA"): 0.6}}, r"pitch names \('NB', 'NA'\), which are not neighbours"),
+    (["NA", "NB"], ["PA", "PB"], {"top": {"PA": 3.30}}, "columns top gives no edge for PB"),
+])
+def test_columns_with_garbled_input_fail(tmp_path, lower, upper, options, message):
+    cell = column_case(tmp_path)
+    options = dict({"bottom": 0.48, "top": 3.30}, **options)
+    with pytest.raises(LayoutError, match=message):
+        parts.columns(cell, lower, upper, 1.0, **options)
+
+
 @pytest.mark.parametrize("options, message", [
     ({"bottom": 0.48, "top": 1.2}, "exactly one of bottom and top"),
     ({}, "exactly one of bottom and top"),
@@ -575,6 +626,22 @@ def test_bar_refuses_gates_that_cannot_reach_it(tmp_path):
         parts.bar(cell, "high", ["NA"])
 
 
+def test_bar_with_reach_draws_a_short_gate_down_to_it(tmp_path):
+    cell = bar_case(tmp_path, 0.71)
+    parts.bar(cell, "low", ["NA", "NB"], reach=True)
+    nb = cell.device("NB")
+    stub = [rect for rect in rects(cell, row.GATPOLY) if rect.width == pytest.approx(0.13)]
+    assert len(stub) == 1
+    assert (stub[0].x0, stub[0].y0, stub[0].y1) == pytest.approx((nb.gate.x0, 0.22, nb.poly.y0))
+
+
+def test_bar_with_reach_leaves_a_gate_that_just_reaches(tmp_path):
+    cell = bar_case(tmp_path, 0.53)
+    assert cell.device("NB").poly.y0 == pytest.approx(0.35)
+    parts.bar(cell, "low", ["NA", "NB"], reach=True)
+    assert len(rects(cell, row.GATPOLY)) == 1
+
+
 def test_riser_keeps_a_poly_space_from_activ(tmp_path):
     cell = canvas(tmp_path, ("PA", "sg13_lv_pmos", 0.45))
     p = cell.device("PA").place(1.0, top=3.30)
@@ -619,6 +686,17 @@ def test_track_within_takes_the_track_nearest_the_middle(span, track):
 def test_track_within_a_span_just_too_narrow_finds_none():
     assert parts.track_within(0.40, 0.555) is None
     assert parts.track_within(0.405, 0.56) is None
+
+
+def test_shift_to_track_is_the_least_grid_step():
+    assert parts.shift_to_track(0.46, 0.62, 0.02) == pytest.approx(0.0)
+    assert parts.shift_to_track(0.465, 0.625, 0.02) == pytest.approx(0.355)
+
+
+def test_shift_to_track_of_a_span_narrower_than_its_margins_fails():
+    assert parts.shift_to_track(0.50, 0.54, 0.02) == pytest.approx(0.44)
+    with pytest.raises(LayoutError, match="no shift up to 0.48 um puts x 0.5 to 0.535 over a track"):
+        parts.shift_to_track(0.50, 0.535, 0.02)
 
 
 def test_beside_rounds_the_sideways_offset_up_to_the_grid():
@@ -781,3 +859,51 @@ def test_dff_corridors_must_be_a_dict(tmp_path):
         'CORRIDORS = {"CLK": "left", "D": "left", "Q": "right"}', 'CORRIDORS = ["CLK", "D", "Q"]'))
     with pytest.raises(LayoutError, match="CORRIDORS is not a dict"):
         build(DFF, root=root, build_dir=root / "build")
+
+
+# IXSTMAJ3_1
+
+STMAJ = "ixstmaj3_1"
+
+
+def stmaj_project(tmp_path, widths=None):
+    """A project root holding the voter's plan and schematic, and the sizing table with some widths changed."""
+    cell_dir = tmp_path / "cells" / STMAJ
+    cell_dir.mkdir(parents=True)
+    for name in (f"{STMAJ}.cdl", "layout.py"):
+        shutil.copy(ROOT / "cells" / STMAJ / name, cell_dir)
+    lines = []
+    for line in CSV.read_text().splitlines():
+        fields = line.split(",")
+        if fields[0] == STMAJ and fields[1] in (widths or {}):
+            fields[3] = f"{widths[fields[1]]:.3f}"
+        lines.append(",".join(fields))
+    (tmp_path / "sizing").mkdir()
+    (tmp_path / "sizing" / "ixlib.csv").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+def stmaj_build(root):
+    return build(STMAJ, root=root, build_dir=root / "build")
+
+
+OUTPUT_PMOS = ("P1A1", "P1B1", "P1C", "P1A2", "P1B2")
+
+
+def test_stmaj_draws_its_sizes_with_every_pin_on_a_track(tmp_path):
+    gds, width = stmaj_build(stmaj_project(tmp_path))
+    assert width == pytest.approx(19 * row.SITE)
+    expected = sorted(round(device.w_um, 3) for device in sizing.cell_devices(CSV, STMAJ))
+    assert gate_heights(gds) == expected
+    metal, pins, _ = gds_pins(gds)
+    assert sorted(pins) == ["A", "B", "C", "VDD", "VSS", "Y"]
+    for net in ("A", "B", "C", "Y"):
+        assert parts.on_track(pins[net].x0, pins[net].x1, 0.02), net
+        assert pins[net].height >= row.PIN_LENGTH - 1e-9, net
+
+
+def test_stmaj_output_copy_pmos_at_its_limit_draws_and_just_past_is_refused(tmp_path):
+    stmaj_build(stmaj_project(tmp_path / "limit", {name: 0.64 for name in OUTPUT_PMOS}))
+    with pytest.raises(LayoutError, match=r"layout\.py: the middle channel has 1\.53 um, the tracks need 1\.54 um; "
+                                          r"narrow the network copies"):
+        stmaj_build(stmaj_project(tmp_path / "past", {name: 0.65 for name in OUTPUT_PMOS}))
