@@ -74,6 +74,7 @@ class Device:
         self.dx = None
         self.dy = None
         self.bare_sides = set()
+        self.narrow_sides = set()
         self.regions = self._read()
         self._measure()
 
@@ -172,11 +173,18 @@ class Device:
     def placed(self):
         return self.dx is not None
 
-    def bare(self, side):
-        """Leave one side's diffusion without contacts or Metal1, as a node inside a series stack."""
+    def bare(self, side, narrow=False):
+        """Leave one side's diffusion without contacts or Metal1, as a node inside a series stack.
+
+        Narrow, the side's Activ is also cut back to the gate's width, which drops the wide
+        ends that Magic draws around contacts on a narrow device, so a neighbour with a
+        gate of the same span can stand a GatPoly space away.
+        """
         if side not in ("left", "right"):
             raise LayoutError(f"{self.cell}: {self.name}: diffusion side '{side}' is not left or right")
         self.bare_sides.add(side)
+        if narrow:
+            self.narrow_sides.add(side)
         return self
 
     def _at(self, rect):
@@ -242,6 +250,11 @@ class Device:
             contacts, metal = self._side_shapes[side]
             regions[row.CONT] = regions[row.CONT] - contacts
             regions[row.METAL1] = regions[row.METAL1] - metal
+        gate, activ = self._gate, self._activ
+        for side in sorted(self.narrow_sides):
+            x0, x1 = (activ.x0, gate.x0) if side == "left" else (gate.x1, activ.x1)
+            beside = db.Region([box(x0, activ.y0, x1, gate.y0), box(x0, gate.y1, x1, activ.y1)])
+            regions[row.ACTIV] = regions[row.ACTIV] - beside
         return {key: region.transformed(trans) for key, region in regions.items()}
 
 
