@@ -58,6 +58,10 @@ def layout(cell, origin):
     bottom, top = edges(cell)
 
     # NETWORK COPIES
+    # nab0 and pab0 carry no wire, so the gates on them close up to a GatPoly space.
+    for first, second in (("N0B1", "N0A1"), ("P0B1", "P0A1")):
+        cell.device(first).bare("right", narrow=True)
+        cell.device(second).bare("left", narrow=True)
     n, p = columns(cell, RAIL_N, RAIL_P, origin, bottom=bottom, top=top)
     n_out, p_out = columns(cell, OUT_N, OUT_P, 0.0, bottom=bottom, top=top)
     start = max(
@@ -95,10 +99,13 @@ def layout(cell, origin):
         x_track, c_track, yn_track, z_track = Channel(floor, ceiling).stack(WIRE, WIRE, WIRE, WIRE)
     except LayoutError as error:
         raise LayoutError(f"{where}: {error}; narrow the network copies") from None
-    feedback_y = row.snap((yn_track[0] + yn_track[1]) / 2)
+    # The feedback gate contact sits at the height of the C track, which starts further right.
+    feedback_y = row.snap((c_track[0] + c_track[1]) / 2)
     bridge = min(pf.activ.y0, p[0].activ.y0)
     if feedback_y + row.POLY_WIDTH / 2 > pf.poly.y0 + 1e-9 or feedback_y + PAD_POLY + row.POLY_ACTIV_SPACE > bridge + 1e-9:
         raise LayoutError(f"{where}: PF (w {pf.w:g} um) reaches down into the feedback gate contact; narrow PF")
+    if feedback_y - row.POLY_WIDTH / 2 < nf.poly.y1 - 1e-9:
+        raise LayoutError(f"{where}: NF (w {nf.w:g} um) reaches up into the feedback gate contact; narrow NF")
 
     # C PIN
     # Between the x and yn contacts of the output copy, over the bare nab1 diffusion, the
@@ -200,7 +207,7 @@ def draw(cell):
     fill(cell, nf, n[0])
     fill(cell, pf, p[0])
     pf.bare("right")
-    for first, second in ((n[0], n[1]), (p[0], p[1]), (n_out[1], n_out[2]), (p_out[1], p_out[2])):
+    for first, second in ((n_out[1], n_out[2]), (p_out[1], p_out[2])):
         first.bare("right")
         second.bare("left")
 
@@ -258,8 +265,9 @@ def draw(cell):
 
     # feedback gates on the yn link
     yn0, yn1 = plan["yn"]
-    cell.gate_contact(feedback_x, feedback_y)
-    cell.metal(feedback_x - PAD_HALF, yn0, wall_n.x1, yn1)
+    pad = cell.gate_contact(feedback_x, feedback_y)
+    cell.metal(pad.x0, pad.y0, pad.x1, yn1)
+    cell.metal(pad.x0, yn0, wall_n.x1, yn1)
 
     # output inverter
     gate_y, b_y, a_y = levels(cell, plan)
