@@ -730,6 +730,71 @@ def test_bare_side_loses_its_contacts_and_metal(tmp_path):
         device.bare("middle")
 
 
+def dogbone_device(tmp_path, name, w=0.16):
+    """A narrow device as Magic draws it: Activ wider than the gate around each contact."""
+    layout = db.Layout()
+    layout.dbu = assemble.DBU
+    top = layout.create_cell(name)
+
+    def put(layer, x0, y0, x1, y1):
+        top.shapes(layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
+
+    put(row.ACTIV, -0.435, -0.15, -0.135, 0.15)
+    put(row.ACTIV, -0.135, -w / 2, 0.135, w / 2)
+    put(row.ACTIV, 0.135, -0.15, 0.435, 0.15)
+    put(row.GATPOLY, -0.065, -w / 2 - 0.18, 0.065, w / 2 + 0.18)
+    for side in (-1, 1):
+        x = side * 0.285
+        put(row.CONT, x - 0.08, -0.08, x + 0.08, 0.08)
+        put(row.METAL1, x - 0.13, -0.08, x + 0.13, 0.08)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return assemble.Device("ixpart_1", sizing.Device("ixpart_1", name, "sg13_lv_nmos", w, 0.13, 1), "none", path)
+
+
+def test_narrow_bare_side_drops_the_wide_activ_of_that_side_only(tmp_path):
+    device = dogbone_device(tmp_path, "NA").place(1.0, bottom=0.71)
+    device.bare("right", narrow=True)
+    activ = device.shapes()[row.ACTIV]
+    right = activ & db.Region(assemble.box(device.gate.x1, 0.0, 2.0, 2.0))
+    left = activ & db.Region(assemble.box(0.0, 0.0, device.gate.x0, 2.0))
+    assert assemble.Rect.of(right.bbox().to_dtype(assemble.DBU)).height == pytest.approx(0.16)
+    assert assemble.Rect.of(left.bbox().to_dtype(assemble.DBU)).height == pytest.approx(0.30)
+    assert device.shapes()[row.CONT].count() == 1
+
+
+def test_narrow_bare_side_of_a_plain_device_keeps_its_activ(tmp_path):
+    device = synthetic_device(tmp_path, "NA").place(1.0, bottom=0.48)
+    before = device.shapes()[row.ACTIV]
+    device.bare("left", narrow=True)
+    assert (device.shapes()[row.ACTIV] ^ before).is_empty()
+
+
+def tight_pair(tmp_path, second_bottom, narrow=("right", "left")):
+    first, second = dogbone_device(tmp_path, "NA"), dogbone_device(tmp_path, "NB")
+    if narrow[0]:
+        first.bare(narrow[0], narrow=True)
+    if narrow[1]:
+        second.bare(narrow[1], narrow=True)
+    first.place(1.0, bottom=0.71)
+    second.place(1.0, bottom=second_bottom)
+    return first, second
+
+
+def test_gates_of_one_span_on_a_narrow_bare_diffusion_stand_a_poly_space_apart(tmp_path):
+    assert parts.diffusion_pitch(*tight_pair(tmp_path, 0.71)) == pytest.approx(0.13 + row.POLY_SPACE)
+
+
+@pytest.mark.parametrize("second_bottom, narrow", [
+    (0.715, ("right", "left")),
+    (0.705, ("right", "left")),
+    (0.71, ("right", None)),
+    (0.71, (None, "left")),
+])
+def test_gates_just_off_one_span_or_one_side_with_contacts_keep_the_contact_pitch(tmp_path, second_bottom, narrow):
+    assert parts.diffusion_pitch(*tight_pair(tmp_path, second_bottom, narrow)) >= 0.57 - 1e-9
+
+
 def test_activ_narrower_than_the_least_width_fails(tmp_path):
     cell = canvas(tmp_path)
     cell.activ(1.0, 1.0, 1.15, 1.5)
