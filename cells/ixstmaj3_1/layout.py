@@ -30,11 +30,10 @@ OUT_P = ("P1C", "P1A1", "P1B1", "P1B2", "P1A2")
 
 SPACE = row.METAL1_SPACE
 WIRE = row.METAL1_WIDTH
-PAD_HALF = row.CONT_SIZE / 2 + row.METAL1_CONT_END  # half width of a gate contact's Metal1
+PAD_HALF = row.CONT_SIZE / 2 + row.METAL1_CONT_END  # half the long side of a gate contact's Metal1
 PAD_POLY = row.CONT_SIZE / 2 + row.CONT_POLY_ENCLOSURE
 TRACK_MARGIN = 0.02                                 # a pin covers its track by at least this
-UPRIGHT_HALF = row.CONT_SIZE / 2 + row.METAL1_CONT_END  # half height of an upright contact's Metal1
-PIN_TALL = least_height(WIRE)                           # a pin one wire wide needs this height for its area
+PIN_TALL = least_height(WIRE)                       # a pin one wire wide needs this height for its area
 STEPS = int(round(row.SITE / row.GRID))
 
 
@@ -182,9 +181,9 @@ def levels(cell, plan):
                           f"gate contact; narrow NO or PO")
 
     # The B pin hangs under its contact and the A pin stands over its own.
-    apart = row.snap(WIRE / 2 + SPACE + UPRIGHT_HALF)
-    low = max(low, row.LOW_CHANNEL[0] + PIN_TALL - UPRIGHT_HALF + apart)
-    high = min(high, row.HIGH_CHANNEL[1] - PIN_TALL + UPRIGHT_HALF - apart)
+    apart = row.snap(WIRE / 2 + SPACE + PAD_HALF)
+    low = max(low, row.LOW_CHANNEL[0] + PIN_TALL - PAD_HALF + apart)
+    high = min(high, row.HIGH_CHANNEL[1] - PIN_TALL + PAD_HALF - apart)
     if high < low - 1e-9:
         raise LayoutError(f"{where}: no room for pins A and B over and under the output inverter's gate wire")
     gate_y = row.snap((low + high) / 2)
@@ -290,5 +289,5 @@ def draw(cell):
     # B under the inverter's gate wire and A over it, on the risers of their bars
     riser(cell, riser_x, "low", b_y, upright=True)
     riser(cell, riser_x, "high", a_y, upright=True)
-    cell.pin("B", riser_x - WIRE / 2, b_y + UPRIGHT_HALF - PIN_TALL, riser_x + WIRE / 2, b_y + UPRIGHT_HALF)
-    cell.pin("A", riser_x - WIRE / 2, a_y - UPRIGHT_HALF, riser_x + WIRE / 2, a_y - UPRIGHT_HALF + PIN_TALL)
+    cell.pin("B", riser_x - WIRE / 2, b_y + PAD_HALF - PIN_TALL, riser_x + WIRE / 2, b_y + PAD_HALF)
+    cell.pin("A", riser_x - WIRE / 2, a_y - PAD_HALF, riser_x + WIRE / 2, a_y - PAD_HALF + PIN_TALL)
