@@ -176,9 +176,9 @@ class Device:
     def bare(self, side, narrow=False):
         """Leave one side's diffusion without contacts or Metal1, as a node inside a series stack.
 
-        Narrow, the side's Activ is also cut back to the gate's width, which drops the wide
-        ends that Magic draws around contacts on a narrow device, so a neighbour with a
-        gate of the same span can stand a GatPoly space away.
+        With narrow, the side's Activ is also cut back to the gate's span. That drops the
+        wide ends that Magic draws around the contacts of a narrow device, so a neighbour
+        whose gate has the same span can stand a GatPoly space away.
         """
         if side not in ("left", "right"):
             raise LayoutError(f"{self.cell}: {self.name}: diffusion side '{side}' is not left or right")

@@ -22,8 +22,8 @@ def diffusion_pitch(left, right):
 
     Where one Activ reaches above or below the other, it ends beside the other's
     GatPoly end cap, so the pitch grows until that corner clears GatPoly to Activ.
-    Two gates of the same span over a diffusion that both leave narrow and bare
-    stand a GatPoly space apart.
+    Two gates of one span whose sides on the diffusion between them are both bare and
+    narrowed stand a GatPoly space apart.
     """
     tight = "right" in left.narrow_sides and "left" in right.narrow_sides
     if tight and abs(left.gate.y0 - right.gate.y0) < 1e-9 and abs(left.gate.y1 - right.gate.y1) < 1e-9:
