@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 STAGE := scripts/stage
 
-CELLS := ixst_inv_1 ixmaj3_1 ixdff_1
+CELLS := ixst_inv_1 ixmaj3_1 ixstmaj3_1 ixdff_1
 GDS := $(CELLS:%=build/gds/%.gds)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
@@ -82,18 +82,15 @@ views-update: lib verilog
 	cp build/verilog/ixlib.v verilog/ixlib.v
 
 # STUDY
-# Critical charge of the voters and the flop, and the flop beside the kit's sg13g2_dfrbp_1, into
-# doc/study.md, outside CI. ixstmaj3_1 is not drawn (design review U1 and U2), so its schematic
-# stands in for it, and ixmaj3_1 and ixdff_1 run on their schematics as well for like-for-like
-# figures. The flop comparison reads both cells' Liberty, so kit-char must have run first.
-STUDY_CELLS := ixmaj3_1 ixdff_1
-STUDY_STANDIN := ixstmaj3_1
+# Critical charge of both voters and the flop on their extracted netlists, and the flop beside the
+# kit's sg13g2_dfrbp_1, into doc/study.md, outside CI. The flop comparison reads both cells'
+# Liberty, so kit-char must have run first.
+STUDY_CELLS := ixmaj3_1 ixstmaj3_1 ixdff_1
 KIT_FLOP := sg13g2_dfrbp_1
 
 study: kit-char $(STUDY_CELLS:%=build/extracted/%.spice) | $(VENV)/.done
 	rm -f build/study/qcrit/*.json build/study/energy/result.json
 	$(PY) -m ixlib.study --no-report $(STUDY_CELLS)
-	$(PY) -m ixlib.study --no-report --standin $(STUDY_STANDIN) $(STUDY_CELLS)
 	$(SIGNOFF) extract signoff/ixlib.toml $(KIT_FLOP)
 	$(PY) -m ixlib.study.energy
 	$(PY) -m ixlib.study --report
@@ -109,9 +106,8 @@ kit-char: | $(VENV)/.done
 
 # DATASHEETS
 # Each cell beside sg13g2_inv_1, or a flop beside sg13g2_dfrbp_1, whose Liberty kit-char writes again first.
-# DATASHEET_BESIDE_CELL names a second ixlib cell of the same pins for CELL's sheet. ixstmaj3_1 joins
-# DATASHEET_CELLS once lib/ holds its Liberty, because the sheet reads it from there.
-DATASHEET_CELLS := ixst_inv_1 ixmaj3_1 ixdff_1
+# DATASHEET_BESIDE_CELL names a second ixlib cell of the same pins for CELL's sheet.
+DATASHEET_CELLS := ixst_inv_1 ixmaj3_1 ixstmaj3_1 ixdff_1
 DATASHEET_BESIDE_ixstmaj3_1 := ixmaj3_1
 DATASHEET_NETLISTS := $(sort $(foreach cell,$(DATASHEET_CELLS),$(cell) $(DATASHEET_BESIDE_$(cell))))
 
