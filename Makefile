@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all test venv layout lef lef-update extract char lib verilog views-update kit-char datasheets study pytest signoff pending clean thesis
+.PHONY: all test venv layout lef lef-update extract char lib verilog views-update kit-char datasheets study pytest signoff pending clean thesis stmaj-sizing
 
 all: layout lef lib verilog signoff
 
@@ -134,6 +134,16 @@ signoff: layout lef lib verilog
 # The L and ratio steps of the ST thesis on SG13G2: writes doc/thesis_rerun.md and doc/thesis/*.png.
 thesis: | $(VENV)/.done
 	@$(STAGE) thesis $(PY) -m ixlib.thesis
+
+# IXSTMAJ3_1 SIZING
+# Energy, hysteresis and critical charge of ixstmaj3_1 over its four width groups on the schematic,
+# into doc/stmaj_sizing.md. STMAJ_DRAW=row judges drawability by the row rule alone, for a tree
+# without cells/ixstmaj3_1/layout.py; the choice can be made again from the results with
+# `$(PY) -m ixlib.stmaj_sizing --choose build/stmaj_sizing/results.json`.
+STMAJ_DRAW ?= layout
+
+stmaj-sizing: | $(VENV)/.done
+	@$(STAGE) stmaj-sizing $(PY) -m ixlib.stmaj_sizing --draw $(STMAJ_DRAW)
 
 pending:
 	@echo "signoff/pending:"
