@@ -38,6 +38,7 @@ A cell or view is signed off only on SIGNOFF PASS, so an exit status of 0 alone 
 | ixlib/char | characteriser: combinational arcs, and flip-flop clock-to-Q, setup, hold, pulse width and leakage |
 | ixlib/liberty.py, ixlib/verilog.py | Liberty writer, and the Verilog writer that adds specify delays |
 | ixlib/thesis | the re-run of the thesis's L and ratio steps (`make thesis`) |
+| ixlib/stmaj_sizing | the sizing sweep of ixstmaj3_1 on its schematic (`make stmaj-sizing`), written to doc/stmaj_sizing.md |
 | ixlib/datasheet.py | datasheet generator (`make datasheets`) |
 | ixlib/study, ixlib/raw.py | critical-charge study and ngspice raw-file reader (`make study`) |
 | cells/CELL/nodes.toml | the nodes a strike may hit, with their class, clock phase and level |
