@@ -358,3 +358,45 @@ def test_layout_callback_builds_from_a_scratch_table(tmp_path, monkeypatch):
     assert draw_layout(entry, folder=tmp_path) == (False, "cells/ixstmaj3_1/layout.py: cell plan not found")
     entry["widths"]["inverter"] = [0.85, 1.2]
     assert draw_layout(entry, folder=tmp_path)[0] is False and draw_row(entry)[0] is False
+
+
+# THE WALK
+def walk_points(passes):
+    """Points of rising energy whose search qualifies where passes says so."""
+    found = []
+    for index, qualifies in enumerate(passes):
+        entry = result(f"p{index:02d}", 14.0 + index, charge=False)
+        entry["fake"] = searches(15.0 if qualifies else 6.8)
+        found.append(entry)
+    return found
+
+
+def run_walk(found, qualifying, searched, draw=lambda entry: (True, "")):
+    from ixlib.stmaj_sizing.__main__ import walk
+
+    def search_one(entry):
+        return {"searches": entry["fake"], "halted": [], "not_started": []}
+
+    shuffled = found[1::2] + found[::2]
+    walk(shuffled, FLOOR, draw, search_one, qualifying, searched)
+    return [entry["tag"] for entry in found if entry["charge"] is not None]
+
+
+def test_walk_reaches_the_first_qualifying_point_past_the_search_limit():
+    found = walk_points([False] * 5 + [True, False, False, True])
+    assert run_walk(found, qualifying=12, searched=2) == [f"p{index:02d}" for index in range(8)]
+    assert found[8]["unsearched"] == "2 points had been searched after the first qualifying one"
+
+
+def test_walk_stops_at_the_qualifying_limit():
+    found = walk_points([False, True, True, False, True, True])
+    assert run_walk(found, qualifying=3, searched=40) == ["p00", "p01", "p02", "p03", "p04"]
+    assert found[5]["unsearched"] == "3 points had qualified"
+
+
+def test_walk_skips_points_the_draw_callback_or_hysteresis_refuse():
+    found = walk_points([True, True, True])
+    found[1]["slow"]["least_v"] = 0.1199
+    assert run_walk(found, 12, 40, draw=lambda entry: (entry["tag"] != "p00", "no room")) == ["p02"]
+    assert (found[0]["drawable"], found[0]["why"]) == (False, "no room")
+    assert found[1]["unsearched"] == "hysteresis below the floor"

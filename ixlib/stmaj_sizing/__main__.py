@@ -19,8 +19,8 @@ RESULTS = RUNS / "results.json"
 DOC = ROOT / "doc" / "stmaj_sizing.md"
 LOAD = qcrit.EXTRACTED / f"{qcrit.LOAD_CELL}.spice"
 WATCHED = ["ixlib", "cells/ixstmaj3_1", "cells/ixmaj3_1", "benches/majority_sweeps.inc", "Makefile"]
-QUALIFYING = 12  # after the first qualifying point, searches stop once this many points qualify
-SEARCHED = 40  # or once this many points have been searched, the plan probes aside
+QUALIFYING = 12  # the walk stops once this many of its points qualify
+SEARCHED = 40  # or once it has searched this many after its first qualifying point
 
 
 def stamp(command):
@@ -118,6 +118,40 @@ def shown_charge(entry, floor_fc):
     return f"{status}: {least['node']} {least['state']} {qcrit.label(least)}"
 
 
+def walk(entries, floor_fc, draw, search_one, qualifying, searched, said=None):
+    """Search the points in order of rising energy. The walk always reaches its first qualifying point,
+    and then stops once `qualifying` of its points qualify or it has searched `searched` more."""
+    order = sorted(entries, key=lambda entry: (entry["energy"]["energy_j"], entry["tag"]))
+    count_searched = count_qualifying = searched_after = 0
+    for entry in order:
+        if entry["probe"]:
+            continue
+        if not entry["drawable"]:
+            entry["unsearched"] = "not drawable"
+            continue
+        if entry["slow"]["least_v"] < choose.MIN_HYSTERESIS_V:
+            entry["unsearched"] = "hysteresis below the floor"
+            continue
+        if count_qualifying >= qualifying:
+            entry["unsearched"] = f"{qualifying} points had qualified"
+            continue
+        if count_qualifying and searched_after >= searched:
+            entry["unsearched"] = f"{searched} points had been searched after the first qualifying one"
+            continue
+        ok, why = draw(entry)
+        if not ok:
+            entry["drawable"], entry["why"] = False, why
+            entry["unsearched"] = "refused by the draw callback"
+            continue
+        entry["charge"] = search_one(entry)
+        count_searched += 1
+        searched_after += bool(count_qualifying)
+        count_qualifying += choose.qualifies(entry, floor_fc)[0]
+        if said:
+            said(count_searched, entry)
+    return count_searched, count_qualifying
+
+
 def sweep(command, draw, qualifying, searched):
     started = time.time()
     info = stamp(command)
@@ -165,37 +199,15 @@ def sweep(command, draw, qualifying, searched):
             print(f"stmaj_sizing: probe {entry['probe']} {entry['tag']}: {shown_charge(entry, floor['fc'])}",
                   flush=True)
             save(results)
-    # The walk in energy order always reaches its first qualifying point, and then stops at either limit.
-    order = sorted(entries, key=lambda entry: (entry["energy"]["energy_j"], entry["tag"]))
-    count_searched = count_qualifying = 0
-    found_first = False
-    for entry in order:
-        if entry["probe"]:
-            count_qualifying += choose.qualifies(entry, floor["fc"])[0]
-            continue
-        if not entry["drawable"]:
-            entry["unsearched"] = "not drawable"
-            continue
-        if entry["slow"]["least_v"] < choose.MIN_HYSTERESIS_V:
-            entry["unsearched"] = "hysteresis below the floor"
-            continue
-        if found_first and (count_qualifying >= qualifying or count_searched >= searched):
-            entry["unsearched"] = (f"{qualifying} points had qualified" if count_qualifying >= qualifying
-                                   else f"{searched} points had been searched")
-            continue
-        ok, why = draw(entry)
-        if not ok:
-            entry["drawable"], entry["why"] = False, why
-            entry["unsearched"] = "refused by the draw callback"
-            continue
-        entry["charge"] = search(entry, load, nodes_path, floor["fc"], counter, stop_early=True)
-        count_searched += 1
-        passed = choose.qualifies(entry, floor["fc"])[0]
-        count_qualifying += passed
-        found_first = found_first or passed
-        print(f"stmaj_sizing: {count_searched} {entry['tag']} {entry['energy']['energy_j'] * 1e15:.2f} fJ: "
+    def search_walk(entry):
+        return search(entry, load, nodes_path, floor["fc"], counter, stop_early=True)
+
+    def said(number, entry):
+        print(f"stmaj_sizing: {number} {entry['tag']} {entry['energy']['energy_j'] * 1e15:.2f} fJ: "
               f"{shown_charge(entry, floor['fc'])}, {entry['charge']['runs']} runs", flush=True)
         save(results)
+
+    walk(entries, floor["fc"], draw, search_walk, qualifying, searched, said)
     results["runs"] = counter.count
     results["wall_s"] = time.time() - started
     save(results)

@@ -8,6 +8,7 @@ from ixlib.stmaj_sizing import choose, points, runs
 
 PLAN_FC = {"smallest probe": "6.8 fC at yn", "twice the mirror": "17.6 fC"}
 LABELS = {"rail": "rail copy", "output": "output copy", "feedback": "feedback", "inverter": "output inverter"}
+RATIOS = {"rail": "0.46/0.32", "output": "0.46/0.32", "feedback": "1.5", "inverter": "1.5"}
 DEVICES = {"rail": "N0*, P0*", "output": "N1*, P1*", "feedback": "NF, PF", "inverter": "NO, PO"}
 
 
@@ -94,7 +95,7 @@ def write(results, path):
     ]
     for group in points.GROUPS:
         lines.append(f"| {LABELS[group]} | {DEVICES[group]} | "
-                     f"{', '.join(f'{w:.2f}' for w in points.GRID_UM[group])} | {points.P_RATIO[group]:.4g} |")
+                     f"{', '.join(f'{w:.2f}' for w in points.GRID_UM[group])} | {RATIOS[group]} |")
     added = [entry for entry in entries if not entry["in_grid"]]
     lines += [
         "",
@@ -181,10 +182,10 @@ def write(results, path):
         f"{', '.join(runs.STATE_ORDER)}, four at a time. The first search that reads below the floor halts the "
         "others of the point at their next strike, and the searches not yet begun are left out. A table entry "
         "that starts with \"fails\" names that search and says how many searches finished.",
-        f"- The searches walk the drawable points with the hysteresis in order of rising energy. After the first "
-        f"qualifying point they stop once {results['qualifying_limit']} points have qualified or "
-        f"{results['searched_limit']} points have been searched. The two plan probes are searched in full "
-        "whatever their energy.",
+        f"- The searches walk the drawable points with the hysteresis in order of rising energy. The walk stops "
+        f"once {results['qualifying_limit']} of its points have qualified, or once it has searched "
+        f"{results['searched_limit']} points after its first qualifying one. The two plan probes are searched in "
+        "full whatever their energy.",
         "- A point is drawable when every width is at least 0.15 um and fits the row as one finger (0.80 um nMOS, "
         "1.24 um pMOS) and the draw callback accepts it.",
         "",
@@ -228,6 +229,12 @@ def write(results, path):
         lines.append(f"| {entry['probe']} | " + " | ".join(width_cells(entry)) +
                      f" | {mv(entry['slow']['least_v'])} | {least_text} | {PLAN_FC[entry['probe']]} | {short(yn010)} |")
     lines.append("")
+    probes = [entry for entry in entries if entry["probe"]]
+    lines += [
+        "The plan read 294 to 354 mV of hysteresis at slow for every probe size, and this run reads "
+        + " and ".join(f"{mv(entry['slow']['least_v'])} mV for the {entry['probe']}" for entry in probes) + ".",
+        "",
+    ]
     for entry in entries:
         if entry["probe"] and entry["charge"]:
             lines += [f"Every search of the {entry['probe']} ({entry['tag']}), in fC:", "",
@@ -306,7 +313,8 @@ def off_grid(entry):
             reasons.append(f"its {LABELS[group]} nMOS width {n:.2f} um is not swept")
         elif abs(p - points.sizes.snap(n * points.P_RATIO[group])) > 1e-9:
             reasons.append(f"its {LABELS[group]} pMOS width ({p:g} um) is {p / n:.3g} times the nMOS width rather "
-                           f"than {points.P_RATIO[group]:.4g}")
+                           f"than {RATIOS[group]} "
+                           f"({points.sizes.snap(n * points.P_RATIO[group]):g} um)")
     return " and ".join(reasons) or "it lies off the grid"
 
 
