@@ -139,14 +139,17 @@ def test_garbled_results_file_fails(tmp_path, text, message):
 
 
 # GRID AND ROW RULE
-def test_grid_holds_both_probes_on_the_5nm_grid():
+def test_grid_holds_the_probe_and_every_pair():
     found = {point.tag: point for point in points.grid()}
-    assert len(points.grid(probes=False)) == 3 * 5 * 3 * 3
+    assert len(points.grid(probes=False)) == 4 * 6 * 3 * 4
     for tag in points.probe_tags().values():
         assert tag in found
-    assert found[points.probe_tags()["twice the mirror"]].w["rail"] == (0.64, 0.92)
-    assert points.make({"rail": (0.32, 0.46), "output": (0.16, 0.23), "feedback": (0.15, 0.225),
-                        "inverter": (0.8, 1.2)}).tag in found
+    assert found[points.probe_tags()["smallest probe"]].w["output"] == (0.16, 0.24)
+    assert points.make({"rail": (0.30, 0.66), "output": (0.30, 0.66), "feedback": (0.15, 0.15),
+                        "inverter": (0.96, 1.24)}).tag in found
+    for pairs in points.PAIRS_UM.values():
+        for pair in pairs:
+            assert all(abs(value * 100 - round(value * 100)) < 1e-6 for value in pair)
     with pytest.raises(points.PointError, match="off the 5 nm grid"):
         points.make({"rail": (0.32, 0.46), "output": (0.16, 0.232), "feedback": (0.15, 0.225), "inverter": (0.4, 0.6)})
 

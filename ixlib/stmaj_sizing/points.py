@@ -14,24 +14,23 @@ L_UM = 0.13
 GROUPS = ("rail", "output", "feedback", "inverter")
 
 # GRID
-# nMOS widths in um. The pMOS width of a group follows at a fixed ratio: the mirror voter's
-# 0.46/0.32 in both network copies, 1.5 in the feedback pair and the output inverter.
-GRID_UM = {
-    "rail": (0.32, 0.48, 0.64),
-    "output": (0.16, 0.24, 0.32, 0.48, 0.64),
-    "feedback": (0.15, 0.20, 0.30),
-    "inverter": (0.40, 0.60, 0.80),
+# (nMOS, pMOS) widths in um, on a 10 nm step because Magic draws a width on an odd 5 nm step
+# 5 nm wider. The network pairs follow the layout's envelope: the copies share the middle
+# channel, so the tallest nMOS and the tallest pMOS of both copies together must leave it four
+# tracks (nMOS + pMOS at most 0.96 um, or a pMOS up to 0.66 um beside nMOS under 0.30 um).
+PAIRS_UM = {
+    "rail": ((0.24, 0.46), (0.32, 0.46), (0.30, 0.66), (0.38, 0.56)),
+    "output": ((0.30, 0.46), (0.32, 0.46), (0.30, 0.56), (0.38, 0.56), (0.32, 0.64), (0.30, 0.66)),
+    "feedback": ((0.15, 0.15), (0.15, 0.22), (0.20, 0.30)),
+    "inverter": ((0.40, 0.60), (0.60, 0.90), (0.80, 1.20), (0.96, 1.24)),
 }
-P_RATIO = {"rail": 0.46 / 0.32, "output": 0.46 / 0.32, "feedback": 1.5, "inverter": 1.5}
 
-# PLAN PROBES
-# The first is the provisional sizing, whose pMOS output copy (0.24 um) is 1.5 times the nMOS one
-# and so lies off the grid's ratio. The second has every network device at twice the mirror's.
+# PLAN PROBE
+# The plan's smallest probe, which is also the provisional sizing. Its output-copy pMOS (0.24 um)
+# is 1.5 times the nMOS width.
 PROBES = {
     "smallest probe": {"rail": (0.32, 0.46), "output": (0.16, 0.24), "feedback": (0.20, 0.30),
                        "inverter": (0.40, 0.60)},
-    "twice the mirror": {"rail": (0.64, 0.92), "output": (0.64, 0.92), "feedback": (0.20, 0.30),
-                         "inverter": (0.40, 0.60)},
 }
 
 DEVICE = re.compile(r"^M([NP])(0|1|F|O)\w*$")
@@ -81,8 +80,8 @@ def make(widths):
 def grid(probes=True):
     """Every point of the grid, then the plan's probes that the grid does not hold."""
     found = {}
-    for choice in itertools.product(*(GRID_UM[group] for group in GROUPS)):
-        point = make({group: (n, sizes.snap(n * P_RATIO[group])) for group, n in zip(GROUPS, choice)})
+    for choice in itertools.product(*(PAIRS_UM[group] for group in GROUPS)):
+        point = make(dict(zip(GROUPS, choice)))
         found[point.tag] = point
     for widths in PROBES.values() if probes else ():
         point = make(widths)

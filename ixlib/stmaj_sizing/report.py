@@ -8,7 +8,6 @@ from ixlib.stmaj_sizing import choose, points, runs
 
 PLAN_FC = {"smallest probe": "6.8 fC at yn", "twice the mirror": "17.6 fC"}
 LABELS = {"rail": "rail copy", "output": "output copy", "feedback": "feedback", "inverter": "output inverter"}
-RATIOS = {"rail": "0.46/0.32", "output": "0.46/0.32", "feedback": "1.5", "inverter": "1.5"}
 DEVICES = {"rail": "N0*, P0*", "output": "N1*, P1*", "feedback": "NF, PF", "inverter": "NO, PO"}
 
 
@@ -87,19 +86,20 @@ def write(results, path):
         "ixstmaj3_1 is the ST construction of the mirror majority (cells/ixstmaj3_1/ixstmaj3_1.cdl). An nMOS rail "
         "copy of the mirror's pull-down network runs from VSS to x and an nMOS output copy from x to yn, and the "
         "pMOS copies run from VDD to z and from z to yn. The feedback devices NF (VDD to x) and PF (VSS to z) are "
-        "gated by yn, and the inverter NO/PO drives Y. We swept the nMOS width of four groups, each pMOS width "
-        "following at a fixed ratio:",
+        "gated by yn, and the inverter NO/PO drives Y. We swept these nMOS/pMOS width pairs of four groups. The "
+        "network pairs follow what the layout plan draws: both copies share the middle channel, so the tallest "
+        "nMOS and pMOS of the two copies together must leave it four tracks.",
         "",
-        "| group | devices | nMOS widths (um) | pMOS/nMOS |",
-        "|---|---|---|---:|",
+        "| group | devices | nMOS/pMOS widths (um) |",
+        "|---|---|---|",
     ]
     for group in points.GROUPS:
         lines.append(f"| {LABELS[group]} | {DEVICES[group]} | "
-                     f"{', '.join(f'{w:.2f}' for w in points.GRID_UM[group])} | {RATIOS[group]} |")
+                     f"{', '.join(f'{n:.2f}/{p:.2f}' for n, p in points.PAIRS_UM[group])} |")
     added = [entry for entry in entries if not entry["in_grid"]]
     lines += [
         "",
-        f"Every pMOS width is rounded to the 5 nm grid, and every device has L 0.13 um and one finger. The grid "
+        f"Every width lies on a 10 nm step, and every device has L 0.13 um and one finger. The grid "
         f"holds {len(entries) - len(added)} points.",
     ]
     for entry in added:
@@ -309,12 +309,8 @@ def off_grid(entry):
     reasons = []
     for group in points.GROUPS:
         n, p = entry["widths"][group]
-        if not any(abs(n - value) < 1e-9 for value in points.GRID_UM[group]):
-            reasons.append(f"its {LABELS[group]} nMOS width {n:.2f} um is not swept")
-        elif abs(p - points.sizes.snap(n * points.P_RATIO[group])) > 1e-9:
-            reasons.append(f"its {LABELS[group]} pMOS width ({p:g} um) is {p / n:.3g} times the nMOS width rather "
-                           f"than {RATIOS[group]} "
-                           f"({points.sizes.snap(n * points.P_RATIO[group]):g} um)")
+        if not any(abs(n - a) < 1e-9 and abs(p - b) < 1e-9 for a, b in points.PAIRS_UM[group]):
+            reasons.append(f"its {LABELS[group]} pair {n:.2f}/{p:.2f} um is not swept")
     return " and ".join(reasons) or "it lies off the grid"
 
 
