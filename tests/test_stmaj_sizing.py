@@ -141,11 +141,11 @@ def test_garbled_results_file_fails(tmp_path, text, message):
 # GRID AND ROW RULE
 def test_grid_holds_the_probe_and_every_pair():
     found = {point.tag: point for point in points.grid()}
-    assert len(points.grid(probes=False)) == 4 * 6 * 3 * 4
+    assert len(points.grid(probes=False)) == 2 * 5 * 2 * 3
     for tag in points.probe_tags().values():
         assert tag in found
     assert found[points.probe_tags()["smallest probe"]].w["output"] == (0.16, 0.24)
-    assert points.make({"rail": (0.30, 0.66), "output": (0.30, 0.66), "feedback": (0.15, 0.15),
+    assert points.make({"rail": (0.24, 0.46), "output": (0.30, 0.66), "feedback": (0.15, 0.15),
                         "inverter": (0.96, 1.24)}).tag in found
     for pairs in points.PAIRS_UM.values():
         for pair in pairs:

@@ -19,10 +19,10 @@ GROUPS = ("rail", "output", "feedback", "inverter")
 # channel, so the tallest nMOS and the tallest pMOS of both copies together must leave it four
 # tracks (nMOS + pMOS at most 0.96 um, or a pMOS up to 0.66 um beside nMOS under 0.30 um).
 PAIRS_UM = {
-    "rail": ((0.24, 0.46), (0.32, 0.46), (0.30, 0.66), (0.38, 0.56)),
-    "output": ((0.30, 0.46), (0.32, 0.46), (0.30, 0.56), (0.38, 0.56), (0.32, 0.64), (0.30, 0.66)),
-    "feedback": ((0.15, 0.15), (0.15, 0.22), (0.20, 0.30)),
-    "inverter": ((0.40, 0.60), (0.60, 0.90), (0.80, 1.20), (0.96, 1.24)),
+    "rail": ((0.24, 0.46), (0.32, 0.46)),
+    "output": ((0.30, 0.46), (0.30, 0.56), (0.38, 0.56), (0.32, 0.64), (0.30, 0.66)),
+    "feedback": ((0.15, 0.15), (0.15, 0.22)),
+    "inverter": ((0.40, 0.60), (0.80, 1.20), (0.96, 1.24)),
 }
 
 # PLAN PROBE
