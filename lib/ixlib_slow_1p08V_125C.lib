@@ -471,6 +471,306 @@ library (ixlib_slow_1p08V_125C) {
       }
     }
   }
+  cell (ixstmaj3_1) {
+    area : 34.4736;
+    cell_leakage_power : 568.939;
+    leakage_power () {
+      value : 395.904;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 452.34;
+      when : "!A&!B&C";
+    }
+    leakage_power () {
+      value : 438.74;
+      when : "!A&B&!C";
+    }
+    leakage_power () {
+      value : 788.473;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 439.9;
+      when : "A&!B&!C";
+    }
+    leakage_power () {
+      value : 861.471;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 692.355;
+      when : "A&B&!C";
+    }
+    leakage_power () {
+      value : 482.331;
+      when : "A&B&C";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : "input";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.00573623;
+      rise_capacitance : 0.00574847;
+      fall_capacitance : 0.00572398;
+    }
+    pin (B) {
+      direction : "input";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.00588301;
+      rise_capacitance : 0.00591836;
+      fall_capacitance : 0.00584767;
+    }
+    pin (C) {
+      direction : "input";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.005011;
+      rise_capacitance : 0.0051317;
+      fall_capacitance : 0.0048903;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "(A&B)|(A&C)|(B&C)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.2178;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.728899, 0.994477, 1.33476, 2.25559, 3.21535", \
+            "0.757991, 1.02428, 1.36475, 2.28563, 3.24541", \
+            "0.840892, 1.10791, 1.44856, 2.36954, 3.32933", \
+            "1.31079, 1.57838, 1.9191, 2.84018, 3.80006", \
+            "1.99497, 2.26675, 2.60772, 3.52883, 4.48875" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0938091, 0.325869, 0.770729, 2.07629, 3.44507", \
+            "0.0943598, 0.326305, 0.770955, 2.07636, 3.44511", \
+            "0.0948004, 0.326746, 0.771192, 2.07642, 3.44514", \
+            "0.0952072, 0.327196, 0.771421, 2.07648, 3.44518", \
+            "0.10083, 0.329233, 0.771875, 2.07649, 3.44518" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "1.00446, 1.31883, 1.65733, 2.48704, 3.33964", \
+            "1.03227, 1.34684, 1.68541, 2.51516, 3.36777", \
+            "1.09798, 1.41268, 1.75128, 2.58107, 3.43369", \
+            "1.51001, 1.82495, 2.16349, 2.99333, 3.84599", \
+            "2.18926, 2.50425, 2.84281, 3.67268, 4.52538" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.12932, 0.351347, 0.710595, 1.78086, 2.92943", \
+            "0.129543, 0.351496, 0.710663, 1.78089, 2.92946", \
+            "0.129672, 0.351657, 0.710759, 1.78092, 2.92949", \
+            "0.130032, 0.351825, 0.710891, 1.78098, 2.92953", \
+            "0.13089, 0.352262, 0.711087, 1.78102, 2.92955" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.74436, 1.0161, 1.35806, 2.2786, 3.23808", \
+            "0.771864, 1.04435, 1.38651, 2.30712, 3.26661", \
+            "0.850305, 1.12346, 1.46582, 2.38653, 3.34604", \
+            "1.30751, 1.58586, 1.93143, 2.85139, 3.81024", \
+            "1.98476, 2.27122, 2.61757, 3.53756, 4.49645" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.096841, 0.329508, 0.772126, 2.07565, 3.44426", \
+            "0.0973827, 0.329962, 0.772354, 2.07571, 3.4443", \
+            "0.0978016, 0.330424, 0.77261, 2.07578, 3.44435", \
+            "0.0978851, 0.341104, 0.77568, 2.0742, 3.44228", \
+            "0.104194, 0.345593, 0.776762, 2.07422, 3.44224" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "1.01581, 1.33958, 1.68255, 2.51383, 3.36605", \
+            "1.03886, 1.36273, 1.70578, 2.53711, 3.38934", \
+            "1.09486, 1.41877, 1.76183, 2.5932, 3.44544", \
+            "1.49656, 1.8204, 2.16338, 2.99479, 3.84709", \
+            "2.17064, 2.49472, 2.83774, 3.6692, 4.52154" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.133536, 0.358227, 0.71622, 1.78178, 2.92865", \
+            "0.13381, 0.358373, 0.716284, 1.78182, 2.92869", \
+            "0.13388, 0.358452, 0.716347, 1.78185, 2.92872", \
+            "0.133778, 0.358633, 0.716485, 1.7819, 2.92876", \
+            "0.135154, 0.359174, 0.716728, 1.78196, 2.92879" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.833332, 1.10886, 1.45161, 2.37246, 3.33204", \
+            "0.857668, 1.13198, 1.47483, 2.39572, 3.35531", \
+            "0.936116, 1.20761, 1.55053, 2.47146, 3.43105", \
+            "1.45113, 1.71995, 2.06288, 2.98383, 3.94347", \
+            "2.16065, 2.42966, 2.77152, 3.69251, 4.65217" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0952568, 0.331687, 0.773009, 2.07582, 3.44436", \
+            "0.0952899, 0.3319, 0.773125, 2.07585, 3.44438", \
+            "0.0955534, 0.332074, 0.773239, 2.07588, 3.44439", \
+            "0.0957234, 0.332371, 0.773396, 2.07592, 3.44442", \
+            "0.096712, 0.328162, 0.773506, 2.07592, 3.44441" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "1.15919, 1.47379, 1.81708, 2.64852, 3.50077", \
+            "1.18035, 1.4947, 1.83575, 2.66723, 3.51949", \
+            "1.22821, 1.54262, 1.88122, 2.71112, 3.56378", \
+            "1.69002, 2.00463, 2.34317, 3.17305, 4.02574", \
+            "2.37429, 2.68894, 3.02748, 3.85736, 4.71006" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.12896, 0.359286, 0.716554, 1.78179, 2.92862", \
+            "0.129159, 0.351346, 0.716602, 1.78182, 2.92864", \
+            "0.129319, 0.351453, 0.710626, 1.78086, 2.92944", \
+            "0.12968, 0.35156, 0.710729, 1.78091, 2.92948", \
+            "0.129715, 0.351752, 0.710816, 1.78093, 2.9295" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0095508, 0.00966112, 0.00979483, 0.00987607, 0.00984171", \
+            "0.0092839, 0.00939109, 0.0095249, 0.00960854, 0.00957539", \
+            "0.00874004, 0.00884002, 0.00897041, 0.00905966, 0.00903122", \
+            "0.0109045, 0.0109852, 0.0111, 0.0112011, 0.0111888", \
+            "0.0155001, 0.0155335, 0.0156353, 0.0157438, 0.0157466" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0183187, 0.0184377, 0.0186265, 0.0188248, 0.0189186", \
+            "0.0181103, 0.0182154, 0.0184021, 0.0185997, 0.0186931", \
+            "0.0175789, 0.0176465, 0.0178226, 0.0180167, 0.0181093", \
+            "0.0188514, 0.018858, 0.0190041, 0.0191887, 0.0192813", \
+            "0.0227984, 0.0227522, 0.022875, 0.0230506, 0.0231438" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0107486, 0.0108628, 0.0109972, 0.0110747, 0.0110363", \
+            "0.0104297, 0.0105404, 0.0106748, 0.0107549, 0.010718", \
+            "0.00974229, 0.00984522, 0.00997572, 0.0100617, 0.0100298", \
+            "0.0115491, 0.0107122, 0.0108201, 0.0109042, 0.0108806", \
+            "0.0160123, 0.015236, 0.0153318, 0.0154254, 0.0154181" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0176358, 0.0177624, 0.0179446, 0.0181287, 0.0182141", \
+            "0.0173271, 0.0174358, 0.0176153, 0.0177989, 0.0178839", \
+            "0.0165914, 0.0166564, 0.0168245, 0.0170046, 0.0170889", \
+            "0.0176393, 0.0176396, 0.0177771, 0.0179486, 0.0180336", \
+            "0.0214786, 0.0214229, 0.0215373, 0.0217005, 0.0217866" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0119898, 0.0120637, 0.012205, 0.0122921, 0.0122554", \
+            "0.0115928, 0.0116172, 0.0117575, 0.0118469, 0.011812", \
+            "0.0110814, 0.0110056, 0.0111411, 0.011235, 0.0112054", \
+            "0.0152416, 0.0150588, 0.0151815, 0.0152813, 0.0152644", \
+            "0.0215655, 0.0216292, 0.0214282, 0.0215349, 0.0215312" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0201224, 0.0202411, 0.0204413, 0.0206425, 0.0207332", \
+            "0.019695, 0.019863, 0.0199281, 0.0201283, 0.0202187", \
+            "0.0188832, 0.0189884, 0.0191812, 0.019392, 0.0194901", \
+            "0.0214629, 0.0214956, 0.0216588, 0.0218562, 0.0219538", \
+            "0.026549, 0.0265377, 0.0266784, 0.0268634, 0.0269595" \
+          );
+        }
+      }
+    }
+  }
   cell (ixdff_1) {
     area : 36.2880;
     cell_leakage_power : 994.962;

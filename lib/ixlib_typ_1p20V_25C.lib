@@ -471,6 +471,306 @@ library (ixlib_typ_1p20V_25C) {
       }
     }
   }
+  cell (ixstmaj3_1) {
+    area : 34.4736;
+    cell_leakage_power : 99.7682;
+    leakage_power () {
+      value : 107.12;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 114.51;
+      when : "!A&!B&C";
+    }
+    leakage_power () {
+      value : 97.4755;
+      when : "!A&B&!C";
+    }
+    leakage_power () {
+      value : 96.1033;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 104.383;
+      when : "A&!B&!C";
+    }
+    leakage_power () {
+      value : 89.5059;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 110.686;
+      when : "A&B&!C";
+    }
+    leakage_power () {
+      value : 78.3621;
+      when : "A&B&C";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : "input";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.00594481;
+      rise_capacitance : 0.00593143;
+      fall_capacitance : 0.00595818;
+    }
+    pin (B) {
+      direction : "input";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.00609751;
+      rise_capacitance : 0.00610613;
+      fall_capacitance : 0.00608889;
+    }
+    pin (C) {
+      direction : "input";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.00516509;
+      rise_capacitance : 0.00524485;
+      fall_capacitance : 0.00508533;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "(A&B)|(A&C)|(B&C)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.414744, 0.578683, 0.794497, 1.38078, 1.99186", \
+            "0.442077, 0.606542, 0.822476, 1.40881, 2.01989", \
+            "0.532063, 0.696944, 0.912937, 1.49933, 2.11044", \
+            "1.02763, 1.19395, 1.41002, 1.99648, 2.60765", \
+            "1.6359, 1.81145, 2.02992, 2.61701, 3.22815" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0549816, 0.206336, 0.494628, 1.33696, 2.21912", \
+            "0.0553148, 0.206661, 0.494772, 1.337, 2.21914", \
+            "0.0556069, 0.206936, 0.494889, 1.33703, 2.21916", \
+            "0.057896, 0.207823, 0.495139, 1.33706, 2.21917", \
+            "0.0658016, 0.214112, 0.49876, 1.33782, 2.21919" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.60919, 0.798876, 1.00224, 1.49375, 1.99679", \
+            "0.630895, 0.820656, 1.02406, 1.5156, 2.01864", \
+            "0.695594, 0.88547, 1.08887, 1.58041, 2.08346", \
+            "1.17162, 1.36147, 1.56484, 2.05643, 2.55952", \
+            "1.83899, 2.03641, 2.24211, 2.73414, 3.23721" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.077161, 0.212991, 0.426724, 1.05983, 1.74097", \
+            "0.0772862, 0.213049, 0.426775, 1.05983, 1.74098", \
+            "0.077244, 0.213151, 0.426813, 1.05986, 1.74099", \
+            "0.0775812, 0.213343, 0.426904, 1.05988, 1.74101", \
+            "0.0858722, 0.219713, 0.430418, 1.06057, 1.74118" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.424852, 0.592145, 0.808929, 1.39512, 2.00608", \
+            "0.450448, 0.618274, 0.835183, 1.42143, 2.0324", \
+            "0.53525, 0.703415, 0.920403, 1.50671, 2.1177", \
+            "1.02445, 1.19601, 1.41488, 2.00093, 2.61168", \
+            "1.62736, 1.80777, 2.02817, 2.61562, 3.22662" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0563464, 0.208344, 0.495443, 1.3367, 2.21879", \
+            "0.056642, 0.208758, 0.495598, 1.33674, 2.21881", \
+            "0.0568608, 0.209025, 0.49574, 1.33677, 2.21883", \
+            "0.0595708, 0.215451, 0.497611, 1.33613, 2.21796", \
+            "0.0669611, 0.217405, 0.500976, 1.33791, 2.2188" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.622669, 0.817459, 1.02367, 1.51654, 2.01948", \
+            "0.638204, 0.832992, 1.03922, 1.53212, 2.03506", \
+            "0.69574, 0.890502, 1.09672, 1.58962, 2.09257", \
+            "1.16761, 1.36224, 1.5684, 2.06135, 2.56434", \
+            "1.83025, 2.03432, 2.24373, 2.73735, 3.24031" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0789906, 0.216988, 0.430369, 1.0609, 1.7409", \
+            "0.0791893, 0.217079, 0.430429, 1.06091, 1.74091", \
+            "0.0793172, 0.217101, 0.430471, 1.06092, 1.74092", \
+            "0.0791815, 0.217256, 0.430558, 1.06095, 1.74093", \
+            "0.0876398, 0.225258, 0.435283, 1.06187, 1.74116" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.465537, 0.634601, 0.851778, 1.43814, 2.04916", \
+            "0.48735, 0.65543, 0.872669, 1.45906, 2.07008", \
+            "0.589239, 0.755371, 0.972635, 1.55905, 2.17009", \
+            "1.09927, 1.26511, 1.48135, 2.06789, 2.67908", \
+            "1.7255, 1.89969, 2.11886, 2.70577, 3.31694" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0555927, 0.209485, 0.495889, 1.33679, 2.21883", \
+            "0.0559278, 0.209642, 0.495961, 1.3368, 2.21884", \
+            "0.0559298, 0.209766, 0.496042, 1.33682, 2.21885", \
+            "0.0564226, 0.207681, 0.495229, 1.3371, 2.21919", \
+            "0.0621508, 0.213658, 0.49885, 1.33746, 2.21916" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.702822, 0.894033, 1.10048, 1.59346, 2.09642", \
+            "0.712471, 0.9021, 1.10762, 1.60061, 2.10358", \
+            "0.783199, 0.972861, 1.17627, 1.66867, 2.17164", \
+            "1.2793, 1.46911, 1.67248, 2.16407, 2.66717", \
+            "1.95794, 2.15245, 2.35673, 2.84849, 3.35158" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0770462, 0.217879, 0.430691, 1.06093, 1.74089", \
+            "0.0771504, 0.213002, 0.430751, 1.06095, 1.7409", \
+            "0.0772505, 0.213061, 0.426728, 1.06096, 1.74091", \
+            "0.0773454, 0.213154, 0.426837, 1.05985, 1.74099", \
+            "0.0815937, 0.216616, 0.428211, 1.06009, 1.74105" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0115614, 0.0116369, 0.0117692, 0.011885, 0.0119326", \
+            "0.0110477, 0.0111193, 0.011252, 0.0113696, 0.011417", \
+            "0.0108269, 0.0108909, 0.0110182, 0.011139, 0.0111879", \
+            "0.0183141, 0.0183205, 0.0184274, 0.0185542, 0.0186123", \
+            "0.0282755, 0.0281958, 0.0282808, 0.0284044, 0.0284648" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0233291, 0.0232221, 0.0233642, 0.0235311, 0.0236126", \
+            "0.0227892, 0.0226749, 0.0228158, 0.0229824, 0.0230637", \
+            "0.0220467, 0.0219181, 0.0220501, 0.0222152, 0.0222964", \
+            "0.0274408, 0.0272748, 0.0273827, 0.0275455, 0.027631", \
+            "0.0368295, 0.0365382, 0.0366136, 0.0367644, 0.0368488" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0130819, 0.0131612, 0.0132954, 0.0134083, 0.0134527", \
+            "0.0124463, 0.0125208, 0.0126551, 0.0127701, 0.0128144", \
+            "0.0118936, 0.0119597, 0.0120876, 0.0122057, 0.0122518", \
+            "0.0190471, 0.0180568, 0.0181582, 0.0182718, 0.0183188", \
+            "0.028895, 0.0288219, 0.0289077, 0.0290293, 0.0290881" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0226604, 0.0225495, 0.0226869, 0.0228408, 0.0229141", \
+            "0.0218627, 0.0217419, 0.021877, 0.0220308, 0.0221038", \
+            "0.0208004, 0.0206652, 0.0207906, 0.0209428, 0.0210162", \
+            "0.0260171, 0.0258449, 0.0259462, 0.0260974, 0.0261759", \
+            "0.0353759, 0.0350815, 0.0351528, 0.0352937, 0.0353717" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0141251, 0.0141248, 0.0142651, 0.0143941, 0.0144444", \
+            "0.0134048, 0.0133227, 0.0134616, 0.013591, 0.0136417", \
+            "0.0143089, 0.014091, 0.0142236, 0.0143532, 0.0144054", \
+            "0.0247148, 0.0247525, 0.0248703, 0.0250024, 0.025062", \
+            "0.037482, 0.0374535, 0.0375521, 0.0376815, 0.0377426" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0254856, 0.02531, 0.0254546, 0.0256236, 0.0257022", \
+            "0.0244188, 0.0243152, 0.0242698, 0.0244379, 0.0245164", \
+            "0.0239881, 0.0238695, 0.024013, 0.023866, 0.0239452", \
+            "0.0315502, 0.0314061, 0.0315279, 0.0316981, 0.0317868", \
+            "0.0435396, 0.0433194, 0.0434193, 0.0435807, 0.043667" \
+          );
+        }
+      }
+    }
+  }
   cell (ixdff_1) {
     area : 36.2880;
     cell_leakage_power : 183.106;

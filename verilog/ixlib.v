@@ -29,6 +29,21 @@ module ixmaj3_1 (A, B, C, Y);
 endmodule
 
 
+// ixstmaj3_1: three-input majority voter with Schmitt feedback
+module ixstmaj3_1 (A, B, C, Y);
+    input A, B, C;
+    output Y;
+
+    assign Y = (A & B) | (A & C) | (B & C);
+
+    specify
+        (A => Y) = (0.607, 0.821);
+        (B => Y) = (0.618, 0.833);
+        (C => Y) = (0.655, 0.902);
+    endspecify
+endmodule
+
+
 // ixdff_1: rising-edge D flip-flop without reset
 module ixdff_1 (CLK, D, Q);
     input CLK, D;
