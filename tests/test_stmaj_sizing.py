@@ -183,7 +183,7 @@ def test_netlist_puts_every_width_in_its_place(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (("MNF VDD", "MQF VDD"), "belongs to no group"),
-    (("w=0.20u", "w=0.20"), "no single w="),
+    (("MNF VDD yn x VSS sg13_lv_nmos m=1 w=0.15u", "MNF VDD yn x VSS sg13_lv_nmos m=1 w=0.15"), "no single w="),
     (("MNO Y yn VSS VSS sg13_lv_nmos", "MNO Y yn VSS VSS sg13_lv_pmos"), "not a sg13_lv_nmos"),
 ])
 def test_garbled_schematic_fails(tmp_path, change, message):
