@@ -138,13 +138,10 @@ thesis: | $(VENV)/.done
 
 # IXSTMAJ3_1 SIZING
 # Energy, hysteresis and critical charge of ixstmaj3_1 over its four width groups on the schematic,
-# into doc/stmaj_sizing.md. STMAJ_DRAW=row judges drawability by the row rule alone, for a tree
-# without cells/ixstmaj3_1/layout.py; the choice can be made again from the results with
-# `$(PY) -m ixlib.stmaj_sizing --choose build/stmaj_sizing/results.json`.
-STMAJ_DRAW ?= layout
-
+# into doc/stmaj_sizing.md, with the walk's limits of the committed run. The choice can be made
+# again from the results with `$(PY) -m ixlib.stmaj_sizing --choose build/stmaj_sizing/results.json`.
 stmaj-sizing: | $(VENV)/.done
-	@$(STAGE) stmaj-sizing $(PY) -m ixlib.stmaj_sizing --draw $(STMAJ_DRAW)
+	@$(STAGE) stmaj-sizing $(PY) -m ixlib.stmaj_sizing --qualifying 3 --searched 6
 
 pending:
 	@echo "signoff/pending:"

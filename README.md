@@ -2,7 +2,7 @@
 
 ixlib is a small cell library for IHP SG13G2 at 1.2 V. It exists to choose a voter and filter style for triple-redundant registers, lowest energy first, and holds Schmitt-trigger gates, three majority voters, a transient filter, a flip-flop and two TMR flip-flops. The cells sit on the kit's 3.78 um row with the 0.48 um CoreSite and abut sg13g2_stdcell.
 
-Three cells are drawn and characterised so far: ixst_inv_1, the six-transistor Schmitt inverter, ixmaj3_1, the mirror majority voter, and ixdff_1, the transmission-gate flip-flop without reset that the TMR flip-flops will be built from. Their datasheets are in doc/datasheets. ixstmaj3_1, the Schmitt voter of the plan, exists as a schematic only, because its structure misses the hysteresis row and draws a static current in two input states (the design review, rows U1 and U2). Everything still to come stands in signoff/pending.
+Four cells are drawn and characterised so far: ixst_inv_1, the six-transistor Schmitt inverter, ixmaj3_1, the mirror majority voter, ixstmaj3_1, the Schmitt voter built by the ST logic family thesis's construction (two copies of the mirror's network a side, with the feedback pair on the nodes between them), and ixdff_1, the transmission-gate flip-flop without reset that the TMR flip-flops will be built from. Their datasheets are in doc/datasheets. Everything still to come stands in signoff/pending.
 
 ## Set-up
 
