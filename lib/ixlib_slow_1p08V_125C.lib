@@ -473,37 +473,37 @@ library (ixlib_slow_1p08V_125C) {
   }
   cell (ixstmaj3_1) {
     area : 34.4736;
-    cell_leakage_power : 568.939;
+    cell_leakage_power : 877.678;
     leakage_power () {
-      value : 395.904;
+      value : 621.331;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 452.34;
+      value : 675.693;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 438.74;
+      value : 660.162;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 788.473;
+      value : 1231.35;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 439.9;
+      value : 661.296;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 861.471;
+      value : 1316.35;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 692.355;
+      value : 1068.42;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 482.331;
+      value : 786.829;
       when : "A&B&C";
     }
     pg_pin (VDD) {
@@ -519,34 +519,34 @@ library (ixlib_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00573623;
-      rise_capacitance : 0.00574847;
-      fall_capacitance : 0.00572398;
+      capacitance : 0.00737098;
+      rise_capacitance : 0.00735934;
+      fall_capacitance : 0.00738263;
     }
     pin (B) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00588301;
-      rise_capacitance : 0.00591836;
-      fall_capacitance : 0.00584767;
+      capacitance : 0.00752992;
+      rise_capacitance : 0.00754848;
+      fall_capacitance : 0.00751135;
     }
     pin (C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.005011;
-      rise_capacitance : 0.0051317;
-      fall_capacitance : 0.0048903;
+      capacitance : 0.00570237;
+      rise_capacitance : 0.00579518;
+      fall_capacitance : 0.00560957;
     }
     pin (Y) {
       direction : "output";
       function : "(A&B)|(A&C)|(B&C)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.2178;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -555,44 +555,44 @@ library (ixlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.728899, 0.994477, 1.33476, 2.25559, 3.21535", \
-            "0.757991, 1.02428, 1.36475, 2.28563, 3.24541", \
-            "0.840892, 1.10791, 1.44856, 2.36954, 3.32933", \
-            "1.31079, 1.57838, 1.9191, 2.84018, 3.80006", \
-            "1.99497, 2.26675, 2.60772, 3.52883, 4.48875" \
+            "0.893145, 1.07772, 1.27613, 1.74986, 2.2342", \
+            "0.919486, 1.10451, 1.30318, 1.77706, 2.26143", \
+            "0.987342, 1.17278, 1.37167, 1.84569, 2.33008", \
+            "1.43258, 1.61857, 1.81775, 2.29185, 2.77627", \
+            "2.12992, 2.31639, 2.51569, 2.98983, 3.47427" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0938091, 0.325869, 0.770729, 2.07629, 3.44507", \
-            "0.0943598, 0.326305, 0.770955, 2.07636, 3.44511", \
-            "0.0948004, 0.326746, 0.771192, 2.07642, 3.44514", \
-            "0.0952072, 0.327196, 0.771421, 2.07648, 3.44518", \
-            "0.10083, 0.329233, 0.771875, 2.07649, 3.44518" \
+            "0.0964858, 0.227407, 0.43973, 1.07648, 1.76441", \
+            "0.0969155, 0.227922, 0.440087, 1.07666, 1.76451", \
+            "0.0972595, 0.228398, 0.440485, 1.07685, 1.76461", \
+            "0.0975921, 0.228949, 0.440969, 1.0771, 1.76474", \
+            "0.0989605, 0.229688, 0.441484, 1.07725, 1.76482" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "1.00446, 1.31883, 1.65733, 2.48704, 3.33964", \
-            "1.03227, 1.34684, 1.68541, 2.51516, 3.36777", \
-            "1.09798, 1.41268, 1.75128, 2.58107, 3.43369", \
-            "1.51001, 1.82495, 2.16349, 2.99333, 3.84599", \
-            "2.18926, 2.50425, 2.84281, 3.67268, 4.52538" \
+            "0.768537, 0.956392, 1.15017, 1.57056, 1.97945", \
+            "0.796154, 0.984082, 1.1779, 1.59834, 2.00723", \
+            "0.869984, 1.05799, 1.25182, 1.67228, 2.0812", \
+            "1.26622, 1.45429, 1.64806, 2.06853, 2.4775", \
+            "1.83521, 2.03111, 2.22882, 2.65087, 3.05998" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.12932, 0.351347, 0.710595, 1.78086, 2.92943", \
-            "0.129543, 0.351496, 0.710663, 1.78089, 2.92946", \
-            "0.129672, 0.351657, 0.710759, 1.78092, 2.92949", \
-            "0.130032, 0.351825, 0.710891, 1.78098, 2.92953", \
-            "0.13089, 0.352262, 0.711087, 1.78102, 2.92955" \
+            "0.101634, 0.226007, 0.399532, 0.88214, 1.40698", \
+            "0.101905, 0.226113, 0.399545, 0.882183, 1.407", \
+            "0.102034, 0.226224, 0.399677, 0.882215, 1.40703", \
+            "0.102226, 0.226449, 0.39981, 0.882313, 1.40708", \
+            "0.114384, 0.23659, 0.407059, 0.884773, 1.40811" \
           );
         }
       }
@@ -604,44 +604,44 @@ library (ixlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.74436, 1.0161, 1.35806, 2.2786, 3.23808", \
-            "0.771864, 1.04435, 1.38651, 2.30712, 3.26661", \
-            "0.850305, 1.12346, 1.46582, 2.38653, 3.34604", \
-            "1.30751, 1.58586, 1.93143, 2.85139, 3.81024", \
-            "1.98476, 2.27122, 2.61757, 3.53756, 4.49645" \
+            "0.907667, 1.09812, 1.29947, 1.77422, 2.25814", \
+            "0.926117, 1.11686, 1.3184, 1.79328, 2.27723", \
+            "0.981608, 1.17272, 1.37443, 1.84942, 2.33339", \
+            "1.41236, 1.6038, 1.80579, 2.28087, 2.76486", \
+            "2.10415, 2.29657, 2.49876, 2.97391, 3.45791" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.096841, 0.329508, 0.772126, 2.07565, 3.44426", \
-            "0.0973827, 0.329962, 0.772354, 2.07571, 3.4443", \
-            "0.0978016, 0.330424, 0.77261, 2.07578, 3.44435", \
-            "0.0978851, 0.341104, 0.77568, 2.0742, 3.44228", \
-            "0.104194, 0.345593, 0.776762, 2.07422, 3.44224" \
+            "0.0992775, 0.231771, 0.4432, 1.07672, 1.76333", \
+            "0.0995172, 0.232171, 0.443503, 1.07687, 1.76341", \
+            "0.0996704, 0.232465, 0.443855, 1.07704, 1.76351", \
+            "0.0996396, 0.232942, 0.444352, 1.07731, 1.76366", \
+            "0.102085, 0.234097, 0.444969, 1.0775, 1.76375" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "1.01581, 1.33958, 1.68255, 2.51383, 3.36605", \
-            "1.03886, 1.36273, 1.70578, 2.53711, 3.38934", \
-            "1.09486, 1.41877, 1.76183, 2.5932, 3.44544", \
-            "1.49656, 1.8204, 2.16338, 2.99479, 3.84709", \
-            "2.17064, 2.49472, 2.83774, 3.6692, 4.52154" \
+            "0.767106, 0.964778, 1.16415, 1.59391, 2.00437", \
+            "0.79052, 0.988193, 1.18869, 1.61864, 2.02907", \
+            "0.858127, 1.05574, 1.25816, 1.68803, 2.09842", \
+            "1.25058, 1.46074, 1.6669, 2.09673, 2.50712", \
+            "1.80775, 2.03164, 2.24499, 2.67745, 3.08807" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.133536, 0.358227, 0.71622, 1.78178, 2.92865", \
-            "0.13381, 0.358373, 0.716284, 1.78182, 2.92869", \
-            "0.13388, 0.358452, 0.716347, 1.78185, 2.92872", \
-            "0.133778, 0.358633, 0.716485, 1.7819, 2.92876", \
-            "0.135154, 0.359174, 0.716728, 1.78196, 2.92879" \
+            "0.107828, 0.234287, 0.407726, 0.892742, 1.41153", \
+            "0.107987, 0.234373, 0.418256, 0.892641, 1.41141", \
+            "0.107856, 0.23443, 0.418214, 0.892522, 1.41125", \
+            "0.107156, 0.249255, 0.418419, 0.892505, 1.41113", \
+            "0.119398, 0.270136, 0.430521, 0.896337, 1.41268" \
           );
         }
       }
@@ -653,44 +653,44 @@ library (ixlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.833332, 1.10886, 1.45161, 2.37246, 3.33204", \
-            "0.857668, 1.13198, 1.47483, 2.39572, 3.35531", \
-            "0.936116, 1.20761, 1.55053, 2.47146, 3.43105", \
-            "1.45113, 1.71995, 2.06288, 2.98383, 3.94347", \
-            "2.16065, 2.42966, 2.77152, 3.69251, 4.65217" \
+            "0.888368, 1.07415, 1.27324, 1.74735, 2.23177", \
+            "0.914839, 1.1009, 1.30014, 1.77435, 2.25879", \
+            "0.993393, 1.17965, 1.37902, 1.85331, 2.33776", \
+            "1.50398, 1.69056, 1.89014, 2.36451, 2.84898", \
+            "2.21807, 2.40477, 2.6044, 3.0788, 3.56328" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0952568, 0.331687, 0.773009, 2.07582, 3.44436", \
-            "0.0952899, 0.3319, 0.773125, 2.07585, 3.44438", \
-            "0.0955534, 0.332074, 0.773239, 2.07588, 3.44439", \
-            "0.0957234, 0.332371, 0.773396, 2.07592, 3.44442", \
-            "0.096712, 0.328162, 0.773506, 2.07592, 3.44441" \
+            "0.0974606, 0.228667, 0.44081, 1.07699, 1.76469", \
+            "0.0975177, 0.228871, 0.441032, 1.07709, 1.76475", \
+            "0.0977291, 0.22921, 0.441211, 1.07722, 1.76481", \
+            "0.0978994, 0.229572, 0.441559, 1.0774, 1.76491", \
+            "0.0980166, 0.229847, 0.44179, 1.0775, 1.76496" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "1.15919, 1.47379, 1.81708, 2.64852, 3.50077", \
-            "1.18035, 1.4947, 1.83575, 2.66723, 3.51949", \
-            "1.22821, 1.54262, 1.88122, 2.71112, 3.56378", \
-            "1.69002, 2.00463, 2.34317, 3.17305, 4.02574", \
-            "2.37429, 2.68894, 3.02748, 3.85736, 4.71006" \
+            "0.800989, 0.98869, 1.18438, 1.60954, 2.0192", \
+            "0.833606, 1.02142, 1.21612, 1.64133, 2.051", \
+            "0.907201, 1.09508, 1.28917, 1.7144, 2.12408", \
+            "1.33096, 1.51894, 1.71551, 2.14072, 2.55044", \
+            "1.90938, 2.10466, 2.30286, 2.7291, 3.13893" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.12896, 0.359286, 0.716554, 1.78179, 2.92862", \
-            "0.129159, 0.351346, 0.716602, 1.78182, 2.92864", \
-            "0.129319, 0.351453, 0.710626, 1.78086, 2.92944", \
-            "0.12968, 0.35156, 0.710729, 1.78091, 2.92948", \
-            "0.129715, 0.351752, 0.710816, 1.78093, 2.9295" \
+            "0.101614, 0.225927, 0.4086, 0.887328, 1.40916", \
+            "0.101761, 0.226022, 0.408712, 0.887373, 1.4092", \
+            "0.101763, 0.2261, 0.408734, 0.887397, 1.40921", \
+            "0.101986, 0.22626, 0.408953, 0.88749, 1.40927", \
+            "0.110562, 0.233941, 0.413877, 0.889071, 1.40994" \
           );
         }
       }
@@ -700,22 +700,22 @@ library (ixlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0095508, 0.00966112, 0.00979483, 0.00987607, 0.00984171", \
-            "0.0092839, 0.00939109, 0.0095249, 0.00960854, 0.00957539", \
-            "0.00874004, 0.00884002, 0.00897041, 0.00905966, 0.00903122", \
-            "0.0109045, 0.0109852, 0.0111, 0.0112011, 0.0111888", \
-            "0.0155001, 0.0155335, 0.0156353, 0.0157438, 0.0157466" \
+            "0.013938, 0.0138591, 0.0140053, 0.0142275, 0.0143279", \
+            "0.0135792, 0.0134931, 0.0136375, 0.0138597, 0.0139609", \
+            "0.0125713, 0.0124707, 0.0126088, 0.0128263, 0.0129275", \
+            "0.0139681, 0.0138446, 0.0139666, 0.0141637, 0.0142622", \
+            "0.0187744, 0.0186042, 0.0186968, 0.0188741, 0.018972" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0183187, 0.0184377, 0.0186265, 0.0188248, 0.0189186", \
-            "0.0181103, 0.0182154, 0.0184021, 0.0185997, 0.0186931", \
-            "0.0175789, 0.0176465, 0.0178226, 0.0180167, 0.0181093", \
-            "0.0188514, 0.018858, 0.0190041, 0.0191887, 0.0192813", \
-            "0.0227984, 0.0227522, 0.022875, 0.0230506, 0.0231438" \
+            "0.0200106, 0.0199298, 0.0201305, 0.0203838, 0.0204994", \
+            "0.019785, 0.0196952, 0.0198935, 0.0201473, 0.0202626", \
+            "0.0193137, 0.0192025, 0.0193909, 0.0196413, 0.0197571", \
+            "0.0199048, 0.0197449, 0.0198945, 0.0201267, 0.0202465", \
+            "0.022155, 0.0218255, 0.0219091, 0.0221095, 0.0222271" \
           );
         }
       }
@@ -725,22 +725,22 @@ library (ixlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0107486, 0.0108628, 0.0109972, 0.0110747, 0.0110363", \
-            "0.0104297, 0.0105404, 0.0106748, 0.0107549, 0.010718", \
-            "0.00974229, 0.00984522, 0.00997572, 0.0100617, 0.0100298", \
-            "0.0115491, 0.0107122, 0.0108201, 0.0109042, 0.0108806", \
-            "0.0160123, 0.015236, 0.0153318, 0.0154254, 0.0154181" \
+            "0.0156502, 0.0155902, 0.0157475, 0.0159771, 0.0160785", \
+            "0.0150921, 0.015023, 0.0151781, 0.015407, 0.015509", \
+            "0.0137133, 0.0136289, 0.0137761, 0.0139988, 0.0140996", \
+            "0.0146534, 0.0145438, 0.0146733, 0.0148724, 0.0149697", \
+            "0.0193121, 0.0191479, 0.0192457, 0.0194246, 0.0195211" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0176358, 0.0177624, 0.0179446, 0.0181287, 0.0182141", \
-            "0.0173271, 0.0174358, 0.0176153, 0.0177989, 0.0178839", \
-            "0.0165914, 0.0166564, 0.0168245, 0.0170046, 0.0170889", \
-            "0.0176393, 0.0176396, 0.0177771, 0.0179486, 0.0180336", \
-            "0.0214786, 0.0214229, 0.0215373, 0.0217005, 0.0217866" \
+            "0.019202, 0.0191113, 0.0193074, 0.0188384, 0.0189333", \
+            "0.0189013, 0.0187994, 0.01834, 0.0185601, 0.0186544", \
+            "0.0182909, 0.0181652, 0.0177062, 0.0179187, 0.0180123", \
+            "0.0187647, 0.0181822, 0.0183027, 0.0184946, 0.0185914", \
+            "0.0209445, 0.0202804, 0.0203317, 0.0204893, 0.020582" \
           );
         }
       }
@@ -750,22 +750,22 @@ library (ixlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0119898, 0.0120637, 0.012205, 0.0122921, 0.0122554", \
-            "0.0115928, 0.0116172, 0.0117575, 0.0118469, 0.011812", \
-            "0.0110814, 0.0110056, 0.0111411, 0.011235, 0.0112054", \
-            "0.0152416, 0.0150588, 0.0151815, 0.0152813, 0.0152644", \
-            "0.0215655, 0.0216292, 0.0214282, 0.0215349, 0.0215312" \
+            "0.0138649, 0.0137795, 0.0139246, 0.0141443, 0.0142451", \
+            "0.0135131, 0.0134228, 0.0135659, 0.0137853, 0.0138864", \
+            "0.0129835, 0.0128814, 0.0130191, 0.0132341, 0.013335", \
+            "0.0170422, 0.0169211, 0.0170472, 0.017248, 0.0173465", \
+            "0.0235702, 0.0234216, 0.0235266, 0.023713, 0.0238104" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0201224, 0.0202411, 0.0204413, 0.0206425, 0.0207332", \
-            "0.019695, 0.019863, 0.0199281, 0.0201283, 0.0202187", \
-            "0.0188832, 0.0189884, 0.0191812, 0.019392, 0.0194901", \
-            "0.0214629, 0.0214956, 0.0216588, 0.0218562, 0.0219538", \
-            "0.026549, 0.0265377, 0.0266784, 0.0268634, 0.0269595" \
+            "0.0194205, 0.0193479, 0.0195247, 0.019764, 0.0198717", \
+            "0.0191837, 0.0191025, 0.0192612, 0.0195014, 0.0196092", \
+            "0.0188044, 0.0187002, 0.0188291, 0.0190652, 0.0191734", \
+            "0.0204245, 0.020275, 0.0203997, 0.0206167, 0.0207279", \
+            "0.0235727, 0.0232991, 0.0233782, 0.023568, 0.0236756" \
           );
         }
       }

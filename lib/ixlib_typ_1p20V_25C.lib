@@ -473,37 +473,37 @@ library (ixlib_typ_1p20V_25C) {
   }
   cell (ixstmaj3_1) {
     area : 34.4736;
-    cell_leakage_power : 99.7682;
+    cell_leakage_power : 153.072;
     leakage_power () {
-      value : 107.12;
+      value : 178.14;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 114.51;
+      value : 178.301;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 97.4755;
+      value : 153.963;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 96.1033;
+      value : 136.576;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 104.383;
+      value : 160.903;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 89.5059;
+      value : 129.997;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 110.686;
+      value : 156.53;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 78.3621;
+      value : 130.168;
       when : "A&B&C";
     }
     pg_pin (VDD) {
@@ -519,27 +519,27 @@ library (ixlib_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00594481;
-      rise_capacitance : 0.00593143;
-      fall_capacitance : 0.00595818;
+      capacitance : 0.00769394;
+      rise_capacitance : 0.00765854;
+      fall_capacitance : 0.00772935;
     }
     pin (B) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00609751;
-      rise_capacitance : 0.00610613;
-      fall_capacitance : 0.00608889;
+      capacitance : 0.00784551;
+      rise_capacitance : 0.00784775;
+      fall_capacitance : 0.00784328;
     }
     pin (C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00516509;
-      rise_capacitance : 0.00524485;
-      fall_capacitance : 0.00508533;
+      capacitance : 0.00589926;
+      rise_capacitance : 0.00595944;
+      fall_capacitance : 0.00583907;
     }
     pin (Y) {
       direction : "output";
@@ -555,44 +555,44 @@ library (ixlib_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.414744, 0.578683, 0.794497, 1.38078, 1.99186", \
-            "0.442077, 0.606542, 0.822476, 1.40881, 2.01989", \
-            "0.532063, 0.696944, 0.912937, 1.49933, 2.11044", \
-            "1.02763, 1.19395, 1.41002, 1.99648, 2.60765", \
-            "1.6359, 1.81145, 2.02992, 2.61701, 3.22815" \
+            "0.538493, 0.651293, 0.776112, 1.07743, 1.38615", \
+            "0.561068, 0.674122, 0.799123, 1.10054, 1.40928", \
+            "0.636174, 0.749538, 0.874653, 1.17613, 1.48487", \
+            "1.13874, 1.25227, 1.37752, 1.679, 1.98776", \
+            "1.7995, 1.91893, 2.04674, 2.34948, 2.65823" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0549816, 0.206336, 0.494628, 1.33696, 2.21912", \
-            "0.0553148, 0.206661, 0.494772, 1.337, 2.21914", \
-            "0.0556069, 0.206936, 0.494889, 1.33703, 2.21916", \
-            "0.057896, 0.207823, 0.495139, 1.33706, 2.21917", \
-            "0.0658016, 0.214112, 0.49876, 1.33782, 2.21919" \
+            "0.0565237, 0.14228, 0.280526, 0.6937, 1.13901", \
+            "0.0568584, 0.142697, 0.280795, 0.693811, 1.13907", \
+            "0.0570052, 0.142898, 0.281003, 0.693899, 1.13912", \
+            "0.0572512, 0.143345, 0.28132, 0.694041, 1.13917", \
+            "0.0646995, 0.149844, 0.286132, 0.695753, 1.13966" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.60919, 0.798876, 1.00224, 1.49375, 1.99679", \
-            "0.630895, 0.820656, 1.02406, 1.5156, 2.01864", \
-            "0.695594, 0.88547, 1.08887, 1.58041, 2.08346", \
-            "1.17162, 1.36147, 1.56484, 2.05643, 2.55952", \
-            "1.83899, 2.03641, 2.24211, 2.73414, 3.23721" \
+            "0.496224, 0.612115, 0.731644, 0.987175, 1.23297", \
+            "0.519196, 0.635063, 0.754617, 1.01017, 1.25598", \
+            "0.589636, 0.705566, 0.825099, 1.08067, 1.32799", \
+            "1.00881, 1.12648, 1.24644, 1.50221, 1.74809", \
+            "1.53637, 1.66222, 1.78721, 2.04906, 2.29727" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.077161, 0.212991, 0.426724, 1.05983, 1.74097", \
-            "0.0772862, 0.213049, 0.426775, 1.05983, 1.74098", \
-            "0.077244, 0.213151, 0.426813, 1.05986, 1.74099", \
-            "0.0775812, 0.213343, 0.426904, 1.05988, 1.74101", \
-            "0.0858722, 0.219713, 0.430418, 1.06057, 1.74118" \
+            "0.0624085, 0.140558, 0.246496, 0.537151, 0.852424", \
+            "0.0623952, 0.140518, 0.246535, 0.537181, 0.852445", \
+            "0.0624288, 0.140571, 0.246625, 0.54505, 0.856518", \
+            "0.0660718, 0.142888, 0.247855, 0.537625, 0.852651", \
+            "0.0779269, 0.154422, 0.25909, 0.547574, 0.859405" \
           );
         }
       }
@@ -604,44 +604,44 @@ library (ixlib_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.424852, 0.592145, 0.808929, 1.39512, 2.00608", \
-            "0.450448, 0.618274, 0.835183, 1.42143, 2.0324", \
-            "0.53525, 0.703415, 0.920403, 1.50671, 2.1177", \
-            "1.02445, 1.19601, 1.41488, 2.00093, 2.61168", \
-            "1.62736, 1.80777, 2.02817, 2.61562, 3.22662" \
+            "0.548539, 0.664432, 0.791, 1.09302, 1.40155", \
+            "0.563986, 0.680021, 0.80674, 1.10884, 1.4174", \
+            "0.630027, 0.746309, 0.873127, 1.17527, 1.48383", \
+            "1.12596, 1.24234, 1.36928, 1.67144, 1.98002", \
+            "1.77762, 1.90145, 2.03184, 2.33601, 2.64456" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0563464, 0.208344, 0.495443, 1.3367, 2.21879", \
-            "0.056642, 0.208758, 0.495598, 1.33674, 2.21881", \
-            "0.0568608, 0.209025, 0.49574, 1.33677, 2.21883", \
-            "0.0595708, 0.215451, 0.497611, 1.33613, 2.21796", \
-            "0.0669611, 0.217405, 0.500976, 1.33791, 2.2188" \
+            "0.057945, 0.144799, 0.28259, 0.69396, 1.13857", \
+            "0.0581401, 0.145031, 0.282769, 0.694068, 1.13862", \
+            "0.0582535, 0.145282, 0.282998, 0.694155, 1.13867", \
+            "0.0581528, 0.145633, 0.283324, 0.694325, 1.13875", \
+            "0.0654347, 0.15358, 0.289653, 0.696787, 1.13938" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.622669, 0.817459, 1.02367, 1.51654, 2.01948", \
-            "0.638204, 0.832992, 1.03922, 1.53212, 2.03506", \
-            "0.69574, 0.890502, 1.09672, 1.58962, 2.09257", \
-            "1.16761, 1.36224, 1.5684, 2.06135, 2.56434", \
-            "1.83025, 2.03432, 2.24373, 2.73735, 3.24031" \
+            "0.500807, 0.622153, 0.745205, 1.00561, 1.25297", \
+            "0.518958, 0.640218, 0.763277, 1.02469, 1.27203", \
+            "0.584832, 0.707199, 0.834892, 1.09717, 1.34448", \
+            "1.00028, 1.13272, 1.26161, 1.52441, 1.7718", \
+            "1.52102, 1.65921, 1.79699, 2.06882, 2.3193" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0789906, 0.216988, 0.430369, 1.0609, 1.7409", \
-            "0.0791893, 0.217079, 0.430429, 1.06091, 1.74091", \
-            "0.0793172, 0.217101, 0.430471, 1.06092, 1.74092", \
-            "0.0791815, 0.217256, 0.430558, 1.06095, 1.74093", \
-            "0.0876398, 0.225258, 0.435283, 1.06187, 1.74116" \
+            "0.0655584, 0.145338, 0.251681, 0.545127, 0.856671", \
+            "0.0656029, 0.145382, 0.251714, 0.545058, 0.85658", \
+            "0.0655021, 0.155557, 0.258964, 0.544989, 0.856496", \
+            "0.0694753, 0.161442, 0.26154, 0.545832, 0.856833", \
+            "0.0785168, 0.182318, 0.27911, 0.559701, 0.865949" \
           );
         }
       }
@@ -653,44 +653,44 @@ library (ixlib_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.465537, 0.634601, 0.851778, 1.43814, 2.04916", \
-            "0.48735, 0.65543, 0.872669, 1.45906, 2.07008", \
-            "0.589239, 0.755371, 0.972635, 1.55905, 2.17009", \
-            "1.09927, 1.26511, 1.48135, 2.06789, 2.67908", \
-            "1.7255, 1.89969, 2.11886, 2.70577, 3.31694" \
+            "0.525969, 0.63943, 0.764618, 1.06612, 1.37487", \
+            "0.548619, 0.662262, 0.787541, 1.08911, 1.39787", \
+            "0.648202, 0.761996, 0.88737, 1.18898, 1.49774", \
+            "1.17178, 1.28571, 1.41119, 1.71283, 2.0216", \
+            "1.83409, 1.95313, 2.08114, 2.38378, 2.69254" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0555927, 0.209485, 0.495889, 1.33679, 2.21883", \
-            "0.0559278, 0.209642, 0.495961, 1.3368, 2.21884", \
-            "0.0559298, 0.209766, 0.496042, 1.33682, 2.21885", \
-            "0.0564226, 0.207681, 0.495229, 1.3371, 2.21919", \
-            "0.0621508, 0.213658, 0.49885, 1.33746, 2.21916" \
+            "0.0570221, 0.143033, 0.281083, 0.693942, 1.13914", \
+            "0.0571762, 0.143189, 0.28125, 0.694007, 1.13918", \
+            "0.0573176, 0.143365, 0.281401, 0.694077, 1.13921", \
+            "0.0574178, 0.143665, 0.28161, 0.694189, 1.13926", \
+            "0.0624482, 0.149247, 0.285779, 0.695437, 1.13953" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.702822, 0.894033, 1.10048, 1.59346, 2.09642", \
-            "0.712471, 0.9021, 1.10762, 1.60061, 2.10358", \
-            "0.783199, 0.972861, 1.17627, 1.66867, 2.17164", \
-            "1.2793, 1.46911, 1.67248, 2.16407, 2.66717", \
-            "1.95794, 2.15245, 2.35673, 2.84849, 3.35158" \
+            "0.516874, 0.632702, 0.754663, 1.01356, 1.26012", \
+            "0.540828, 0.656667, 0.777692, 1.03661, 1.28318", \
+            "0.619908, 0.735751, 0.857577, 1.1165, 1.36307", \
+            "1.05239, 1.16915, 1.29258, 1.5516, 1.7982", \
+            "1.59352, 1.71891, 1.84839, 2.11334, 2.36134" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0770462, 0.217879, 0.430691, 1.06093, 1.74089", \
-            "0.0771504, 0.213002, 0.430751, 1.06095, 1.7409", \
-            "0.0772505, 0.213061, 0.426728, 1.06096, 1.74091", \
-            "0.0773454, 0.213154, 0.426837, 1.05985, 1.74099", \
-            "0.0815937, 0.216616, 0.428211, 1.06009, 1.74105" \
+            "0.0623378, 0.140446, 0.252458, 0.541005, 0.854442", \
+            "0.062296, 0.140412, 0.252493, 0.541036, 0.854452", \
+            "0.0624105, 0.140544, 0.252535, 0.54104, 0.854465", \
+            "0.0649402, 0.141708, 0.253268, 0.541305, 0.854586", \
+            "0.073127, 0.152634, 0.264707, 0.549607, 0.8596" \
           );
         }
       }
@@ -700,22 +700,22 @@ library (ixlib_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0115614, 0.0116369, 0.0117692, 0.011885, 0.0119326", \
-            "0.0110477, 0.0111193, 0.011252, 0.0113696, 0.011417", \
-            "0.0108269, 0.0108909, 0.0110182, 0.011139, 0.0111879", \
-            "0.0183141, 0.0183205, 0.0184274, 0.0185542, 0.0186123", \
-            "0.0282755, 0.0281958, 0.0282808, 0.0284044, 0.0284648" \
+            "0.0183894, 0.0181223, 0.0182357, 0.0184562, 0.018556", \
+            "0.0175576, 0.0172808, 0.0173921, 0.0176127, 0.0177136", \
+            "0.0163479, 0.016064, 0.0161693, 0.016382, 0.0164832", \
+            "0.0240614, 0.0237498, 0.023829, 0.0240133, 0.0241136", \
+            "0.0356046, 0.0350993, 0.0351018, 0.0352479, 0.0353425" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0233291, 0.0232221, 0.0233642, 0.0235311, 0.0236126", \
-            "0.0227892, 0.0226749, 0.0228158, 0.0229824, 0.0230637", \
-            "0.0220467, 0.0219181, 0.0220501, 0.0222152, 0.0222964", \
-            "0.0274408, 0.0272748, 0.0273827, 0.0275455, 0.027631", \
-            "0.0368295, 0.0365382, 0.0366136, 0.0367644, 0.0368488" \
+            "0.0262026, 0.0258041, 0.0259617, 0.0261963, 0.0263031", \
+            "0.0256819, 0.0252761, 0.025431, 0.0256661, 0.0257732", \
+            "0.0249355, 0.0245173, 0.02466, 0.0239593, 0.0240401", \
+            "0.0280028, 0.0274314, 0.0274971, 0.0276953, 0.0278109", \
+            "0.0340287, 0.0331355, 0.0331027, 0.0332484, 0.0333544" \
           );
         }
       }
@@ -725,22 +725,22 @@ library (ixlib_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0130819, 0.0131612, 0.0132954, 0.0134083, 0.0134527", \
-            "0.0124463, 0.0125208, 0.0126551, 0.0127701, 0.0128144", \
-            "0.0118936, 0.0119597, 0.0120876, 0.0122057, 0.0122518", \
-            "0.0190471, 0.0180568, 0.0181582, 0.0182718, 0.0183188", \
-            "0.028895, 0.0288219, 0.0289077, 0.0290293, 0.0290881" \
+            "0.0206162, 0.0203645, 0.0204909, 0.020721, 0.0208216", \
+            "0.0193725, 0.0191086, 0.0192338, 0.0194627, 0.0195637", \
+            "0.0175607, 0.01729, 0.017408, 0.0176266, 0.0177268", \
+            "0.0248195, 0.0245194, 0.024607, 0.0247939, 0.0248932", \
+            "0.0361356, 0.0356425, 0.0356606, 0.035813, 0.0359083" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0226604, 0.0225495, 0.0226869, 0.0228408, 0.0229141", \
-            "0.0218627, 0.0217419, 0.021877, 0.0220308, 0.0221038", \
-            "0.0208004, 0.0206652, 0.0207906, 0.0209428, 0.0210162", \
-            "0.0260171, 0.0258449, 0.0259462, 0.0260974, 0.0261759", \
-            "0.0353759, 0.0350815, 0.0351528, 0.0352937, 0.0353717" \
+            "0.0254014, 0.0249704, 0.0251223, 0.0243887, 0.0244699", \
+            "0.0246843, 0.0242454, 0.0243938, 0.0237067, 0.0237876", \
+            "0.0237179, 0.0225971, 0.0226929, 0.0228662, 0.0229471", \
+            "0.0266922, 0.0256875, 0.025695, 0.0258313, 0.0259152", \
+            "0.0326529, 0.0313669, 0.0312715, 0.0313531, 0.0314255" \
           );
         }
       }
@@ -750,22 +750,22 @@ library (ixlib_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0141251, 0.0141248, 0.0142651, 0.0143941, 0.0144444", \
-            "0.0134048, 0.0133227, 0.0134616, 0.013591, 0.0136417", \
-            "0.0143089, 0.014091, 0.0142236, 0.0143532, 0.0144054", \
-            "0.0247148, 0.0247525, 0.0248703, 0.0250024, 0.025062", \
-            "0.037482, 0.0374535, 0.0375521, 0.0376815, 0.0377426" \
+            "0.0178477, 0.0175691, 0.0176794, 0.0178952, 0.0179947", \
+            "0.0171391, 0.0168562, 0.016964, 0.0171792, 0.0172793", \
+            "0.0178852, 0.0175961, 0.0177009, 0.0179103, 0.0180111", \
+            "0.0292127, 0.0289088, 0.0289959, 0.0291858, 0.0292856", \
+            "0.0435011, 0.0430619, 0.043088, 0.0432496, 0.0433471" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0254856, 0.02531, 0.0254546, 0.0256236, 0.0257022", \
-            "0.0244188, 0.0243152, 0.0242698, 0.0244379, 0.0245164", \
-            "0.0239881, 0.0238695, 0.024013, 0.023866, 0.0239452", \
-            "0.0315502, 0.0314061, 0.0315279, 0.0316981, 0.0317868", \
-            "0.0435396, 0.0433194, 0.0434193, 0.0435807, 0.043667" \
+            "0.0254553, 0.0250589, 0.0252374, 0.0254501, 0.0255472", \
+            "0.0249134, 0.024511, 0.0246502, 0.0248635, 0.0249611", \
+            "0.0247453, 0.0243317, 0.0244717, 0.0246785, 0.0247784", \
+            "0.0296243, 0.0291074, 0.0292495, 0.0294249, 0.0295273", \
+            "0.0374571, 0.0367141, 0.0368498, 0.0369876, 0.0370817" \
           );
         }
       }

@@ -37,9 +37,9 @@ module ixstmaj3_1 (A, B, C, Y);
     assign Y = (A & B) | (A & C) | (B & C);
 
     specify
-        (A => Y) = (0.607, 0.821);
-        (B => Y) = (0.618, 0.833);
-        (C => Y) = (0.655, 0.902);
+        (A => Y) = (0.674, 0.635);
+        (B => Y) = (0.680, 0.640);
+        (C => Y) = (0.662, 0.657);
     endspecify
 endmodule
 
