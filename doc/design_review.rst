@@ -179,13 +179,12 @@ Both rows come from runs on the schematic of ixstmaj3_1, before any layout was d
      - The Schmitt feedback pair on the C-branch nodes gives almost no hysteresis. A feedback device raises the switching level only while the series device between its node and yn is held off by the swept input, as in ixst_inv_1. In the voter that series device is driven by a side input, so nc follows yn and MNF has almost no gate drive at the fold. The least of the six sweeps is 9.0 mV at typ_1p20V_25C and 7.5 mV at slow_1p08V_125C, and no sweep reaches 19 mV, against the row's 0.10 V. A probe on the schematic that gated MNA2 and MPB2 by C as well brought the C sweeps back to the hysteresis of ixst_inv_1, which points at that cause.
      - high
      - None inside the plan's 14-device structure. A structure that puts the hysteresis on each input (for example ST inverter stages on A, B and C into a mirror majority) meets the row by construction, at more devices, energy and area, and needs the plan changed and reviewed.
-     - `signoff sim signoff/ixlib.toml stmaj --schematic` on 2026-12-20, on the schematic of commit b988a08 with the bench as committed in 49f238e (benches/stmaj.sp, checked against separate DC sweeps to 1 uV). ixlib:spec:stmaj_hysteresis stays open.
+     - `signoff sim signoff/ixlib.toml stmaj --schematic` on 2026-12-20, on the schematic of commit b988a08 with the bench as committed in 49f238e. The plan now builds ixstmaj3_1 by the ST logic family thesis's construction (two copies of the mirror's network a side, NF and PF on the nodes x and z between them), so every sweep meets both feedback devices. On the drawn and extracted cell the stmaj bench reads a least of 315.8 mV at typ_1p20V_25C and 264.3 mV at slow_1p08V_125C, and spec:stmaj_hysteresis is met in `signoff run` at a31b9f6. The open-feedback fault (tests/faults/ixstmaj3_1_open_feedback.patch) is caught by lvs and by that row, whose least falls to -2.1 mV at typ and -0.2 mV at slow.
    * - U2
      - In two input states the feedback device fights a rail device that is fully on. With A = B = 0 and C = 1, yn is high, so MNF pulls nc up while MNC pulls it down, and with A = B = 1 and C = 0, MPF and MPC fight on pc. The schematic draws 102 uA and 76 uA from VDD in these states at typ_1p20V_25C (54 uA and 43 uA at slow_1p08V_125C), against 0.1 to 0.9 nA in the other states. The outputs stay at their rails, so a check of the output levels alone does not see it.
      - high
      - None inside the plan's structure, because any feedback device on an internal node of a branch is on whenever the output is high or low through another branch while that branch's rail device is on. Hysteresis on the inputs avoids this as well.
-     - `python scripts/stmaj_static_current.py` (an operating point in each of the eight states at both corners) at commit d5c50f5 on 2026-12-20. The specification now holds every cell to 10 nA in spec:static_current, judged by the leak bench (`python -m ixlib.leak`, run by signoff at both CI corners on the extracted cells), which replaces that script. tests/test_leak.py keeps this structure in tests/cases/ixstmaj3_1_first.cdl and runs it through the bench's code at typ_1p20V_25C, where it must exceed the row's limit (it reads about 102 uA with A = B = 0 and C = 1).
-
+     - `python scripts/stmaj_static_current.py` (an operating point in each of the eight states at both corners) at commit d5c50f5 on 2026-12-20. The specification now holds every cell to 10 nA in spec:static_current, judged by the leak bench (`python -m ixlib.leak`, run by signoff at both CI corners on the extracted cells). The new structure has no feedback device on a node that a conducting rail device holds, and the leak bench reads the drawn ixstmaj3_1 at 0.148 nA at typ_1p20V_25C and 1.21 nA at slow_1p08V_125C (`signoff run` at a31b9f6). tests/test_leak.py keeps the first structure in tests/cases/ixstmaj3_1_first.cdl and runs it through the bench's code at typ_1p20V_25C, where it must exceed the row's limit (it reads about 102 uA with A = B = 0 and C = 1).
 
 Findings while building the flip-flop
 -------------------------------------
@@ -235,12 +234,12 @@ The new ixstmaj3_1 structure (the thesis's ST construction applied to the mirror
      - At its smallest probe sizes the new structure reads 6.8 fC at yn in state 010 against 12.7 fC for the mirror, because yn is restored through two network copies in series and a strike that pulls yn down turns PF on. Hysteresis reads 294 to 354 mV at slow for every probe size, so a sizing rule on hysteresis alone never binds.
      - high
      - ixstmaj3_1 is sized for the least energy among points whose least sweep at slow is at least 0.12 V and whose least voter-node charge is at least that of ixmaj3_1 on its schematic. The 1.5 times aim stays a study figure.
-     - Not built. plan:cell:ixstmaj3_1 holds the cell and its sizing, and the study's critical-charge table of both voters will carry the result.
+     - The sizing run `python -m ixlib.stmaj_sizing --qualifying 3 --searched 6` at 4e9fedf (doc/stmaj_sizing.md), named in sizing/ixlib.csv, chose 0.32/0.46 um rail copies, 0.32/0.64 um output copies, a 0.15/0.22 um feedback pair and a 0.80/1.20 um output inverter, whose least over yn, x and z is 12.30 fC against ixmaj3_1's 12.30 fC on the schematic and whose least sweep at slow is 264 mV. On the extracted cells the least is 12.70 fC against 12.89 fC (0.99 times), so the plan's aim of 1.5 times is missed, and doc/study.md gives every node and state.
    * - V2
      - The CI budget left out the strike benches. One strike transient of three schematic ixdff_1 cores and a voter took 17.9 s of processor time at slow, so one strike a run would need about 17 minutes for the masking rows of both TMR cells, and a fault rerunning a row doubles its share.
      - high
      - Strikes share transients, and the masking and control rows are split per TMR cell so that a fault on one cell reruns only its own bench.
-     - The split rows (tmr_masks_upset, tmrst_masks_upset, tmr_control, tmrst_control) came in with the locked limits and stand in signoff/pending until their benches exist. plan:part:ci_budget stays open, and doc/ci_budget.md will list every spec-bench run once the TMR cells land.
+     - The split rows (tmr_masks_upset, tmrst_masks_upset, tmr_control, tmrst_control) came in with the locked limits and stand in signoff/pending until their benches exist. doc/ci_budget.md times the landing of ixstmaj3_1 on two cores and carries the extrapolation with the strike benches. plan:part:ci_budget stays open until the TMR cells are measured.
 
 Findings while making the turn-3 repairs
 ----------------------------------------
@@ -264,3 +263,32 @@ Findings while making the turn-3 repairs
      - low
      - The control block ends with quit. The printed energies are unchanged at both corners.
      - `signoff sim signoff/ixlib.toml energy` before and after the change, and the timing in doc/ci_budget.md.
+
+
+Findings while drawing ixstmaj3_1
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - Both network copies share the layout's middle channel, which must hold four tracks (x, C, the yn link to the feedback gates and z), so the tallest nMOS and the tallest pMOS of the two copies together are bounded (nMOS plus pMOS at most 0.96 um, or a pMOS up to 0.66 um beside nMOS under 0.30 um). A first sweep with the pMOS width at a fixed 1.44 times the nMOS width, up to 0.64/0.92 um, qualified only 0.48/0.69 um output copies and wider, and none of those can be drawn. Magic also draws a width on an odd 5 nm step 5 nm wider, so such a cell fails lvs.
+     - high
+     - The sweep runs nMOS/pMOS pairs inside that envelope on a 10 nm step, and the choice asks the layout generator to draw each candidate before its charge is searched.
+     - tests/test_layout.py draws the output-copy pMOS at 0.64 um and refuses 0.65 um with the channel named, and tests/test_stmaj_sizing.py holds the draw callback in the choice. doc/stmaj_sizing.md lists every point with what refused it.
+   * - W2
+     - The chosen point meets the critical-charge floor with no margin: 12.30 fC on the schematic against ixmaj3_1's 12.30 fC, within the search's step of 0.195 fC, at yn in state 010. The wider points that the layout draws read less or cost more energy. After extraction ixstmaj3_1 reads 12.70 fC and ixmaj3_1 12.89 fC.
+     - medium
+     - None taken inside the row template. More charge at yn needs wider output-copy pMOS devices than the shared middle channel leaves, that is a second finger or a taller cell, and the rule of the plan is met on the schematic as it stands.
+     - The extracted table of both voters in doc/study.md (`make study`).
+   * - W3
+     - With the plan's probe sizes the open-feedback fault left one A sweep of the extracted cell without a crossing at slow_1p08V_125C, so ixlib.hysteresis stopped on the failed measure and signoff's faults check counted no catch, although typ read -0.213 V. At the chosen sizes both corners give a value (-2.1 mV and -0.2 mV) and the row fails as it should.
+     - low
+     - None taken, because the bench, the fault and the row stay as committed. Whether the fault is caught is decided again by the faults check at every landing.
+     - signoff's faults check (ixstmaj3_1_open_feedback_lvs and ixstmaj3_1_open_feedback_hysteresis) in `signoff run` at a31b9f6.
