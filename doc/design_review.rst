@@ -278,7 +278,7 @@ Findings while drawing ixstmaj3_1
      - fix
      - covered by
    * - W1
-     - Both network copies share the layout's middle channel, which must hold four tracks (x, C, the yn link to the feedback gates and z), so the tallest nMOS and the tallest pMOS of the two copies together are bounded (nMOS plus pMOS at most 0.96 um, or a pMOS up to 0.66 um beside nMOS under 0.30 um). A first sweep with the pMOS width at a fixed 1.44 times the nMOS width, up to 0.64/0.92 um, qualified only 0.48/0.69 um output copies and wider, and none of those can be drawn. Magic also draws a width on an odd 5 nm step 5 nm wider, so such a cell fails lvs.
+     - Both network copies share the layout's middle channel, which must hold four tracks (x, C, the yn link to the feedback gates and z), so the tallest nMOS and the tallest pMOS of the two copies together are bounded (nMOS plus pMOS at most 0.96 um, or a pMOS up to 0.66 um beside nMOS under 0.30 um). A first sweep with the pMOS width at a fixed 1.44 times the nMOS width, up to 0.64/0.92 um, found two qualifying points among the 58 it searched, with output copies of 0.48/0.69 um and 0.64/0.92 um, and neither can be drawn. Magic also draws a width on an odd 5 nm step 5 nm wider, so such a cell fails lvs.
      - high
      - The sweep runs nMOS/pMOS pairs inside that envelope on a 10 nm step, and the choice asks the layout generator to draw each candidate before its charge is searched.
      - tests/test_layout.py draws the output-copy pMOS at 0.64 um and refuses 0.65 um with the channel named, and tests/test_stmaj_sizing.py holds the draw callback in the choice. doc/stmaj_sizing.md lists every point with what refused it.
