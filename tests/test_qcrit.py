@@ -289,7 +289,8 @@ def test_missing_or_garbled_raw_stops_the_search(tmp_path, qcrit_raw_fault):
 def canned(cell, least_value, netlist_kind="extracted"):
     searches = []
     other = None if least_value is None else least_value + 8.0
-    for position, (node, value) in enumerate((("yn", least_value), ("nab", None), ("Y", other))):
+    middle = "x" if cell == "ixstmaj3_1" else "nab"
+    for position, (node, value) in enumerate((("yn", least_value), (middle, None), ("Y", other))):
         probes = [{"charge_fc": 0.0, "upset": False}]
         probes.append({"charge_fc": 200.0, "upset": value is not None, "movement_v": 0.5 + position,
                        "charge_error": 1e-5 * (position + 1), "peak_v": 1.2, "upset_after_s": 30e-12,
@@ -299,6 +300,9 @@ def canned(cell, least_value, netlist_kind="extracted"):
                          "above_fc": None if value is not None else 200.0, "low_fc": 0.0, "probes": probes,
                          "separation": {"charge_fc": RESOLUTION, "correct_v": 2e-3 + position * 1e-3,
                                         "reversed_v": -1e-6 * (position + 1)}})
+    if cell == "ixstmaj3_1":
+        z_value = None if least_value is None else least_value + 50.0
+        searches.insert(2, dict(searches[1], node="z", qcrit_fc=z_value, above_fc=None if z_value else 200.0))
     return {"cell": cell, "corner": "typ_1p20V_25C", "netlist": f"build/extracted/{cell}.spice",
             "netlist_sha256": "0123456789abcdef",
             "netlist_kind": netlist_kind, "load": "sg13g2_inv_1 (build/extracted/sg13g2_inv_1.spice)", "vdd": 1.2,
@@ -379,6 +383,15 @@ def test_report_gives_the_least_of_each_class_in_either_order(flip):
     assert "The least of ixmaj3_1 is set by a voter node (yn in 010, 12.0 fC)" in text
     assert "The least of ixstmaj3_1 is set by its output node (Y in 010, 23.0 fC)" in text
     assert "Over the voter nodes alone, ixstmaj3_1 reads 2.50 times ixmaj3_1." in text
+    assert ("In ixstmaj3_1 the feedback pair holds x and z, which read 65.0 fC at least (z in 010), while yn, "
+            "which no feedback device holds, reads 30.0 fC at least (yn in 010).") in text
+
+
+def test_report_without_the_feedback_nodes_fails():
+    results = results_of(12.0, 15.0)
+    results["ixstmaj3_1"]["searches"] = [entry for entry in results["ixstmaj3_1"]["searches"] if entry["node"] != "z"]
+    with pytest.raises(report.ReportError, match="ixstmaj3_1: no searches of the feedback nodes x and z"):
+        report.render(results, "python -m ixlib.study")
 
 
 def test_report_without_an_output_node_fails():

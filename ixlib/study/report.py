@@ -11,6 +11,7 @@ DOC = ROOT / "doc" / "study.md"
 VOTERS = ("ixmaj3_1", "ixstmaj3_1")
 MIRROR, SCHMITT = VOTERS
 AIM = 1.5  # the plan's critical-charge ratio of the ST voter over the mirror voter
+FEEDBACK_NODES = ("x", "z")  # the nodes of the ST voter that NF and PF drive
 OFF_RAIL_SHARE = 0.1
 
 RESULT_KEYS = ("cell", "corner", "netlist", "netlist_sha256", "netlist_kind", "load", "vdd", "runs", "wall_s", "settings",
@@ -143,6 +144,16 @@ def bound_text(mirror, schmitt):
         else:
             sentences.append(f"The least of {_name(result)} is set by a voter node ({_where(voter)}, "
                              f"{short(voter)} fC), and its output node reads {short(output)} fC at least.")
+    fed_back = [entry for entry in schmitt["searches"] if entry["node"] in FEEDBACK_NODES]
+    if {entry["node"] for entry in fed_back} != set(FEEDBACK_NODES):
+        raise ReportError(f"{_name(schmitt)}: no searches of the feedback nodes {' and '.join(FEEDBACK_NODES)}")
+    held = qcrit.least(fed_back)
+    output_node = [entry for entry in schmitt["searches"] if entry["node"] == "yn"]
+    if output_node:
+        yn = qcrit.least(output_node)
+        sentences.append(f"In {_name(schmitt)} the feedback pair holds {' and '.join(FEEDBACK_NODES)}, which read "
+                         f"{short(held)} fC at least ({_where(held)}), while yn, which no feedback device holds, "
+                         f"reads {short(yn)} fC at least ({_where(yn)}).")
     low, high = class_least(mirror)["voter"], class_least(schmitt)["voter"]
     if low["qcrit_fc"] is not None and high["qcrit_fc"] is not None:
         sentences.append(f"Over the voter nodes alone, {SCHMITT} reads {high['qcrit_fc'] / low['qcrit_fc']:.2f} "

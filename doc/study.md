@@ -14,23 +14,32 @@ Every strike node of ixmaj3_1 and ixstmaj3_1 was struck in each input state with
 | ixmaj3_1 | nc | voter | > 200 | > 200 | **12.9** | > 200 | 13.3 | > 200 | > 200 | > 200 |
 | ixmaj3_1 | pc | voter | 61.5 | 25.2 | 43.8 | 16.4 | 43.2 | 16.2 | > 200 | > 200 |
 | ixmaj3_1 | Y | output | 22.1 | 22.5 | 22.7 | 18.4 | 22.7 | 18.4 | 18.4 | 18.0 |
-| ixstmaj3_1 (schematic) | yn | voter | 21.1 | 12.7 | **11.3** | 15.8 | 11.7 | 15.6 | 15.6 | 30.1 |
-| ixstmaj3_1 (schematic) | nab | voter | > 200 | > 200 | **11.3** | > 200 | > 200 | > 200 | 156.1 | > 200 |
-| ixstmaj3_1 (schematic) | pab | voter | 90.2 | 36.5 | > 200 | > 200 | 20.7 | 15.6 | > 200 | > 200 |
-| ixstmaj3_1 (schematic) | nc | voter | 139.8 | > 200 | 14.1 | > 200 | 15.0 | > 200 | > 200 | > 200 |
-| ixstmaj3_1 (schematic) | pc | voter | 151.6 | 34.6 | 120.9 | 28.3 | 125.4 | 27.3 | > 200 | > 200 |
-| ixstmaj3_1 (schematic) | Y | output | 21.9 | 22.3 | 22.7 | 18.0 | 22.5 | 18.0 | 18.2 | 17.6 |
+| ixstmaj3_1 | yn | voter | 18.4 | 13.3 | **12.7** | 14.3 | 12.9 | 14.3 | 14.3 | 20.5 |
+| ixstmaj3_1 | x | voter | 89.5 | 63.3 | 56.2 | > 200 | 59.6 | > 200 | > 200 | > 200 |
+| ixstmaj3_1 | z | voter | 42.4 | 32.0 | 32.6 | 50.2 | 33.2 | 47.1 | 53.7 | 80.5 |
+| ixstmaj3_1 | nab0 | voter | > 200 | > 200 | 180.1 | > 200 | > 200 | > 200 | > 200 | > 200 |
+| ixstmaj3_1 | nc0 | voter | > 200 | > 200 | 107.8 | > 200 | 126.6 | > 200 | > 200 | > 200 |
+| ixstmaj3_1 | nab1 | voter | > 200 | > 200 | **12.7** | > 200 | 44.5 | > 200 | 70.7 | > 200 |
+| ixstmaj3_1 | nc1 | voter | > 200 | 40.6 | 13.1 | > 200 | 13.5 | > 200 | > 200 | > 200 |
+| ixstmaj3_1 | pab0 | voter | > 200 | > 200 | > 200 | > 200 | > 200 | > 200 | > 200 | > 200 |
+| ixstmaj3_1 | pc0 | voter | > 200 | > 200 | > 200 | 149.6 | > 200 | 117.6 | > 200 | > 200 |
+| ixstmaj3_1 | pab1 | voter | 28.3 | 18.9 | 147.9 | 37.3 | 16.6 | 14.3 | > 200 | > 200 |
+| ixstmaj3_1 | pc1 | voter | 29.7 | 19.5 | 21.7 | 14.6 | 21.9 | 14.8 | 34.2 | > 200 |
+| ixstmaj3_1 | Y | output | 43.6 | 44.1 | 44.5 | 33.6 | 44.3 | 33.6 | 33.4 | 33.0 |
 
 | cell | least critical charge (fC) | where | netlist | run |
 |---|---:|---|---|---|
-| ixmaj3_1 | 12.9 | yn in 010, nab in 010, nc in 010 | extracted | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1`, commit 38231a8, 2026-12-20 04:23 UTC |
-| ixstmaj3_1 (schematic) | 11.3 | yn in 010, nab in 010 | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1`, commit 38231a8, 2026-12-20 04:29 UTC |
+| ixmaj3_1 | 12.9 | yn in 010, nab in 010, nc in 010 | extracted | `python -m ixlib.study --no-report --jobs 4 ixmaj3_1 ixstmaj3_1 ixdff_1`, commit a31b9f6, 2026-12-20 13:15 UTC |
+| ixstmaj3_1 | 12.7 | yn in 010, nab1 in 010 | extracted | `python -m ixlib.study --no-report --jobs 4 ixmaj3_1 ixstmaj3_1 ixdff_1`, commit a31b9f6, 2026-12-20 13:17 UTC |
 
-The least critical charge of ixstmaj3_1 is **0.88 times** that of ixmaj3_1 (11.3 fC over 12.9 fC). The plan aims the ST voter at 1.5 times the mirror voter, that is 19.3 fC, so ixstmaj3_1 falls short of the aim by 8.0 fC.
+The least critical charge of ixstmaj3_1 is **0.98 times** that of ixmaj3_1 (12.7 fC over 12.9 fC). The plan aims the ST voter at 1.5 times the mirror voter, that is 19.3 fC, so ixstmaj3_1 falls short of the aim by 6.6 fC.
 
-There is no extracted result of ixstmaj3_1, so its figures come from the schematic, with each device as an X line and no wiring capacitance. A voter without an extracted netlist is not drawn, and the design review gives the reason.
+| cell | least over the voter nodes (fC) | where | least at the output node (fC) | where |
+|---|---:|---|---:|---|
+| ixmaj3_1 | 12.9 | yn in 010 | 18.0 | Y in 111 |
+| ixstmaj3_1 | 12.7 | yn in 010 | 33.0 | Y in 111 |
 
-On the schematics of both cells the ratio is 0.92 (ixstmaj3_1 11.3 fC over ixmaj3_1 12.3 fC), which falls short of the aim of 1.5.
+The least of ixmaj3_1 is set by a voter node (yn in 010, 12.9 fC), and its output node reads 18.0 fC at least. The least of ixstmaj3_1 is set by a voter node (yn in 010, 12.7 fC), and its output node reads 33.0 fC at least. In ixstmaj3_1 the feedback pair holds x and z, which read 32.0 fC at least (z in 001), while yn, which no feedback device holds, reads 12.7 fC at least (yn in 010). Over the voter nodes alone, ixstmaj3_1 reads 0.98 times ixmaj3_1.
 
 ### Set-up
 
@@ -46,13 +55,13 @@ On the schematics of both cells the ratio is 0.92 (ixstmaj3_1 11.3 fC over ixmaj
 
 ### Checks in the runs
 
-Over all 1044 strikes of the runs below:
+Over all 954 strikes of the runs below:
 
-- The least movement toward the opposite rail in the first 20 ps was 112.11 mV (ixstmaj3_1 (schematic) yn in 100 at 6.25 fC), against the 0.2 mV that counts.
-- At 0.1953 fC, the least charge a search can reach, every node in every state was also struck once with the correct sense and once reversed. The correct sources moved the node by 1.06 mV at least (ixstmaj3_1 (schematic) nc in 111). The reversed ones moved it -0.007 mV at most toward that rail (ixmaj3_1 yn in 111, where a negative figure is a movement away), and every reversed source ended in the sense error.
-- The numpy integral of the source current read back from each run's raw file was within 0.007% of the charge asked for (ixmaj3_1 (schematic) pc in 010 at 200.00 fC); 1% is allowed.
-- The latest upset began 321 ps after td (ixstmaj3_1 (schematic) nab in 110 at 156.05 fC).
-- Of the strikes that did not upset, Y took at most 491 ps to come back within 0.1 VDD of its rail (ixmaj3_1 pc in 001 at 25.00 fC), 0.25 of the window.
+- The least movement toward the opposite rail in the first 20 ps was 113.38 mV (ixstmaj3_1 yn in 111 at 12.50 fC), against the 0.2 mV that counts.
+- At 0.1953 fC, the least charge a search can reach, every node in every state was also struck once with the correct sense and once reversed. The correct sources moved the node by 1.20 mV at least (ixstmaj3_1 Y in 000). The reversed ones moved it -0.005 mV at most toward that rail (ixstmaj3_1 yn in 000, where a negative figure is a movement away), and every reversed source ended in the sense error.
+- The numpy integral of the source current read back from each run's raw file was within 0.007% of the charge asked for (ixstmaj3_1 nc1 in 000 at 200.00 fC); 1% is allowed.
+- The latest upset began 382 ps after td (ixstmaj3_1 nab1 in 110 at 70.70 fC).
+- Of the strikes that did not upset, Y took at most 645 ps to come back within 0.1 VDD of its rail (ixstmaj3_1 nc1 in 011 at 200.00 fC), 0.32 of the window.
 - The largest drift of any node in the runs with no strike was 3.1e-06 mV.
 
 These nodes are more than 0.1 VDD from either rail before the strike. They float, or sit one threshold from a rail, in that state.
@@ -65,29 +74,37 @@ These nodes are more than 0.1 VDD from either rail before the strike. They float
 | ixmaj3_1 | nc | 100 | 1.029 | lose |
 | ixmaj3_1 | pab | 101 | 0.190 | gain |
 | ixmaj3_1 | pc | 101 | 0.190 | gain |
-| ixstmaj3_1 (schematic) | nc | 000 | 1.000 | lose |
-| ixstmaj3_1 (schematic) | nab | 010 | 1.029 | lose |
-| ixstmaj3_1 (schematic) | nc | 010 | 1.011 | lose |
-| ixstmaj3_1 (schematic) | pc | 011 | 0.200 | gain |
-| ixstmaj3_1 (schematic) | nc | 100 | 1.011 | lose |
-| ixstmaj3_1 (schematic) | pab | 101 | 0.190 | gain |
-| ixstmaj3_1 (schematic) | pc | 101 | 0.200 | gain |
-| ixstmaj3_1 (schematic) | pc | 110 | 1.066 | lose |
-| ixstmaj3_1 (schematic) | pc | 111 | 0.210 | gain |
-| ixmaj3_1 (schematic) | nab | 010 | 1.029 | lose |
-| ixmaj3_1 (schematic) | nc | 010 | 1.028 | lose |
-| ixmaj3_1 (schematic) | pc | 011 | 0.191 | gain |
-| ixmaj3_1 (schematic) | nc | 100 | 1.028 | lose |
-| ixmaj3_1 (schematic) | pab | 101 | 0.190 | gain |
-| ixmaj3_1 (schematic) | pc | 101 | 0.191 | gain |
+| ixstmaj3_1 | x | 000 | 1.025 | lose |
+| ixstmaj3_1 | nab1 | 000 | 0.251 | gain |
+| ixstmaj3_1 | nc1 | 000 | 0.252 | gain |
+| ixstmaj3_1 | x | 001 | 0.990 | lose |
+| ixstmaj3_1 | nab1 | 001 | 0.251 | gain |
+| ixstmaj3_1 | nc1 | 001 | 0.989 | lose |
+| ixstmaj3_1 | x | 010 | 0.993 | lose |
+| ixstmaj3_1 | nab0 | 010 | 0.983 | lose |
+| ixstmaj3_1 | nc0 | 010 | 0.983 | lose |
+| ixstmaj3_1 | z | 011 | 0.244 | gain |
+| ixstmaj3_1 | pc0 | 011 | 0.251 | gain |
+| ixstmaj3_1 | pab1 | 011 | 0.244 | gain |
+| ixstmaj3_1 | x | 100 | 0.993 | lose |
+| ixstmaj3_1 | nc0 | 100 | 0.982 | lose |
+| ixstmaj3_1 | nab1 | 100 | 0.993 | lose |
+| ixstmaj3_1 | z | 101 | 0.244 | gain |
+| ixstmaj3_1 | pab0 | 101 | 0.251 | gain |
+| ixstmaj3_1 | pc0 | 101 | 0.251 | gain |
+| ixstmaj3_1 | z | 110 | 0.249 | gain |
+| ixstmaj3_1 | pab1 | 110 | 0.982 | lose |
+| ixstmaj3_1 | pc1 | 110 | 0.249 | gain |
+| ixstmaj3_1 | z | 111 | 0.212 | gain |
+| ixstmaj3_1 | pab1 | 111 | 0.982 | lose |
+| ixstmaj3_1 | pc1 | 111 | 0.981 | lose |
 
 ### Runs
 
 | cell | command | commit | date | ngspice runs | wall time | netlist | netlist sha256 |
 |---|---|---|---|---:|---:|---|---|
-| ixmaj3_1 | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1` | 38231a8 | 2026-12-20 04:23 UTC | 442 | 123 s | build/extracted/ixmaj3_1.spice (extracted) | f7c7e73e3357 |
-| ixstmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1` | 38231a8 | 2026-12-20 04:29 UTC | 462 | 151 s | build/study/standin/ixstmaj3_1.spice (stand-in) | 5fbcc793708b |
-| ixmaj3_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1` | 38231a8 | 2026-12-20 04:31 UTC | 452 | 142 s | build/study/standin/ixmaj3_1.spice (stand-in) | d3de803ba2b6 |
+| ixmaj3_1 | `python -m ixlib.study --no-report --jobs 4 ixmaj3_1 ixstmaj3_1 ixdff_1` | a31b9f6 | 2026-12-20 13:15 UTC | 442 | 123 s | build/extracted/ixmaj3_1.spice (extracted) | f7c7e73e3357 |
+| ixstmaj3_1 | `python -m ixlib.study --no-report --jobs 4 ixmaj3_1 ixstmaj3_1 ixdff_1` | a31b9f6 | 2026-12-20 13:17 UTC | 816 | 278 s | build/extracted/ixstmaj3_1.spice (extracted) | 2540467cfb23 |
 
 ## Critical charge of the flop
 
@@ -100,21 +117,14 @@ Each storage node of ixdff_1 was struck in the clock phase in which it stores, w
 | ixdff_1 | Q | output | 22.3 | 18.2 | 22.3 | 18.2 | 18.2 |
 | ixdff_1 | s | storage | not struck | not struck | 12.9 | **10.5** | **10.5** |
 | ixdff_1 | sb | storage | not struck | not struck | 19.3 | 23.0 | 19.3 |
-| ixdff_1 (schematic) | m | storage | 10.0 | 12.1 | not struck | not struck | 10.0 |
-| ixdff_1 (schematic) | mb | storage | 23.0 | 19.5 | not struck | not struck | 19.5 |
-| ixdff_1 (schematic) | Q | output | 22.1 | 17.8 | 22.1 | 17.8 | 17.8 |
-| ixdff_1 (schematic) | s | storage | not struck | not struck | 11.9 | **9.6** | **9.6** |
-| ixdff_1 (schematic) | sb | storage | not struck | not struck | 18.2 | 21.7 | 18.2 |
 
 | cell | least critical charge (fC) | where | netlist | run |
 |---|---:|---|---|---|
-| ixdff_1 | 10.5 | s with Q=1, clock low | extracted | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1`, commit 38231a8, 2026-12-20 04:25 UTC |
-| ixdff_1 (schematic) | 9.6 | s with Q=1, clock low | stand-in | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1`, commit 38231a8, 2026-12-20 04:34 UTC |
+| ixdff_1 | 10.5 | s with Q=1, clock low | extracted | `python -m ixlib.study --no-report --jobs 4 ixmaj3_1 ixstmaj3_1 ixdff_1`, commit 9f77c2e, 2026-12-20 13:22 UTC |
 
 ### Reversed source
 
 - ixdff_1: the search of s with Q=1, clock low was run again with the source reversed (gain instead of lose). With the correct source it gives 10.5 fC. With the reversed one the node moved -5.94 mV toward the opposite rail in the first 20 ps of the 200 fC strike (a negative figure is a movement away), and the search stopped on the sense error.
-- ixdff_1 (schematic): the search of s with Q=1, clock low was run again with the source reversed (gain instead of lose). With the correct source it gives 9.6 fC. With the reversed one the node moved -3.11 mV toward the opposite rail in the first 20 ps of the 200 fC strike (a negative figure is a movement away), and the search stopped on the sense error.
 
 ### Set-up of the flop runs
 
@@ -127,17 +137,16 @@ Each storage node of ixdff_1 was struck in the clock phase in which it stores, w
 
 ### Checks in the flop runs
 
-- Over all 264 strikes the least movement toward the opposite rail in the first 20 ps was 147.57 mV (ixdff_1 (schematic) m with Q=1, clock high at 6.25 fC).
-- At 0.1953 fC every node in every state was struck once with each sense. The correct sources moved the node by 2.26 mV at least (ixdff_1 mb with Q=0, clock high), and the reversed ones -0.006 mV at most (ixdff_1 (schematic) Q with Q=0, clock high, where a negative figure is a movement away). Every reversed source ended in the sense error.
-- The numpy integral of the source current was within 0.004% of the charge asked for (ixdff_1 (schematic) s with Q=1, clock low at 50.00 fC).
+- Over all 132 strikes the least movement toward the opposite rail in the first 20 ps was 156.22 mV (ixdff_1 m with Q=0, clock high at 6.25 fC).
+- At 0.1953 fC every node in every state was struck once with each sense. The correct sources moved the node by 2.26 mV at least (ixdff_1 mb with Q=0, clock high), and the reversed ones -0.021 mV at most (ixdff_1 mb with Q=0, clock high, where a negative figure is a movement away). Every reversed source ended in the sense error.
+- The numpy integral of the source current was within 0.004% of the charge asked for (ixdff_1 Q with Q=1, clock high at 50.00 fC).
 - The largest drift of any node after td in the runs with no strike was 0.018 mV.
 
 ### Flop runs
 
 | cell | command | commit | date | ngspice runs | wall time | netlist | netlist sha256 |
 |---|---|---|---|---:|---:|---|---|
-| ixdff_1 | `python -m ixlib.study --no-report ixmaj3_1 ixdff_1` | 38231a8 | 2026-12-20 04:25 UTC | 161 | 202 s | build/extracted/ixdff_1.spice (extracted) | 756cf9d4e948 |
-| ixdff_1 (schematic) | `python -m ixlib.study --no-report --standin ixstmaj3_1 ixmaj3_1 ixdff_1` | 38231a8 | 2026-12-20 04:34 UTC | 161 | 198 s | build/study/standin/ixdff_1.spice (stand-in) | 2d465182deaa |
+| ixdff_1 | `python -m ixlib.study --no-report --jobs 4 ixmaj3_1 ixstmaj3_1 ixdff_1` | 9f77c2e | 2026-12-20 13:22 UTC | 161 | 146 s | build/extracted/ixdff_1.spice (extracted) | 756cf9d4e948 |
 
 ## ixdff_1 beside sg13g2_dfrbp_1
 
@@ -152,7 +161,7 @@ ixdff_1 and the kit's sg13g2_dfrbp_1 were extracted by `signoff extract` and run
 | 32.768 kHz, D steady | 21.56 | 36.25 | 0.59 |
 | 32.768 kHz, D toggling | 39.22 | 71.83 | 0.55 |
 
-Run: `python -m ixlib.study.energy`, commit 38231a8, 2026-12-20 04:37 UTC. Each device has its own supply, CLK and D come through two sg13g2_inv_1 each, and Q drives one sg13g2_inv_1. The energy is taken over 16 cycles after two clock edges that set the state, and divided by 16. With D steady, D is low, so Q stays 0. The 32.768 kHz rows take the bench's energy less its leakage over the 10 ns period, and add the Liberty leakage over the 30.5 us period: the Q = 0 state with D steady and the mean of both states with D toggling.
+Run: `python -m ixlib.study.energy`, commit 545bad2, 2026-12-20 13:25 UTC. Each device has its own supply, CLK and D come through two sg13g2_inv_1 each, and Q drives one sg13g2_inv_1. The energy is taken over 16 cycles after two clock edges that set the state, and divided by 16. With D steady, D is low, so Q stays 0. The 32.768 kHz rows take the bench's energy less its leakage over the 10 ns period, and add the Liberty leakage over the 30.5 us period: the Q = 0 state with D steady and the mean of both states with D toggling.
 
 ### Leakage
 
@@ -161,7 +170,7 @@ Run: `python -m ixlib.study.energy`, commit 38231a8, 2026-12-20 04:37 UTC. Each 
 | Q = 0, CLK low, D = 0 | 191.5 | 462.2 | 0.41 |
 | Q = 1, CLK low, D = 1 | 174.7 | 567.9 | 0.31 |
 
-Liberty states: ixdff_1 `!CLK&!D&!Q` and `!CLK&D&Q`; sg13g2_dfrbp_1 `!CLK&!D&RESET_B&!Q&Q_N` and `!CLK&D&RESET_B&Q&!Q_N`. Runs: ixdff_1 from lib/ixlib_typ_1p20V_25C.lib (written by `python -m ixlib.liberty`), commit 74b8ae0, 2026-12-20; sg13g2_dfrbp_1 from build/study/lib/kit_typ_1p20V_25C.lib (written by `python -m ixlib.liberty`), not committed, 2026-12-20 04:23 UTC.
+Liberty states: ixdff_1 `!CLK&!D&!Q` and `!CLK&D&Q`; sg13g2_dfrbp_1 `!CLK&!D&RESET_B&!Q&Q_N` and `!CLK&D&RESET_B&Q&!Q_N`. Runs: ixdff_1 from lib/ixlib_typ_1p20V_25C.lib (written by `python -m ixlib.liberty`), commit a31b9f6, 2026-12-20; sg13g2_dfrbp_1 from build/study/lib/kit_typ_1p20V_25C.lib (written by `python -m ixlib.liberty`), not committed, 2026-12-20 13:24 UTC.
 
 ### Clock-to-Q
 
@@ -179,10 +188,10 @@ Liberty tables at a CLK slew of 0.3294 ns and a load of 64.8 fF, the central poi
 | LEF size (um) | 9.6 x 3.78 | 13.92 x 3.78 | |
 | area (um2) | 36.29 | 52.62 | 0.69 |
 
-Runs: lef/ixlib.lef (written by `python -m ixlib.layout.lef`), commit 976832e, 2026-12-20; /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, as the kit installs it.
+Runs: lef/ixlib.lef (written by `python -m ixlib.layout.lef`), commit a31b9f6, 2026-12-20; /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, as the kit installs it.
 
 ### Checks
 
 - The trapezoid integral of the raw supply current agreed with ngspice's integral within 0.121% in every case (largest in kit_steady), against the 1% that the energy_check row allows. In every case Q took D at each of the 16 rising edges.
 - The study's own leakage runs (state set by one clock edge, then CLK low for 1 ms, every listed node within 0.1 VDD of its level) agreed with the Liberty leakage within 0.000% (largest for ixdff_1 with Q = 1); 1% is allowed.
-- The LEF size of ixdff_1 equals the LVS area figure (36.2880 um2) of the last sign-off run (build/signoff/ixlib/report.json, not committed, 2026-12-20 03:13 UTC). The kit's LEF size of sg13g2_dfrbp_1 equals the area 52.6176 um2 in the kit's own Liberty (/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, as the kit installs it), because signoff runs LVS on our cells only.
+- The LEF size of ixdff_1 equals the LVS area figure (36.2880 um2) of the last sign-off run (build/signoff/ixlib/report.json, not committed, 2026-12-20 13:18 UTC). The kit's LEF size of sg13g2_dfrbp_1 equals the area 52.6176 um2 in the kit's own Liberty (/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, as the kit installs it), because signoff runs LVS on our cells only.
