@@ -120,6 +120,7 @@ pytest: | $(VENV)/.done
 	@$(STAGE) pytest $(PY) -m pytest -q tests
 
 LEAK_LOGS := $(CORNERS:%=build/signoff/ixlib/spec/leak/%/command.log)
+STMAJ_LOGS := $(CORNERS:%=build/signoff/ixlib/spec/stmaj/%/post.log)
 
 signoff: layout lef lib verilog
 	@table=build/signoff/ixlib/spec/table.md; rm -f $$table; \
@@ -129,6 +130,9 @@ signoff: layout lef lib verilog
 	for log in $(LEAK_LOGS); do [ -f $$log ] || { echo "signoff: no $$log"; continue; }; \
 		echo; echo "leak bench at $$(basename $$(dirname $$log)), each cell's largest supply current:"; \
 		grep -E '^(\* |[a-z0-9_]+_nA = )' $$log; done; \
+	for log in $(STMAJ_LOGS); do [ -f $$log ] || { echo "signoff: no $$log"; continue; }; \
+		echo; echo "stmaj bench at $$(basename $$(dirname $$log)), the six hystereses of ixstmaj3_1 in V:"; \
+		grep -E '^hysteresis_' $$log; done; \
 	exit $$status
 
 # THESIS RE-RUN
