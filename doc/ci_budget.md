@@ -104,6 +104,49 @@ The energy bench used to run its transient twice, because ngspice -b runs the `.
 
 The leak bench grows by one operating point a cell and one clocked transient a flip-flop. With the TMR cells that is an estimate of well under a minute a corner, which the next landings will measure.
 
+## Measured with ixstmaj3_1
+
+One run of `bash .ci/run` on a clean clone of commit 545bad2, with an empty HOME, no standard input and `taskset -c 0,1`, built ixst_inv_1, ixmaj3_1, ixstmaj3_1 and ixdff_1 and ended with SIGNOFF OPEN. Two other jobs ran on the machine's other cores during this run (the study's energy bench and two datasheets), not on cores 0 and 1. No copy of the shared folder lay beside the clone, so signoff's lock check had nothing to compare there.
+
+| stage | plan's budget | measured |
+|---|---|---|
+| installation | 1 min | 31 s |
+| layout and LEF, four cells | 4 min for ten cells | 5 s |
+| extraction | 1 min | 1 s |
+| characterisation, two corners | 17 min | 267 s |
+| Liberty and Verilog | in characterisation | 1 s |
+| pytest | 4 min | 134 s (1010 tests) |
+| signoff run, with the stinv, stmaj, leak and energy benches and four faults | 25 min | 205 s |
+| total | 60 min | 644 s |
+
+Inside the signoff run the longest checks were arcs (105 s), faults (99 s), spec (95 s) and logic (75 s), which run side by side. The two ixstmaj3_1 faults each build the layout again and run lvs, or the stmaj bench on the extracted cell at both corners.
+
+The characteriser printed these figures for ixstmaj3_1, in the pool that all four cells share on two cores:
+
+| corner | transients and operating points | wall time |
+|---|---|---|
+| typ_1p20V_25C | 308 | 73.6 s |
+| slow_1p08V_125C | 308 | 75.4 s |
+
+That is 300 transients a corner (three arcs, two side states, two edges, 25 points) and 8 operating points, the same count as ixmaj3_1, which took 38.5 s and 55 s in the same run. Characterisation grew from 170 s to 267 s against the landing before. The run at f82b745 had no other job on the machine, so part of that growth may be the two other jobs' share of memory and cache.
+
+## Extrapolation with the strike benches
+
+The plan's CI section counts the strike benches of the TMR cells at one strike a transient: 24 strikes a cell and corner at 17.9 s of processor time each at slow come to about 17 minutes of wall time on two cores for the masking rows of both TMR cells, up to 17 minutes more where the voter fault reruns a row, and about 11 minutes for the tmrst_blocks search.
+
+| part | minutes on two cores |
+|---|---:|
+| this landing, measured | 10.7 |
+| TMR characterisation, 2 x 2 constraint grids (below) | 11.8 |
+| five combinational cells still to come, both corners | 3 |
+| divider synthesis, place and route (plan's budget) | 8 |
+| masking and control strikes, one strike a transient | 17 |
+| voter fault rerunning its masking row | 17 |
+| tmrst_blocks search | 11 |
+| total | 78.5 |
+
+At one strike a transient CI would take about 79 minutes, over the limit by about 19. The lever is the one the plan names first for these benches: strikes share transients, the nodes one after another with a clock cycle that rewrites every copy between them and the fine step only around each strike, and each TMR cell has its own masking and control rows, so the voter fault reruns only its own cell's bench. The shared transient must bring the three strike items from 45 minutes to under 26 to leave the limit met. The measured cost of a shared transient comes with the first TMR cell.
+
 ## Extrapolation to the TMR cells
 
 A TMR cell runs the same searches as ixdff_1, judged at each copy's output, so it needs no more runs than ixdff_1 but each run is larger. We scale the 0.32 s a run by the device count: about 72 devices (3 times ixdff_1) for ixtmrdff_1 and about 95 (4 times) for ixtmrdff_st_1.
