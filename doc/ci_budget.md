@@ -138,14 +138,14 @@ The plan's CI section counts the strike benches of the TMR cells at one strike a
 |---|---:|
 | this landing, measured | 10.7 |
 | TMR characterisation, 2 x 2 constraint grids (below) | 11.8 |
-| five combinational cells still to come, both corners | 3 |
+| four combinational cells still to come (about 500 transients a corner), both corners | 2 |
 | divider synthesis, place and route (plan's budget) | 8 |
 | masking and control strikes, one strike a transient | 17 |
 | voter fault rerunning its masking row | 17 |
 | tmrst_blocks search | 11 |
-| total | 78.5 |
+| total | 77.5 |
 
-At one strike a transient CI would take about 79 minutes, over the limit by about 19. The lever is the one the plan names first for these benches: strikes share transients, the nodes one after another with a clock cycle that rewrites every copy between them and the fine step only around each strike, and each TMR cell has its own masking and control rows, so the voter fault reruns only its own cell's bench. The shared transient must bring the three strike items from 45 minutes to under 26 to leave the limit met. The measured cost of a shared transient comes with the first TMR cell.
+At one strike a transient CI would take about 78 minutes, over the limit by about 18. The lever is the one the plan names first for these benches: strikes share transients, the nodes one after another with a clock cycle that rewrites every copy between them and the fine step only around each strike, and each TMR cell has its own masking and control rows, so the voter fault reruns only its own cell's bench. The shared transient must bring the three strike items from 45 minutes to under 27 to leave the limit met. The measured cost of a shared transient comes with the first TMR cell.
 
 ## Extrapolation to the TMR cells
 
