@@ -179,7 +179,7 @@ Both rows come from runs on the schematic of ixstmaj3_1, before any layout was d
      - The Schmitt feedback pair on the C-branch nodes gives almost no hysteresis. A feedback device raises the switching level only while the series device between its node and yn is held off by the swept input, as in ixst_inv_1. In the voter that series device is driven by a side input, so nc follows yn and MNF has almost no gate drive at the fold. The least of the six sweeps is 9.0 mV at typ_1p20V_25C and 7.5 mV at slow_1p08V_125C, and no sweep reaches 19 mV, against the row's 0.10 V. A probe on the schematic that gated MNA2 and MPB2 by C as well brought the C sweeps back to the hysteresis of ixst_inv_1, which points at that cause.
      - high
      - None inside the plan's 14-device structure. A structure that puts the hysteresis on each input (for example ST inverter stages on A, B and C into a mirror majority) meets the row by construction, at more devices, energy and area, and needs the plan changed and reviewed.
-     - `signoff sim signoff/ixlib.toml stmaj --schematic` on 2026-12-20, on the schematic of commit b988a08 with the bench as committed in 49f238e. The plan now builds ixstmaj3_1 by the ST logic family thesis's construction (two copies of the mirror's network a side, NF and PF on the nodes x and z between them), so every sweep meets both feedback devices. On the drawn and extracted cell the stmaj bench reads a least of 315.8 mV at typ_1p20V_25C and 264.3 mV at slow_1p08V_125C, and spec:stmaj_hysteresis is met in `signoff run` at a31b9f6. The open-feedback fault (tests/faults/ixstmaj3_1_open_feedback.patch) is caught by lvs and by that row, whose least falls to -2.1 mV at typ and -0.2 mV at slow.
+     - `signoff sim signoff/ixlib.toml stmaj --schematic` on 2026-12-20, on the schematic of commit b988a08 with the bench as committed in 49f238e. The plan now builds ixstmaj3_1 by the ST logic family thesis's construction (two copies of the mirror's network a side, NF and PF on the nodes x and z between them), so every sweep meets both feedback devices. On the drawn and extracted cell the stmaj bench reads a least of 315.8 mV at typ_1p20V_25C and 264.3 mV at slow_1p08V_125C, and spec:stmaj_hysteresis is met in `signoff run` at a31b9f6. The open-feedback fault (tests/faults/ixstmaj3_1_open_feedback.patch) is caught by lvs and by that row, whose least falls to -0.2 mV at typ and -2.1 mV at slow.
    * - U2
      - In two input states the feedback device fights a rail device that is fully on. With A = B = 0 and C = 1, yn is high, so MNF pulls nc up while MNC pulls it down, and with A = B = 1 and C = 0, MPF and MPC fight on pc. The schematic draws 102 uA and 76 uA from VDD in these states at typ_1p20V_25C (54 uA and 43 uA at slow_1p08V_125C), against 0.1 to 0.9 nA in the other states. The outputs stay at their rails, so a check of the output levels alone does not see it.
      - high
@@ -288,7 +288,7 @@ Findings while drawing ixstmaj3_1
      - None taken inside the row template. More charge at yn needs wider output-copy pMOS devices than the shared middle channel leaves, that is a second finger or a taller cell, and the rule of the plan is met on the schematic as it stands.
      - The extracted table of both voters in doc/study.md (`make study`).
    * - W3
-     - With the plan's probe sizes the open-feedback fault left one A sweep of the extracted cell without a crossing at slow_1p08V_125C, so ixlib.hysteresis stopped on the failed measure and signoff's faults check counted no catch, although typ read -0.213 V. At the chosen sizes both corners give a value (-2.1 mV and -0.2 mV) and the row fails as it should.
+     - With the plan's probe sizes the open-feedback fault left one A sweep of the extracted cell without a crossing at slow_1p08V_125C, so ixlib.hysteresis stopped on the failed measure and signoff's faults check counted no catch, although typ read -0.213 V. At the chosen sizes both corners give a value (-0.2 mV at typ and -2.1 mV at slow) and the row fails as it should.
      - low
      - None taken, because the bench, the fault and the row stay as committed. Whether the fault is caught is decided again by the faults check at every landing.
      - signoff's faults check (ixstmaj3_1_open_feedback_lvs and ixstmaj3_1_open_feedback_hysteresis) in `signoff run` at a31b9f6.
