@@ -1,5 +1,6 @@
 """ixlib: SG13G2 Schmitt-trigger and TMR cell library."""
 
+import datetime
 import subprocess
 from pathlib import Path
 
@@ -27,3 +28,12 @@ def git(*words, root=ROOT):
     if process.returncode != 0:
         raise GitError(f"git {' '.join(words)}: {process.stderr.strip() or 'failed'}")
     return process.stdout
+
+
+def run_stamp(command, watched, digits=7):
+    """The command, the commit (marked when the watched paths have changes) and the UTC date of a run."""
+    commit = git("rev-parse", f"--short={digits}", "HEAD").strip()
+    if git("status", "--porcelain", "--", *watched).strip():
+        commit += " with uncommitted changes"
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return {"command": command, "commit": commit, "date": date}

@@ -5,6 +5,8 @@ import math
 import numpy as np
 import pytest
 
+import ixlib
+
 from ixlib import ROOT, raw
 from ixlib.study import nodes, qcrit, report
 from ixlib.study.__main__ import main as study_main
@@ -450,6 +452,20 @@ def test_run_that_git_cannot_stamp_fails(monkeypatch):
     def broken(*words, root=None):
         raise GitError("git rev-parse --short HEAD: not a git repository")
 
-    monkeypatch.setattr(entry, "git", broken)
+    monkeypatch.setattr(ixlib, "git", broken)
     with pytest.raises(qcrit.StudyError, match="cannot be stamped"):
         entry.run_info("python -m ixlib.study", "ixmaj3_1")
+
+
+@pytest.mark.parametrize("status, commit", [("", "abc1234"), (" M ixlib/study/qcrit.py\n", "abc1234 with uncommitted changes")])
+def test_run_stamp_marks_changes_in_the_watched_paths(monkeypatch, status, commit):
+    asked = []
+
+    def fake(*words, root=None):
+        asked.append(words)
+        return "abc1234\n" if words[0] == "rev-parse" else status
+
+    monkeypatch.setattr(ixlib, "git", fake)
+    stamp = ixlib.run_stamp("python -m ixlib.study", ["ixlib/study", "cells/ixmaj3_1"])
+    assert stamp["command"] == "python -m ixlib.study" and stamp["commit"] == commit
+    assert asked == [("rev-parse", "--short=7", "HEAD"), ("status", "--porcelain", "--", "ixlib/study", "cells/ixmaj3_1")]

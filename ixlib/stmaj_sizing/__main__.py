@@ -8,7 +8,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from ixlib import ROOT, GitError, git, raw, spice
+from ixlib import ROOT, GitError, raw, run_stamp, spice
 from ixlib.char import function, setup
 from ixlib.layout import LayoutError
 from ixlib.study import nodes, qcrit
@@ -25,14 +25,9 @@ SEARCHED = 40  # or once it has searched this many after its first qualifying po
 
 def stamp(command):
     try:
-        commit = git("rev-parse", "--short=10", "HEAD").strip()
-        changed = git("status", "--porcelain", "--", *WATCHED).strip()
+        return run_stamp(command, WATCHED, digits=10)
     except GitError as error:
         raise runs.RunError(f"the run cannot be stamped: {error}") from None
-    if changed:
-        commit += " with uncommitted changes"
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return {"command": command, "commit": commit, "date": date}
 
 
 # DRAW CALLBACKS

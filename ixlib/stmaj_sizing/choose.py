@@ -6,6 +6,7 @@ from pathlib import Path
 
 from ixlib.study import qcrit
 from ixlib.stmaj_sizing import runs
+from ixlib.thesis.choose import first_drawn
 
 MIN_HYSTERESIS_V = 0.12  # least of the six sweeps at slow, margin for extraction over the row
 DRAW_NOTES = {"layout": "the row rule and the layout generator", "row": "the row rule only"}
@@ -81,15 +82,10 @@ def choose(points, floor_fc, draw=None):
     if not candidates:
         raise ChoiceError(f"no drawable point has {MIN_HYSTERESIS_V * 1e3:.0f} mV of hysteresis at slow and every "
                           f"critical charge at least {floor_fc:.2f} fC")
-    refused = []
-    for point in candidates:
-        if draw is not None:
-            ok, why = draw(point)
-            if not ok:
-                refused.append((point, why))
-                continue
-        check_searched_below(points, point, floor_fc, draw)
-        return point, refused
+    chosen, refused = first_drawn(candidates, draw)
+    if chosen is not None:
+        check_searched_below(points, chosen, floor_fc, draw)
+        return chosen, refused
     unsearched = [point["tag"] for point in points if point["drawable"] and point.get("charge") is None
                   and point["slow"]["least_v"] >= MIN_HYSTERESIS_V]
     raise ChoiceError(f"the draw callback refused all {len(candidates)} qualifying points (the first: "

@@ -1,14 +1,13 @@
 """python -m ixlib.study: critical charge of the voters and the flop, then doc/study.md."""
 
 import argparse
-import datetime
 import hashlib
 import json
 import os
 import sys
 from pathlib import Path
 
-from ixlib import ROOT, GitError, git, raw, spice
+from ixlib import ROOT, GitError, raw, run_stamp, spice
 from ixlib.char import function, setup
 from ixlib.study import flop, nodes, qcrit, report
 
@@ -17,14 +16,9 @@ WATCHED = ["ixlib/study", "ixlib/raw.py", "ixlib/spice.py", "ixlib/char", "ixlib
 
 def run_info(command, cell):
     try:
-        commit = git("rev-parse", "--short", "HEAD").strip()
-        changed = git("status", "--porcelain", "--", *WATCHED, f"cells/{cell}").strip()
+        return run_stamp(command, [*WATCHED, f"cells/{cell}"])
     except GitError as error:
         raise qcrit.StudyError(f"{cell}: the run cannot be stamped: {error}") from None
-    if changed:
-        commit += " with uncommitted changes"
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return {"command": command, "commit": commit, "date": date}
 
 
 def shown(path):

@@ -40,6 +40,20 @@ def qualifies(point, floor=MIN_HYSTERESIS_V):
     return True, ""
 
 
+def first_drawn(candidates, draw=None):
+    """The first candidate that draw accepts (None when it accepts none), and [(point, reason)] of
+    those it refused before it. draw(point) returns (True, '') or (False, reason)."""
+    refused = []
+    for point in candidates:
+        if draw is not None:
+            ok, why = draw(point)
+            if not ok:
+                refused.append((point, why))
+                continue
+        return point, refused
+    return None, refused
+
+
 def choose(points, draw=None, floor=MIN_HYSTERESIS_V):
     """The lowest-energy qualifying point, and the points refused on the way.
 
@@ -53,13 +67,8 @@ def choose(points, draw=None, floor=MIN_HYSTERESIS_V):
     if not candidates:
         raise ChoiceError(f"no drawable point gives {floor:.2f} V of hysteresis at the slow corner")
     candidates.sort(key=lambda point: (point["chain"]["energy"], point["chain"]["tp"], point["tag"]))
-    refused = []
-    for point in candidates:
-        if draw is not None:
-            ok, why = draw(point)
-            if not ok:
-                refused.append((point, why))
-                continue
-        return point, refused
+    chosen, refused = first_drawn(candidates, draw)
+    if chosen is not None:
+        return chosen, refused
     raise ChoiceError(f"the layout generator refused all {len(candidates)} qualifying points; the first: "
                       f"{refused[0][1]}")
